@@ -1,0 +1,48 @@
+# lomnas: the LNA's views from source, the tests and sign-off
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+KIT = $(PDK_ROOT)/ihp-sg13g2
+BUILD = build/lna
+MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all views netlist layout test pytest signoff clean kit
+
+all: views
+
+views: netlist layout
+
+kit:
+	@test -n "$(PDK_ROOT)" -a -d "$(KIT)" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
+
+# LVS reference, netlisted by xschem
+netlist: $(BUILD)/lna.spice
+$(BUILD)/lna.spice: design/lna/lna.sch design/lna/lna.sym | kit
+	mkdir -p $(BUILD)
+	xschem -n -s -q -x -r --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	    --tcl 'set top_is_subckt 1' -o $(BUILD) design/lna/lna.sch </dev/null
+	@! grep -nE '\bnet[0-9]+\b' $@ || { echo "unconnected pin in $@"; rm -f $@; exit 1; }
+
+# layout, drawn whole by the Magic script
+layout: $(BUILD)/lna.gds
+$(BUILD)/lna.gds: layout/lna.tcl layout/lna_params.tcl | kit
+	mkdir -p $(BUILD)
+	$(MAGIC) layout/lna.tcl </dev/null > $(BUILD)/magic.log 2>&1 || { tail -20 $(BUILD)/magic.log; exit 1; }
+	@tail -3 $(BUILD)/magic.log
+
+test: kit
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	rm -rf $(BUILD)
+	$(MAKE) views
+	$(PYTHON) -m pytest -q tests
+	@echo "signoff/pending:" && cat signoff/pending
+	signoff run signoff/lna.toml
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""DC bench driver for the LNA. It runs benches/dc.sp on the netlist that signoff hands over and adds
+the two figures that need single devices: the follower share I4/I3 and the smallest saturation
+margin VDS - VDSsat. Extraction renumbers the devices, so M3 and M4 are found by the nets on their
+terminals, and every conducting transistor is held to its margin."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DUT = "xdut"
+CONDUCTING_A = 1e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def base_net(net):
+    # rc extraction splits a net into pieces named NET__N
+    return re.sub(r"__\d+$", "", net.lower())
+
+
+def read_devices(netlist_text, cell="lna"):
+    """MOS instances of the cell's subcircuit: name, model and the nets on d, g, s, b."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    devices = []
+    inside = False
+    found = False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside = found = True
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x"):
+            continue
+        models = [w for w in words if w.lower() in MOS_MODELS]
+        if not models:
+            continue
+        position = [w.lower() for w in words].index(models[0].lower())
+        if position != 5:
+            raise BenchError(f"cannot read the terminals of {words[0]}: {line.strip()}")
+        drain, gate, source, bulk = (base_net(n) for n in words[1:5])
+        devices.append(dict(name=words[0].lower(), model=models[0].lower(),
+                            d=drain, g=gate, s=source, b=bulk))
+
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    if not devices:
+        raise BenchError(f"no transistor in subcircuit {cell}")
+    return devices
+
+
+def vector(device, quantity):
+    inner = "n" + device["model"]
+    return f"@n.{DUT}.{device['name']}.{inner}[{quantity}]"
+
+
+def probe_lines(devices):
+    return [f"print {vector(d, q)}" for d in devices for q in ("ids", "vds", "vdss")]
+
+
+def read_values(output, devices):
+    values = {}
+    for device in devices:
+        for quantity in ("ids", "vds", "vdss"):
+            name = vector(device, quantity)
+            match = re.search(re.escape(name) + r"\s*=\s*(\S+)", output, re.I)
+            if not match:
+                raise BenchError(f"no value for {name} in the ngspice output")
+            try:
+                values[(device["name"], quantity)] = float(match.group(1))
+            except ValueError:
+                raise BenchError(f"unreadable value for {name}: {match.group(1)}")
+    return values
+
+
+def between(device, net_a, net_b):
+    return device["model"] == "sg13_lv_nmos" and {device["d"], device["s"]} == {net_a, net_b}
+
+
+def figures(devices, values):
+    """I4/I3 and the smallest margin, in mV, over transistors carrying at least 1 uA."""
+    follower = [d for d in devices if between(d, "vdd", "out")]
+    auxiliary = [d for d in devices if between(d, "out", "vss")]
+    if not follower:
+        raise BenchError("no follower M4 (nmos between vdd and out)")
+    if not auxiliary:
+        raise BenchError("no auxiliary M3 (nmos between out and vss)")
+    i4 = sum(abs(values[(d["name"], "ids")]) for d in follower)
+    i3 = sum(abs(values[(d["name"], "ids")]) for d in auxiliary)
+    if i3 <= 0:
+        raise BenchError("M3 carries no current")
+
+    margins = []
+    for d in devices:
+        if abs(values[(d["name"], "ids")]) < CONDUCTING_A:
+            continue
+        margins.append(abs(values[(d["name"], "vds")]) - values[(d["name"], "vdss")])
+    if not margins:
+        raise BenchError("no conducting transistor")
+    return i4 / i3, min(margins) * 1e3
+
+
+def build_deck(bench_text, header, netlist, devices):
+    body = bench_text.splitlines()[1:]
+    lines = [bench_text.splitlines()[0], f".include {header}", f".include {netlist}"]
+    for line in body:
+        if line.strip().lower() == ".endc":
+            lines += probe_lines(devices)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    root = Path(__file__).resolve().parent
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"dc.py: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        devices = read_devices(Path(netlist).read_text())
+        deck = build_deck((root / "dc.sp").read_text(), header, netlist, devices)
+        (folder / "dc_run.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "dc_run.sp"], cwd=folder, capture_output=True,
+                             text=True, timeout=600)
+        (folder / "dc_run.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            raise BenchError(f"ngspice exited with {run.returncode}")
+        values = read_values(run.stdout, devices)
+        share, margin = figures(devices, values)
+        for name in ("idd_ua", "vout_v"):
+            match = re.search(rf"^{name} = (\S+)", run.stdout, re.M)
+            if not match:
+                raise BenchError(f"dc.sp printed no {name}")
+            print(f"{name} = {float(match.group(1)):.6g}")
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"dc.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"i4_over_i3 = {share:.6g}")
+    print(f"sat_margin_mv = {margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

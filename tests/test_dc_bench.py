@@ -1,0 +1,145 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dc  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+NETLIST = """* extracted
+.subckt lna in out vdd vss
+XA vdd__2 g4 out__1 vss sg13_lv_nmos w=4u l=0.13u
+XB out in vss__3 vss sg13_lv_nmos w=2u l=0.3u
+XC out g5 vdd vdd sg13_lv_pmos w=2u l=0.3u
+R1 out out__1 2.5
+.ends
+"""
+
+
+def header(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
+    text = f"* tt\n.lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
+    path = Path(folder) / "header.spice"
+    path.write_text(text)
+    osdi = "\n".join(f"osdi {p}" for p in sorted((kit / "osdi").glob("*.osdi")))
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + osdi + "\n")
+    return path
+
+
+def values(ids, vds, vdss):
+    return {(name, q): v for name in ids for q, v in
+            (("ids", ids[name]), ("vds", vds[name]), ("vdss", vdss[name]))}
+
+
+def test_devices_are_found_by_their_nets():
+    devices = dc.read_devices(NETLIST)
+    assert [d["name"] for d in devices] == ["xa", "xb", "xc"]
+    assert devices[0]["d"] == "vdd" and devices[0]["s"] == "out"
+    assert devices[1]["s"] == "vss"
+
+
+def test_continuation_lines_are_joined():
+    devices = dc.read_devices((CASES / "dc_cell.sp").read_text())
+    assert [d["g"] for d in devices if d["name"] == "xm3"] == ["bias"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "no subcircuit lna"),
+    (".subckt lna in out vdd vss\nR1 in out 1k\n.ends\n", "no transistor"),
+    (".subckt lna in out vdd vss\nXA out in vss sg13_lv_nmos w=1u\n.ends\n", "terminals"),
+])
+def test_garbled_netlists_fail(text, message):
+    with pytest.raises(dc.BenchError, match=message):
+        dc.read_devices(text)
+
+
+@pytest.mark.parametrize("order", [("xb", "xc"), ("xc", "xb")])
+def test_least_margin_is_taken_in_either_order(order):
+    devices = dc.read_devices(NETLIST)
+    low, high = order
+    vds = {"xa": 0.5, low: 0.20, high: 0.60}
+    vdss = {"xa": 0.1, low: 0.15, high: 0.10}
+    ids = {"xa": 1e-4, "xb": 2e-4, "xc": 1e-4}
+    share, margin = dc.figures(devices, values(ids, vds, vdss))
+    assert margin == pytest.approx(50.0)
+    assert share == pytest.approx(0.5)
+
+
+def test_a_device_below_one_microampere_holds_no_margin():
+    devices = dc.read_devices(NETLIST)
+    vds = {"xa": 0.5, "xb": 0.6, "xc": 0.01}
+    vdss = {"xa": 0.1, "xb": 0.1, "xc": 0.1}
+    ids = {"xa": 1e-4, "xb": 2e-4, "xc": 0.9e-6}
+    assert dc.figures(devices, values(ids, vds, vdss))[1] == pytest.approx(400.0)
+    ids["xc"] = 1.1e-6
+    assert dc.figures(devices, values(ids, vds, vdss))[1] == pytest.approx(-90.0)
+
+
+def test_a_missing_follower_fails():
+    devices = [d for d in dc.read_devices(NETLIST) if d["name"] != "xa"]
+    ids = {"xb": 2e-4, "xc": 1e-4}
+    with pytest.raises(dc.BenchError, match="no follower"):
+        dc.figures(devices, values(ids, {"xb": 0.5, "xc": 0.5}, {"xb": 0.1, "xc": 0.1}))
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "no value"),
+    ("@n.xdut.xa.nsg13_lv_nmos[ids] = nan(x)\n", "unreadable"),
+])
+def test_unparsed_output_fails(output, message):
+    devices = dc.read_devices(NETLIST)[:1]
+    with pytest.raises(dc.BenchError, match=message):
+        dc.read_values(output, devices)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert dc.main() == 2
+
+
+def run_driver(folder, netlist):
+    env = dict(os.environ, SIGNOFF_HEADER=str(header(folder)), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
+    bench = Path(dc.__file__)
+    return subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True,
+                          timeout=300)
+
+
+def printed(output, name):
+    return float(re.search(rf"^{name} = (\S+)", output, re.M).group(1))
+
+
+def test_share_against_branch_currents(tmp_path):
+    run = run_driver(tmp_path, CASES / "dc_cell.sp")
+    assert run.returncode == 0, run.stderr
+
+    # second simulation: 0 V sources in series with the drains of M4 and M3
+    cell = (CASES / "dc_cell.sp").read_text()
+    cell = cell.replace("XM4 vdd g4", "XM4 d4 g4").replace("XM3 out\n", "XM3 d3\n")
+    cell = cell.replace(".ends", "V4 vdd d4 0\nV3 out d3 0\n.ends")
+    (tmp_path / "cell2.sp").write_text(cell)
+    deck = (f"* branch currents\n.include {header(tmp_path)}\n.include cell2.sp\n"
+            "Vdd vdd 0 1.2\nXdut in out vdd 0 lna\nRin in 0 1meg\n"
+            ".control\nop\nlet r = i(v.xdut.v4)/i(v.xdut.v3)\necho \"r = $&r\"\n"
+            "let vout = v(out)\necho \"vout = $&vout\"\n.endc\n.end\n")
+    (tmp_path / "branch.sp").write_text(deck)
+    second = subprocess.run(["ngspice", "-b", "branch.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300, env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert printed(run.stdout, "i4_over_i3") == pytest.approx(printed(second.stdout, "r"), rel=1e-3)
+    assert printed(run.stdout, "vout_v") == pytest.approx(printed(second.stdout, "vout"), abs=1e-4)
+
+
+def test_triode_device_gives_the_least_margin_and_a_negative_one(tmp_path):
+    run = run_driver(tmp_path, CASES / "dc_cell.sp")
+    assert run.returncode == 0, run.stderr
+    log = (tmp_path / "dc_run.log").read_text()
+    vds = float(re.search(r"xmt\.nsg13_lv_nmos\[vds\]\s*=\s*(\S+)", log).group(1))
+    vdss = float(re.search(r"xmt\.nsg13_lv_nmos\[vdss\]\s*=\s*(\S+)", log).group(1))
+    assert vds < 0.1
+    assert printed(run.stdout, "sat_margin_mv") == pytest.approx((vds - vdss) * 1e3, rel=1e-4)
+    assert printed(run.stdout, "sat_margin_mv") < 0

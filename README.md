@@ -1,0 +1,46 @@
+# lomnas
+
+lomnas is a gm/ID sizing tool for sub-milliwatt, inductorless noise-cancelling LNAs on IHP SG13G2,
+together with the blocks it sizes. Each block is drawn in xschem, laid out whole by a Magic Tcl
+script and signed off. The LNA is the front end of a room-temperature reflectometry test receiver
+for spin-qubit readout, and an SPDT switch behind it steers its output. Everything is verified at
+the kit's own temperatures (0 to 70 C); no cryogenic claim is made.
+
+The first block is the hand-sized LNA (doc/hand_sizing.rst). The sizing tool itself, its gm/ID
+tables and the switch come next; signoff/pending lists every part of the specification that is
+not built or not met yet.
+
+## Set-up and use
+
+Two commands do everything on a machine with the tools below:
+
+    make          # builds every view of the LNA from source into build/lna/
+    make test     # installs the Python packages, rebuilds the views, runs pytest and sign-off
+
+`make test` prints signoff/pending and then runs `signoff run signoff/lna.toml` whole. CI
+(.ci/run) installs what it uses and runs `make test`.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | benches and tests |
+| xschem | the schematic and its netlist, the LVS reference |
+| Magic 8.3 | the layout script, and signoff's extraction |
+| KLayout | signoff's DRC with the kit's deck |
+| signoff | the project's sign-off: DRC, LVS, extraction and the specification over corners |
+| IHP SG13G2 in $PDK_ROOT | models, device generators, decks |
+
+Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending, with its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/lna/ | the schematic lna.sch and its symbol lna.sym |
+| layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl |
+| benches/ | ngspice decks dc.sp, ac.sp, noise.sp and the dc driver dc.py |
+| signoff/ | the locked limits, lna.toml and pending |
+| doc/ | hand sizing and the design review |
+| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted test bugs |
