@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.30u w=312u ng=104 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.30u w=300u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -30 20 -70 {lab=y}
 C {lab_pin.sym} 20 -70 1 0 {name=l_M1_d sig_type=std_logic lab=y}
 N -20 0 -60 0 {lab=in}
@@ -37,7 +37,7 @@ N 1120 -30 1120 -70 {lab=vb}
 C {lab_pin.sym} 1120 -70 1 0 {name=l_RB1_p sig_type=std_logic lab=vb}
 N 1120 30 1120 70 {lab=g2}
 C {lab_pin.sym} 1120 70 3 0 {name=l_RB1_m sig_type=std_logic lab=g2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3 l=0.30u w=54u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M3 l=0.30u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 -30 1420 -70 {lab=out}
 C {lab_pin.sym} 1420 -70 1 0 {name=l_M3_d sig_type=std_logic lab=out}
 N 1380 0 1340 0 {lab=in}
@@ -60,7 +60,7 @@ N 280 190 280 150 {lab=g5}
 C {lab_pin.sym} 280 150 1 0 {name=l_C2_c0 sig_type=std_logic lab=g5}
 N 280 250 280 290 {lab=in}
 C {lab_pin.sym} 280 290 3 0 {name=l_C2_c1 sig_type=std_logic lab=in}
-C {sg13g2_pr/rppd.sym} 560 220 0 0 {name=RB2 w=0.5u l=260u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 220 0 0 {name=RB2 w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 560 190 560 150 {lab=r}
 C {lab_pin.sym} 560 150 1 0 {name=l_RB2_p sig_type=std_logic lab=r}
 N 560 250 560 290 {lab=g5}
@@ -83,7 +83,7 @@ N 1140 190 1140 150 {lab=vdd}
 C {lab_pin.sym} 1140 150 1 0 {name=l_M5R_s sig_type=std_logic lab=vdd}
 N 1140 220 1180 220 {lab=vdd}
 C {lab_pin.sym} 1180 220 0 1 {name=l_M5R_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=M4 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=M4 l=0.13u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 190 1420 150 {lab=vdd}
 C {lab_pin.sym} 1420 150 1 0 {name=l_M4_d sig_type=std_logic lab=vdd}
 N 1380 220 1340 220 {lab=g4}
@@ -97,7 +97,7 @@ N 0 410 0 370 {lab=g4}
 C {lab_pin.sym} 0 370 1 0 {name=l_C3_c0 sig_type=std_logic lab=g4}
 N 0 470 0 510 {lab=y}
 C {lab_pin.sym} 0 510 3 0 {name=l_C3_c1 sig_type=std_logic lab=y}
-C {sg13g2_pr/rppd.sym} 280 440 0 0 {name=RB3 w=0.5u l=260u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 440 0 0 {name=RB3 w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 280 410 280 370 {lab=vdd}
 C {lab_pin.sym} 280 370 1 0 {name=l_RB3_p sig_type=std_logic lab=vdd}
 N 280 470 280 510 {lab=g4}
@@ -111,7 +111,7 @@ N 580 410 580 370 {lab=vdd}
 C {lab_pin.sym} 580 370 1 0 {name=l_MB_s sig_type=std_logic lab=vdd}
 N 580 440 620 440 {lab=vdd}
 C {lab_pin.sym} 620 440 0 1 {name=l_MB_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 840 440 0 0 {name=RREF w=0.5u l=164u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 440 0 0 {name=RREF w=0.5u l=172u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 840 410 840 370 {lab=vb}
 C {lab_pin.sym} 840 370 1 0 {name=l_RREF_p sig_type=std_logic lab=vb}
 N 840 470 840 510 {lab=vss}
