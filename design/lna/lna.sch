@@ -13,7 +13,7 @@ N 20 30 20 70 {lab=vss}
 C {lab_pin.sym} 20 70 3 0 {name=l_M1_s sig_type=std_logic lab=vss}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 1 {name=l_M1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=M2 l=0.18u w=234u ng=78 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=M2 l=0.18u w=240u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 300 30 300 70 {lab=y}
 C {lab_pin.sym} 300 70 3 0 {name=l_M2_d sig_type=std_logic lab=y}
 N 260 0 220 0 {lab=g2}
@@ -27,7 +27,7 @@ N 560 -30 560 -70 {lab=in}
 C {lab_pin.sym} 560 -70 1 0 {name=l_RF_p sig_type=std_logic lab=in}
 N 560 30 560 70 {lab=y}
 C {lab_pin.sym} 560 70 3 0 {name=l_RF_m sig_type=std_logic lab=y}
-C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 0 0 0 {name=C1 model=cap_cmim w=30u l=30u m=4 spiceprefix=X}
 N 840 -30 840 -70 {lab=g2}
 C {lab_pin.sym} 840 -70 1 0 {name=l_C1_c0 sig_type=std_logic lab=g2}
 N 840 30 840 70 {lab=in}
@@ -46,7 +46,7 @@ N 1420 30 1420 70 {lab=vss}
 C {lab_pin.sym} 1420 70 3 0 {name=l_M3_s sig_type=std_logic lab=vss}
 N 1420 0 1460 0 {lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l_M3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M5 l=0.42u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M5 l=0.42u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 250 20 290 {lab=out}
 C {lab_pin.sym} 20 290 3 0 {name=l_M5_d sig_type=std_logic lab=out}
 N -20 220 -60 220 {lab=g5}
@@ -55,17 +55,17 @@ N 20 190 20 150 {lab=vdd}
 C {lab_pin.sym} 20 150 1 0 {name=l_M5_s sig_type=std_logic lab=vdd}
 N 20 220 60 220 {lab=vdd}
 C {lab_pin.sym} 60 220 0 1 {name=l_M5_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 280 220 0 0 {name=C2 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 220 0 0 {name=C2 model=cap_cmim w=30u l=30u m=2 spiceprefix=X}
 N 280 190 280 150 {lab=g5}
 C {lab_pin.sym} 280 150 1 0 {name=l_C2_c0 sig_type=std_logic lab=g5}
 N 280 250 280 290 {lab=in}
 C {lab_pin.sym} 280 290 3 0 {name=l_C2_c1 sig_type=std_logic lab=in}
-C {sg13g2_pr/rppd.sym} 560 220 0 0 {name=RB2 w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 220 0 0 {name=RB2 w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 560 190 560 150 {lab=r}
 C {lab_pin.sym} 560 150 1 0 {name=l_RB2_p sig_type=std_logic lab=r}
 N 560 250 560 290 {lab=g5}
 C {lab_pin.sym} 560 290 3 0 {name=l_RB2_m sig_type=std_logic lab=g5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M3R l=0.30u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M3R l=0.30u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 860 190 860 150 {lab=r}
 C {lab_pin.sym} 860 150 1 0 {name=l_M3R_d sig_type=std_logic lab=r}
 N 820 220 780 220 {lab=in}
@@ -92,17 +92,17 @@ N 1420 250 1420 290 {lab=out}
 C {lab_pin.sym} 1420 290 3 0 {name=l_M4_s sig_type=std_logic lab=out}
 N 1420 220 1460 220 {lab=vss}
 C {lab_pin.sym} 1460 220 0 1 {name=l_M4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=C3 model=cap_cmim w=30u l=30u m=2 spiceprefix=X}
 N 0 410 0 370 {lab=g4}
 C {lab_pin.sym} 0 370 1 0 {name=l_C3_c0 sig_type=std_logic lab=g4}
 N 0 470 0 510 {lab=y}
 C {lab_pin.sym} 0 510 3 0 {name=l_C3_c1 sig_type=std_logic lab=y}
-C {sg13g2_pr/rppd.sym} 280 440 0 0 {name=RB3 w=0.5u l=300u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 440 0 0 {name=RB3 w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 280 410 280 370 {lab=vdd}
 C {lab_pin.sym} 280 370 1 0 {name=l_RB3_p sig_type=std_logic lab=vdd}
 N 280 470 280 510 {lab=g4}
 C {lab_pin.sym} 280 510 3 0 {name=l_RB3_m sig_type=std_logic lab=g4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 440 0 0 {name=MB l=0.18u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 440 0 0 {name=MB l=0.18u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 580 470 580 510 {lab=vb}
 C {lab_pin.sym} 580 510 3 0 {name=l_MB_d sig_type=std_logic lab=vb}
 N 540 440 500 440 {lab=vb}
@@ -111,7 +111,7 @@ N 580 410 580 370 {lab=vdd}
 C {lab_pin.sym} 580 370 1 0 {name=l_MB_s sig_type=std_logic lab=vdd}
 N 580 440 620 440 {lab=vdd}
 C {lab_pin.sym} 620 440 0 1 {name=l_MB_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 840 440 0 0 {name=RREF w=0.5u l=172u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 440 0 0 {name=RREF w=0.5u l=168u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 840 410 840 370 {lab=vb}
 C {lab_pin.sym} 840 370 1 0 {name=l_RREF_p sig_type=std_logic lab=vb}
 N 840 470 840 510 {lab=vss}
