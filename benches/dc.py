@@ -20,8 +20,8 @@ class BenchError(Exception):
 
 
 def base_net(net):
-    # rc extraction splits a net into pieces named NET__N
-    return re.sub(r"__\d+$", "", net.lower())
+    # rc extraction splits a net into pieces named NET__SUFFIX
+    return net.lower().split("__")[0]
 
 
 def read_devices(netlist_text, cell="lna"):

@@ -35,8 +35,8 @@ First review
    * - 3
      - RB2's noise at M5's gate is not cancelled; 20 kOhm with 1 pF adds 0.6 to F.
      - high
-     - RB2 and RB3 are 300 um of rppd (about 152 kOhm) with C2 = C3 = 1.95 pF, so
-       1/(w^2 C^2 RB) is 4.4 ohm at 100 MHz. CB decouples the reference node.
+     - RB2 and RB3 are 200 um of rppd (about 102 kOhm) with C2 = C3 = 2.7 pF, so
+       1/(w^2 C^2 RB) is 3.4 ohm at 100 MHz. CB decouples the reference node.
      - The noise bench at six corners. The predictor's gate-feed term and its unit test come
        with the sizer.
    * - 4
@@ -74,7 +74,7 @@ First review
      - Cout is about 0.385 pF, so the 700 MHz pole needs Gout of 1.7 mS; at ss_hot the
        bandwidth was 560 MHz.
      - high
-     - v0 gives M4 96 uA in 36 um to hold Gout at the slow corners, at the cost of gain.
+     - v0 gives M4 103 uA in 36 um to hold Gout at the slow corners, at the cost of gain.
      - The ac bench at six corners (bandwidth) and bandwidth_mismatch at tt and ss_hot.
    * - 10
      - C1 against M2's Miller-multiplied gate capacitance needs 23 pF for a 5 % loss.

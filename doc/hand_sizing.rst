@@ -15,16 +15,16 @@ Budget
 
 The current row (at most 700 uA at ff_hot with rppd bcs) binds first. Every branch follows
 Iref = (VDD - VSG,B)/RREF, which rises by about 25 % from tt to ff_hot, so the typical total is
-held near 535 uA.
+held near 550 uA.
 
 =================  =========  ==============================================
 Branch             tt (uA)    Set by
 =================  =========  ==============================================
-Reference MB       9.0        RREF = 172 um of rppd (about 85 kOhm)
-Inverter M1/M2     416        W2/WB = 39
-Auxiliary M3       102        W3/W1 = 0.2, gate at X
-Replica M3R/M5R    12         W3/W3R = 10
-Total              539        ff_hot: 678
+Reference MB       8.8        RREF = 168 um of rppd (about 86 kOhm)
+Inverter M1/M2     415        W2/WB = 40
+Auxiliary M3       118        W3/W1 = 0.2, gate at X
+Replica M3R/M5R    10.4       W3/W3R = 10
+Total              553        ff_hot: see the results below
 =================  =========  ==============================================
 
 The numbers in this table and below are from the operating point of the schematic at tt
@@ -35,13 +35,13 @@ Input match
 -----------
 
 The input resistance follows equation (2) of the reference, Rin = (RF + ro)/(1 + gm12 ro), and
-not 1/gm12. At the operating point gm1 = 8.8 mS, gm2 = 6.9 mS and ro1 || ro2 = 1/(0.53 mS +
-0.15 mS) = 1.46 kOhm, with M1's VDS only 0.33 V (X equals Y at DC). With RF = 1 um of rppd at
+not 1/gm12. At the operating point gm1 = 8.7 mS, gm2 = 7.0 mS and ro1 || ro2 = 1/(0.53 mS +
+0.15 mS) = 1.48 kOhm, with M1's VDS only 0.33 V (X equals Y at DC). With RF = 1 um of rppd at
 w = 0.5 um (about 650 ohm),
 
-    Rin = (650 + 1460)/(1 + 15.7 mS x 1.46 kOhm) = 88 ohm,
+    Rin = (650 + 1480)/(1 + 15.7 mS x 1.48 kOhm) = 88 ohm,
 
-so S11 is about -10.6 dB at tt. The ac bench reads -10.5 dB at its worst. Rin needs gm12 of
+so S11 is about -10.6 dB at tt, before the coupling loss of C1 lowers gm2 a little. Rin needs gm12 of
 about 16 mS at the worst corner, which is 450 uA or more in the inverter alone; at ss_hot gm12
 falls by about 20 % and RF rises by 10 %, so S11 misses there.
 
@@ -53,22 +53,24 @@ With Av = vY/vX = -(gm12 RF - 1) ro/(ro + RF) the gain from the input pin is abo
     (gm4 |Av| + gm3 + gm5) / Gout,   Gout = gm4 + gmb4 + gds3 + gds4 + gds5.
 
 The follower loses about a quarter to its body effect (M4's body is the substrate). The 700 MHz
-pole into Cout of about 0.3 pF needs Gout of 1.4 mS or more at ss_hot, so M4 carries 96 uA at
-tt in 36 um at L = 0.13 um (gm4 = 1.6 mS). That leaves M5 only 18 uA: the replica sets
-I5/I3 = (W5/W5R)/(W3/W3R) = 1.5/10, and the replica's drain sits 80 mV above OUT, which brings
-it to 0.18. The follower share I4/I3 is therefore 0.83.
+pole into Cout of about 0.3 pF needs Gout of 1.4 mS or more at ss_hot, so M4 carries 103 uA at
+tt in 36 um at L = 0.13 um (gm4 = 1.9 mS). That leaves M5 only 16 uA: the replica sets
+I5/I3 = (W5/W5R)/(W3/W3R) = 1.5/10, and M3R's narrower fingers bring it to 0.13. The
+follower share I4/I3 is therefore 0.87.
 
 Gate feeds
 ----------
 
-RB2 and RB3 are sized for noise. C2 and C3 are 36 um x 36 um MIM (1.95 pF), and the real part
-of the gate node's impedance, 1/(w^2 C^2 RB), must stay under 5 ohm at 100 MHz:
+RB2 and RB3 are sized for noise. C2 and C3 are two 30 um x 30 um MIM units each (2.7 pF),
+and the real part of the gate node's impedance, 1/(w^2 C^2 RB), must stay under 5 ohm at
+100 MHz:
 
-    RB > 1/(5 ohm x (2 pi 100 MHz x 1.95 pF)^2) = 135 kOhm.
+    RB > 1/(5 ohm x (2 pi 100 MHz x 2.7 pF)^2) = 69 kOhm.
 
-RB2 and RB3 are 300 um of rppd at w = 0.5 um (about 152 kOhm, 4.4 ohm). RB1 feeds M2, whose
+RB2 and RB3 are 200 um of rppd at w = 0.5 um (about 102 kOhm, 3.4 ohm). RB1 feeds M2, whose
 noise is cancelled, and is 20 um (10 kOhm). C1 is sized against M2's gate capacitance with its
-Miller term: 60 um x 60 um (5.4 pF) keeps the coupling loss near 10 %.
+Miller term: four units (5.4 pF) keep the coupling loss near 10 %. 30 um is the largest MIM
+that Magic's generator draws, so every capacitor is built of such units.
 
 The conflict
 ------------
@@ -80,7 +82,7 @@ gm4. A simplex search over the widths, lengths, RF and the current split on this
 bandwidth together. The chosen point meets the current, the bandwidth, the follower share and
 the saturation margin, and misses S11 and gain at the slow corners. The noise figure misses
 widely, as expected, because cancellation asks (gm3 + gm5)/gm4 = 1 + RF/RS, about 14, and this
-point has 1.6.
+point has 1.4.
 
 Results on the schematic
 ------------------------

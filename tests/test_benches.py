@@ -39,3 +39,14 @@ def test_ac_bench_gain_and_corner_of_a_known_rc(tmp_path):
     # 3 dB below the 250 MHz gain, not below the gain at DC
     upper = corner * math.sqrt(2 * (1 + (250e6 / corner) ** 2) - 1)
     assert figure(output, "f3db_mhz") == pytest.approx(upper / 1e6, rel=0.01)
+
+
+def test_noise_bench_frequency_points_of_a_shunt_rc(tmp_path):
+    # F = 1 + RS Rp / |Rp + 1/(j w Cp)|^2, rising with frequency
+    def nf_db(frequency):
+        reactance = 1 / (2 * math.pi * frequency * 10e-12)
+        return 10 * math.log10(1 + 50 * 50 / (50 ** 2 + reactance ** 2))
+
+    output = run_bench("noise.sp", CASES / "shunt_rc.sp", tmp_path, temp=T0 - 273.15)
+    assert figure(output, "nf_300_db") == pytest.approx(nf_db(300e6), abs=0.01)
+    assert figure(output, "nf_max_db") == pytest.approx(nf_db(600e6), abs=0.01)

@@ -13,8 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 NETLIST = """* extracted
 .subckt lna in out vdd vss
-XA vdd__2 g4 out__1 vss sg13_lv_nmos w=4u l=0.13u
-XB out in vss__3 vss sg13_lv_nmos w=2u l=0.3u
+XA vdd__label3xt7 g4 out__label2xt0 vss sg13_lv_nmos w=4u l=0.13u
+XB out in vss__3 vss__label4xt1 sg13_lv_nmos w=2u l=0.3u
 XC out g5 vdd vdd sg13_lv_pmos w=2u l=0.3u
 R1 out out__1 2.5
 .ends
