@@ -27,9 +27,10 @@ Replica M3R/M5R    10.4       W3/W3R = 10
 Total              553        ff_hot: see the results below
 =================  =========  ==============================================
 
-The numbers in this table and below are from the operating point of the schematic at tt
-(``ngspice -b doc/hand_sizing_op.sp`` after ``make netlist``) and from
-``signoff run signoff/lna.toml --only spec`` on the schematic.
+The numbers in this table and below are from the operating point of the schematic at tt,
+from the decks hand_sizing_op.sp and hand_sizing_coupling.sp in doc/ (run there after
+``make netlist``, with PDK=ihp-sg13g2 and the kit's .spiceinit, which finds the model files),
+and from signoff's spec check.
 
 Input match
 -----------
@@ -69,17 +70,20 @@ and the real part of the gate node's impedance, 1/(w^2 C^2 RB), must stay under 
 
 RB2 and RB3 are 200 um of rppd at w = 0.5 um (about 102 kOhm, 3.4 ohm). RB1 feeds M2, whose
 noise is cancelled, and is 20 um (10 kOhm). C1 is sized against M2's gate capacitance with its
-Miller term: four units (5.4 pF) keep the coupling loss near 10 %. 30 um is the largest MIM
-that Magic's generator draws, so every capacitor is built of such units.
+Miller term (Cgd2 is multiplied by about 1 + |Av|, 6): four units (5.4 pF) leave g2 at 86 % of
+vX at 100 MHz, and two units leave g5 at 96 % (hand_sizing_coupling.sp).
+30 um is the largest MIM that Magic's generator draws, so every capacitor is built of such
+units.
 
 The conflict
 ------------
 
 The rows pull against each other at 560 uA: S11 wants the current in the inverter, gain wants
 a larger RF (which raises Rin by RF/(1 + gm12 ro)) or more gm3 + gm5, and the bandwidth wants
-gm4. A simplex search over the widths, lengths, RF and the current split on this schematic
-(every corner simulated at each step) found no point that met the current, S11, gain and
-bandwidth together. The chosen point meets the current, the bandwidth, the follower share and
+gm4. An exploratory Nelder-Mead search over the widths, lengths, RF, C1 and the current split
+of this circuit (all six corners simulated at each step, about 300 steps from each of three
+starting points; the script was a throwaway and is not kept, because the sizer replaces it)
+found no point that met the current, S11, gain and bandwidth together. The chosen point meets the current, the bandwidth, the follower share and
 the saturation margin, and misses S11 and gain at the slow corners. The noise figure misses
 widely, as expected, because cancellation asks (gm3 + gm5)/gm4 = 1 + RF/RS, about 14, and this
 point has 1.4.
