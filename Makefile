@@ -25,10 +25,11 @@ $(BUILD)/lna.spice: design/lna/lna.sch design/lna/lna.sym | kit
 
 # layout, drawn whole by the Magic script
 layout: $(BUILD)/lna.gds
-$(BUILD)/lna.gds: layout/lna.tcl layout/lna_params.tcl | kit
+$(BUILD)/lna.gds: layout/lna.tcl layout/lna_lib.tcl layout/lna_params.tcl layout/add_extblock.py | kit
 	mkdir -p $(BUILD)
 	$(MAGIC) layout/lna.tcl </dev/null > $(BUILD)/magic.log 2>&1 || { tail -20 $(BUILD)/magic.log; exit 1; }
 	@tail -3 $(BUILD)/magic.log
+	$${PYTHON_EXE:-python3} layout/add_extblock.py $@ $@ lna || { rm -f $@; exit 1; }
 
 test: kit
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -1,0 +1,505 @@
+# Magic procedures that draw and check the LNA layout on IHP sg13g2. All lengths are um.
+# Drawing procedures paint the top cell; tracks record their taps and are painted last.
+# Checking procedures only read Magic's database and return what they found.
+
+# painting
+proc snap {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# vias with 0.05 pads
+proc via {cut lower upper x y} {
+    square $lower $x $y 0.3
+    square $upper $x $y 0.3
+    square $cut $x $y 0.2
+}
+proc via12 {x y} { via via1 m1 m2 $x $y }
+proc via23 {x y} { via via2 m2 m3 $x $y }
+proc via34 {x y} { via via3 m3 m4 $x $y }
+proc via45 {x y} { via via4 m4 m5 $x $y }
+
+# Pad the metal between stacked vias to 0.4 x 0.4, since a bare via pad fails M2.d, M3.d and M4.d.
+proc middle_pad {layer x y} {
+    square $layer $x $y 0.4
+}
+
+# TopVia1 to metal5
+proc top_via {x y} {
+    square via5 $x $y 0.62
+}
+
+# metal3 tracks
+proc track_y {track} {
+    dict get $::track_y $track
+}
+
+proc track_extend {track x} {
+    global track_span
+    if {[dict exists $track_span $track]} {
+        lassign [dict get $track_span $track] x1 x2
+        dict set track_span $track [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set track_span $track [list $x $x]
+    }
+}
+
+proc track_tap {track x} {
+    via23 $x [track_y $track]
+    track_extend $track $x
+}
+
+# metal4 drop to a track
+proc track_land {track x y_from} {
+    set y [track_y $track]
+    vwire m4 $x $y_from $y $::wire_width
+    via34 $x $y
+    track_extend $track $x
+}
+
+proc track_strap {lower upper x} {
+    track_land $upper $x [track_y $lower]
+    via34 $x [track_y $lower]
+    track_extend $lower $x
+}
+
+proc draw_tracks {} {
+    global track_span track_widths
+    dict for {track span} $track_span {
+        lassign $span x1 x2
+        set width [dict get $track_widths $track]
+        set h [expr {$width / 2.0}]
+        hwire m3 [track_y $track] [expr {$x1 - $h}] [expr {$x2 + $h}] $width
+    }
+}
+
+# generated cells
+proc place_cell {device name params cx cy} {
+    box values 0um 0um 0um 0um
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [snap [expr {$cx - ($x2 - $x1) / 2.0}]]um [snap [expr {$cy - ($y2 - $y1) / 2.0}]]um
+    select clear
+}
+
+# MOS unit geometry
+proc unit_geometry {params} {
+    set w [dict get $params w]
+    set pitch [expr {[dict get $params l] + 0.38}]
+    dict create pitch $pitch half_x [expr {[dict get $params nf] * $pitch / 2.0 + 0.15}] \
+        half_y [expr {$w / 2.0 + 0.37}] bar_y [expr {$w / 2.0 + 0.22}]
+}
+
+proc unit_params {name} {
+    dict merge {m 1 conn_gates 1 viagate 0 guard 0} [dict get $::devices $name]
+}
+
+proc dummy_params {neighbour} {
+    set params [unit_params $neighbour]
+    dict set params nf $::dummy_fingers
+    return $params
+}
+
+# Extend the gate bar 0.6 beyond the end column for its pad, since a pad 0.5 away gave M2.b
+# against the end column's via.
+proc route_unit {params cx cy side gate_sides drain source gate} {
+    set geometry [unit_geometry $params]
+    set pitch [dict get $geometry pitch]
+    set nf [dict get $params nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        set track [expr {$k % 2 == 0 ? $drain : $source}]
+        vwire m2 $x $cy [track_y $track]
+        track_tap $track $x
+    }
+
+    set bar_y [expr {$cy + $side * [dict get $geometry bar_y]}]
+    foreach gate_side $gate_sides {
+        set end_x [expr {$cx + $gate_side * $nf / 2.0 * $pitch}]
+        set pad_x [expr {$end_x + $gate_side * 0.6}]
+        rect m1 $end_x [expr {$bar_y - 0.08}] $pad_x [expr {$bar_y + 0.08}]
+        via12 $pad_x $bar_y
+        vwire m2 $pad_x $bar_y [track_y $gate]
+        track_tap $gate $pad_x
+    }
+}
+
+# units of a mirrored row
+proc row_units {type half} {
+    set left [list [list dummy [dummy_params [lindex $half 0]]]]
+    foreach name $half {
+        lappend left [list $name [unit_params $name]]
+    }
+    set units {}
+    foreach unit $left {
+        lassign $unit role params
+        lappend units [list x${type}_${role}_a $role $params -1]
+    }
+    foreach unit [lreverse $left] {
+        lassign $unit role params
+        lappend units [list x${type}_${role}_b $role $params 1]
+    }
+    return $units
+}
+
+proc row_width {units} {
+    set width [expr {([llength $units] - 1) * $::unit_gap}]
+    foreach unit $units {
+        set width [expr {$width + 2 * [dict get [unit_geometry [lindex $unit 2]] half_x]}]
+    }
+    return $width
+}
+
+proc row_half_y {units} {
+    set half_y 0.0
+    foreach unit $units {
+        set half_y [expr {max($half_y, [dict get [unit_geometry [lindex $unit 2]] half_y])}]
+    }
+    return $half_y
+}
+
+# mirrored MOS row
+proc draw_row {type units centre_x cy side nets tracks rail} {
+    set x [expr {$centre_x - [row_width $units] / 2.0}]
+    set x0 $x
+    foreach unit $units {
+        lassign $unit instance role params outer_side
+        set hx [dict get [unit_geometry $params] half_x]
+        set cx [expr {$x + $hx}]
+        place_cell sg13_lv_$type $instance $params $cx $cy
+        if {$role eq "dummy"} {
+            route_unit $params $cx $cy [expr {-$side}] $outer_side $rail $rail $rail
+        } else {
+            set terminal {}
+            foreach {pin net} [dict get $nets $role] {
+                dict set terminal $pin [expr {[dict exists $tracks $net] ? [dict get $tracks $net] : $net}]
+            }
+            route_unit $params $cx $cy $side {-1 1} \
+                [dict get $terminal drain] [dict get $terminal source] [dict get $terminal gate]
+        }
+        set x [expr {$x + 2 * $hx + $::unit_gap}]
+    }
+    return [list $x0 [expr {$x - $::unit_gap}]]
+}
+
+# painted guard ring
+proc guard_ring {diff contact x1 y1 x2 y2} {
+    set sides [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+    foreach {a b c d} $sides {
+        rect $diff [expr {$a - 0.15}] [expr {$b - 0.15}] [expr {$c + 0.15}] [expr {$d + 0.15}]
+        rect m1 [expr {$a - 0.13}] [expr {$b - 0.13}] [expr {$c + 0.13}] [expr {$d + 0.13}]
+    }
+    foreach {a b c d} $sides {
+        rect $contact [expr {$a - 0.08}] [expr {$b - 0.08}] [expr {$c + 0.08}] [expr {$d + 0.08}]
+    }
+}
+
+# ring to rail tap
+proc ring_tap {track x} {
+    set y [track_y $track]
+    via12 $x $y
+    via23 $x $y
+    middle_pad m2 $x $y
+    track_extend $track $x
+}
+
+# rppd pad centre
+proc pad_offset {length} {
+    expr {$length / 2.0 + 0.24}
+}
+
+# resistor end to metal4
+proc resistor_end {pad_x y x} {
+    middle_pad m2 $pad_x $y
+    via23 $pad_x $y
+    if {abs($x - $pad_x) < 0.001} {
+        middle_pad m3 $x $y
+    } else {
+        hwire m3 $y $pad_x $x
+    }
+    via34 $x $y
+}
+
+# metal4 lane for a resistor end
+proc free_lane {position row used stubs} {
+    foreach offset {0 1 -1 2 -2} {
+        set lane [expr {$position + $offset}]
+        if {$lane in $used} {
+            continue
+        }
+        set low [expr {min($lane, $position)}]
+        set high [expr {max($lane, $position)}]
+        set clear 1
+        foreach stub $stubs {
+            lassign $stub stub_row stub_low stub_high
+            if {$stub_row eq $row && $low <= $stub_high + 1 && $high >= $stub_low - 1} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            return $lane
+        }
+    }
+    error "no free metal4 lane for a resistor end at slot position $position"
+}
+
+# Draw long resistors as straight segments joined in metal2, since the generator's snake fails
+# Rppd, pSD and Sal rules at its bends.
+proc draw_strip {tiers x0 y_top} {
+    global resistors resistor_pitch resistor_width resistor_tier_gap resistor_tracks
+    set half_pitch [expr {$resistor_pitch / 2.0}]
+    set used {}
+    set ends {}
+    set y $y_top
+
+    foreach tier $tiers {
+        set longest 0.0
+        foreach name $tier {
+            set longest [expr {max($longest, [dict get $resistors $name length])}]
+        }
+        set cy [expr {$y - [pad_offset $longest]}]
+        set stubs {}
+        set slot 0
+        foreach name $tier {
+            set length [dict get $resistors $name length]
+            set count [dict get $resistors $name segments]
+            set params [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1]
+            set pad [pad_offset $length]
+
+            # segments and metal2 joins
+            for {set i 0} {$i < $count} {incr i} {
+                set x [expr {$x0 + ($slot + $i) * $resistor_pitch}]
+                place_cell rppd x${name}_$i $params $x $cy
+                if {$i > 0} {
+                    set join_y [expr {$i % 2 ? $cy - $pad : $cy + $pad}]
+                    hwire m2 $join_y [expr {$x - $resistor_pitch}] $x 0.36
+                }
+            }
+
+            # chain ends
+            set last_row [expr {$count % 2 ? "bottom" : "top"}]
+            foreach {index row} [list 0 top [expr {$count - 1}] $last_row] track [dict get $resistor_tracks $name] {
+                set position [expr {2 * ($slot + $index)}]
+                set lane [free_lane $position $row $used $stubs]
+                lappend used $lane
+                lappend stubs [list $row [expr {min($lane, $position)}] [expr {max($lane, $position)}]]
+                set pad_y [expr {$row eq "top" ? $cy + $pad : $cy - $pad}]
+                set lane_x [expr {$x0 + $lane * $half_pitch}]
+                resistor_end [expr {$x0 + ($slot + $index) * $resistor_pitch}] $pad_y $lane_x
+                lappend ends [list $track $lane_x $pad_y]
+            }
+            set slot [expr {$slot + $count + 1}]
+        }
+        set y [expr {$y - 2 * [pad_offset $longest] - 0.37 - $resistor_tier_gap}]
+    }
+    return $ends
+}
+
+# capacitor unit names
+proc capacitor_unit {name row column} {
+    return xc${name}_r${row}c$column
+}
+
+# same-net bridges
+proc capacitor_bridge {layer x1 y1 x2 y2 half} {
+    if {abs($y1 - $y2) < 0.001} {
+        rect $layer $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    } else {
+        rect $layer [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    }
+}
+
+# capacitor plate exits
+proc capacitor_exits {cx cy half plate direction} {
+    if {$direction eq "north"} {
+        set tab_x [expr {$cx - 6.0}]
+        set island_y [expr {$cy + $half + 1.3}]
+        rect m6 [expr {$tab_x - 0.9}] [expr {$cy + $plate - 1.0}] [expr {$tab_x + 0.9}] [expr {$island_y + 0.9}]
+        top_via $tab_x $island_y
+        rect m5 [expr {$tab_x - 0.7}] [expr {$island_y - 0.7}] [expr {$tab_x + 2.6}] [expr {$island_y + 0.7}]
+        set top [list [expr {$tab_x + 1.9}] $island_y]
+        set bottom_x [expr {$cx + 6.0}]
+        rect m5 [expr {$bottom_x - 0.5}] [expr {$cy + $half - 0.5}] [expr {$bottom_x + 0.5}] [expr {$island_y + 0.3}]
+        set bottom [list $bottom_x $island_y]
+    } else {
+        set tab_y [expr {$cy + 6.0}]
+        set island_x [expr {$cx - $half - 1.3}]
+        rect m6 [expr {$island_x - 0.9}] [expr {$tab_y - 0.9}] [expr {$cx - $plate + 1.0}] [expr {$tab_y + 0.9}]
+        top_via $island_x $tab_y
+        rect m5 [expr {$island_x - 0.7}] [expr {$tab_y - 0.7}] [expr {$island_x + 0.7}] [expr {$tab_y + 2.6}]
+        set top [list $island_x [expr {$tab_y + 1.9}]]
+        set bottom_y [expr {$cy - 6.0}]
+        set bottom_x [expr {$island_x - 1.0}]
+        rect m5 [expr {$bottom_x - 0.3}] [expr {$bottom_y - 0.5}] [expr {$cx - $half + 0.5}] [expr {$bottom_y + 0.5}]
+        set bottom [list $bottom_x $bottom_y]
+    }
+    via45 {*}$top
+    via45 {*}$bottom
+    concat $top $bottom
+}
+
+# capacitor grid
+proc draw_capacitors {grid x0 y_top} {
+    global capacitor_size capacitor_pitch capacitor_tracks
+    set half [expr {$capacitor_size / 2.0 + 0.6}]
+    set plate [expr {$capacitor_size / 2.0 - 0.2}]
+    set params [list w $capacitor_size l $capacitor_size m 1]
+
+    # units
+    set centres {}
+    set row 0
+    foreach names $grid {
+        set column 0
+        foreach name $names {
+            set cx [expr {$x0 + $half + $column * $capacitor_pitch}]
+            set cy [expr {$y_top - $half - $row * $capacitor_pitch}]
+            place_cell cap_cmim [capacitor_unit $name $row $column] $params $cx $cy
+            dict set centres $row,$column [list $name $cx $cy]
+            incr column
+        }
+        incr row
+    }
+
+    # bridges
+    dict for {key unit} $centres {
+        lassign [split $key ,] row column
+        lassign $unit name cx cy
+        foreach neighbour [list $row,[expr {$column + 1}] [expr {$row + 1}],$column] {
+            if {![dict exists $centres $neighbour]} {
+                continue
+            }
+            lassign [dict get $centres $neighbour] other ox oy
+            lassign [dict get $capacitor_tracks $name] top bottom
+            lassign [dict get $capacitor_tracks $other] other_top other_bottom
+            if {$top eq $other_top} {
+                capacitor_bridge m6 $cx $cy $ox $oy 2.0
+            }
+            if {$bottom eq $other_bottom} {
+                capacitor_bridge m5 $cx $cy $ox $oy 3.0
+            }
+        }
+    }
+
+    # exits
+    set exits {}
+    foreach name [dict keys $capacitor_tracks] {
+        set found ""
+        dict for {key unit} $centres {
+            lassign [split $key ,] row column
+            if {[lindex $unit 0] ne $name || $found ne ""} {
+                continue
+            }
+            if {$row == 0} {
+                set found [list north {*}[lrange $unit 1 2]]
+            } elseif {$column == 0} {
+                set found [list west {*}[lrange $unit 1 2]]
+            }
+        }
+        if {$found eq ""} {
+            error "capacitor $name has no unit on the grid's north row or west column"
+        }
+        lassign $found direction cx cy
+        lassign [capacitor_exits $cx $cy $half $plate $direction] top_x top_y bottom_x bottom_y
+        lassign [dict get $capacitor_tracks $name] top bottom
+        lappend exits [list $top $top_x $top_y] [list $bottom $bottom_x $bottom_y]
+    }
+    return $exits
+}
+
+proc port_label {name x y index} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c m3
+    port make $index
+}
+
+proc net_label {name x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c m3
+}
+
+# checks
+
+# Select the contact type, not the diffusion, since the diffusion's chunk at a side's midpoint
+# falls short even on a closed ring.
+proc side_state {contact x1 y1 x2 y2} {
+    set mx [snap [expr {($x1 + $x2) / 2.0}]]
+    set my [snap [expr {($y1 + $y2) / 2.0}]]
+    select clear
+    box values ${mx}um ${my}um ${mx}um ${my}um
+    select chunk $contact
+    if {[llength [lindex [what -list] 0]] == 0} {
+        select clear
+        return none
+    }
+    lassign [select bbox] fx1 fy1 fx2 fy2
+    select clear
+    if {$fx1 <= $x1 + 0.001 && $fy1 <= $y1 + 0.001 && $fx2 >= $x2 - 0.001 && $fy2 >= $y2 - 0.001} {
+        return whole
+    }
+    return short
+}
+
+# ring state
+proc ring_state {contact x1 y1 x2 y2} {
+    set states {}
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        lappend states [side_state $contact [expr {$a - 0.08}] [expr {$b - 0.08}] \
+            [expr {$c + 0.08}] [expr {$d + 0.08}]]
+    }
+    if {[lsearch -exact -not $states none] < 0} {
+        return missing
+    }
+    if {[lsearch -exact -not $states whole] >= 0} {
+        return open
+    }
+    return closed
+}
+
+# Check the selection with what -list, since select cell only prints a message for a missing instance.
+proc instance_centre_x {instance} {
+    select clear
+    box values 0um 0um 0um 0um
+    select cell $instance
+    set found 0
+    foreach use [lindex [what -list] 2] {
+        if {[lindex $use 0] eq $instance} {
+            set found 1
+        }
+    }
+    if {!$found} {
+        select clear
+        error "instance $instance not found"
+    }
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    expr {($x1 + $x2) / 2.0}
+}
+
+proc centroid_x {instances} {
+    set sum 0.0
+    foreach instance $instances {
+        set sum [expr {$sum + [instance_centre_x $instance]}]
+    }
+    expr {$sum / [llength $instances]}
+}

@@ -1,0 +1,64 @@
+# LNA layout parameters: device units, passives and pitches, all lengths in um
+
+# transistor units per half (w per finger)
+set devices {
+    m1  {w 3   l 0.30 nf 50}
+    m3  {w 3   l 0.30 nf 10}
+    m3r {w 1.5 l 0.30 nf 2}
+    m4  {w 3   l 0.13 nf 6}
+    m2  {w 3   l 0.18 nf 40}
+    mb  {w 1.5 l 0.18 nf 2}
+    m5  {w 4.5 l 0.42 nf 2}
+    m5r {w 3   l 0.42 nf 2}
+}
+set dummy_fingers 2
+
+# half rows, outer end first
+set nmos_half {m4 m1 m3 m3r}
+set pmos_half {mb m2 m5 m5r}
+
+# rows and guard rings
+set unit_gap 1.6
+set rail_width 1.0
+set rail_clearance 0.65
+set ring_end_margin 1.2
+set ring_side_margin 0.9
+set ring_rail_margin 1.0
+set well_margin 0.55
+
+# channel tracks, bottom up
+set track_pitch 0.8
+set track_width 0.3
+set track_margin 1.0
+set channel_tracks {in g4 vdd_n out_n y_n r_n y_p out_p r_p vb g2 g5}
+
+# metal4 straps at +-x
+set straps {y 16 out 8 r 3 vdd 28}
+set wire_width 0.3
+
+# rppd segments
+set resistor_width 0.5
+set resistor_pitch 1.4
+set resistor_tier_gap 1.5
+set resistors {
+    rf   {length 1  segments 1}
+    rb1  {length 20 segments 1}
+    rb2  {length 20 segments 10}
+    rb3  {length 20 segments 10}
+    rref {length 21 segments 8}
+}
+# strip tiers, top first
+set resistor_tiers {{rb2} {rb3} {rref rb1}}
+
+# cap_cmim grid, top row first
+set capacitor_size 30
+set capacitor_pitch 32.0
+set capacitor_grid {
+    {c3 c1 c2}
+    {c3 c1 c2}
+    {cb c1 c1}
+}
+
+# block clearances
+set block_gap 2.5
+set strip_gap 1.5
