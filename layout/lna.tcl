@@ -50,31 +50,33 @@ proc draw_guard_rings {} {
 }
 
 proc draw_rf {x y} {
-    global resistors resistor_width resistor_pitch resistor_tracks
+    global resistors resistor_width resistor_tracks rf_lane rf_wire_width
     set length [dict get $resistors rf length]
     place_cell rppd xrf [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1] $x $y
     lassign [dict get $resistor_tracks rf] top bottom
     set top_y [expr {$y + [pad_offset $length]}]
     set bottom_y [expr {$y - [pad_offset $length]}]
-    set lane [expr {$x - $resistor_pitch / 2.0}]
-    resistor_end $x $top_y $lane
-    track_land $top $lane $top_y
-    resistor_end $x $bottom_y $x
-    track_land $bottom $x $bottom_y
+    set lane [expr {$x - $rf_lane}]
+    resistor_end $x $top_y $lane $rf_wire_width
+    track_land $top $lane $top_y $rf_wire_width
+    resistor_end $x $bottom_y $x $rf_wire_width
+    track_land $bottom $x $bottom_y $rf_wire_width
 }
 
-proc track_start {track} {
-    expr {[lindex [dict get $::track_span $track] 0] + 0.1}
+# middle of a track's span
+proc track_middle {track} {
+    lassign [dict get $::track_span $track] x1 x2
+    expr {($x1 + $x2) / 2.0}
 }
 
 proc draw_labels {} {
     set index 1
     foreach {name track} {in in out out_n vdd vdd vss vss} {
-        port_label $name [track_start $track] [track_y $track] $index
+        port_label $name [track_middle $track] [track_y $track] $index
         incr index
     }
     foreach {name track} {y y_n g2 g2 g4 g4 g5 g5} {
-        net_label $name [track_start $track] [track_y $track]
+        net_label $name [track_middle $track] [track_y $track]
     }
 }
 
@@ -115,23 +117,24 @@ if {[catch {
 
     set nmos_y 0.0
     set vss_y [expr {$nmos_y - $nmos_half_y - $rail_clearance - $rail_width / 2.0}]
-    set nring_bottom [expr {$vss_y - $ring_rail_margin}]
+    set nring_bottom [expr {$vss_y - $rail_width / 2.0 - $ring_rail_margin}]
     set nring_top [expr {$nmos_y + $nmos_half_y + $ring_side_margin}]
 
+    # channel tracks by width
     set track_y [dict create vss $vss_y]
     set track_widths [dict create vss $rail_width]
-    set y [expr {$nring_top + $track_margin}]
-    foreach track $channel_tracks {
-        dict set track_y $track $y
-        dict set track_widths $track $track_width
-        set channel_top $y
-        set y [expr {$y + $track_pitch}]
+    set edge [expr {$nring_top + $track_margin}]
+    foreach {track width} $channel_tracks {
+        dict set track_y $track [expr {$edge + $width / 2.0}]
+        dict set track_widths $track $width
+        set channel_top [expr {$edge + $width}]
+        set edge [expr {$channel_top + $track_space}]
     }
 
     set pring_bottom [expr {$channel_top + $track_margin}]
     set pmos_y [expr {$pring_bottom + $ring_side_margin + $pmos_half_y}]
     set vdd_y [expr {$pmos_y + $pmos_half_y + $rail_clearance + $rail_width / 2.0}]
-    set pring_top [expr {$vdd_y + $ring_rail_margin}]
+    set pring_top [expr {$vdd_y + $rail_width / 2.0 + $ring_rail_margin}]
     dict set track_y vdd $vdd_y
     dict set track_widths vdd $rail_width
     set track_span [dict create]
@@ -167,15 +170,18 @@ if {[catch {
         [expr {$channel_top + $track_margin + 0.5 + [pad_offset [dict get $resistors rf length]]}]
 
     # straps between split tracks
-    foreach {net x} $straps {
+    foreach {net positions} $straps {
         set upper [expr {$net eq "vdd" ? "vdd" : "${net}_p"}]
-        foreach side {-1 1} {
-            track_strap ${net}_n $upper [expr {$axis + $side * $x}]
+        foreach x $positions {
+            foreach side {-1 1} {
+                track_strap ${net}_n $upper [expr {$axis + $side * $x}]
+            }
         }
     }
 
-    # tracks and labels
+    # tracks, vdd rail strap and labels
     draw_tracks
+    rail_strap vdd
     draw_labels
 
     # checks before the GDS

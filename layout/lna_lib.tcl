@@ -44,6 +44,34 @@ proc middle_pad {layer x y} {
     square $layer $x $y 0.4
 }
 
+# via offsets across a width
+proc via_offsets {width} {
+    set count [expr {max(1, int(floor(($width - 0.3) / $::via_pitch + 1e-6)) + 1)}]
+    set offsets {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend offsets [expr {($i - ($count - 1) / 2.0) * $::via_pitch}]
+    }
+    return $offsets
+}
+
+# via array over a rectangle
+proc via_array {via x y width height} {
+    foreach dx [via_offsets $width] {
+        foreach dy [via_offsets $height] {
+            $via [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+}
+
+# metal3 and metal4 patch with its via3 array
+proc via34_patch {x y width height} {
+    foreach layer {m3 m4} {
+        rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    }
+    via_array via34 $x $y $width $height
+}
+
 # TopVia1 to metal5
 proc top_via {x y} {
     square via5 $x $y 0.62
@@ -64,23 +92,46 @@ proc track_extend {track x} {
     }
 }
 
+proc track_width {track} {
+    dict get $::track_widths $track
+}
+
+# metal2 to a track across its width
 proc track_tap {track x} {
-    via23 $x [track_y $track]
+    set y [track_y $track]
+    set offsets [via_offsets [track_width $track]]
+    vwire m2 $x [expr {$y + [lindex $offsets 0]}] [expr {$y + [lindex $offsets end]}] 0.3
+    via_array via23 $x $y 0.3 [track_width $track]
     track_extend $track $x
 }
 
 # metal4 drop to a track
-proc track_land {track x y_from} {
+proc track_land {track x y_from {width ""}} {
+    if {$width eq ""} {
+        set width $::wire_width
+    }
     set y [track_y $track]
-    vwire m4 $x $y_from $y $::wire_width
-    via34 $x $y
+    vwire m4 $x $y_from $y $width
+    via34_patch $x $y $width [track_width $track]
     track_extend $track $x
 }
 
 proc track_strap {lower upper x} {
-    track_land $upper $x [track_y $lower]
-    via34 $x [track_y $lower]
+    track_land $upper $x [track_y $lower] $::strap_width
+    via34_patch $x [track_y $lower] $::strap_width [track_width $lower]
     track_extend $lower $x
+}
+
+# metal4 over a rail
+proc rail_strap {track} {
+    lassign [dict get $::track_span $track] x1 x2
+    set y [track_y $track]
+    set width [track_width $track]
+    hwire m4 $y $x1 $x2 $width
+    set count [expr {int(floor(($x2 - $x1) / $::rail_strap_pitch))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        via_array via34 [expr {$x1 + $i * ($x2 - $x1) / max($count, 1)}] $y 0.3 $width
+    }
 }
 
 proc draw_tracks {} {
@@ -88,8 +139,7 @@ proc draw_tracks {} {
     dict for {track span} $track_span {
         lassign $span x1 x2
         set width [dict get $track_widths $track]
-        set h [expr {$width / 2.0}]
-        hwire m3 [track_y $track] [expr {$x1 - $h}] [expr {$x2 + $h}] $width
+        hwire m3 [track_y $track] [expr {$x1 - $::track_end}] [expr {$x2 + $::track_end}] $width
     }
 }
 
@@ -215,12 +265,17 @@ proc guard_ring {diff contact x1 y1 x2 y2} {
     }
 }
 
-# ring to rail tap
+# ring to rail tap across the rail
 proc ring_tap {track x} {
     set y [track_y $track]
-    via12 $x $y
-    via23 $x $y
-    middle_pad m2 $x $y
+    set width [track_width $track]
+    set offsets [via_offsets $width]
+    set y1 [expr {$y + [lindex $offsets 0]}]
+    set y2 [expr {$y + [lindex $offsets end]}]
+    vwire m1 $x $y1 $y2 0.3
+    vwire m2 $x [expr {$y1 - 0.05}] [expr {$y2 + 0.05}] 0.4
+    via_array via12 $x $y 0.3 $width
+    via_array via23 $x $y 0.3 $width
     track_extend $track $x
 }
 
@@ -230,15 +285,15 @@ proc pad_offset {length} {
 }
 
 # resistor end to metal4
-proc resistor_end {pad_x y x} {
+proc resistor_end {pad_x y x {width 0.3}} {
     middle_pad m2 $pad_x $y
     via23 $pad_x $y
     if {abs($x - $pad_x) < 0.001} {
-        middle_pad m3 $x $y
+        square m3 $x $y [expr {max($width, 0.4)}]
     } else {
-        hwire m3 $y $pad_x $x
+        hwire m3 $y $pad_x $x $width
     }
-    via34 $x $y
+    via34_patch $x $y $width $width
 }
 
 # metal4 lane for a resistor end

@@ -19,22 +19,36 @@ set pmos_half {mb m2 m5 m5r}
 
 # rows and guard rings
 set unit_gap 1.6
-set rail_width 1.0
+set rail_width 3.0
 set rail_clearance 0.65
 set ring_end_margin 1.2
 set ring_side_margin 0.9
-set ring_rail_margin 1.0
+set ring_rail_margin 0.5
 set well_margin 0.55
 
-# channel tracks, bottom up
-set track_pitch 0.8
-set track_width 0.3
+# channel tracks, bottom up, with their widths
+set channel_tracks {
+    y_n 1.6  out_n 1.6  g4 0.6  r_n 0.4  vdd_n 1.2  in 1.2
+    g2 0.6  g5 0.4  vb 0.4  r_p 0.4  out_p 1.6  y_p 1.6
+}
+set track_space 0.5
 set track_margin 1.0
-set channel_tracks {in g4 vdd_n out_n y_n r_n y_p out_p r_p vb g2 g5}
+set track_end 0.3
+
+# vias on a pitch across wide metal
+set via_pitch 0.6
 
 # metal4 straps at +-x
-set straps {y 16 out 8 r 3 vdd 28}
+set straps {y {5 23} out {8 18.5} r {1.5} vdd {28}}
+set strap_width 0.8
 set wire_width 0.3
+
+# metal4 over the vdd rail
+set rail_strap_pitch 1.2
+
+# rf ends: metal4 width and lane offset
+set rf_wire_width 1.0
+set rf_lane 1.5
 
 # rppd segments
 set resistor_width 0.5

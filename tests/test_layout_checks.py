@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
+CASES = ROOT / "tests" / "cases"
 
 
 def magic_command():
@@ -17,7 +18,7 @@ def magic_command():
 def draw(folder, patch=None):
     shutil.copytree(ROOT / "layout", folder / "layout")
     if patch:
-        applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / patch)], cwd=folder,
+        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder,
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -37,7 +38,19 @@ def test_clean_script_writes_the_gds(tmp_path):
     ("m5_off_axis.patch", "M3 and M5 centroids differ"),
 ])
 def test_planted_fault_stops_the_script(tmp_path, patch, message):
-    run = draw(tmp_path, patch)
+    run = draw(tmp_path, FAULTS / patch)
     assert run.returncode != 0
     assert message in run.stdout + run.stderr
     assert not (tmp_path / "build/lna/lna.gds").exists()
+
+
+@pytest.mark.parametrize("patch, passes", [
+    # M3's finger pitch is 0.68 um; the PMOS row moves by 0.9 and by 1.1 pitches
+    ("pmos_row_shift_0p61.patch", True),
+    ("pmos_row_shift_0p75.patch", False),
+])
+def test_centroid_limit_is_one_finger_pitch(tmp_path, patch, passes):
+    run = draw(tmp_path, CASES / patch)
+    assert (run.returncode == 0) == passes, run.stdout[-2000:] + run.stderr[-2000:]
+    if not passes:
+        assert "M3 and M5 centroids differ" in run.stdout + run.stderr

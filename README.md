@@ -3,7 +3,7 @@
 lomnas is a gm/ID sizing tool for sub-milliwatt, inductorless noise-cancelling LNAs on IHP SG13G2,
 together with the blocks it sizes. Each block is drawn in xschem, laid out whole by a Magic Tcl
 script and signed off. The LNA is the front end of a room-temperature reflectometry test receiver
-for spin-qubit readout, and an SPDT switch behind it steers its output. Everything is verified at
+for spin-qubit readout, and an SPDT switch behind it steers its output. Everything is simulated at
 the kit's own temperatures (0 to 70 C); no cryogenic claim is made.
 
 The first block is the hand-sized LNA (doc/hand_sizing.rst). The sizing tool itself, its gm/ID
