@@ -29,8 +29,8 @@ First review
      - Iref = (VDD - VSG,B)/RREF rises about 25 % at ff_hot with rppd bcs, so 600 uA at tt is
        over 700 uA there.
      - high
-     - The v0 block is held at 539 uA at tt; its supply current at ff_hot is 678 uA on the
-       schematic.
+     - The v0 block is held near 550 uA at tt; its supply current at ff_hot is 677 uA on the
+       extracted layout.
      - The dc bench at all six corners in signoff (supply_current).
    * - 3
      - RB2's noise at M5's gate is not cancelled; 20 kOhm with 1 pF adds 0.6 to F.
@@ -67,14 +67,16 @@ First review
    * - 8
      - Rin follows equation (2), (RF + ro)/(1 + gm12 ro); S11 is near -9.4 dB at ss_hot.
      - high
-     - v0 was sized with ro in Rin (doc/hand_sizing.rst). It still misses at ss_hot; the row is
-       on signoff/pending with its value.
+     - v0 was sized with ro in Rin (doc/hand_sizing.rst). It still misses: -8.45 dB at ss_hot on
+       the schematic and -6.87 dB extracted; the row is on signoff/pending with its value.
      - The ac bench at six corners (input_match).
    * - 9
      - Cout is about 0.385 pF, so the 700 MHz pole needs Gout of 1.7 mS; at ss_hot the
        bandwidth was 560 MHz.
      - high
-     - v0 gives M4 103 uA in 36 um to hold Gout at the slow corners, at the cost of gain.
+     - v0 gives M4 103 uA in 36 um to hold Gout at the slow corners, at the cost of gain. The
+       schematic meets the row (782 MHz at ss_cold), but the wiring capacitance at y brings the
+       extracted block to 522 MHz (doc/layout.rst); the row is on signoff/pending.
      - The ac bench at six corners (bandwidth) and bandwidth_mismatch at tt and ss_hot.
    * - 10
      - C1 against M2's Miller-multiplied gate capacitance needs 23 pF for a 5 % loss.

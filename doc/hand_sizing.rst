@@ -88,21 +88,29 @@ the saturation margin, and misses S11 and gain at the slow corners. The noise fi
 widely, as expected, because cancellation asks (gm3 + gm5)/gm4 = 1 + RF/RS, about 14, and this
 point has 1.4.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-From ``signoff run signoff/lna.toml --only spec`` on the schematic (worst corner given):
+The extracted column is from ``signoff run signoff/lna.toml``, the whole sign-off on the
+extracted layout. The schematic column is from ``signoff sim signoff/lna.toml BENCH --corner
+CORNER --schematic`` for the dc, ac and noise benches at all six corners. The worst corner is
+given.
 
-=================  ===========  ===========  ==========
-Row                Limit        Worst        Corner
-=================  ===========  ===========  ==========
-supply_current     <= 700 uA    677.6 uA     ff_hot
-noise_figure       <= 4.0 dB    6.86 dB      ss_hot
-input_match        <= -10 dB    -8.19 dB     ss_hot
-gain               >= 16 dB     13.98 dB     ss_hot
-bandwidth          >= 700 MHz   757.7 MHz    ss_cold
-follower_share     >= 0.3       0.834        sf
-saturation_margin  >= 50 mV     119 mV       ff_hot
-=================  ===========  ===========  ==========
+==================  ============  ===================  ===================
+Row                 Limit         Schematic            Extracted layout
+==================  ============  ===================  ===================
+supply_current      <= 700 uA     686.7 uA, ff_hot     677.3 uA, ff_hot
+noise_figure        <= 4.0 dB     6.69 dB, ss_hot      7.52 dB, ss_hot
+input_match         <= -10 dB     -8.45 dB, ss_hot     -6.87 dB, ss_hot
+gain                >= 16 dB      14.17 dB, ss_hot     13.62 dB, ss_hot
+bandwidth           >= 700 MHz    782.1 MHz, ss_cold   522.1 MHz, ss_cold
+area                <= 20000 um2                       15604 um2
+follower_share      >= 0.3        0.862, ff_hot        0.862, ff_hot
+saturation_margin   >= 50 mV      119.9 mV, ff_hot     119.2 mV, ff_hot
+==================  ============  ===================  ===================
 
-The extracted results are in the closing section of this page once the layout is signed off.
+Under 30 fixed-seed mismatch samples at tt and ss_hot (mean less three sigma, extracted), I4/I3
+is 0.842 at worst, the bandwidth 506 MHz and the gain 13.16 dB.
+
+The layout costs most in bandwidth and S11; doc/layout.rst gives where the wiring capacitance
+sits. The rows that miss stand on signoff/pending with these values.

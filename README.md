@@ -42,5 +42,11 @@ everything that failed is on signoff/pending, with its reason.
 | layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl |
 | benches/ | ngspice decks dc.sp, ac.sp, noise.sp and the dc driver dc.py |
 | signoff/ | the locked limits, lna.toml and pending |
-| doc/ | hand sizing and the design review |
+| doc/ | hand sizing, layout and the design review |
 | tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted test bugs |
+
+## Results
+
+The hand-sized block meets the supply current, the area, the follower share and the saturation
+margin on the extracted layout at every corner, and misses the noise figure, S11, gain and
+bandwidth; doc/hand_sizing.rst has the figures and signoff/pending the open rows.
