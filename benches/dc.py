@@ -4,6 +4,7 @@ the two figures that need single devices: the follower share I4/I3 and the small
 margin VDS - VDSsat. Extraction renumbers the devices, so M3 and M4 are found by the nets on their
 terminals, and every conducting transistor is held to its margin."""
 
+import math
 import os
 import re
 import subprocess
@@ -66,6 +67,17 @@ def read_devices(netlist_text, cell="lna"):
     return devices
 
 
+def number(text, name):
+    """A finite value, since ngspice prints nan or inf for a failed evaluation."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"unreadable value for {name}: {text}")
+    if not math.isfinite(value):
+        raise BenchError(f"unreadable value for {name}: {text}")
+    return value
+
+
 def vector(device, quantity):
     inner = "n" + device["model"]
     return f"@n.{DUT}.{device['name']}.{inner}[{quantity}]"
@@ -83,10 +95,7 @@ def read_values(output, devices):
             match = re.search(re.escape(name) + r"\s*=\s*(\S+)", output, re.I)
             if not match:
                 raise BenchError(f"no value for {name} in the ngspice output")
-            try:
-                values[(device["name"], quantity)] = float(match.group(1))
-            except ValueError:
-                raise BenchError(f"unreadable value for {name}: {match.group(1)}")
+            values[(device["name"], quantity)] = number(match.group(1), name)
     return values
 
 
@@ -152,7 +161,7 @@ def main():
             match = re.search(rf"^{name} = (\S+)", run.stdout, re.M)
             if not match:
                 raise BenchError(f"dc.sp printed no {name}")
-            print(f"{name} = {float(match.group(1)):.6g}")
+            print(f"{name} = {number(match.group(1), name):.6g}")
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"dc.py: {error}", file=sys.stderr)
         return 1

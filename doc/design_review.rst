@@ -5,7 +5,9 @@ The plan of the LNA went through two reviews before the first block was built: o
 reviewers who worked the plan by hand and with small simulations, and a second, by reading only,
 of the plan and the specification. This table keeps each finding with its fix and with the test
 or run that covers it in the project as it stands. A finding whose covering part is not built
-yet says so, and the part stands on signoff/pending.
+yet says so, and the part stands on signoff/pending. The measured figures quoted here are from
+the runs named in the Results section of doc/hand_sizing.rst: ``signoff run signoff/lna.toml``
+on the extracted layout, and ``signoff sim ... --schematic`` for the schematic.
 
 First review
 ------------

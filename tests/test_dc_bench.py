@@ -90,6 +90,8 @@ def test_a_missing_follower_fails():
 @pytest.mark.parametrize("output, message", [
     ("", "no value"),
     ("@n.xdut.xa.nsg13_lv_nmos[ids] = nan(x)\n", "unreadable"),
+    ("@n.xdut.xa.nsg13_lv_nmos[ids] = nan\n@n.xdut.xa.nsg13_lv_nmos[vds] = 0.5\n"
+     "@n.xdut.xa.nsg13_lv_nmos[vdss] = 0.1\n", "unreadable"),
 ])
 def test_unparsed_output_fails(output, message):
     devices = dc.read_devices(NETLIST)[:1]
