@@ -1,4 +1,4 @@
-# lomnas: the LNA's views from source, the tests and sign-off
+# lomnas: the package, the gm/ID tables, the LNA's views from source, the tests and sign-off
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 PYTHON ?= python3
@@ -6,9 +6,20 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 BUILD = build/lna
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all views netlist layout test pytest signoff clean kit
+.PHONY: all install tables plots views netlist layout test pytest signoff clean kit
 
-all: views
+all: tables views
+
+install:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-deps -e .
+
+# gm/ID tables of every corner, and the charts of doc/ drawn from them
+tables: install | kit
+	$(PYTHON) -m lomnas tables
+
+plots: install
+	$(PYTHON) -m lomnas plots
 
 views: netlist layout
 
@@ -32,15 +43,14 @@ $(BUILD)/lna.gds: layout/lna.tcl layout/lna_lib.tcl layout/lna_params.tcl layout
 	$${PYTHON_EXE:-python3} layout/add_extblock.py $@ $@ lna || { rm -f $@; exit 1; }
 
 test: kit
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	rm -rf $(BUILD)
-	$(MAKE) views
-	$(PYTHON) -m pytest -q tests
+	rm -rf $(BUILD) build/tables
+	$(MAKE) tables views
+	$(PYTHON) -m pytest -q -rx tests
 	@echo "signoff/pending:" && cat signoff/pending
 	signoff run signoff/lna.toml
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 signoff: views
 	signoff run signoff/lna.toml

@@ -1,0 +1,5 @@
+import sys
+
+from lomnas.cli import main
+
+sys.exit(main())

@@ -1,0 +1,169 @@
+"""The tt excerpts of tests/cases against second simulations of one device and against theory."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lomnas import kit
+from lomnas.tables import BOLTZMANN, COLUMNS
+
+CASES = Path(__file__).resolve().parent / "cases"
+BIAS = {"L": 0.13, "VGS": 0.6, "VDS": 0.6, "VSB": 0.3}
+THERMAL_VOLTAGE = BOLTZMANN * 300.15 / 1.602176634e-19
+
+
+def excerpt(model):
+    lines = (CASES / f"{model}_tt_excerpt.csv").read_text().splitlines()
+    assert lines[2] == ",".join(COLUMNS)
+    data = np.array([[float(x) for x in line.split(",")] for line in lines[3:]])
+    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+
+
+def row(table, **bias):
+    match = np.ones(len(table["L"]), dtype=bool)
+    for name, value in bias.items():
+        match &= np.isclose(table[name], value)
+    assert match.sum() == 1, f"{match.sum()} rows at {bias}"
+    return {name: values[match][0] for name, values in table.items()}
+
+
+def simulate(deck, folder):
+    root = kit.kit_root()
+    text = deck.replace("MODELS", str(kit.ngspice_dir(root) / "models"))
+    (folder / "device.sp").write_text(text)
+    kit.write_spiceinit(folder, root)
+    run = subprocess.run(["ngspice", "-b", "device.sp"], cwd=folder, capture_output=True,
+                         text=True, timeout=300, env={"SPICE_USERINIT_DIR": str(folder),
+                                                      "PATH": "/usr/bin:/bin:/usr/local/bin"})
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
+
+
+def device_lines(model, bias):
+    sign = 1 if model.endswith("nmos") else -1
+    return (f"vg g 0 dc {sign * bias['VGS']} ac 0\n"
+            f"vd d 0 dc {sign * bias['VDS']} ac 0\n"
+            f"vb b 0 {-sign * bias['VSB']}\n"
+            f"xm d g 0 b {model} w=12u l={bias['L']}u ng=4\n")
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_table_entry_against_a_direct_operating_point(model, tmp_path):
+    entry = row(excerpt(model), **BIAS)
+    op = f"@n.xm.n{model}"
+    deck = (f"direct operating point\n.lib MODELS/cornerMOSlv.lib mos_tt\n.temp 27\n"
+            f"{device_lines(model, BIAS)}"
+            ".control\nop\n"
+            f"let idrain = abs(i(vd))\nlet gm = {op}[gm]\nlet gds = {op}[gds]\n"
+            f"let vdsat = {op}[vdss]\nlet sid = {op}[sid]\n"
+            "print idrain gm gds vdsat sid\n"
+            "alter vg ac = 1\nac lin 1 1e6 1e6\n"
+            "let cgg = abs(imag(i(vg))) / (2 * pi * 1e6)\nprint cgg\n"
+            "alter vg ac = 0\nalter vd ac = 1\nac lin 1 1e6 1e6\n"
+            "let cgd = abs(imag(i(vg))) / (2 * pi * 1e6)\n"
+            "let cdb = abs(imag(i(vb))) / (2 * pi * 1e6)\nprint cgd cdb\n"
+            ".endc\n.end\n")
+    found = simulate(deck, tmp_path)
+
+    width = 12e-6
+    direct = {
+        "ID/W": found["idrain"] / width,
+        "gm/ID": found["gm"] / found["idrain"],
+        "gm/gds": found["gm"] / found["gds"],
+        "fT": found["gm"] / (2 * math.pi * found["cgg"]),
+        "Cgg/W": found["cgg"] / width * 1e9,
+        "Cgd/W": found["cgd"] / width * 1e9,
+        "Cdb/W": found["cdb"] / width * 1e9,
+        "VDSsat": found["vdsat"],
+        "gamma": found["sid"] / (4 * BOLTZMANN * 300.15 * found["gm"]),
+    }
+    for name, value in direct.items():
+        assert entry[name] == pytest.approx(value, rel=0.01), name
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_gamma_against_a_noise_analysis(model, tmp_path):
+    # Gate resistance and flicker noise add about 2.5 % to the drain noise at 3.16 GHz.
+    entry = row(excerpt(model), **BIAS)
+    deck = (f"drain current noise\n.lib MODELS/cornerMOSlv.lib mos_tt\n.temp 27\n"
+            + device_lines(model, BIAS).replace("xm d ", "xm dm ")
+            + "vm dm d 0\nh1 out 0 vm 1\n"
+            ".control\nop\nlet gm = @n.xm.n" + model + "[gm]\nprint gm\n"
+            "noise v(out) vg dec 2 1e9 1e10\nsetplot noise1\n"
+            "let sid = onoise_spectrum[1]^2\nprint sid\n.endc\n.end\n")
+    found = simulate(deck, tmp_path)
+    gamma = found["sid"] / (4 * BOLTZMANN * 300.15 * found["gm"])
+    assert entry["gamma"] == pytest.approx(gamma, rel=0.05)
+
+
+def unity_current_gain(model, bias, folder):
+    sign = 1 if model.endswith("nmos") else -1
+    deck = (f"unity current gain\n.lib MODELS/cornerMOSlv.lib mos_tt\n.temp 27\n"
+            f"vg gb 0 {sign * bias['VGS']}\nlg gb g 1\nig 0 g dc 0 ac 1\n"
+            + device_lines(model, bias).replace("vg g 0", "* vg g 0")
+            + ".control\nac dec 200 1e8 1e12\nlet gain = mag(i(vd))\n"
+            "meas ac crossing when gain=1\n.endc\n.end\n")
+    return simulate(deck, folder)["crossing"]
+
+
+def test_ft_against_unity_current_gain_shortest_length_pmos(tmp_path):
+    entry = row(excerpt("sg13_lv_pmos"), **BIAS)
+    crossing = unity_current_gain("sg13_lv_pmos", BIAS, tmp_path)
+    assert entry["fT"] == pytest.approx(crossing, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at L = 0.13 um the capacitive part of the"
+                   " drain current (overlap and intrinsic transcapacitance) lifts the unity current"
+                   " gain 11.7 % above gm/(2 pi Cgg)")
+def test_ft_against_unity_current_gain_shortest_length_nmos(tmp_path):
+    entry = row(excerpt("sg13_lv_nmos"), **BIAS)
+    crossing = unity_current_gain("sg13_lv_nmos", BIAS, tmp_path)
+    assert entry["fT"] == pytest.approx(crossing, rel=0.10)
+
+
+def weak_inversion(model):
+    table = excerpt(model)
+    chosen = np.isclose(table["VDS"], 0.6) & np.isclose(table["VSB"], 0)
+    vgs, current, gamma = (table[name][chosen] for name in ("VGS", "ID/W", "gamma"))
+    slope = np.diff(np.log(current)) / np.diff(vgs)
+    middle = (gamma[:-1] + gamma[1:]) / 2
+    span = (vgs[:-1] >= 0.06) & (vgs[1:] <= 0.24)
+    return 1 / (slope[span] * THERMAL_VOLTAGE), middle[span]
+
+
+def test_gamma_is_half_the_slope_factor_in_weak_inversion_nmos():
+    n, gamma = weak_inversion("sg13_lv_nmos")
+    assert np.all(np.abs(gamma / (n / 2) - 1) <= 0.20), gamma / (n / 2)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the kit's pmos model sets the thermal noise"
+                   " coefficient FNT = 1.85, and the table gives the model's own Sid, about 1.6"
+                   " times n/2 in weak inversion")
+def test_gamma_is_half_the_slope_factor_in_weak_inversion_pmos():
+    n, gamma = weak_inversion("sg13_lv_pmos")
+    assert np.all(np.abs(gamma / (n / 2) - 1) <= 0.20), gamma / (n / 2)
+
+
+def strong_inversion(model):
+    table = excerpt(model)
+    chosen = (np.isclose(table["VDS"], 0.6) & np.isclose(table["VSB"], 0)
+              & (table["gm/ID"] >= 5) & (table["gm/ID"] <= 10))
+    assert chosen.sum() >= 3
+    return table["gamma"][chosen]
+
+
+def test_gamma_in_strong_inversion_nmos():
+    gamma = strong_inversion("sg13_lv_nmos")
+    assert np.all((gamma >= 0.6) & (gamma <= 1.5)), gamma
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with the pmos model's FNT = 1.85, gamma"
+                   " reaches 1.58 at gm/ID = 5")
+def test_gamma_in_strong_inversion_pmos():
+    gamma = strong_inversion("sg13_lv_pmos")
+    assert np.all((gamma >= 0.6) & (gamma <= 1.5)), gamma

@@ -6,25 +6,42 @@ script and signed off. The LNA is the front end of a room-temperature reflectome
 for spin-qubit readout, and an SPDT switch behind it steers its output. Everything is simulated at
 the kit's own temperatures (0 to 70 C); no cryogenic claim is made.
 
-The first block is the hand-sized LNA (doc/hand_sizing.rst). The sizing tool itself, its gm/ID
-tables and the switch come next; signoff/pending lists every part of the specification that is
-not built or not met yet.
+The first block is the hand-sized LNA (doc/hand_sizing.rst). The tool's gm/ID tables and their
+lookup are built (doc/tables.rst); the sizer itself and the switch come next. signoff/pending
+lists every part of the specification that is not built or not met yet.
 
 ## Set-up and use
 
 Two commands do everything on a machine with the tools below:
 
-    make          # builds every view of the LNA from source into build/lna/
-    make test     # installs the Python packages, rebuilds the views, runs pytest and sign-off
+    make          # installs lomnas, builds the gm/ID tables and every view of the LNA into build/
+    make test     # rebuilds all of that from scratch, runs pytest and sign-off
 
-`make test` prints signoff/pending and then runs `signoff run signoff/lna.toml` whole. CI
-(.ci/run) installs what it uses and runs `make test`.
+`make test` prints signoff/pending and then runs `signoff run signoff/lna.toml` whole. pytest runs
+with `-rx`, so the listed misses (test cases that fail and stay in, marked xfail with their
+reason) are printed too. CI (.ci/run) installs what it uses and runs `make test`.
+
+## The lomnas package
+
+lomnas is a Python 3.11 package (pyproject.toml) with one command, `lomnas` (also `python3 -m
+lomnas`):
+
+| Command | Does |
+|---|---|
+| `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
+| `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ |
+
+lomnas.lookup reads a table and interpolates it by (L, gm/ID, VDS, VSB) or (L, VGS, VDS, VSB),
+never outside its grid. It depends on numpy, scipy, pandas, spicelib, jinja2, scikit-rf and
+matplotlib, all served by PyPI at the versions pinned in requirements.txt, so none is replaced;
+pytest runs the tests. `make install` installs them and the package.
 
 ## Tools the project needs
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 | benches and tests |
+| ngspice 45 | the gm/ID tables, benches and tests |
+| Python 3.11 with pip | lomnas and its tests |
 | xschem | the schematic and its netlist, the LVS reference |
 | Magic 8.3 | the layout script, and signoff's extraction |
 | KLayout | signoff's DRC with the kit's deck |
@@ -40,10 +57,11 @@ everything that failed is on signoff/pending, with its reason.
 |---|---|
 | design/lna/ | the schematic lna.sch and its symbol lna.sym |
 | layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl |
+| lomnas/ | the Python package: kit and corners, table builder and its deck template, lookup, plots |
 | benches/ | ngspice decks dc.sp, ac.sp, noise.sp and the dc driver dc.py |
 | signoff/ | the locked limits, lna.toml and pending |
-| doc/ | hand sizing, layout and the design review |
-| tests/ | pytest; tests/cases holds inputs written here, tests/faults the planted test bugs |
+| doc/ | hand sizing, layout, the gm/ID tables with their charts, and the design review |
+| tests/ | pytest; tests/cases holds inputs written here (among them the table excerpts and the stand-in ngspice scripts), tests/faults the planted test bugs |
 
 ## Results
 
