@@ -40,9 +40,12 @@ def ngspice_dir(root):
 def identity(root):
     models = ngspice_dir(root) / "models"
     digest = hashlib.sha256()
-    for name in MODEL_FILES:
-        digest.update((models / name).read_bytes())
-    header = (models / MOS_LIBRARY).read_text(errors="replace")[:2000]
+    try:
+        for name in MODEL_FILES:
+            digest.update((models / name).read_bytes())
+        header = (models / MOS_LIBRARY).read_text(errors="replace")[:2000]
+    except OSError as error:
+        raise KitError(f"cannot read the MOS models of {Path(root).name}: {error}") from None
     match = re.search(r"Revision:\s*(\S+)", header)
     revision = match.group(1) if match else "unknown"
     return f"{Path(root).name} (MOS models revision {revision}, sha256 {digest.hexdigest()[:12]})"

@@ -59,6 +59,7 @@ def test_vgs_grid_must_be_whole_steps():
     ("error.sh", "corner tt: Error: unknown subckt"),
     ("short_sweep.sh", "corner tt, sweep 0 (VDS 0.6 V, VSB 0.0 V): 11 of 15 VGS points"),
     ("lost_raw.sh", "corner tt, sweep 1 (VDS 0.6 V, VSB 0.75 V): no raw file"),
+    ("error_line.sh", "corner tt: Error: timestep too small"),
 ])
 def test_failed_sweep_names_corner_and_reason_and_writes_nothing(fake, reason, tmp_path):
     with pytest.raises(tables.TableBuildError) as error:
@@ -66,6 +67,20 @@ def test_failed_sweep_names_corner_and_reason_and_writes_nothing(fake, reason, t
                      ngspice=str(CASES / "ngspice" / fake))
     assert reason in str(error.value)
     assert not list(tmp_path.glob("*.csv"))
+
+
+def test_non_finite_value_stops_the_build(tmp_path, monkeypatch):
+    derive = tables.derive
+
+    def with_a_zero_current(values, grid, temp):
+        values = dict(values, ids=values["ids"].copy())
+        values["ids"][3] = 0.0
+        return derive(values, grid, temp)
+
+    monkeypatch.setattr(tables, "derive", with_a_zero_current)
+    with pytest.raises(tables.TableBuildError, match="L = 0.13 um gives a non-finite gm/ID"):
+        tables.build([corner("tt")], tmp_path, grid=GRID, jobs=1)
+    assert not list(tmp_path.rglob("*.csv"))
 
 
 def test_one_failed_corner_stops_every_table(tmp_path):
@@ -103,3 +118,9 @@ def test_command_line_entry_point(tmp_path):
     run = subprocess.run(["lomnas", "tables", "--limits", str(LIMITS), "--corner", "nokit",
                           "--out", str(tmp_path)], capture_output=True, text=True, timeout=120)
     assert run.returncode == 1 and "lomnas tables: corner nokit" in run.stderr
+
+
+def test_kit_without_models_fails(tmp_path):
+    (tmp_path / "nokit" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    with pytest.raises(kit.KitError, match="cannot read the MOS models of nokit"):
+        kit.identity(tmp_path / "nokit")
