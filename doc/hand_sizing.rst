@@ -49,7 +49,7 @@ falls by about 20 % and RF rises by 10 %, so S11 misses there.
 Gain and bandwidth
 ------------------
 
-With Av = vY/vX = -(gm12 RF - 1) ro/(ro + RF) the gain from the input pin is about
+With Av = vY/vX = -(gm12 RF - 1) ro/(ro + RF) the gain from the input pin is about::
 
     (gm4 |Av| + gm3 + gm5) / Gout,   Gout = gm4 + gmb4 + gds3 + gds4 + gds5.
 
@@ -70,7 +70,7 @@ and the real part of the gate node's impedance, 1/(w^2 C^2 RB), must stay under 
 
 RB2 and RB3 are 200 um of rppd at w = 0.5 um (about 102 kOhm, 3.4 ohm). RB1 feeds M2, whose
 noise is cancelled, and is 20 um (10 kOhm). C1 is sized against M2's gate capacitance with its
-Miller term (Cgd2 is multiplied by about 1 + |Av|, 7): four units (5.4 pF) leave g2 at 86 % of
+Miller term (Cgd2 is multiplied by about 1 + ``|Av|``, 7): four units (5.4 pF) leave g2 at 86 % of
 vX at 100 MHz, and two units leave g5 at 96 % (hand_sizing_coupling.sp).
 30 um is the largest MIM that Magic's generator draws, so every capacitor is built of such
 units.

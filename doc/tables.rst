@@ -96,24 +96,24 @@ Three runs of ``taskset -c 0,1 /usr/bin/time -v python3 -m lomnas tables`` at co
 19.6, 21.5 and 18.8 s, so the median is 19.6 s on two cores. Each run started 6 ngspice processes,
 one per corner, two at a time, and gave the same 12 tables byte for byte (49.5 MB on disk). The
 peak resident memory was 100 MB in lomnas itself. One corner's deck run alone under
-``/usr/bin/time -v ngspice -b tables.sp`` (ss_cold) took 3.9 s and 17 MB, so two corners at a time
-stay below 140 MB in all.
+``/usr/bin/time -v ngspice -b tables.sp`` (ss_cold) took 3.9 s and 17 MB, so with two corners at
+a time the whole command needs about 135 MB (100 + 2 x 17 MB, added up, not measured at once).
 
-Some design points at tt, |VDS| = 0.6 V and VSB = 0, looked up in the tables of the first of those
-runs:
+Some design points at tt, VDS = 0.6 V and VSB = 0 (magnitudes for the pmos), looked up in the
+tables of the first of those runs:
 
-==============  ====  =====  ======  =======  ======  =====
-Device          L     gm/ID  ID/W    fT       gm/gds  gamma
-==============  ====  =====  ======  =======  ======  =====
-sg13_lv_nmos    0.13  10     22.4    27.2 GHz   18.1  0.81
-sg13_lv_nmos    0.13  15     5.82    11.7 GHz   16.4  0.82
-sg13_lv_nmos    0.35  15     4.15    4.11 GHz   23.3  0.81
-sg13_lv_nmos    1.0   15     1.77    0.68 GHz   32.6  0.78
-sg13_lv_pmos    0.13  10     10.3    13.4 GHz   16.7  1.39
-sg13_lv_pmos    0.13  15     3.46    7.10 GHz   19.3  1.29
-sg13_lv_pmos    0.35  15     1.29    1.12 GHz   86.8  1.35
-sg13_lv_pmos    1.0   15     0.49    0.16 GHz   199   1.37
-==============  ====  =====  ======  =======  ======  =====
+==============  ======  =====  =======  ========  ======  =====
+Device          L (um)  gm/ID  ID/W     fT (GHz)  gm/gds  gamma
+==============  ======  =====  =======  ========  ======  =====
+sg13_lv_nmos    0.13    10     22.4     27.2      18.1    0.81
+sg13_lv_nmos    0.13    15     5.82     11.7      16.4    0.82
+sg13_lv_nmos    0.35    15     4.15     4.11      23.3    0.81
+sg13_lv_nmos    1.0     15     1.77     0.68      32.6    0.78
+sg13_lv_pmos    0.13    10     10.3     13.4      16.7    1.39
+sg13_lv_pmos    0.13    15     3.46     7.10      19.3    1.29
+sg13_lv_pmos    0.35    15     1.29     1.12      86.8    1.35
+sg13_lv_pmos    1.0     15     0.49     0.16      199     1.37
+==============  ======  =====  =======  ========  ======  =====
 
 The pmos gamma is high because the kit's pmos model sets the thermal-noise coefficient FNT to 1.85
 (read from the operating point of the model at tt), against 1 for the nmos. This matters for the
@@ -127,24 +127,30 @@ Checks against second simulations
 
 The tests compare the tables with separate ngspice runs of one device and with theory:
 
-==========================================  ===========  =====================================
-Comparison                                  Tolerance    Result
-==========================================  ===========  =====================================
-every column at one bias (L 0.13 um,        1 %          met, nmos and pmos
-VGS 0.6, VDS 0.6, VSB 0.3 V) against an
-operating point, capacitances from ac
-gate and drain currents at 1 MHz
-gamma against a noise analysis at 3.16 GHz  5 %          met, nmos and pmos
-fT against the frequency of unity current   10 %         met at L 0.5 um (nmos and pmos) and at
-gain in an ac run                                        L 0.13 um for the pmos; missed at
-                                                         L 0.13 um for the nmos (listed miss)
-gamma in weak inversion against n/2 from    20 %         met for the nmos (about 14 % low);
-the table's own subthreshold slope                       missed for the pmos, about 1.6 n/2
-                                                         (listed miss)
-gamma in strong inversion (gm/ID 5 to 10)   0.6 to 1.5   met for the nmos (0.79 to 0.84);
-                                                         missed for the pmos, up to 1.58
-                                                         (listed miss)
-==========================================  ===========  =====================================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 12 38
+
+   * - Comparison
+     - Tolerance
+     - Result
+   * - every column at one bias (L 0.13 um, VGS 0.6, VDS 0.6, VSB 0.3 V) against an operating
+       point, the capacitances from ac gate and drain currents at 1 MHz
+     - 1 %
+     - met, nmos and pmos
+   * - gamma against a noise analysis at 3.16 GHz
+     - 5 %
+     - met, nmos and pmos
+   * - fT against the frequency of unity current gain in an ac run
+     - 10 %
+     - met at L 0.5 um (nmos and pmos) and at L 0.13 um for the pmos; missed at L 0.13 um for
+       the nmos (listed miss)
+   * - gamma in weak inversion against n/2 from the table's own subthreshold slope
+     - 20 %
+     - met for the nmos (about 14 % low); missed for the pmos, about 1.6 n/2 (listed miss)
+   * - gamma in strong inversion (gm/ID 5 to 10)
+     - 0.6 to 1.5
+     - met for the nmos (0.79 to 0.84); missed for the pmos, up to 1.58 (listed miss)
 
 The fT miss is not an error in the table. The current gain of a device with its drain at ac ground
 is (gm - jw Cdg)/(jw Cgg), and the capacitive part of the drain current (overlap and intrinsic

@@ -58,9 +58,16 @@ def corners(limits_file):
         raise KitError(f"cannot read corners from {limits_file}: {error}") from None
     if data.get("kit") != KIT:
         raise KitError(f"{limits_file} names kit {data.get('kit')}, not {KIT}")
-    found = [Corner(c["name"], c["process"], float(c["temp"])) for c in data.get("corner", [])]
+    try:
+        found = [Corner(c["name"], c["process"], float(c["temp"])) for c in data.get("corner", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise KitError(f"{limits_file}: a corner lacks a name, process or temperature ({error})")
     if not found:
         raise KitError(f"{limits_file} names no corner")
+    names = [corner.name for corner in found]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise KitError(f"{limits_file} names corner {', '.join(repeated)} more than once")
     return found
 
 

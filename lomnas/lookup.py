@@ -1,8 +1,10 @@
 """Reads the gm/ID tables that `lomnas tables` writes and looks device quantities up in them.
 
 A table is parsed strictly into a full regular grid over L, VGS, VDS and VSB. at_vgs interpolates
-multilinearly over the four axes; at_gmid first finds, on each neighbouring grid line, the VGS at
-which gm/ID takes the asked value past its peak, and blends those lines. Nothing is extrapolated.
+linearly in VGS, VDS and VSB; at_gmid first finds, on each neighbouring grid line, the VGS at
+which gm/ID takes the asked value past its peak, and blends those lines. Between two lengths both
+interpolate on log L and log value, because currents, fT and capacitances follow powers of L.
+Nothing is extrapolated.
 """
 
 import math
@@ -49,6 +51,7 @@ def parse_row(path, number, line):
     for name, text in zip(COLUMNS, fields):
         if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
             raise TableError(f"{path} line {number}: {name} is {text!r}, not a finite number")
+    raise TableError(f"{path} line {number}: garbled row {line!r}")
 
 
 def span(axis, unit):
@@ -69,7 +72,7 @@ class Table:
         self.data = data
 
     @classmethod
-    def read(cls, path, kit=KIT, device=None, corner=None):
+    def read(cls, path, kit=KIT, device=None, corner=None, identity=None):
         path = Path(path)
         try:
             lines = path.read_text().splitlines()
@@ -84,6 +87,9 @@ class Table:
             raise TableError(f"{path} line 1 is not the generator line of `lomnas tables`")
         if heading["kit"] != kit:
             raise TableError(f"{path} was generated for kit {heading['kit']}, expected kit {kit}")
+        if identity is not None and f"{heading['kit']} ({heading['identity']})" != identity:
+            raise TableError(f"{path} was built from other models ({heading['identity']}) than"
+                             f" the kit's ({identity}); rebuild it with `lomnas tables`")
         for name, asked in (("device", device), ("corner", corner)):
             if asked is not None and heading[name] != asked:
                 raise TableError(f"{path} is a table of {name} {heading[name]}, expected"
@@ -129,7 +135,8 @@ class Table:
         return self.data[quantity]
 
     def bracket(self, name, value, quantity):
-        """Grid indices next to value on one axis and their weights, leaving out zero weights."""
+        """Grid indices next to value on one axis and their weights, leaving out zero weights.
+        On the L axis the weights are taken on log L."""
         axis = self.axes[name]
         if not axis[0] - EDGE <= value <= axis[-1] + EDGE:
             raise self.outside(name, value, f"the grid, {span(axis, UNITS[name])}", quantity)
@@ -138,43 +145,62 @@ class Table:
 
         value = min(max(value, axis[0]), axis[-1])
         i = min(int(np.searchsorted(axis, value, side="right")) - 1, len(axis) - 2)
-        t = (value - axis[i]) / (axis[i + 1] - axis[i])
+        if name == "L":
+            t = math.log(value / axis[i]) / math.log(axis[i + 1] / axis[i])
+        else:
+            t = (value - axis[i]) / (axis[i + 1] - axis[i])
         return [(index, weight) for index, weight in ((i, 1 - t), (i + 1, t)) if weight > 0]
+
+    @staticmethod
+    def across_lengths(parts):
+        """Blends the values at neighbouring lengths geometrically where all are positive."""
+        values = np.array([value for _, value in parts])
+        weights = np.array([weight for weight, _ in parts])
+        if np.all(values > 0):
+            return float(np.exp(np.sum(weights * np.log(values))))
+        return float(np.sum(weights * values))
 
     def at_vgs(self, quantity, L, VGS, VDS, VSB):
         values = self.column(quantity)
-        total = 0.0
-        for (i, a), (j, b), (k, c), (m, d) in product(
-                *(self.bracket(name, value, quantity)
-                  for name, value in zip(AXES, (L, VGS, VDS, VSB)))):
-            total += a * b * c * d * values[i, j, k, m]
-        return float(total)
+        lengths = self.bracket("L", L, quantity)
+        others = [self.bracket(name, value, quantity)
+                  for name, value in zip(AXES[1:], (VGS, VDS, VSB))]
+        parts = []
+        for i, a in lengths:
+            total = 0.0
+            for (j, b), (k, c), (m, d) in product(*others):
+                total += b * c * d * values[i, j, k, m]
+            parts.append((a, total))
+        return self.across_lengths(parts)
 
     def at_gmid(self, quantity, L, gmid, VDS, VSB):
         values = None if quantity == "VGS" else self.column(quantity)
-        total = 0.0
-        for (i, a), (k, c), (m, d) in product(self.bracket("L", L, quantity),
-                                              self.bracket("VDS", VDS, quantity),
-                                              self.bracket("VSB", VSB, quantity)):
-            # Below its peak gm/ID meets most values a second time, at lower VGS; the lookup
-            # takes the branch past the peak, where gm/ID falls as inversion strengthens.
-            curve = self.data["gm/ID"][i, :, k, m]
-            peak = int(np.argmax(curve))
-            branch = curve[peak:]
-            if not branch.min() <= gmid <= branch[0]:
-                line = (f"L {self.lengths[i]:g} um, VDS {self.vds[k]:g} V,"
-                        f" VSB {self.vsb[m]:g} V")
-                where = (f"the falling branch at {line},"
-                         f" {branch.min():g} to {branch[0]:g} {UNITS['gm/ID']}")
-                raise self.outside("gm/ID", gmid, where, quantity)
+        lengths = self.bracket("L", L, quantity)
+        others = [self.bracket("VDS", VDS, quantity), self.bracket("VSB", VSB, quantity)]
+        parts = []
+        for i, a in lengths:
+            total = 0.0
+            for (k, c), (m, d) in product(*others):
+                # Below its peak gm/ID meets most values a second time, at lower VGS; the
+                # lookup takes the branch past the peak, where gm/ID falls as inversion grows.
+                curve = self.data["gm/ID"][i, :, k, m]
+                peak = int(np.argmax(curve))
+                branch = curve[peak:]
+                if not branch.min() <= gmid <= branch[0]:
+                    line = (f"L {self.lengths[i]:g} um, VDS {self.vds[k]:g} V,"
+                            f" VSB {self.vsb[m]:g} V")
+                    where = (f"the falling branch at {line},"
+                             f" {branch.min():g} to {branch[0]:g} {UNITS['gm/ID']}")
+                    raise self.outside("gm/ID", gmid, where, quantity)
 
-            # first grid point at or below gmid, and the crossing just before it
-            j = peak + int(np.argmax(branch <= gmid))
-            vgs = self.vgs[j]
-            if j > peak:
-                t = (curve[j - 1] - gmid) / (curve[j - 1] - curve[j])
-                vgs = self.vgs[j - 1] + t * (self.vgs[j] - self.vgs[j - 1])
+                # first grid point at or below gmid, and the crossing just before it
+                j = peak + int(np.argmax(branch <= gmid))
+                vgs = self.vgs[j]
+                if j > peak:
+                    t = (curve[j - 1] - gmid) / (curve[j - 1] - curve[j])
+                    vgs = self.vgs[j - 1] + t * (self.vgs[j] - self.vgs[j - 1])
 
-            line_values = self.vgs if values is None else values[i, :, k, m]
-            total += a * c * d * np.interp(vgs, self.vgs, line_values)
-        return float(total)
+                line_values = self.vgs if values is None else values[i, :, k, m]
+                total += c * d * np.interp(vgs, self.vgs, line_values)
+            parts.append((a, total))
+        return self.across_lengths(parts)

@@ -12,6 +12,7 @@ import resource
 import shutil
 import subprocess
 import tempfile
+import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -39,7 +40,7 @@ class TableBuildError(Exception):
 
 @dataclass(frozen=True)
 class Grid:
-    lengths: tuple = (0.13, 0.18, 0.25, 0.35, 0.5, 1.0)
+    lengths: tuple = (0.13, 0.15, 0.18, 0.25, 0.3, 0.35, 0.42, 0.5, 0.7, 1.0)
     vgs_start: float = 0.0
     vgs_stop: float = 1.26
     vgs_step: float = 0.01
@@ -93,19 +94,50 @@ def write_deck(folder, corner, grid, root):
     kit.write_spiceinit(folder, root)
 
 
-def run_corner(run, grid, root, ngspice, running, staging, identity):
+class Runs:
+    """The ngspice processes of one build, so that a failure can stop the others."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.stopped = False
+        self.processes = []
+        self.killed = set()
+        self.started = 0
+
+    def start(self, command, **options):
+        with self.lock:
+            if self.stopped:
+                return None
+            process = subprocess.Popen(command, **options)
+            self.processes.append(process)
+            self.started += 1
+            return process
+
+    def stop(self):
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                if process.poll() is None:
+                    process.kill()
+                    self.killed.add(process.pid)
+
+
+def run_corner(run, grid, root, ngspice, runs, staging, identity):
     write_deck(run.folder, run.corner, grid, root)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.folder), OMP_NUM_THREADS="1")
     with open(run.folder / "ngspice.log", "w") as log:
         try:
-            process = subprocess.Popen([ngspice, "-b", "tables.sp"], cwd=run.folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env=environment)
+            process = runs.start([ngspice, "-b", "tables.sp"], cwd=run.folder, stdout=log,
+                                 stderr=subprocess.STDOUT, env=environment)
         except OSError as error:
             raise TableBuildError(f"corner {run.corner.name}: cannot start {ngspice} ({error})")
-        running.append(process)
+        if process is None:
+            raise TableBuildError(f"corner {run.corner.name}: not run, another corner failed")
         code = process.wait()
     if code < 0:
-        raise TableBuildError(f"corner {run.corner.name}: stopped after another corner failed")
+        if process.pid in runs.killed:
+            raise TableBuildError(f"corner {run.corner.name}: stopped, another corner failed")
+        raise TableBuildError(f"corner {run.corner.name}: ngspice died on signal {-code}")
     text = (run.folder / "ngspice.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
     if code != 0:
@@ -223,37 +255,35 @@ def build(corners, out_dir, grid=Grid(), jobs=None, ngspice="ngspice", root=None
     work = Path(tempfile.mkdtemp(prefix="run.", dir=out_dir))
     staging = work / "tables"
     staging.mkdir()
-    runs = []
+    corner_runs = []
     for corner in corners:
         folder = work / corner.name
         folder.mkdir()
-        runs.append(CornerRun(corner, folder))
-    running = []
+        corner_runs.append(CornerRun(corner, folder))
+    runs = Runs()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_corner, run, grid, root, ngspice, running, staging, identity)
-                   for run in runs]
+        futures = [pool.submit(run_corner, run, grid, root, ngspice, runs, staging, identity)
+                   for run in corner_runs]
         done, waiting = wait(futures, return_when=FIRST_EXCEPTION)
         failures = [future.exception() for future in futures if future in done
                     and future.exception() is not None]
         if failures:
+            runs.stop()
             for future in waiting:
                 future.cancel()
-            for process in running:
-                if process.poll() is None:
-                    process.kill()
     if failures:
         shutil.rmtree(staging)
         reasons = "; ".join(str(error) for error in failures)
         raise TableBuildError(f"{reasons} (no table written; run folders kept in {work})")
 
-    written = [path for run in runs for path in run.tables]
+    written = [path for run in corner_runs for path in run.tables]
     for path in written:
         os.replace(path, out_dir / path.name)
     shutil.rmtree(work)
 
     return {
         "corners": len(corners),
-        "ngspice_processes": len(running),
+        "ngspice_processes": runs.started,
         "jobs": jobs,
         "seconds": time.monotonic() - start,
         "tables": [out_dir / path.name for path in written],

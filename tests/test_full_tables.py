@@ -2,11 +2,13 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from lomnas import kit, plots
-from lomnas.lookup import Table
-from test_table_physics import unity_current_gain
+from lomnas import kit, plots, tables
+from lomnas.lookup import QUANTITIES, Table
+from test_table_physics import (current_gain, noise_coefficient, operating_point,
+                                weak_inversion)
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
@@ -27,7 +29,7 @@ def test_table_covers_the_grid(model, corner):
     first = (TABLES / f"{model}_{corner.name}.csv").read_text().split("\n", 1)[0]
     assert f"corner {corner.name} (process {corner.process}, {corner.temp:g} C)" in first
     assert f"{table.kit} ({table.identity})" == kit.identity(kit.kit_root())
-    assert list(table.lengths) == [0.13, 0.18, 0.25, 0.35, 0.5, 1.0]
+    assert {0.13, 0.18, 0.25, 0.35, 0.5, 1.0} <= set(table.lengths)
     assert len(table.vgs) == 127 and table.vgs[0] == 0 and table.vgs[-1] == 1.26
     assert {0.1, 0.3, 0.6, 0.9, 1.26} <= set(table.vds)
     assert list(table.vsb) == [0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9]
@@ -45,7 +47,60 @@ def test_ft_against_unity_current_gain(model, tmp_path):
     bias = {"L": 0.5, "VGS": 0.6, "VDS": 0.6, "VSB": 0.3}
     table = read(model, "tt")
     ft = table.at_vgs("fT", bias["L"], bias["VGS"], bias["VDS"], bias["VSB"])
-    assert ft == pytest.approx(unity_current_gain(model, bias, tmp_path), rel=0.10)
+    assert ft == pytest.approx(current_gain(model, bias, tmp_path), rel=0.10)
+
+
+@pytest.mark.parametrize("model", MODELS)
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda c: c.name)
+def test_entry_against_a_direct_operating_point(model, corner, tmp_path):
+    # process and temperature of every corner, at a length of the LNA
+    bias = {"L": 0.3, "VGS": 0.55, "VDS": 0.6, "VSB": 0.3}
+    table = read(model, corner.name)
+    direct = operating_point(model, bias, tmp_path, corner)
+    for name in QUANTITIES:
+        entry = table.at_vgs(name, bias["L"], bias["VGS"], bias["VDS"], bias["VSB"])
+        assert entry == pytest.approx(direct[name], rel=0.01), name
+
+
+WEAK_INVERSION_MISSES = {("ff_hot", "sg13_lv_pmos"), ("sf", "sg13_lv_pmos")}
+
+
+def weak_inversion_cases():
+    miss = pytest.mark.xfail(strict=True, reason="listed miss: at the low-VT pmos corners the top"
+                             " of the band within 5 % of the gm/ID peak is already moderate"
+                             " inversion, where gamma/(FNT n/2) falls to 0.79; deeper it is 0.84")
+    for corner in CORNERS:
+        for model in MODELS:
+            marks = [miss] if (corner.name, model) in WEAK_INVERSION_MISSES else []
+            yield pytest.param(corner, model, marks=marks, id=f"{corner.name}-{model}")
+
+
+@pytest.mark.parametrize("corner, model", weak_inversion_cases())
+def test_gamma_in_weak_inversion_at_every_corner(corner, model):
+    table = read(model, corner.name)
+    rows = {name: table.data[name][0].reshape(-1) for name in QUANTITIES}
+    vgs, vds, vsb = np.meshgrid(table.vgs, table.vds, table.vsb, indexing="ij")
+    rows.update(VGS=vgs.reshape(-1), VDS=vds.reshape(-1), VSB=vsb.reshape(-1))
+    n, gamma = weak_inversion(rows, corner.temp)
+    ratio = gamma / noise_coefficient(model) / (n / 2)
+    assert np.all(np.abs(ratio - 1) <= 0.20), ratio
+
+
+def test_lengths_between_the_grid_lengths(tmp_path):
+    # Reference sweeps at lengths off the grid, against the lookup's blend of its neighbours.
+    grid = tables.Grid(lengths=(0.16, 0.21, 0.6, 0.85), vds=(0.6,), vsb=(0.0, 0.75))
+    tt = next(c for c in CORNERS if c.name == "tt")
+    tables.build([tt], tmp_path, grid=grid, jobs=1)
+    for model in MODELS:
+        table = read(model, "tt")
+        reference = Table.read(tmp_path / f"{model}_tt.csv")
+        for length in grid.lengths:
+            for vsb in grid.vsb:
+                for gmid in (8, 15, 20):
+                    for name in ("ID/W", "fT", "gm/gds", "Cgg/W", "gamma", "VGS"):
+                        found = table.at_gmid(name, length, gmid, 0.6, vsb)
+                        expected = reference.at_gmid(name, length, gmid, 0.6, vsb)
+                        assert found == pytest.approx(expected, rel=0.03), (model, length, name)
 
 
 def test_charts_are_drawn(tmp_path):

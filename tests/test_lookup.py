@@ -74,8 +74,21 @@ def test_at_vgs_halfway_between_grid_points(tmp_path, axis, ends):
     shape[axis] = 2
     table = Table.read(write_table(tmp_path / "t.csv", GRID, {"fT": np.reshape(ends, shape)}))
     point = [values[0] for values in GRID]
-    point[axis] = sum(GRID[axis]) / 2
-    assert table.at_vgs("fT", *point) == pytest.approx(3.5)
+    if axis == 0:
+        # on log L and log value between two lengths
+        point[0] = np.sqrt(GRID[0][0] * GRID[0][1])
+        assert table.at_vgs("fT", *point) == pytest.approx(np.sqrt(10))
+    else:
+        point[axis] = sum(GRID[axis]) / 2
+        assert table.at_vgs("fT", *point) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("ends", [(-2.0, 5.0), (5.0, -2.0)], ids=["rising", "falling"])
+def test_lengths_blend_linearly_where_a_value_is_not_positive(tmp_path, ends):
+    table = Table.read(write_table(tmp_path / "t.csv", GRID,
+                                   {"Cgd/W": np.reshape(ends, (2, 1, 1, 1))}))
+    length = np.sqrt(GRID[0][0] * GRID[0][1])
+    assert table.at_vgs("Cgd/W", length, 0.3, 0.3, 0.0) == pytest.approx(1.5)
 
 
 @pytest.mark.parametrize("gm_id, vgs, id_w", [
@@ -113,8 +126,13 @@ def test_at_gmid_blends_the_lines_after_finding_vgs(tmp_path, axis):
     gm_id = np.concatenate(curves, axis=axis)
     table = Table.read(write_table(tmp_path / "t.csv", axes, {"gm/ID": gm_id}))
     point = [values[0] for values in axes]
-    point[axis] = sum(GRID[axis]) / 2
-    assert table.at_gmid("VGS", point[0], 15, point[2], point[3]) == pytest.approx(0.505)
+    if axis == 0:
+        point[0] = np.sqrt(GRID[0][0] * GRID[0][1])
+        expected = np.sqrt(0.45 * 0.56)
+    else:
+        point[axis] = sum(GRID[axis]) / 2
+        expected = 0.505
+    assert table.at_gmid("VGS", point[0], 15, point[2], point[3]) == pytest.approx(expected)
 
 
 def test_at_gmid_finds_the_rows_vgs_on_the_excerpt():
@@ -150,6 +168,15 @@ def test_other_kit_fails(tmp_path):
         lines[0] = lines[0].replace("kit ihp-sg13g2", "kit nokit")
     with pytest.raises(TableError, match="kit nokit, expected kit ihp-sg13g2"):
         Table.read(edited(tmp_path, rename))
+
+
+def test_other_models_fail():
+    first = NMOS.read_text().split("\n", 1)[0]
+    built = first.split("; kit ", 1)[1].split(");", 1)[0] + ")"
+    assert Table.read(NMOS, identity=built).device == "sg13_lv_nmos"
+    other = built[:-13] + "000000000000)"
+    with pytest.raises(TableError, match="was built from other models"):
+        Table.read(NMOS, identity=other)
 
 
 def test_first_line_not_a_generator_line_fails(tmp_path):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from lomnas import cli, kit, tables
-from lomnas.lookup import Table
+from lomnas.lookup import QUANTITIES, Table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -45,7 +45,7 @@ def test_reduced_grid_matches_the_excerpt(model, tmp_path):
     built = Table.read(tmp_path / f"{model}_tt.csv")
     excerpt = Table.read(CASES / f"{model}_tt_excerpt.csv")
     for vgs in (0.18, 0.54, 0.9):
-        for name in ("ID/W", "gm/ID", "fT", "Cgg/W", "gamma"):
+        for name in QUANTITIES:
             assert built.at_vgs(name, 0.13, vgs, 0.6, 0.75) == pytest.approx(
                 excerpt.at_vgs(name, 0.13, vgs, 0.6, 0.75), rel=1e-4), (vgs, name)
 
@@ -60,6 +60,7 @@ def test_vgs_grid_must_be_whole_steps():
     ("short_sweep.sh", "corner tt, sweep 0 (VDS 0.6 V, VSB 0.0 V): 11 of 15 VGS points"),
     ("lost_raw.sh", "corner tt, sweep 1 (VDS 0.6 V, VSB 0.75 V): no raw file"),
     ("error_line.sh", "corner tt: Error: timestep too small"),
+    ("segfault.sh", "corner tt: ngspice died on signal 11"),
 ])
 def test_failed_sweep_names_corner_and_reason_and_writes_nothing(fake, reason, tmp_path):
     with pytest.raises(tables.TableBuildError) as error:
@@ -83,12 +84,23 @@ def test_non_finite_value_stops_the_build(tmp_path, monkeypatch):
     assert not list(tmp_path.rglob("*.csv"))
 
 
-def test_one_failed_corner_stops_every_table(tmp_path):
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_one_failed_corner_stops_every_table(tmp_path, jobs):
+    # With one job, tt runs whole and stages its tables before ss_hot fails.
     with pytest.raises(tables.TableBuildError) as error:
-        tables.build([corner("tt"), corner("ss_hot")], tmp_path, grid=GRID, jobs=2,
+        tables.build([corner("tt"), corner("ss_hot")], tmp_path, grid=GRID, jobs=jobs,
                      ngspice=str(CASES / "ngspice" / "fails_at_ss.sh"))
     assert "corner ss_hot: Error: no convergence" in str(error.value)
     assert not list(tmp_path.rglob("*.csv"))
+
+
+def test_corners_after_a_failure_do_not_run(tmp_path):
+    corners = [corner("ss_hot"), corner("tt"), corner("ff_hot")]
+    with pytest.raises(tables.TableBuildError) as error:
+        tables.build(corners, tmp_path, grid=GRID, jobs=1,
+                     ngspice=str(CASES / "ngspice" / "fails_at_ss.sh"))
+    assert "corner ss_hot" in str(error.value) and "corner tt" not in str(error.value)
+    assert not list(tmp_path.rglob("*.raw"))
 
 
 def test_missing_ngspice_fails(tmp_path):
@@ -111,6 +123,14 @@ def test_limits_of_another_kit_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
     with pytest.raises(kit.KitError, match="names kit nokit, not ihp-sg13g2"):
+        kit.corners(limits)
+
+
+def test_repeated_corner_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    text = LIMITS.read_text()
+    limits.write_text(text.replace('name = "sf"', 'name = "tt"'))
+    with pytest.raises(kit.KitError, match="names corner tt more than once"):
         kit.corners(limits)
 
 
