@@ -140,11 +140,9 @@ def run_corner(run, grid, root, ngspice, runs, staging, identity):
         raise TableBuildError(f"corner {run.corner.name}: ngspice died on signal {-code}")
     text = (run.folder / "ngspice.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if "error" in line.lower()]
-    if code != 0:
+    if code != 0 or errors:
         reason = errors[0] if errors else f"ngspice exited with code {code}"
         raise TableBuildError(f"corner {run.corner.name}: {reason}")
-    if errors:
-        raise TableBuildError(f"corner {run.corner.name}: {errors[0]}")
     for model, table in read_sweeps(run, grid).items():
         path = table_path(staging, model, run.corner.name)
         write_table(path, table, first_line(run.corner, model, grid, identity))

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from lomnas import kit
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dc  # noqa: E402
 
@@ -22,12 +24,12 @@ R1 out out__1 2.5
 
 
 def header(folder):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice"
-    text = f"* tt\n.lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
+    root = kit.kit_root()
+    models = kit.ngspice_dir(root) / "models"
+    text = f"* tt\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
     path = Path(folder) / "header.spice"
     path.write_text(text)
-    osdi = "\n".join(f"osdi {p}" for p in sorted((kit / "osdi").glob("*.osdi")))
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + osdi + "\n")
+    kit.write_spiceinit(folder, root)
     return path
 
 

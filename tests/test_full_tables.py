@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from lomnas import kit, plots, tables
-from lomnas.lookup import QUANTITIES, Table
-from test_table_physics import (current_gain, noise_coefficient, operating_point,
+from lomnas.lookup import Table
+from test_table_physics import (current_gain, entry, noise_coefficient, operating_point, rows,
                                 weak_inversion)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +19,7 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 def read(model, corner):
     path = TABLES / f"{model}_{corner}.csv"
     assert path.is_file(), f"{path} is missing; build the tables with `make tables`"
-    return Table.read(path, device=model, corner=corner)
+    return Table.read(path, device=model, corner=corner, identity=kit.identity(kit.kit_root()))
 
 
 @pytest.mark.parametrize("model", MODELS)
@@ -28,7 +28,6 @@ def test_table_covers_the_grid(model, corner):
     table = read(model, corner.name)
     first = (TABLES / f"{model}_{corner.name}.csv").read_text().split("\n", 1)[0]
     assert f"corner {corner.name} (process {corner.process}, {corner.temp:g} C)" in first
-    assert f"{table.kit} ({table.identity})" == kit.identity(kit.kit_root())
     assert {0.13, 0.18, 0.25, 0.35, 0.5, 1.0} <= set(table.lengths)
     assert len(table.vgs) == 127 and table.vgs[0] == 0 and table.vgs[-1] == 1.26
     assert {0.1, 0.3, 0.6, 0.9, 1.26} <= set(table.vds)
@@ -45,8 +44,7 @@ def test_follower_lookup_at_every_corner(corner):
 @pytest.mark.parametrize("model", MODELS)
 def test_ft_against_unity_current_gain(model, tmp_path):
     bias = {"L": 0.5, "VGS": 0.6, "VDS": 0.6, "VSB": 0.3}
-    table = read(model, "tt")
-    ft = table.at_vgs("fT", bias["L"], bias["VGS"], bias["VDS"], bias["VSB"])
+    ft = entry(read(model, "tt"), bias)["fT"]
     assert ft == pytest.approx(current_gain(model, bias, tmp_path), rel=0.10)
 
 
@@ -55,11 +53,9 @@ def test_ft_against_unity_current_gain(model, tmp_path):
 def test_entry_against_a_direct_operating_point(model, corner, tmp_path):
     # process and temperature of every corner, at a length of the LNA
     bias = {"L": 0.3, "VGS": 0.55, "VDS": 0.6, "VSB": 0.3}
-    table = read(model, corner.name)
-    direct = operating_point(model, bias, tmp_path, corner)
-    for name in QUANTITIES:
-        entry = table.at_vgs(name, bias["L"], bias["VGS"], bias["VDS"], bias["VSB"])
-        assert entry == pytest.approx(direct[name], rel=0.01), name
+    found = entry(read(model, corner.name), bias)
+    for name, value in operating_point(model, bias, tmp_path, corner).items():
+        assert found[name] == pytest.approx(value, rel=0.01), name
 
 
 WEAK_INVERSION_MISSES = {("ff_hot", "sg13_lv_pmos"), ("sf", "sg13_lv_pmos")}
@@ -77,11 +73,7 @@ def weak_inversion_cases():
 
 @pytest.mark.parametrize("corner, model", weak_inversion_cases())
 def test_gamma_in_weak_inversion_at_every_corner(corner, model):
-    table = read(model, corner.name)
-    rows = {name: table.data[name][0].reshape(-1) for name in QUANTITIES}
-    vgs, vds, vsb = np.meshgrid(table.vgs, table.vds, table.vsb, indexing="ij")
-    rows.update(VGS=vgs.reshape(-1), VDS=vds.reshape(-1), VSB=vsb.reshape(-1))
-    n, gamma = weak_inversion(rows, corner.temp)
+    n, gamma = weak_inversion(rows(read(model, corner.name)), corner.temp)
     ratio = gamma / noise_coefficient(model) / (n / 2)
     assert np.all(np.abs(ratio - 1) <= 0.20), ratio
 

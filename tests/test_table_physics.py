@@ -1,6 +1,7 @@
 """The tt excerpts of tests/cases against second simulations of one device and against theory."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,7 +10,8 @@ import numpy as np
 import pytest
 
 from lomnas import kit
-from lomnas.tables import BOLTZMANN, COLUMNS
+from lomnas.lookup import QUANTITIES, Table
+from lomnas.tables import BOLTZMANN
 
 CASES = Path(__file__).resolve().parent / "cases"
 BIAS = {"L": 0.13, "VGS": 0.6, "VDS": 0.6, "VSB": 0.3}
@@ -28,19 +30,25 @@ def noise_coefficient(model):
     return float(re.search(r"\bfnto\s*=\s*(\S+)", card).group(1))
 
 
+def rows(table, length=0):
+    """The rows of one length of a table, as columns."""
+    vgs, vds, vsb = np.meshgrid(table.vgs, table.vds, table.vsb, indexing="ij")
+    found = {name: table.data[name][length].reshape(-1) for name in QUANTITIES}
+    found.update(VGS=vgs.reshape(-1), VDS=vds.reshape(-1), VSB=vsb.reshape(-1))
+    return found
+
+
 def excerpt(model):
-    lines = (CASES / f"{model}_tt_excerpt.csv").read_text().splitlines()
-    assert lines[2] == ",".join(COLUMNS)
-    data = np.array([[float(x) for x in line.split(",")] for line in lines[3:]])
-    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+    return rows(Table.read(CASES / f"{model}_tt_excerpt.csv", device=model, corner="tt"))
 
 
-def row(table, **bias):
-    match = np.ones(len(table["L"]), dtype=bool)
-    for name, value in bias.items():
-        match &= np.isclose(table[name], value)
-    assert match.sum() == 1, f"{match.sum()} rows at {bias}"
-    return {name: values[match][0] for name, values in table.items()}
+def entry(table, bias):
+    return {name: table.at_vgs(name, bias["L"], bias["VGS"], bias["VDS"], bias["VSB"])
+            for name in QUANTITIES}
+
+
+def excerpt_entry(model, bias=BIAS):
+    return entry(Table.read(CASES / f"{model}_tt_excerpt.csv", device=model, corner="tt"), bias)
 
 
 def simulate(deck, folder):
@@ -49,8 +57,8 @@ def simulate(deck, folder):
     (folder / "device.sp").write_text(text)
     kit.write_spiceinit(folder, root)
     run = subprocess.run(["ngspice", "-b", "device.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=300, env={"SPICE_USERINIT_DIR": str(folder),
-                                                      "PATH": "/usr/bin:/bin:/usr/local/bin"})
+                         text=True, timeout=300,
+                         env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     assert run.returncode == 0, run.stdout + run.stderr
     return {name: float(value) for name, value in
             re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
@@ -101,23 +109,23 @@ def operating_point(model, bias, folder, corner=TT):
 
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_table_entry_against_a_direct_operating_point(model, tmp_path):
-    entry = row(excerpt(model), **BIAS)
+    found = excerpt_entry(model)
     for name, value in operating_point(model, BIAS, tmp_path).items():
-        assert entry[name] == pytest.approx(value, rel=0.01), name
+        assert found[name] == pytest.approx(value, rel=0.01), name
 
 
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_gamma_against_a_noise_analysis(model, tmp_path):
     # Gate resistance and flicker noise add about 2.5 % to the drain noise at 3.16 GHz.
-    entry = row(excerpt(model), **BIAS)
+    found = excerpt_entry(model)
     deck = (head("drain current noise", TT) + device_lines(model, BIAS).replace("xm d ", "xm dm ")
             + "vm dm d 0\nh1 out 0 vm 1\n"
             ".control\nop\nlet gm = @n.xm.n" + model + "[gm]\nprint gm\n"
             "noise v(out) vg dec 2 1e9 1e10\nsetplot noise1\n"
             "let sid = onoise_spectrum[1]^2\nprint sid\n.endc\n.end\n")
-    found = simulate(deck, tmp_path)
-    gamma = found["sid"] / (4 * BOLTZMANN * 300.15 * found["gm"])
-    assert entry["gamma"] == pytest.approx(gamma, rel=0.05)
+    noise = simulate(deck, tmp_path)
+    gamma = noise["sid"] / (4 * BOLTZMANN * 300.15 * noise["gm"])
+    assert found["gamma"] == pytest.approx(gamma, rel=0.05)
 
 
 def current_gain(model, bias, folder, frequency=None):
@@ -139,24 +147,21 @@ def current_gain(model, bias, folder, frequency=None):
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
 def test_ft_against_the_current_gain_slope(model, tmp_path):
     # Well below fT the current gain falls as 1/f, and |h21| f extrapolates it to unity.
-    entry = row(excerpt(model), **BIAS)
-    product = current_gain(model, BIAS, tmp_path, frequency=entry["fT"] / 20)
-    assert entry["fT"] == pytest.approx(product, rel=0.01)
+    ft = excerpt_entry(model)["fT"]
+    assert ft == pytest.approx(current_gain(model, BIAS, tmp_path, frequency=ft / 20), rel=0.01)
 
 
 def test_ft_against_unity_current_gain_shortest_length_pmos(tmp_path):
-    entry = row(excerpt("sg13_lv_pmos"), **BIAS)
     crossing = current_gain("sg13_lv_pmos", BIAS, tmp_path)
-    assert entry["fT"] == pytest.approx(crossing, rel=0.10)
+    assert excerpt_entry("sg13_lv_pmos")["fT"] == pytest.approx(crossing, rel=0.10)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at L = 0.13 um the capacitive part of the"
                    " drain current (overlap and intrinsic transcapacitance) lifts the unity current"
                    " gain 11.7 % above gm/(2 pi Cgg)")
 def test_ft_against_unity_current_gain_shortest_length_nmos(tmp_path):
-    entry = row(excerpt("sg13_lv_nmos"), **BIAS)
     crossing = current_gain("sg13_lv_nmos", BIAS, tmp_path)
-    assert entry["fT"] == pytest.approx(crossing, rel=0.10)
+    assert excerpt_entry("sg13_lv_nmos")["fT"] == pytest.approx(crossing, rel=0.10)
 
 
 def weak_inversion(table, temp=27.0):

@@ -61,6 +61,10 @@ def test_vgs_grid_must_be_whole_steps():
     ("lost_raw.sh", "corner tt, sweep 1 (VDS 0.6 V, VSB 0.75 V): no raw file"),
     ("error_line.sh", "corner tt: Error: timestep too small"),
     ("segfault.sh", "corner tt: ngspice died on signal 11"),
+    ("shifted_sweep.sh", "corner tt, sweep 0 (VDS 0.6 V, VSB 0.0 V): VGS runs 0.09 to 1.35 V,"
+                         " not 0 to 1.26 V"),
+    ("unsaved_quantity.sh", "@n.xn0.nsg13_lv_nmos[ids] missing from the raw file"),
+    ("garbled_raw.sh", "corner tt, sweep 0 (VDS 0.6 V, VSB 0.0 V): unreadable raw file"),
 ])
 def test_failed_sweep_names_corner_and_reason_and_writes_nothing(fake, reason, tmp_path):
     with pytest.raises(tables.TableBuildError) as error:
