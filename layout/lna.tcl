@@ -1,8 +1,4 @@
 # The noise-cancelling LNA, drawn whole from lna_params.tcl into build/lna/lna.gds.
-# An NMOS row and a PMOS row, each mirrored about one axis inside its guard ring, share a channel
-# of metal3 tracks; the capacitor grid and the resistor strip sit below and reach the tracks in metal4.
-# The script checks the rings and the M3/M5 common centroid in Magic's database before it writes the
-# GDS, and exits 1 without a GDS when a check fails.
 drc off
 units microns
 set here [file dirname [file normalize [info script]]]
@@ -24,6 +20,9 @@ set nmos_tracks {y y_n out out_n r r_n vdd vdd_n}
 set pmos_tracks {y y_p out out_p r r_p}
 set capacitor_tracks {c1 {g2 in} c2 {g5 in} c3 {g4 y_n} cb {vb vdd_n}}
 set resistor_tracks {rf {y_n in} rb1 {vb g2} rb2 {r_p g5} rb3 {vdd_n g4} rref {vb vss}}
+
+# split tracks, with the devices below and above that their straps serve
+set straps {y {m1 m2} out {m3 m5} r {m3r m5r} vdd {m4 rail}}
 
 # drawing
 proc draw_nmos_row {centre_x} {
@@ -49,18 +48,120 @@ proc draw_guard_rings {} {
     }
 }
 
-proc draw_rf {x y} {
-    global resistors resistor_width resistor_tracks rf_lane rf_wire_width
+# Choose the grid's row count and the strip's tiers that give the block the smallest bounding box.
+proc plan_passives {grid_x0 grid_top block} {
+    global capacitor_units resistor_tracks strip_gap resistor_width
+    lassign $block left top right
+    set total 0
+    dict for {name count} $capacitor_units {
+        incr total $count
+    }
+    set strips {}
+    foreach tiers [partitions [lsearch -all -inline -not -exact [dict keys $resistor_tracks] rf]] {
+        if {![catch {strip_plan $tiers 0.0 [expr {$grid_top - 0.5}]} strip]} {
+            lappend strips $tiers $strip
+        }
+    }
+
+    set best {}
+    for {set rows 1} {$rows <= $total} {incr rows} {
+        set grid [capacitor_plan $capacitor_units $rows]
+        set strip_x0 [expr {$grid_x0 + [dict get $grid width] + $strip_gap + $resistor_width}]
+        foreach {tiers strip} $strips {
+            set width [expr {max($right, $strip_x0 + [dict get $strip right]) \
+                - min($left, $strip_x0 + [dict get $strip left])}]
+            set bottom [expr {min($grid_top - [dict get $grid height], [dict get $strip bottom])}]
+            set area [expr {$width * ($top - $bottom)}]
+            if {![llength $best] || $area < [lindex $best 0] - 0.01} {
+                set best [list $area $grid $tiers $strip_x0]
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "no tiering of the resistor strip gives every chain end a metal4 lane"
+    }
+    lrange $best 1 end
+}
+
+# RF x beside the PMOS ring's n-well
+proc rf_x {} {
+    global pring well_margin rf_clearance resistor_width
+    expr {[lindex $pring 0] - $well_margin - $rf_clearance - $resistor_width / 2.0}
+}
+
+# RF over the channel, moved out from the n-well until both its metal4 drops are free, with its
+# end wires narrowed on a short RF to keep them apart
+proc draw_rf {} {
+    global resistors resistor_width resistor_tracks rf_lane rf_wire_width channel_top track_margin metal_space
     set length [dict get $resistors rf length]
-    place_cell rppd xrf [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1] $x $y
-    lassign [dict get $resistor_tracks rf] top bottom
+    set y [expr {$channel_top + $track_margin + 0.5 + [pad_offset $length]}]
     set top_y [expr {$y + [pad_offset $length]}]
     set bottom_y [expr {$y - [pad_offset $length]}]
+    lassign [dict get $resistor_tracks rf] top bottom
+    set width [expr {min($rf_wire_width, $top_y - $bottom_y - $metal_space)}]
+    lassign [drop_extent $top $top_y $width] top_y1 top_y2
+    lassign [drop_extent $bottom $bottom_y $width] bottom_y1 bottom_y2
+    set h [expr {$width / 2.0}]
+
+    set start [snap [rf_x]]
+    for {set step 0} {$step <= 1000} {incr step} {
+        set x [snap [expr {$start - 0.1 * $step}]]
+        if {[m4_clear [expr {$x - $rf_lane - $h}] $top_y1 [expr {$x - $rf_lane + $h}] $top_y2]
+                && [m4_clear [expr {$x - $h}] $bottom_y1 [expr {$x + $h}] $bottom_y2]} {
+            break
+        }
+    }
+    if {$step > 1000} {
+        error "no free metal4 columns for RF within 100 um of the n-well"
+    }
+
+    place_cell rppd xrf [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1] $x $y
     set lane [expr {$x - $rf_lane}]
-    resistor_end $x $top_y $lane $rf_wire_width
-    track_land $top $lane $top_y $rf_wire_width
-    resistor_end $x $bottom_y $x $rf_wire_width
-    track_land $bottom $x $bottom_y $rf_wire_width
+    resistor_end $x $top_y $lane $width
+    track_land $top $lane $top_y $width
+    resistor_end $x $bottom_y $x $width
+    track_land $bottom $x $bottom_y $width
+}
+
+# Straps of one half row sit where the two devices' spans overlap, no more than strap_spacing
+# apart, or at the upper span's end nearest the lower device when they do not overlap.
+proc strap_positions {net side} {
+    global straps unit_spans pring strap_spacing
+    lassign [dict get $straps $net] lower upper
+    lassign [dict get $unit_spans xnmos_${lower}_$side] l1 l2
+    if {$upper eq "rail"} {
+        lassign $pring p1 p2 p3 p4
+        set middle [expr {($p1 + $p3) / 2.0}]
+        set u1 [expr {$side eq "a" ? $p1 + 1.0 : $middle}]
+        set u2 [expr {$side eq "a" ? $middle : $p3 - 1.0}]
+    } else {
+        lassign [dict get $unit_spans xpmos_${upper}_$side] u1 u2
+    }
+    set x1 [expr {max($l1, $u1)}]
+    set x2 [expr {min($l2, $u2)}]
+    if {$x2 < $x1} {
+        return [list [expr {$u2 < $l1 ? $u2 : $u1}]]
+    }
+    set count [expr {max(1, int(ceil(($x2 - $x1) / $strap_spacing)))}]
+    set positions {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend positions [expr {$x1 + ($i + 0.5) * ($x2 - $x1) / $count}]
+    }
+    return $positions
+}
+
+proc draw_straps {} {
+    global straps strap_width
+    foreach net [dict keys $straps] {
+        set lower ${net}_n
+        set upper [expr {$net eq "vdd" ? "vdd" : "${net}_p"}]
+        lassign [strap_extent $lower $upper] y1 y2
+        foreach side {a b} {
+            foreach x [strap_positions $net $side] {
+                track_strap $lower $upper [m4_free_x $x $strap_width $y1 $y2]
+            }
+        }
+    }
 }
 
 # middle of a track's span
@@ -81,8 +182,60 @@ proc draw_labels {} {
 }
 
 # checks
+proc is_count {value minimum} {
+    expr {[string is integer -strict $value] && $value >= $minimum}
+}
+
+proc is_length {value} {
+    expr {[string is double -strict $value] && $value > 0}
+}
+
+# parameters the drawing relies on
+proc check_parameters {} {
+    global devices nmos_half pmos_half resistors resistor_tracks capacitor_units capacitor_tracks
+    set failures {}
+    foreach name [concat $nmos_half $pmos_half] {
+        if {![dict exists $devices $name]} {
+            lappend failures "device $name has no size"
+            continue
+        }
+        set size [dict get $devices $name]
+        foreach key {w l nf} {
+            if {![dict exists $size $key]} {
+                lappend failures "device $name has no $key"
+            } elseif {$key eq "nf" ? ![is_count [dict get $size nf] 1] : ![is_length [dict get $size $key]]} {
+                lappend failures "device $name: $key [dict get $size $key] is not valid"
+            }
+        }
+    }
+    foreach name [dict keys $resistor_tracks] {
+        if {![dict exists $resistors $name length] || ![dict exists $resistors $name segments]} {
+            lappend failures "resistor $name has no length and segments"
+        } elseif {![is_length [dict get $resistors $name length]]
+                || ![is_count [dict get $resistors $name segments] 1]} {
+            lappend failures "resistor $name: [dict get $resistors $name] is not valid"
+        }
+    }
+    if {[catch {dict size $capacitor_units}]} {
+        return [lappend failures "capacitor_units is not a list of names and counts"]
+    }
+    foreach name [dict keys $capacitor_units] {
+        if {![dict exists $capacitor_tracks $name]} {
+            lappend failures "capacitor $name is not in the circuit"
+        }
+    }
+    foreach name [dict keys $capacitor_tracks] {
+        if {![dict exists $capacitor_units $name]} {
+            lappend failures "capacitor $name has no unit count"
+        } elseif {![is_count [dict get $capacitor_units $name] [expr {$name eq "cb" ? 0 : 1}]]} {
+            lappend failures "capacitor $name: [dict get $capacitor_units $name] units is not valid"
+        }
+    }
+    return $failures
+}
+
 proc check_lna {} {
-    global nring pring devices
+    global nring pring devices capacitor_units resistors
     set failures {}
     foreach {name contact ring} [list nmos psc $nring pmos nsc $pring] {
         set state [ring_state $contact {*}$ring]
@@ -100,11 +253,40 @@ proc check_lna {} {
         lappend failures [format "M3 and M5 centroids differ by %.3f um, more than one finger pitch (%.2f um)" \
             $offset $pitch]
     }
+
+    # drawn passives against the parameters
+    set instances [top_instances]
+    dict for {name count} $capacitor_units {
+        set units [lsearch -all -inline -regexp $instances "^xc${name}_r\[0-9\]+c\[0-9\]+\$"]
+        if {[llength $units] != $count} {
+            lappend failures "capacitor $name: [llength $units] units drawn, $count in the parameters"
+        } elseif {$count > 0 && ![units_together $units]} {
+            lappend failures "capacitor $name: units not in one group"
+        }
+    }
+    dict for {name size} $resistors {
+        set pattern [expr {$name eq "rf" ? "^xrf\$" : "^x${name}_\[0-9\]+\$"}]
+        set drawn [llength [lsearch -all -regexp $instances $pattern]]
+        set count [expr {$name eq "rf" ? 1 : [dict get $size segments]}]
+        if {$drawn != $count} {
+            lappend failures "resistor $name: $drawn segments drawn, $count in the parameters"
+        }
+    }
     return $failures
+}
+
+proc stop_on {failures} {
+    if {[llength $failures]} {
+        foreach failure $failures {
+            puts stderr "lna layout check failed: $failure"
+        }
+        exit 1
+    }
 }
 
 # Catch the whole run and exit 1, since Magic carries on after a Tcl error and then exits 0.
 if {[catch {
+    stop_on [check_parameters]
     cellname create lna
     load lna
 
@@ -138,6 +320,7 @@ if {[catch {
     dict set track_y vdd $vdd_y
     dict set track_widths vdd $rail_width
     set track_span [dict create]
+    set unit_spans [dict create]
 
     # rows
     set nmos_row [draw_nmos_row $axis]
@@ -150,34 +333,24 @@ if {[catch {
     # guard rings
     draw_guard_rings
 
-    # capacitor grid below the NMOS ring
-    set grid_x0 [expr {[lindex $nring 0] - 0.15 + 2.6}]
+    # capacitor grid and resistor strip below the NMOS ring, sized for the smallest block
+    set grid_x0 [expr {[lindex $nring 0] - 0.15}]
     set grid_top [expr {$nring_bottom - 0.15 - $block_gap}]
-    foreach exit [draw_capacitors $capacitor_grid $grid_x0 $grid_top] {
-        track_land {*}$exit
+    set rf_top [expr {$channel_top + $track_margin + 1.0 + 2 * [pad_offset [dict get $resistors rf length]]}]
+    set block [list [expr {min($grid_x0, [rf_x] - $rf_lane - $rf_wire_width)}] \
+        [expr {max($pring_top + $well_margin, $rf_top)}] \
+        [expr {max([lindex $nring 2] + 0.15, [lindex $pring 2] + $well_margin)}]]
+    lassign [plan_passives $grid_x0 $grid_top $block] grid tiers strip_x0
+    foreach drop [draw_capacitors $grid $grid_x0 $grid_top] {
+        track_land {*}$drop
+    }
+    foreach drop [draw_strip [strip_plan $tiers $strip_x0 [expr {$grid_top - 0.5}]]] {
+        track_land {*}$drop
     }
 
-    # resistor strip beside the grid
-    set grid_x1 [expr {$grid_x0 + ([llength [lindex $capacitor_grid 0]] - 1) * $capacitor_pitch \
-        + $capacitor_size + 1.2}]
-    set strip_x0 [expr {$grid_x1 + $strip_gap + $resistor_width}]
-    foreach end [draw_strip $resistor_tiers $strip_x0 [expr {$grid_top - 0.5}]] {
-        track_land {*}$end
-    }
-
-    # RF beside the PMOS ring, over the channel
-    draw_rf [expr {([lindex $nring 0] + [lindex $pring 0]) / 2.0}] \
-        [expr {$channel_top + $track_margin + 0.5 + [pad_offset [dict get $resistors rf length]]}]
-
-    # straps between split tracks
-    foreach {net positions} $straps {
-        set upper [expr {$net eq "vdd" ? "vdd" : "${net}_p"}]
-        foreach x $positions {
-            foreach side {-1 1} {
-                track_strap ${net}_n $upper [expr {$axis + $side * $x}]
-            }
-        }
-    }
+    # RF beside the PMOS ring, then the straps clear of every metal4 drop
+    draw_rf
+    draw_straps
 
     # tracks, vdd rail strap and labels
     draw_tracks
@@ -185,16 +358,11 @@ if {[catch {
     draw_labels
 
     # checks before the GDS
-    set failures [check_lna]
-    if {[llength $failures]} {
-        foreach failure $failures {
-            puts stderr "lna layout check failed: $failure"
-        }
-        exit 1
-    }
+    stop_on [check_lna]
 
     select top cell
     puts "lna bounding box (um): [box values]"
+    puts "lna capacitor grid: [dict get $grid rows] rows, [llength [dict get $grid lefts]] columns; resistor tiers: $tiers"
     file mkdir build/lna
     gds write build/lna/lna.gds
 } message]} {

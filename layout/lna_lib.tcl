@@ -105,6 +105,45 @@ proc track_tap {track x} {
     track_extend $track $x
 }
 
+# metal4 columns drawn so far, as boxes, and the drops on each track
+set m4_columns {}
+set landings {}
+
+proc m4_reserve {x1 y1 x2 y2} {
+    lappend ::m4_columns [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc m4_clear {x1 y1 x2 y2} {
+    set space $::metal_space
+    foreach column $::m4_columns {
+        lassign $column cx1 cy1 cx2 cy2
+        if {$x1 < $cx2 + $space && $x2 > $cx1 - $space && $y1 < $cy2 + $space && $y2 > $cy1 - $space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# nearest free x for a vertical metal4 wire, stepping out from x on both sides
+proc m4_free_x {x width y1 y2} {
+    set h [expr {$width / 2.0}]
+    for {set i 0} {$i < 4000} {incr i} {
+        set candidate [snap [expr {$x + ($i % 2 ? 1 : -1) * (($i + 1) / 2) * 0.05}]]
+        if {[m4_clear [expr {$candidate - $h}] $y1 [expr {$candidate + $h}] $y2]} {
+            return $candidate
+        }
+    }
+    error "no free metal4 column within 100 um of x = $x"
+}
+
+# vertical extent of a metal4 drop with its via patches
+proc drop_extent {track y_from width} {
+    set y [track_y $track]
+    set h [expr {[track_width $track] / 2.0}]
+    list [expr {min($y_from - $width / 2.0, $y - $h)}] [expr {max($y_from + $width / 2.0, $y + $h)}]
+}
+
 # metal4 drop to a track
 proc track_land {track x y_from {width ""}} {
     if {$width eq ""} {
@@ -114,23 +153,45 @@ proc track_land {track x y_from {width ""}} {
     vwire m4 $x $y_from $y $width
     via34_patch $x $y $width [track_width $track]
     track_extend $track $x
+    dict lappend ::landings $track [list $x $width]
+    lassign [drop_extent $track $y_from $width] y1 y2
+    m4_reserve [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc strap_extent {lower upper} {
+    lassign [drop_extent $upper [track_y $lower] 0] y1 y2
+    set h [expr {[track_width $lower] / 2.0}]
+    list [expr {min($y1, [track_y $lower] - $h)}] [expr {max($y2, [track_y $lower] + $h)}]
 }
 
 proc track_strap {lower upper x} {
     track_land $upper $x [track_y $lower] $::strap_width
     via34_patch $x [track_y $lower] $::strap_width [track_width $lower]
     track_extend $lower $x
+    lassign [strap_extent $lower $upper] y1 y2
+    m4_reserve [expr {$x - $::strap_width / 2.0}] $y1 [expr {$x + $::strap_width / 2.0}] $y2
 }
 
-# metal4 over a rail
+# metal4 over a rail, its via columns kept clear of the drops that land on it
 proc rail_strap {track} {
     lassign [dict get $::track_span $track] x1 x2
     set y [track_y $track]
     set width [track_width $track]
     hwire m4 $y $x1 $x2 $width
     set count [expr {int(floor(($x2 - $x1) / $::rail_strap_pitch))}]
+    set landings [expr {[dict exists $::landings $track] ? [dict get $::landings $track] : {}}]
     for {set i 0} {$i <= $count} {incr i} {
-        via_array via34 [expr {$x1 + $i * ($x2 - $x1) / max($count, 1)}] $y 0.3 $width
+        set x [expr {$x1 + $i * ($x2 - $x1) / max($count, 1)}]
+        set clear 1
+        foreach landing $landings {
+            lassign $landing landing_x landing_width
+            if {abs($x - $landing_x) < $landing_width / 2.0 + $::via_pitch} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            via_array via34 $x $y 0.3 $width
+        }
     }
 }
 
@@ -172,7 +233,8 @@ proc dummy_params {neighbour} {
 }
 
 # Extend the gate bar 0.6 beyond the end column for its pad, since a pad 0.5 away gave M2.b
-# against the end column's via.
+# against the end column's via. Widen the unused gate pad of a one-finger unit outwards, since
+# below L = 0.18 um it is smaller than the Metal1 minimum area.
 proc route_unit {params cx cy side gate_sides drain source gate} {
     set geometry [unit_geometry $params]
     set pitch [dict get $geometry pitch]
@@ -185,6 +247,11 @@ proc route_unit {params cx cy side gate_sides drain source gate} {
     }
 
     set bar_y [expr {$cy + $side * [dict get $geometry bar_y]}]
+    if {$nf == 1} {
+        set far_y [expr {$cy - $side * [dict get $geometry bar_y]}]
+        rect m1 [expr {$cx - $pitch / 2.0}] [expr {$far_y + $side * 0.08}] \
+            [expr {$cx + $pitch / 2.0}] [expr {$far_y - $side * 0.2}]
+    }
     foreach gate_side $gate_sides {
         set end_x [expr {$cx + $gate_side * $nf / 2.0 * $pitch}]
         set pad_x [expr {$end_x + $gate_side * 0.6}]
@@ -238,6 +305,7 @@ proc draw_row {type units centre_x cy side nets tracks rail} {
         set hx [dict get [unit_geometry $params] half_x]
         set cx [expr {$x + $hx}]
         place_cell sg13_lv_$type $instance $params $cx $cy
+        dict set ::unit_spans $instance [list $x [expr {$x + 2 * $hx}]]
         if {$role eq "dummy"} {
             route_unit $params $cx $cy [expr {-$side}] $outer_side $rail $rail $rail
         } else {
@@ -284,6 +352,11 @@ proc pad_offset {length} {
     expr {$length / 2.0 + 0.24}
 }
 
+# rppd cell height
+proc resistor_height {length} {
+    expr {2 * [pad_offset $length] + 0.37}
+}
+
 # resistor end to metal4
 proc resistor_end {pad_x y x {width 0.3}} {
     middle_pad m2 $pad_x $y
@@ -319,13 +392,33 @@ proc free_lane {position row used stubs} {
     error "no free metal4 lane for a resistor end at slot position $position"
 }
 
+# all ways to split a list into tiers
+proc partitions {items} {
+    if {![llength $items]} {
+        return [list {}]
+    }
+    set first [lindex $items 0]
+    set result {}
+    foreach rest [partitions [lrange $items 1 end]] {
+        lappend result [linsert $rest 0 [list $first]]
+        for {set i 0} {$i < [llength $rest]} {incr i} {
+            lappend result [lreplace $rest $i $i [linsert [lindex $rest $i] 0 $first]]
+        }
+    }
+    return $result
+}
+
 # Draw long resistors as straight segments joined in metal2, since the generator's snake fails
-# Rppd, pSD and Sal rules at its bends.
-proc draw_strip {tiers x0 y_top} {
+# Rppd, pSD and Sal rules at its bends. Tiers stack downwards from y_top, and every chain end
+# gets its own metal4 lane on the half pitch.
+proc strip_plan {tiers x0 y_top} {
     global resistors resistor_pitch resistor_width resistor_tier_gap resistor_tracks
     set half_pitch [expr {$resistor_pitch / 2.0}]
     set used {}
+    set segments {}
+    set joins {}
     set ends {}
+    set slots 0
     set y $y_top
 
     foreach tier $tiers {
@@ -339,16 +432,15 @@ proc draw_strip {tiers x0 y_top} {
         foreach name $tier {
             set length [dict get $resistors $name length]
             set count [dict get $resistors $name segments]
-            set params [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1]
             set pad [pad_offset $length]
 
             # segments and metal2 joins
             for {set i 0} {$i < $count} {incr i} {
                 set x [expr {$x0 + ($slot + $i) * $resistor_pitch}]
-                place_cell rppd x${name}_$i $params $x $cy
+                lappend segments [list x${name}_$i $length $x $cy]
                 if {$i > 0} {
-                    set join_y [expr {$i % 2 ? $cy - $pad : $cy + $pad}]
-                    hwire m2 $join_y [expr {$x - $resistor_pitch}] $x 0.36
+                    lappend joins [list [expr {$i % 2 ? $cy - $pad : $cy + $pad}] \
+                        [expr {$x - $resistor_pitch}] $x]
                 }
             }
 
@@ -360,20 +452,154 @@ proc draw_strip {tiers x0 y_top} {
                 lappend used $lane
                 lappend stubs [list $row [expr {min($lane, $position)}] [expr {max($lane, $position)}]]
                 set pad_y [expr {$row eq "top" ? $cy + $pad : $cy - $pad}]
-                set lane_x [expr {$x0 + $lane * $half_pitch}]
-                resistor_end [expr {$x0 + ($slot + $index) * $resistor_pitch}] $pad_y $lane_x
-                lappend ends [list $track $lane_x $pad_y]
+                lappend ends [list $track [expr {$x0 + $lane * $half_pitch}] \
+                    [expr {$x0 + ($slot + $index) * $resistor_pitch}] $pad_y]
             }
             set slot [expr {$slot + $count + 1}]
         }
-        set y [expr {$y - 2 * [pad_offset $longest] - 0.37 - $resistor_tier_gap}]
+        set slots [expr {max($slots, $slot - 1)}]
+        set y [expr {$y - [resistor_height $longest] - $resistor_tier_gap}]
     }
-    return $ends
+
+    set lanes [lsort -integer $used]
+    dict create segments $segments joins $joins ends $ends \
+        left [expr {min($x0 - $resistor_width / 2.0, $x0 + [lindex $lanes 0] * $half_pitch - 0.15)}] \
+        right [expr {max($x0 + ($slots - 1) * $resistor_pitch + $resistor_width / 2.0, \
+            $x0 + [lindex $lanes end] * $half_pitch + 0.15)}] \
+        bottom [expr {$y + $resistor_tier_gap}]
+}
+
+# drawn strip, returning the chain ends as metal4 drops
+proc draw_strip {plan} {
+    global resistor_width
+    foreach segment [dict get $plan segments] {
+        lassign $segment name length x cy
+        place_cell rppd $name [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1] $x $cy
+    }
+    foreach join [dict get $plan joins] {
+        lassign $join y x1 x2
+        hwire m2 $y $x1 $x2 0.36
+    }
+    set drops {}
+    foreach end [dict get $plan ends] {
+        lassign $end track lane_x pad_x pad_y
+        resistor_end $pad_x $pad_y $lane_x
+        lappend drops [list $track $lane_x $pad_y]
+    }
+    return $drops
 }
 
 # capacitor unit names
 proc capacitor_unit {name row column} {
     return xc${name}_r${row}c$column
+}
+
+# cap_cmim unit outline, the MIM with its metal5 enclosure
+proc capacitor_cell {} {
+    expr {$::capacitor_size + 1.2}
+}
+
+# all orders of a list
+proc permutations {items} {
+    if {[llength $items] <= 1} {
+        return [list $items]
+    }
+    set result {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
+            lappend result [linsert $rest 0 $item]
+        }
+    }
+    return $result
+}
+
+# grid cell of a column snake, down the even columns and up the odd ones
+proc snake_cell {position rows} {
+    set column [expr {$position / $rows}]
+    set index [expr {$position % $rows}]
+    list [expr {$column % 2 ? $rows - 1 - $index : $index}] $column
+}
+
+# A west exit reaches 2.6 um left of its unit, and each further exit in the same gap moves
+# 2 um out. Inside the grid the gap keeps 1.64 um TopMetal1 space to the next column's plate.
+proc capacitor_gap {column exits} {
+    set base [expr {$column == 0 ? 0.0 : $::capacitor_pitch - [capacitor_cell]}]
+    if {$exits == 0} {
+        return $base
+    }
+    expr {($column == 0 ? 2.6 : 3.2) + 2.0 * ($exits - 1)}
+}
+
+# Fill the grid along a column snake, each capacitor in one run, so that its units stay
+# together. A capacitor exits north from its leftmost unit in the top row, or else west of the
+# top unit in its leftmost column, into the gap beside that column.
+proc capacitor_order_plan {order counts rows} {
+    set position 0
+    set units {}
+    set exits {}
+    foreach name $order {
+        set cells {}
+        for {set i 0} {$i < [dict get $counts $name]} {incr i} {
+            lappend cells [snake_cell $position $rows]
+            lappend units [list $name {*}[lindex $cells end]]
+            incr position
+        }
+        set top [lsort -integer -index 1 [lsearch -all -inline -index 0 -exact $cells 0]]
+        if {[llength $top]} {
+            dict set exits $name [list north {*}[lindex $top 0] 0]
+        } else {
+            lassign [lindex [lsort -integer -index 1 [lsort -integer -index 0 $cells]] 0] row column
+            dict set exits $name [list west $row $column 0]
+        }
+    }
+    set columns [expr {($position + $rows - 1) / $rows}]
+
+    # west exits of a gap, top first, on lanes moving outwards
+    set gaps {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set west {}
+        dict for {name exit} $exits {
+            lassign $exit direction row exit_column
+            if {$direction eq "west" && $exit_column == $column} {
+                lappend west [list $name $row]
+            }
+        }
+        set lane 0
+        foreach entry [lsort -integer -index 1 $west] {
+            dict set exits [lindex $entry 0] [lreplace [dict get $exits [lindex $entry 0]] 3 3 $lane]
+            incr lane
+        }
+        lappend gaps [capacitor_gap $column [llength $west]]
+    }
+
+    # column left edges from the grid's left edge
+    set lefts {}
+    set x 0.0
+    foreach gap $gaps {
+        set x [expr {$x + $gap}]
+        lappend lefts $x
+        set x [expr {$x + [capacitor_cell]}]
+    }
+    dict create rows $rows units $units exits $exits lefts $lefts width $x \
+        height [expr {($rows - 1) * $::capacitor_pitch + [capacitor_cell]}]
+}
+
+# narrowest fill over the capacitor orders
+proc capacitor_plan {counts rows} {
+    set names {}
+    dict for {name count} $counts {
+        if {$count > 0} {
+            lappend names $name
+        }
+    }
+    set best ""
+    foreach order [permutations $names] {
+        set plan [capacitor_order_plan $order $counts $rows]
+        if {$best eq "" || [dict get $plan width] < [dict get $best width] - 0.001} {
+            set best $plan
+        }
+    }
+    return $best
 }
 
 # same-net bridges
@@ -386,7 +612,7 @@ proc capacitor_bridge {layer x1 y1 x2 y2 half} {
 }
 
 # capacitor plate exits
-proc capacitor_exits {cx cy half plate direction} {
+proc capacitor_exits {cx cy half plate direction lane} {
     if {$direction eq "north"} {
         set tab_x [expr {$cx - 6.0}]
         set island_y [expr {$cy + $half + 1.3}]
@@ -399,7 +625,7 @@ proc capacitor_exits {cx cy half plate direction} {
         set bottom [list $bottom_x $island_y]
     } else {
         set tab_y [expr {$cy + 6.0}]
-        set island_x [expr {$cx - $half - 1.3}]
+        set island_x [expr {$cx - $half - 1.3 - 2.0 * $lane}]
         rect m6 [expr {$island_x - 0.9}] [expr {$tab_y - 0.9}] [expr {$cx - $plate + 1.0}] [expr {$tab_y + 0.9}]
         top_via $island_x $tab_y
         rect m5 [expr {$island_x - 0.7}] [expr {$tab_y - 0.7}] [expr {$island_x + 0.7}] [expr {$tab_y + 2.6}]
@@ -414,26 +640,21 @@ proc capacitor_exits {cx cy half plate direction} {
     concat $top $bottom
 }
 
-# capacitor grid
-proc draw_capacitors {grid x0 y_top} {
+# capacitor grid from its plan, returning the plate exits as metal4 drops
+proc draw_capacitors {plan x0 y_top} {
     global capacitor_size capacitor_pitch capacitor_tracks
-    set half [expr {$capacitor_size / 2.0 + 0.6}]
+    set half [expr {[capacitor_cell] / 2.0}]
     set plate [expr {$capacitor_size / 2.0 - 0.2}]
     set params [list w $capacitor_size l $capacitor_size m 1]
 
     # units
     set centres {}
-    set row 0
-    foreach names $grid {
-        set column 0
-        foreach name $names {
-            set cx [expr {$x0 + $half + $column * $capacitor_pitch}]
-            set cy [expr {$y_top - $half - $row * $capacitor_pitch}]
-            place_cell cap_cmim [capacitor_unit $name $row $column] $params $cx $cy
-            dict set centres $row,$column [list $name $cx $cy]
-            incr column
-        }
-        incr row
+    foreach unit [dict get $plan units] {
+        lassign $unit name row column
+        set cx [expr {$x0 + [lindex [dict get $plan lefts] $column] + $half}]
+        set cy [expr {$y_top - $half - $row * $capacitor_pitch}]
+        place_cell cap_cmim [capacitor_unit $name $row $column] $params $cx $cy
+        dict set centres $row,$column [list $name $cx $cy]
     }
 
     # bridges
@@ -457,29 +678,15 @@ proc draw_capacitors {grid x0 y_top} {
     }
 
     # exits
-    set exits {}
-    foreach name [dict keys $capacitor_tracks] {
-        set found ""
-        dict for {key unit} $centres {
-            lassign [split $key ,] row column
-            if {[lindex $unit 0] ne $name || $found ne ""} {
-                continue
-            }
-            if {$row == 0} {
-                set found [list north {*}[lrange $unit 1 2]]
-            } elseif {$column == 0} {
-                set found [list west {*}[lrange $unit 1 2]]
-            }
-        }
-        if {$found eq ""} {
-            error "capacitor $name has no unit on the grid's north row or west column"
-        }
-        lassign $found direction cx cy
-        lassign [capacitor_exits $cx $cy $half $plate $direction] top_x top_y bottom_x bottom_y
+    set drops {}
+    dict for {name exit} [dict get $plan exits] {
+        lassign $exit direction row column lane
+        lassign [dict get $centres $row,$column] unit_name cx cy
+        lassign [capacitor_exits $cx $cy $half $plate $direction $lane] top_x top_y bottom_x bottom_y
         lassign [dict get $capacitor_tracks $name] top bottom
-        lappend exits [list $top $top_x $top_y] [list $bottom $bottom_x $bottom_y]
+        lappend drops [list $top $top_x $top_y] [list $bottom $bottom_x $bottom_y]
     }
-    return $exits
+    return $drops
 }
 
 proc port_label {name x y index} {
@@ -532,7 +739,7 @@ proc ring_state {contact x1 y1 x2 y2} {
 }
 
 # Check the selection with what -list, since select cell only prints a message for a missing instance.
-proc instance_centre_x {instance} {
+proc instance_box {instance} {
     select clear
     box values 0um 0um 0um 0um
     select cell $instance
@@ -546,15 +753,58 @@ proc instance_centre_x {instance} {
         select clear
         error "instance $instance not found"
     }
-    lassign [box values] x1 y1 x2 y2
+    set values [box values]
     select clear
-    expr {($x1 + $x2) / 2.0}
+    return $values
 }
 
 proc centroid_x {instances} {
     set sum 0.0
     foreach instance $instances {
-        set sum [expr {$sum + [instance_centre_x $instance]}]
+        lassign [instance_box $instance] x1 y1 x2 y2
+        set sum [expr {$sum + ($x1 + $x2) / 2.0}]
     }
     expr {$sum / [llength $instances]}
+}
+
+# instances of the top cell
+proc top_instances {} {
+    select top cell
+    set names [instance list children]
+    select clear
+    return $names
+}
+
+# Two units are neighbours when they face each other across a gap too narrow for another unit.
+proc units_adjacent {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set size [expr {$ax2 - $ax1}]
+    set gap_x [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+    set gap_y [expr {max($by1 - $ay2, $ay1 - $by2)}]
+    if {abs($ay1 - $by1) < 0.01 && $gap_x >= 0 && $gap_x < $size} {
+        return 1
+    }
+    expr {abs($ax1 - $bx1) < 0.01 && $gap_y >= 0 && $gap_y < $size}
+}
+
+# whether placed units form one group of neighbours
+proc units_together {instances} {
+    set boxes {}
+    foreach instance $instances {
+        lappend boxes [instance_box $instance]
+    }
+    set reached [list 0]
+    set queue [list 0]
+    while {[llength $queue]} {
+        set current [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        for {set i 0} {$i < [llength $boxes]} {incr i} {
+            if {$i ni $reached && [units_adjacent [lindex $boxes $current] [lindex $boxes $i]]} {
+                lappend reached $i
+                lappend queue $i
+            }
+        }
+    }
+    expr {[llength $reached] == [llength $boxes]}
 }

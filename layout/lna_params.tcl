@@ -38,17 +38,19 @@ set track_end 0.3
 # vias on a pitch across wide metal
 set via_pitch 0.6
 
-# metal4 straps at +-x
-set straps {y {5 23} out {8 18.5} r {1.5} vdd {28}}
+# metal4 straps between split tracks, at most strap_spacing apart along a shared span
 set strap_width 0.8
+set strap_spacing 10
 set wire_width 0.3
+set metal_space 0.3
 
 # metal4 over the vdd rail
 set rail_strap_pitch 1.2
 
-# rf ends: metal4 width and lane offset
+# rf ends: metal4 width and lane offset, and its space to the n-well
 set rf_wire_width 1.0
 set rf_lane 1.5
+set rf_clearance 1.5
 
 # rppd segments
 set resistor_width 0.5
@@ -61,17 +63,11 @@ set resistors {
     rb3  {length 20 segments 10}
     rref {length 21 segments 8}
 }
-# strip tiers, top first
-set resistor_tiers {{rb2} {rb3} {rref rb1}}
 
-# cap_cmim grid, top row first
+# cap_cmim units of capacitor_size, on the grid's row pitch
 set capacitor_size 30
 set capacitor_pitch 32.0
-set capacitor_grid {
-    {c3 c1 c2}
-    {c3 c1 c2}
-    {cb c1 c1}
-}
+set capacitor_units {c1 4 c2 2 c3 2 cb 1}
 
 # block clearances
 set block_gap 2.5
