@@ -209,11 +209,13 @@ proc check_parameters {} {
         }
     }
     foreach name [dict keys $resistor_tracks] {
-        if {![dict exists $resistors $name length] || ![dict exists $resistors $name segments]} {
-            lappend failures "resistor $name has no length and segments"
-        } elseif {![is_length [dict get $resistors $name length]]
-                || ![is_count [dict get $resistors $name segments] 1]} {
-            lappend failures "resistor $name: [dict get $resistors $name] is not valid"
+        foreach key {length segments} {
+            if {![dict exists $resistors $name $key]} {
+                lappend failures "resistor $name has no $key"
+            } elseif {$key eq "segments" ? ![is_count [dict get $resistors $name segments] 1]
+                    : ![is_length [dict get $resistors $name length]]} {
+                lappend failures "resistor $name: $key [dict get $resistors $name $key] is not valid"
+            }
         }
     }
     if {[catch {dict size $capacitor_units}]} {

@@ -703,8 +703,9 @@ proc net_label {name x y} {
 # checks
 
 # Select the contact type, not the diffusion, since the diffusion's chunk at a side's midpoint
-# falls short even on a closed ring.
+# falls short even on a closed ring. Compare on the drawing grid, as rect snaps the ring to it.
 proc side_state {contact x1 y1 x2 y2} {
+    lassign [lmap value [list $x1 $y1 $x2 $y2] {snap $value}] x1 y1 x2 y2
     set mx [snap [expr {($x1 + $x2) / 2.0}]]
     set my [snap [expr {($y1 + $y2) / 2.0}]]
     select clear

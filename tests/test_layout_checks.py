@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -9,20 +10,40 @@ ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
 CASES = ROOT / "tests" / "cases"
 
+# the v0 unit counts, which the capacitor faults are written against
+V0_UNITS = "c1 4 c2 2 c3 2 cb 1"
 
-def magic_command():
+
+def magic_command(script):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(kit), "layout/lna.tcl"]
+    return ["magic", "-dnull", "-noconsole", "-rcfile", str(kit), str(script)]
 
 
-def draw(folder, patch=None):
+def edit_parameters(folder, pattern, replacement):
+    path = folder / "layout/lna_params.tcl"
+    text, count = re.subn(pattern, replacement, path.read_text())
+    assert count == 1, pattern
+    path.write_text(text)
+
+
+def set_units(folder, units):
+    edit_parameters(folder, r"set capacitor_units \{[^}]*\}", "set capacitor_units {%s}" % units)
+
+
+def draw(folder, patch=None, units=None):
     shutil.copytree(ROOT / "layout", folder / "layout")
+    if units is not None:
+        set_units(folder, units)
     if patch:
         applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder,
                                  capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
+    return run_magic(folder)
+
+
+def run_magic(folder, script="layout/lna.tcl"):
     env = dict(os.environ, PDK="ihp-sg13g2")
-    return subprocess.run(magic_command(), cwd=folder, env=env, capture_output=True, text=True,
+    return subprocess.run(magic_command(script), cwd=folder, env=env, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL, timeout=900)
 
 
@@ -32,25 +53,84 @@ def test_clean_script_writes_the_gds(tmp_path):
     assert (tmp_path / "build/lna/lna.gds").stat().st_size > 0
 
 
-@pytest.mark.parametrize("patch, message", [
-    ("no_guard_ring.patch", "guard ring missing: nmos"),
-    ("open_guard_ring.patch", "guard ring open: pmos"),
-    ("m5_off_axis.patch", "M3 and M5 centroids differ"),
+@pytest.mark.parametrize("patch, units, message", [
+    ("no_guard_ring.patch", None, "guard ring missing: nmos"),
+    ("open_guard_ring.patch", None, "guard ring open: pmos"),
+    ("m5_off_axis.patch", None, "M3 and M5 centroids differ"),
+    ("capacitor_unit_missing.patch", V0_UNITS, "capacitor c1: 3 units drawn, 4 in the parameters"),
+    ("capacitor_unit_extra.patch", V0_UNITS, "capacitor c2: 3 units drawn, 2 in the parameters"),
+    ("capacitor_apart.patch", V0_UNITS, "capacitor c3: units not in one group"),
+    ("resistor_segment_missing.patch", None, "resistor rb2:"),
+    ("resistor_segment_extra.patch", None, "resistor rb3:"),
 ])
-def test_planted_fault_stops_the_script(tmp_path, patch, message):
-    run = draw(tmp_path, FAULTS / patch)
+def test_planted_fault_stops_the_script(tmp_path, patch, units, message):
+    run = draw(tmp_path, FAULTS / patch, units)
     assert run.returncode != 0
     assert message in run.stdout + run.stderr
     assert not (tmp_path / "build/lna/lna.gds").exists()
 
 
 @pytest.mark.parametrize("patch, passes", [
-    # M3's finger pitch is 0.68 um; the PMOS row moves by 0.9 and by 1.1 pitches
-    ("pmos_row_shift_0p61.patch", True),
-    ("pmos_row_shift_0p75.patch", False),
+    ("pmos_row_shift_0p9_pitch.patch", True),
+    ("pmos_row_shift_1p1_pitch.patch", False),
 ])
 def test_centroid_limit_is_one_finger_pitch(tmp_path, patch, passes):
     run = draw(tmp_path, CASES / patch)
     assert (run.returncode == 0) == passes, run.stdout[-2000:] + run.stderr[-2000:]
     if not passes:
         assert "M3 and M5 centroids differ" in run.stdout + run.stderr
+
+
+# CB may be left out, while C1 to C3 need a unit each
+@pytest.mark.parametrize("units, message", [
+    ("c1 4 c2 2 c3 2 cb 0", None),
+    ("c1 4 c2 2 c3 2 cb -1", "capacitor cb: -1 units is not valid"),
+    ("c1 4 c2 2 c3 1 cb 1", None),
+    ("c1 4 c2 2 c3 0 cb 1", "capacitor c3: 0 units is not valid"),
+])
+def test_capacitor_unit_limits(tmp_path, units, message):
+    run = draw(tmp_path, units=units)
+    if message is None:
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+        assert (tmp_path / "build/lna/lna.gds").exists()
+    else:
+        assert run.returncode != 0
+        assert message in run.stderr
+        assert not (tmp_path / "build/lna/lna.gds").exists()
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"set capacitor_units \{[^}]*\}", "set capacitor_units {c1 4 c3 2 cb 1}",
+     "capacitor c2 has no unit count"),
+    (r"set capacitor_units \{[^}]*\}", "set capacitor_units {c1 4 c2 2 c3}",
+     "capacitor_units is not a list of names and counts"),
+    (r"set capacitor_units \{[^}]*\}", "set capacitor_units {c1 4 c2 2 c3 2 cb 1 c4 1}",
+     "capacitor c4 is not in the circuit"),
+    (r"(\n\s*m3\s+\{w \S+\s+l \S+\s+nf )\S+\}", r"\g<1>4x}", "device m3: nf 4x is not valid"),
+    (r"(\n\s*rb2\s+\{length \S+\s+segments )\S+\}", r"\g<1>0}", "resistor rb2: segments 0 is not valid"),
+])
+def test_garbled_parameters_stop_the_script(tmp_path, pattern, replacement, message):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    edit_parameters(tmp_path, pattern, replacement)
+    run = run_magic(tmp_path)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not (tmp_path / "build/lna/lna.gds").exists()
+
+
+# Magic exits 0 after a Tcl error, so the sweep must reach its last line.
+def test_capacitor_plans_hold_for_every_unit_count(tmp_path):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    run = run_magic(tmp_path, CASES / "capacitor_plans.tcl")
+    assert "plans checked: 5744" in run.stdout, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "plan fault" not in run.stdout, run.stdout[-3000:]
+
+
+def test_capacitor_plan_sweep_finds_a_split_capacitor(tmp_path):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "capacitor_apart.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    run = run_magic(tmp_path, CASES / "capacitor_plans.tcl")
+    assert "plans checked: 5744" in run.stdout, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "c3 units not in one group" in run.stdout
