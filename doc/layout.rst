@@ -1,5 +1,5 @@
-Layout of the LNA, v0
-=====================
+Layout of the LNA
+=================
 
 The LNA is laid out whole by one Magic Tcl script, layout/lna.tcl, which reads every size and
 pitch from layout/lna_params.tcl and its procedures from layout/lna_lib.tcl. Every transistor,
@@ -8,20 +8,29 @@ sg13g2::...``); no kit cell is used. ``make layout`` runs the script and then
 layout/add_extblock.py, which adds EXTBlock (111/0) over every rppd body and head, because
 Magic writes rppd without it.
 
+The script draws any sizing that the sizer writes into the parameter file, not only the hand
+sizes. Each device is given by its finger width, length and fingers per half, each resistor by
+its segment length and segment count, and each capacitor by its count of 30 um x 30 um MIM units.
+Everything that depends on these, from the capacitor grid to the strap positions, is computed
+from the drawn geometry.
+
 Floorplan
 ---------
 
-The block is 114.3 um x 136.6 um (15,604 um2, signoff's lna.area_um2). From the top down:
+From the top down:
 
 * The PMOS row, in one n-well inside an n+ guard ring, with the 3 um vdd rail above it.
 * A channel of twelve metal3 tracks between the rows. y, out and r have a track on each side,
-  joined by metal4 straps at fixed x positions, so that the drains of both rows reach their
-  own track with short wires.
+  joined by metal4 straps, so that the drains of both rows reach their own track with short
+  wires. The vdd track under the PMOS row is strapped to the vdd rail the same way.
 * The NMOS row inside a p+ guard ring, with the 3 um vss rail below it.
-* A 3 x 3 grid of 30 um x 30 um MIM units (C1 four, C2 two, C3 two, CB one), the largest unit
-  the generator draws, with the resistor strip (RB2, RB3, RREF and RB1 as straight 0.5 um rppd
-  segments joined in metal2, bar 0) beside it. RF, a single 1 um segment, sits beside the PMOS
-  ring next to the channel, so that in and y reach it directly.
+* The grid of MIM units, the largest unit the generator draws, from the block's left edge, with
+  the resistor strip (RB1, RB2, RB3 and RREF as straight 0.5 um rppd segments joined in metal2,
+  bar 0) beside it. RF, a single segment, sits beside the PMOS ring's n-well next to the
+  channel, so that in and y reach it directly.
+
+With the hand sizes the block is 113.4 um x 136.6 um (15,481 um2, signoff's lna.area_um2),
+with a 3 x 3 grid and the strip in four tiers.
 
 Both rows are mirrored about one vertical axis. Each transistor is split into two halves, one
 generated unit each, placed symmetrically about the axis, with a tied-off dummy unit at each end:
@@ -29,8 +38,8 @@ generated unit each, placed symmetrically about the axis, with a tied-off dummy 
 =====  =======================================================================
 Row    Units, left to right
 =====  =======================================================================
-NMOS   dummy, M4, M1, M3, M3R, M3R, M3, M1, M4, dummy (M4 at L = 0.13 um, the rest 0.30 um)
-PMOS   dummy, MB, M2, M5, M5R, M5R, M5, M2, MB, dummy (MB and M2 at 0.18 um, M5 and M5R 0.42 um)
+NMOS   dummy, M4, M1, M3, M3R, M3R, M3, M1, M4, dummy
+PMOS   dummy, MB, M2, M5, M5R, M5R, M5, M2, MB, dummy
 =====  =======================================================================
 
 So every device has its centroid on the axis: the M1/M3 mirror, the M3/M3R replica, M3 and M4,
@@ -40,8 +49,52 @@ Ports in, out, vdd and vss are labelled on metal3 in the top cell, in that order
 inner nets y, g2, g4 and g5. The architecture's node X is the port in itself, so it has no label
 of its own.
 
+How the layout follows the sizes
+--------------------------------
+
+The rows are the sizes themselves, since each unit is as long as its fingers. Their width and
+height then set the rings, the channel's ends and the rails.
+
+The capacitor grid fills a snake of cells, down the first column, up the second and so on, and
+gives each capacitor one run of it, so that its units always touch. Neighbouring units of the
+same net are bridged, the top plates in TopMetal1 and the bottom plates in metal5. Each
+capacitor leaves the grid once, north from its leftmost unit in the top row, or, when it has none
+there, west from the top unit of its leftmost column. A west exit takes a pair of metal4 lanes in
+the gap beside that column, which widens from 0.8 um to 3.2 um, and by 2 um more for each further
+exit in the same gap. So the script tries every order of the capacitors and keeps the narrowest
+grid. A capacitor with no units, as CB may be, has neither units nor exit.
+
+The strip stacks the resistor chains in tiers, and every chain end gets its own metal4 lane on the
+half pitch. The script tries every row count of the grid and every split of the four chains into
+tiers, and keeps the pair that gives the smallest bounding box together with the rows and RF.
+
+The straps of a split track sit where the two devices it serves overlap in x, in each half row.
+These pairs are M1 and M2 for y, M3 and M5 for out, M3R and M5R for r, and M4 with the PMOS ring
+for vdd. A long overlap gets a strap every 10 um at most (strap_spacing), and without an overlap
+the strap goes to the end of the PMOS device nearest the NMOS one. The script records every
+metal4 column it draws, so RF and each strap move sideways to the nearest place that keeps the
+metal4 space to all of them.
+
+We checked the hand sizes and two synthetic sets that span the sizer's ranges with signoff's DRC
+and LVS (``signoff run signoff/lna.toml --only drc,lvs``), with the schematic edited to match each
+synthetic set for its run only. All three are clean:
+
+==========  =====================================================  ==========  =============
+Set         Sizes                                                  Grid        Area (um2)
+==========  =====================================================  ==========  =============
+hand        as in layout/lna_params.tcl                            3 x 3       15,481
+A           M1, M2 30 fingers per half at L = 0.13 um, 13 units    5 x 3       23,221
+B           M1, M2 60 fingers per half at L = 0.18 um, 22 units,   6 x 4       38,025
+            no CB, RB2 and RB3 as 20 segments of 25 um
+==========  =====================================================  ==========  =============
+
 Self-checks
 -----------
+
+Before it draws, the script checks its parameters. Every device needs a positive finger width and
+length and a whole number of fingers, every resistor a positive segment length and at least one
+segment, and C1 to C3 at least one unit each (CB may have none). Any other entry in the unit
+counts, or a list that does not read as names and counts, stops it as well.
 
 Before it writes the GDS, the script reads Magic's database and stops with exit status 1 and no
 GDS when a check fails:
@@ -51,24 +104,33 @@ GDS when a check fails:
   along a side cuts it short. The messages are "guard ring missing: nmos" and "guard ring open:
   pmos" (and the same for the other ring).
 * The centroids of M3's and M5's units, from the placed instances' bounding boxes, must lie
-  within one finger pitch of M3 (0.68 um) in x.
+  within one finger pitch of M3 in x (0.68 um at the hand sizes).
+* Every capacitor must have as many units drawn as the parameters give it, and its units must
+  form one group, each facing another across a gap too narrow for a further unit.
+* Every resistor must have as many segments drawn as the parameters give it.
 
 A Tcl error anywhere also ends the run with status 1, because Magic otherwise carries on and
-exits 0. tests/test_layout_checks.py plants each fault with a patch on a copy (tests/faults) and
-moves the PMOS row by 0.9 and by 1.1 finger pitches (tests/cases) to hold the centroid limit from
-both sides.
+exits 0. tests/test_layout_checks.py plants each fault with a patch on a copy (tests/faults),
+among them one unit or segment fewer and one more than the parameters and a capacitor split in
+two. It moves the PMOS row by 0.9 and by 1.1 of M3's finger pitch (tests/cases) to hold the
+centroid limit from both sides, and holds the unit counts at their limits from both sides. A
+sweep (tests/cases/capacitor_plans.tcl) plans the grid for every unit count in the sizer's ranges
+at six row counts, 5,744 plans in all, and checks that each capacitor's units touch and that
+each has its own exit and lane.
 
 Parasitics
 ----------
 
 signoff extracts the layout with Magic (parasitics "rc") and simulates every row on that netlist.
-The wiring costs the block most of its bandwidth. In the first layout, with 0.3 um tracks and
+The wiring costs the block most of its bandwidth. The figures below come from the hand sizes
+with the straps at fixed positions, before the layout followed the sizes, and have not been
+measured again since. In the first layout, with 0.3 um tracks and
 1 um rails, the bandwidth at tt fell from 876 MHz on the schematic to 535 MHz; wider tracks
 (1.2 to 1.6 um for in, y and out), 3 um rails with via arrays, and a track order that puts y
 next to each row brought it to 567 MHz (``signoff run signoff/lna.toml``, ac bench at tt).
 What remains is mostly capacitance at y: 88 fF to vss and 73 fF to vdd from the drain and
 source wiring of M1's 100 and M2's 80 fingers, which the sizer has to carry in its model of the
-inverter. The extracted resistance from a port to the device pins is now about 10 ohm (median)
+inverter. The extracted resistance from a port to the device pins was about 10 ohm (median)
 on in, y and out and 7.5 ohm on the sources of M1 and M2. The capacitances and resistances in
 this paragraph were read from the extracted netlist of those runs (the capacitors summed by net
 pair, and each net's resistor network solved from its port label to each device pin) by a

@@ -335,12 +335,12 @@ if {[catch {
     # guard rings
     draw_guard_rings
 
-    # capacitor grid and resistor strip below the NMOS ring, sized for the smallest block
-    set grid_x0 [expr {[lindex $nring 0] - 0.15}]
+    # capacitor grid and resistor strip below the NMOS ring from the rows' left edge, sized for
+    # the smallest block
+    set grid_x0 [expr {min([lindex $nring 0] - 0.15, [rf_x] - $rf_lane - $rf_wire_width)}]
     set grid_top [expr {$nring_bottom - 0.15 - $block_gap}]
     set rf_top [expr {$channel_top + $track_margin + 1.0 + 2 * [pad_offset [dict get $resistors rf length]]}]
-    set block [list [expr {min($grid_x0, [rf_x] - $rf_lane - $rf_wire_width)}] \
-        [expr {max($pring_top + $well_margin, $rf_top)}] \
+    set block [list $grid_x0 [expr {max($pring_top + $well_margin, $rf_top)}] \
         [expr {max([lindex $nring 2] + 0.15, [lindex $pring 2] + $well_margin)}]]
     lassign [plan_passives $grid_x0 $grid_top $block] grid tiers strip_x0
     foreach drop [draw_capacitors $grid $grid_x0 $grid_top] {
