@@ -130,10 +130,11 @@ proc strap_positions {net side} {
     lassign [dict get $straps $net] lower upper
     lassign [dict get $unit_spans xnmos_${lower}_$side] l1 l2
     if {$upper eq "rail"} {
-        lassign $pring p1 p2 p3 p4
-        set middle [expr {($p1 + $p3) / 2.0}]
-        set u1 [expr {$side eq "a" ? $p1 + 1.0 : $middle}]
-        set u2 [expr {$side eq "a" ? $middle : $p3 - 1.0}]
+        set ring_x1 [lindex $pring 0]
+        set ring_x2 [lindex $pring 2]
+        set middle [expr {($ring_x1 + $ring_x2) / 2.0}]
+        set u1 [expr {$side eq "a" ? $ring_x1 + 1.0 : $middle}]
+        set u2 [expr {$side eq "a" ? $middle : $ring_x2 - 1.0}]
     } else {
         lassign [dict get $unit_spans xpmos_${upper}_$side] u1 u2
     }

@@ -521,7 +521,7 @@ proc snake_cell {position rows} {
 }
 
 # A west exit reaches 2.6 um left of its unit, and each further exit in the same gap moves
-# 2 um out. Inside the grid the gap keeps 1.64 um TopMetal1 space to the next column's plate.
+# 2 um out. Inside the grid the gap also keeps 1.64 um TopMetal1 space to the plate on its left.
 proc capacitor_gap {column exits} {
     set base [expr {$column == 0 ? 0.0 : $::capacitor_pitch - [capacitor_cell]}]
     if {$exits == 0} {
