@@ -115,8 +115,9 @@ among them one unit or segment fewer and one more than the parameters and a capa
 two. It moves the PMOS row by 0.9 and by 1.1 of M3's finger pitch (tests/cases) to hold the
 centroid limit from both sides, and holds the unit counts at their limits from both sides. A
 sweep (tests/cases/capacitor_plans.tcl) plans the grid for every unit count in the sizer's ranges
-at six row counts, 5,744 plans in all, and checks that each capacitor's units touch and that
-each has its own exit and lane.
+at six row counts, 5,744 plans in all, and checks that each capacitor's units touch, that each
+has its own exit and lane, and that the narrowest plan does not depend on the order in which the
+counts are given.
 
 Parasitics
 ----------

@@ -102,6 +102,13 @@ for {set c1 1} {$c1 <= 10} {incr c1} {
                     }
                     incr plans
                 }
+
+                # the narrowest plan whichever way round the counts come
+                set reversed [dict create cb $cb c3 $c3 c2 $c2 c1 $c1]
+                set width [dict get [capacitor_plan $counts 3] width]
+                if {abs([dict get [capacitor_plan $reversed 3] width] - $width) > 0.001} {
+                    puts "plan fault: $counts on 3 rows: width depends on the order of the counts"
+                }
             }
         }
     }
