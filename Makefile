@@ -1,4 +1,4 @@
-# lomnas: the package, the gm/ID tables, the LNA's views from source, the tests and sign-off
+# lomnas: the package, the gm/ID tables, the sized LNA and its views, the tests and sign-off
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 PYTHON ?= python3
@@ -6,9 +6,11 @@ KIT = $(PDK_ROOT)/ihp-sg13g2
 BUILD = build/lna
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all install tables plots views netlist layout test pytest signoff clean kit
+.PHONY: all install tables plots size check rebuilt views netlist layout test pytest signoff clean kit
 
-all: tables views
+SPEC = specs/lna.toml
+
+all: tables size views
 
 install:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -20,6 +22,19 @@ tables: install | kit
 
 plots: install
 	$(PYTHON) -m lomnas plots
+
+# The sizer and the check run the package from this folder, with no install, so that a copy of
+# the project (signoff's fault runs) uses its own code.
+size: | kit
+	$(PYTHON) -m lomnas size $(SPEC)
+
+check: | kit
+	$(PYTHON) -m lomnas check design/lna
+
+# the sizer's views written afresh beside the committed ones, for signoff's rebuilt check
+rebuilt: | kit
+	rm -rf build/rebuilt
+	$(PYTHON) -m lomnas size $(SPEC) --root build/rebuilt
 
 views: netlist layout
 
@@ -43,8 +58,8 @@ $(BUILD)/lna.gds: layout/lna.tcl layout/lna_lib.tcl layout/lna_params.tcl layout
 	$${PYTHON_EXE:-python3} layout/add_extblock.py $@ $@ lna || { rm -f $@; exit 1; }
 
 test: kit
-	rm -rf $(BUILD) build/tables
-	$(MAKE) tables views
+	rm -rf $(BUILD) build/tables build/rebuilt build/check
+	$(MAKE) tables rebuilt views
 	$(PYTHON) -m pytest -q -rx tests
 	@echo "signoff/pending:" && cat signoff/pending
 	signoff run signoff/lna.toml

@@ -2,7 +2,8 @@ Hand sizing of the LNA, v0
 ==========================
 
 This is the first LNA of the project, sized by hand from the budgets of the architecture and
-then trimmed in simulation. The sizer will replace every number here. The circuit is the
+then trimmed in simulation. Its views have since been replaced by the sizer's (doc/sizer.rst),
+and this page keeps the hand-sized block and its results as the baseline. The circuit is the
 noise-cancelling LNA of the architecture with its review fixes: the M1/M2 inverter with RF in
 rppd, the auxiliary pair M3/M5, the follower M4 fed from VDD through RB3, the resistor-referenced
 bias MB/RREF with CB on the reference node, and M5 biased from the replica pair M3R/M5R.

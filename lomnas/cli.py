@@ -30,6 +30,38 @@ def run_plots(args):
         print(f"lomnas plots: wrote {path}")
 
 
+def run_size(args):
+    from lomnas import size, spec, views
+
+    specification = spec.read_spec(args.spec)
+    root = kit.kit_root()
+    identity = kit.identity(root)
+    points = size.read_points(args.limits, specification)
+    library = size.load_library(points, args.tables, identity=identity, root=root)
+    choice, score, evaluations = size.search(specification, library, points, seed=args.seed,
+                                             generations=args.generations)
+    result = size.finish(choice, specification, library, points, score, evaluations)
+    for path in views.write(views.render(result, args.spec, args.limits, identity), args.root):
+        print(f"lomnas size: wrote {path}")
+    misses = [row for row, (value, _, _) in result.worst.items() if value < 0]
+    print(f"lomnas size: rows predicted to miss: {', '.join(misses) if misses else 'none'}")
+
+
+def run_frontier(args):
+    from lomnas import frontier
+
+    budgets = [float(text) * 1e-6 for text in args.budgets.split(",")]
+    generations = {"sizer": args.generations, "bound": args.bound_generations}
+    frontier.run(args.spec, args.limits, args.tables, budgets, args.csv, args.png, args.folder,
+                 generations, args.seed, args.jobs)
+
+
+def run_check(args):
+    from lomnas import check
+
+    return check.run_check(args.directory)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lomnas", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -48,13 +80,49 @@ def main(argv=None):
     chart.add_argument("--out", default="doc", help="folder for the PNG files")
     chart.set_defaults(run=run_plots)
 
+    sizer = commands.add_parser("size", help="size the LNA from a specification")
+    sizer.add_argument("spec", help="specification file, e.g. specs/lna.toml")
+    sizer.add_argument("--limits", default="signoff/lna.limits.toml",
+                       help="specification whose corners the sizer holds")
+    sizer.add_argument("--tables", default="build/tables", help="folder of the tables")
+    sizer.add_argument("--root", default=".", help="folder under which the views are written")
+    sizer.add_argument("--generations", type=int, default=40, help="generations of the search")
+    sizer.add_argument("--seed", type=int, default=1, help="seed of the search")
+    sizer.set_defaults(run=run_size)
+
+    line = commands.add_parser("frontier", help="NF against supply current over budgets")
+    line.add_argument("spec", help="specification file, e.g. specs/lna.toml")
+    line.add_argument("--limits", default="signoff/lna.limits.toml", help="corners")
+    line.add_argument("--tables", default="build/tables", help="folder of the tables")
+    line.add_argument("--budgets", default="400,500,600,700,800,900,1000",
+                      help="current budgets in uA, comma-separated")
+    line.add_argument("--csv", default="doc/frontier.csv", help="table of the results")
+    line.add_argument("--png", default="doc/frontier.png", help="plot of the results")
+    line.add_argument("--folder", default="build/frontier", help="run folders")
+    line.add_argument("--generations", type=int, default=40,
+                      help="generations of each search of the sizer, as in lomnas size")
+    line.add_argument("--bound-generations", type=int, default=80,
+                      help="generations of each search of the noise bound")
+    line.add_argument("--seed", type=int, default=1, help="seed of each search")
+    line.add_argument("--jobs", type=int, default=1, help="searches at a time")
+    line.set_defaults(run=run_frontier)
+
+    checker = commands.add_parser("check", help="check a sized design's invariants")
+    checker.add_argument("directory", help="folder of the sized design, e.g. design/lna")
+    checker.set_defaults(run=run_check)
+
     args = parser.parse_args(argv)
+    from lomnas import model, passives, simulate, size, spec
+
+    failures = (kit.KitError, tables.TableBuildError, lookup.TableError, ValueError,
+                spec.SpecError, size.SizingError, model.ModelError, passives.PassiveError,
+                simulate.SimulationError, OSError)
     try:
-        args.run(args)
-    except (kit.KitError, tables.TableBuildError, lookup.TableError, ValueError) as error:
+        status = args.run(args)
+    except failures as error:
         print(f"lomnas {args.command}: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,177 @@
+The sizer and its invariants
+===========================
+
+``lomnas size specs/lna.toml`` turns the specification and the gm/ID tables into a sized LNA, and
+``lomnas check design/lna`` measures the sized schematic with ngspice against the invariants
+that the sizer relies on. ``make`` runs the sizer in place and rebuilds every view from its
+output; ``make test`` runs it again into build/rebuilt, and signoff's rebuilt check compares
+the two.
+
+Overview
+--------
+
+The designer's choices are the variables of a search:
+
+==================  ===================================================  ====================
+Choice              Meaning                                              Range
+==================  ===================================================  ====================
+i_inverter          inverter current at tt                               80 to 450 uA
+gmid1, l1           M1's gm/ID and length; they set X = Y                8 to 26 /V, 0.13 to 0.5 um
+gmid2, l2           M2's gm/ID and length (MB takes M2's length)         8 to 24 /V, 0.13 to 0.5 um
+i3, l3              M3's current and length (M3R takes M3's length)      80 to 450 uA, 0.13 to 1 um
+gmid4, l4           the follower M4                                      5 to 18 /V, 0.13 to 0.25 um
+gmid5, l5           M5 (M5R takes M5's length)                           8 to 24 /V, 0.13 to 1 um
+rf                  RF at tt                                             400 to 3000 ohm
+c1, c2, c3          30 um MIM units of C1, C2 and C3                     1 to 10, 1 to 8, 1 to 4
+==================  ===================================================  ====================
+
+Lengths are the lengths of the tables' grid, so that every lookup lies on a tabulated length.
+The lower end of RF is Rppd.e, the shortest rppd strip of 0.5 um (394 ohm at w = 0.5 um).
+
+Operation
+---------
+
+Sizing at tt (``size_design``):
+
+#. M1's gm/ID gives X, iterated with VDS1 = X. M2's gm/ID gives its VSG at VDS2 = VDD - X.
+   Both carry the inverter current, which gives W1 and W2.
+#. M4's gm/ID gives OUT = VDD - VGS4, iterated with M4's body at vss (VSB4 = OUT). M3's
+   gm/ID follows from X, its length and VDS3 = OUT, because its gate sits at X.
+#. The cancellation step solves for the split I5/I3 that meets
+   (gm3 + gm5)/gm4 = 1 + RF/RS with I4 = I3 - I5. It comes before any width that depends on
+   the split, and a choice that no split satisfies ends with the message "cancellation
+   condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be met".
+#. W3, W4 and W5 follow from the currents and the tables' ID/W. M3R is two of M3's fingers,
+   and M5R carries M3R's current at M5's VSG. MB is four of M2's fingers, and RREF sets its
+   current at M2's VSG.
+#. RB2 and RB3 are sized so that the real part of the gate node's impedance,
+   1/(w^2 C^2 RB), stays under 5 ohm at 100 MHz, with C the coupling capacitor plus the gate's
+   own capacitance. RB1 keeps C1's high-pass a decade below the band, since its noise is
+   cancelled.
+#. Every width becomes an even number of fingers of 1 to 4 um, every resistor a length of
+   rppd at w = 0.5 um (segments of at most 25 um in the layout), every capacitor a count of
+   30 um units.
+
+Prediction at each corner (lomnas/model.py). The DC operating point is solved from the drawn
+sizes, one node at a time: MB against RREF, X of the inverter, the replica node r and OUT,
+where M3 carries M4 and M5. The passives come from a small ngspice run on the kit's rppd and
+cap_cmim at each corner's resistor and capacitor section and temperature. The small-signal
+model then stamps every device's gm, gds, gmb (M4, from the tables' current against VSB) and
+capacitances, and every resistor and capacitor, into the node equations of X, Y, g2, g4, g5,
+r, vb and OUT, and solves them at each frequency. From the same operating point the sheet
+prints the architecture's closed forms: Rin from equation (2) of the reference with
+ro = 1/(gds1 + gds2), the Miller input capacitance at X, the coupling factors through C1, C2
+and C3, Gout and Cout at OUT, and G_core of equation (8).
+
+The noise factor is split as the reference splits it, F = 1 + F1 + F2 + F_RF, with the
+uncancelled gate feeds added and reported on their own:
+
+=======  ==================================================================
+Term     Sources
+=======  ==================================================================
+f1       M1 and M2, and RB1 with the reference node vb (MB, RREF)
+f2       M3, M4 and M5
+f_rf     RF
+f_rb2    RB2, with the replica node r (M3R, M5R) that feeds it
+f_rb3    RB3 at M4's gate
+=======  ==================================================================
+
+Each source's noise current is 4 k T gamma gm for a transistor (gamma from the tables, which
+already holds the reference's gamma/alpha) or 4 k T/R for a resistor, at the corner's
+temperature, and each term is its output noise over that of a 50 ohm source at T0 = 290 K.
+G_core is referred to node X, as in equation (8); every term divides by the source-plane
+transconductance G = G_core Zin/(Zin + RS), which at a match is G_core/2. Read with G_core in
+place of G, equation (6) would understate F2 by a factor of four. With ideal devices (no
+capacitance, no output conductance) the terms reduce to equations (5) to (7) with
+G = G_core/(1 + gm12 RS), and tests/test_model.py holds that.
+
+The search
+----------
+
+scipy's differential evolution runs over the choices with a fixed seed, one worker, 40
+generations of 120 candidates, and then a Nelder-Mead polish of the continuous choices with the
+lengths and capacitor units held. Each candidate is predicted at the corners where its rows bind:
+
+==================  ============================================
+Row                 Points
+==================  ============================================
+supply_current      the six corners (ff_hot draws most)
+saturation_margin   the six corners
+follower_share      the six corners and ss at 0 C, 1.14 V with rppd and MIM at bcs
+input_match, gain   ss_hot and ss_cold
+bandwidth           ss_hot and ss_cold
+noise_figure        ss_hot and ss_cold
+area                an estimate of the drawn block (below)
+==================  ============================================
+
+Margins are fractions of each limit. The current, the area, the follower share and the
+saturation margin come first, because the block already meets them and ``lomnas check`` or the
+project's own rows hold them: below 2 % of margin their smallest margin counts a thousand times.
+The other binding rows come next, a hundred times their shortfall below 2 %. Above both, the
+score is the noise row's margin. The noise row is taken last because the model places it far out of reach at 700 uA
+(doc/frontier.rst), and a search led by it would spend the match, the gain and the bandwidth on
+a row it cannot meet. The final design is predicted at every corner, and its own cancellation
+ratio at tt must lie within 5 % of 1 + RF/RS before any view is written.
+
+The area estimate follows layout/lna.tcl: the wider of the two transistor rows (fingers at a
+pitch of L + 0.38 um, unit gaps and dummies) and of the MIM grid with the resistor strip beside
+it, times the height of the rows, the channel and the grid, with the grid's row count chosen
+for the least area as the script chooses it. Its constants were fitted to three layouts that the
+script drew and signoff measured (``signoff run signoff/lna.toml --only drc,lvs``): the
+hand-sized block, 15,481 um2, and two synthetic sizings of 23,221 and 38,025 um2. The estimate
+gives 15,477, 23,155 and 37,162 um2 for them.
+
+Outputs
+-------
+
+========================  ================================================================
+File                      Contents
+========================  ================================================================
+design/lna/sizing.toml    every W, L, ng and m, every resistor's w, l, b and segments, every
+                          capacitor's units, the choices, bias currents, the predicted
+                          operating point at tt, the range of every table lookup at every
+                          corner and the noise terms at tt and ss_hot
+design/lna/lna.sch        the schematic, from lomnas/templates/lna.sch.j2
+design/lna/sheet.md       every row at every corner with its worst margin, the noise terms,
+                          the closed forms and the operating point
+design/lna/misses.txt     the rows predicted to miss, with value and limit (only the
+                          generator line when none)
+benches/ac.sp, noise.sp,  the benches, from lomnas/templates
+dc.sp
+layout/lna_params.tcl     the sizes for layout/lna.tcl
+========================  ================================================================
+
+Each file names its generator in its first line (the schematic in its version record). The
+views are rendered first and written together, so a failure leaves the committed ones as they
+were. A specification with a missing key, a wrong unit or a value that is not a number stops
+the sizer before it writes anything, with the file, the key and what was expected.
+
+Invariants
+----------
+
+``lomnas check DIR`` netlists DIR/lna.sch with xschem, checks that the netlist and sizing.toml
+agree, runs one ngspice operating point at every corner of the limits file and one noise
+analysis per frequency at tt, each in its own folder with one thread:
+
+=================  ======================================================  ==============
+Invariant          Measured                                                Bound
+=================  ======================================================  ==============
+Cancellation       (gm3 + gm5)/gm4 from ngspice's operating point at tt     within 10 % of
+                   against 1 + RF/RS                                       1 + RF/RS
+Table range        every transistor's VGS, VDS, VSB and L at every         inside the
+                   corner, and every lookup range of sizing.toml            tables' grid
+Current budget     the sum of the branch currents from vdd at every        at most the
+                   corner, against i(Vdd) within 1 %                       budget
+Noise prediction   each term and NF at 100, 300 and 600 MHz from one        reported; the
+                   noise run per frequency (ngspice's onoise of each        0.5 dB agreement
+                   device), against the sizer's prediction                  is printed
+=================  ======================================================  ==============
+
+The first three set the exit status (1 on a miss). A missing file, a netlist line that cannot
+be read, a failed simulation or a value ngspice did not print ends the check with status 2.
+
+The fault swap_gm3_gm4 (tests/faults/swap_gm3_gm4.patch) swaps gm3 and gm4 in the sizer's
+cancellation step. signoff plants it in a copy and runs ``make size check`` there: the fresh
+sizing then asks (gm4 + gm5)/gm3 = 1 + RF/RS, which no choice in the search ranges meets, and
+ends with the cancellation message before ``lomnas check`` is reached. On a clean copy the same
+command sizes the block again and the check passes.

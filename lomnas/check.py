@@ -1,0 +1,947 @@
+"""`lomnas check`: the invariants of a sized LNA, measured on its own schematic with ngspice.
+
+xschem netlists the cell, one ngspice operating point runs at every corner of the design's limits
+file and one noise analysis per frequency at tt, each process in its own folder. The comparisons
+(cancellation, table range, current budget, noise split and agreement) are pure functions of the
+measured numbers, and the exit status is 1 when one of the first three misses, 2 when the check
+cannot run.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pandas as pd
+
+from lomnas import kit
+from lomnas.lookup import EDGE, FIRST_LINE
+from lomnas.tables import BOLTZMANN, COLUMNS, table_path
+
+DUT = "xdut"
+T0 = 290.0
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
+CAPACITOR_MODELS = ("cap_cmim",)
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
+PORTS = {"in": "in", "out": "out", "vdd": "vdd", "vss": "0"}
+COORDINATES = ("L", "VGS", "VDS", "VSB")
+UNITS = {"L": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?")
+MOS_QUANTITIES = ("ids", "gm", "gds", "vdss")
+
+CANCELLATION_TOLERANCE = 0.10
+BRANCH_TOLERANCE = 0.01
+NOISE_SUM_TOLERANCE = 0.01
+NF_AGREEMENT_DB = 0.5
+# sizing.toml and the schematic each round a size to six digits
+AGREEMENT = 1e-4
+
+# noise factor terms by device; any other device is reported as rest
+TERMS = {
+    "f1": ("M1", "M2", "RB1", "MB", "MB2", "MR1", "MR2", "MS1", "MS2", "MS3", "RREF"),
+    "f2": ("M3", "M4", "M5"),
+    "f_rf": ("RF",),
+    "f_rb2": ("RB2", "M3R", "M5R"),
+    "f_rb3": ("RB3",),
+}
+REST = "rest"
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class Verdict:
+    invariant: str
+    corner: str
+    met: bool
+    text: str
+
+
+@dataclass(frozen=True)
+class CornerSetting:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+
+
+@dataclass
+class Element:
+    name: str
+    device: str
+    kind: str
+    model: str
+    nets: tuple
+    params: dict
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple
+    elements: list
+
+    def transistors(self):
+        return [e for e in self.elements if e.kind == "mos"]
+
+    def element(self, device):
+        for element in self.elements:
+            if element.device == device:
+                return element
+        raise CheckError(f"no device {device} in cell {self.name}")
+
+
+@dataclass(frozen=True)
+class Point:
+    source: str
+    model: str
+    coordinate: str
+    value: float
+
+
+@dataclass
+class OperatingPoint:
+    corner: str
+    devices: dict
+    branches: dict
+    idd_ua: float
+
+
+@dataclass
+class NoiseSplit:
+    frequency_mhz: float
+    total: float
+    terms: dict
+    devices: dict = field(default_factory=dict)
+
+    @property
+    def nf_db(self):
+        return 10 * math.log10(1 + self.total)
+
+
+# inputs
+
+def spice_number(text, where):
+    match = SPICE_NUMBER.fullmatch(text.lower())
+    if not match:
+        raise CheckError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def table_of(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise CheckError(f"{where}: no table [{key}]")
+    return value
+
+
+def positive(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise CheckError(f"{where}: {key} is {value!r}, not a positive number")
+    return float(value)
+
+
+def numbers(table, key, where, length=None):
+    value = table.get(key)
+    if (not isinstance(value, list) or not value
+            or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in value)
+            or (length is not None and len(value) != length)):
+        count = "" if length is None else f" of {length}"
+        raise CheckError(f"{where}: {key} is {value!r}, not a list{count} numbers")
+    return [float(x) for x in value]
+
+
+def read_sizing(path):
+    """The parts of sizing.toml that the check uses, each one required."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path} does not exist; write it with `lomnas size`") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+
+    design = table_of(data, "design", path)
+    sizing = {}
+    for key in ("cell", "limits"):
+        if not isinstance(design.get(key), str) or not design[key]:
+            raise CheckError(f"{path}: [design] has no {key}")
+        sizing[key] = design[key]
+    sizing["rs_ohm"] = positive(design, "rs_ohm", f"{path} [design]")
+    sizing["budget_ua"] = positive(design, "budget_ua", f"{path} [design]")
+    sizing["devices"] = {}
+    for device, entry in table_of(data, "device", path).items():
+        where = f"{path} [device.{device}]"
+        if not isinstance(entry, dict) or entry.get("model") not in MOS_MODELS:
+            raise CheckError(f"{where} names no model of {', '.join(MOS_MODELS)}")
+        sizing["devices"][device] = {"model": entry["model"]}
+        for key in ("w_um", "l_um", "ng"):
+            sizing["devices"][device][key] = positive(entry, key, where)
+    sizing["resistors"] = {}
+    for device, entry in table_of(data, "resistor", path).items():
+        where = f"{path} [resistor.{device}]"
+        if not isinstance(entry, dict):
+            raise CheckError(f"{where} is not a table")
+        sizing["resistors"][device] = {key: positive(entry, key, where)
+                                       for key in ("w_um", "l_um", "r_ohm")}
+    if "RF" not in sizing["resistors"]:
+        raise CheckError(f"{path}: no table [resistor.RF]")
+    sizing["rf_ohm"] = sizing["resistors"]["RF"]["r_ohm"]
+
+    noise = table_of(table_of(data, "noise", path), "tt", f"{path} [noise]")
+    where = f"{path} [noise.tt]"
+    frequencies = numbers(noise, "frequencies_mhz", where)
+    if not all(f > 0 for f in frequencies):
+        raise CheckError(f"{where}: frequencies_mhz holds a frequency that is not positive")
+    sizing["noise"] = {"frequencies_mhz": frequencies}
+    for key in (*TERMS, "nf_db"):
+        sizing["noise"][key] = numbers(noise, key, where, len(frequencies))
+
+    lookups = data.get("lookup", [])
+    if not isinstance(lookups, list):
+        raise CheckError(f"{path}: lookup is not an array of tables [[lookup]]")
+    sizing["lookups"] = [read_lookup(entry, f"{path} [[lookup]] {number}")
+                         for number, entry in enumerate(lookups, start=1)]
+    return sizing
+
+
+def read_lookup(entry, where):
+    if not isinstance(entry, dict):
+        raise CheckError(f"{where} is not a table")
+    for key in ("model", "corner"):
+        if not isinstance(entry.get(key), str) or not entry[key]:
+            raise CheckError(f"{where} has no {key}")
+    if entry["model"] not in MOS_MODELS:
+        raise CheckError(f"{where}: model {entry['model']} is not one of {', '.join(MOS_MODELS)}")
+    lookup = {key: entry[key] for key in ("model", "corner")}
+    lookup["L"] = (positive(entry, "l_um", where),) * 2
+
+    # A sizer that looks up by model and length rather than by device is named by those.
+    device = entry.get("device")
+    if device is not None and (not isinstance(device, str) or not device):
+        raise CheckError(f"{where}: device is {device!r}, not a name")
+    lookup["label"] = "lookup " + (device or f"{entry['model']} L {lookup['L'][0]:g} um")
+    for coordinate, key in (("VGS", "vgs_v"), ("VDS", "vds_v"), ("VSB", "vsb_v")):
+        low, high = numbers(entry, key, where, 2)
+        if low > high:
+            raise CheckError(f"{where}: {key} runs from {low:g} down to {high:g}")
+        lookup[coordinate] = (low, high)
+    return lookup
+
+
+def read_corners(limits_file):
+    """The corners of the limits file with the supply and the passive corners of each."""
+    found = kit.corners(limits_file)
+    tables = {c.get("name"): c for c in tomllib.loads(Path(limits_file).read_text())["corner"]}
+    settings = []
+    for corner in found:
+        raw = tables[corner.name]
+        vdd = raw.get("vdd")
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
+            raise CheckError(f"{limits_file}: corner {corner.name} has no supply vdd")
+        passive = {}
+        for key in ("res", "cap"):
+            passive[key] = raw.get(key, "typ")
+            if passive[key] not in PASSIVE_CORNERS:
+                raise CheckError(f"{limits_file}: corner {corner.name} has {key} ="
+                                 f" {passive[key]!r}, not one of {', '.join(PASSIVE_CORNERS)}")
+        settings.append(CornerSetting(corner.name, corner.process, corner.temp, float(vdd),
+                                      passive["res"], passive["cap"]))
+    return settings
+
+
+def read_cell(text, cell="lna"):
+    """Every line of the netlist, parsed; the subcircuit of the cell as its elements."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        if raw.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
+        else:
+            lines.append((number, raw))
+
+    found = None
+    current = None
+    inside = False
+    for number, line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and not inside and len(words) > 1:
+            inside = True
+            if words[1].lower() == cell:
+                if found is not None:
+                    raise CheckError(f"netlist line {number}: a second subcircuit {cell}")
+                found = current = Cell(cell, tuple(w.lower() for w in words[2:]), [])
+            continue
+        if keyword == ".ends" and inside:
+            inside = False
+            current = None
+            continue
+        if keyword == ".end" and not inside:
+            continue
+        if not inside:
+            raise CheckError(f"netlist line {number}: unparsed line {line.strip()!r}")
+        element = read_element(words, number, line)
+        if current is not None:
+            current.elements.append(element)
+
+    if found is None:
+        raise CheckError(f"no subcircuit {cell} in the netlist")
+    return finish_cell(found)
+
+
+def read_element(words, number, line):
+    where = f"netlist line {number}"
+    name = words[0].lower()
+    if name[0] == "x":
+        models = [(k, w.lower()) for k, w in enumerate(words) if k > 0 and w.lower() in
+                  MOS_MODELS + RESISTOR_MODELS + CAPACITOR_MODELS]
+        if not models:
+            raise CheckError(f"{where}: unparsed line {line.strip()!r}")
+        position, model = models[0]
+        kind, count = (("mos", 4) if model in MOS_MODELS else ("resistor", 3)
+                       if model in RESISTOR_MODELS else ("capacitor", 2))
+        if position != count + 1:
+            raise CheckError(f"{where}: {model} needs {count} nodes: {line.strip()!r}")
+        params = read_params(words[position + 1:], where, line)
+        return Element(name, name[1:].upper(), kind, model,
+                       tuple(w.lower() for w in words[1:position]), params)
+    if name[0] in "rc" and len(words) >= 4:
+        params = dict(read_params(words[4:], where, line), value=spice_number(words[3], where))
+        kind = "resistor" if name[0] == "r" else "capacitor"
+        return Element(name, name.upper(), kind, "", (words[1].lower(), words[2].lower()), params)
+    raise CheckError(f"{where}: unparsed line {line.strip()!r}")
+
+
+def read_params(words, where, line):
+    params = {}
+    for word in words:
+        key, sep, value = word.partition("=")
+        if not sep or not key:
+            raise CheckError(f"{where}: unparsed parameter {word!r} in {line.strip()!r}")
+        params[key.lower()] = spice_number(value, where)
+    return params
+
+
+def finish_cell(cell):
+    if sorted(cell.ports) != sorted(PORTS):
+        raise CheckError(f"subcircuit {cell.name} has ports {' '.join(cell.ports)}, not"
+                         f" {' '.join(PORTS)}")
+    for element in cell.elements:
+        for net in element.nets:
+            if re.fullmatch(r"net\d+", net):
+                raise CheckError(f"unconnected pin in the netlist: {element.device} on {net}")
+        if element.kind == "mos":
+            for key in ("w", "l"):
+                if key not in element.params:
+                    raise CheckError(f"{element.device} has no {key} in the netlist")
+            if element.params.get("m", 1.0) != 1.0:
+                raise CheckError(f"{element.device} has m = {element.params['m']:g}; the sizing"
+                                 f" contract draws every transistor with m = 1")
+    devices = [element.device for element in cell.elements]
+    repeated = sorted({d for d in devices if devices.count(d) > 1})
+    if repeated:
+        raise CheckError(f"device {', '.join(repeated)} appears twice in subcircuit {cell.name}")
+    if not cell.transistors():
+        raise CheckError(f"no transistor in subcircuit {cell.name}")
+    return cell
+
+
+def read_grid(path, model, corner, identity=None):
+    """The extremes of a table's four axes, from its heading and first four columns only."""
+    path = Path(path)
+    try:
+        with open(path) as table:
+            heading = [table.readline().rstrip("\n") for _ in range(3)]
+    except FileNotFoundError:
+        raise CheckError(f"{path} does not exist; build it with `lomnas tables`") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+
+    first = FIRST_LINE.match(heading[0])
+    if not first:
+        raise CheckError(f"{path} line 1 is not the generator line of `lomnas tables`")
+    found = {"kit": first["kit"], "device": first["device"], "corner": first["corner"]}
+    for name, asked in (("kit", kit.KIT), ("device", model), ("corner", corner)):
+        if found[name] != asked:
+            raise CheckError(f"{path} is a table of {name} {found[name]}, expected {asked}")
+    if identity is not None and f"{first['kit']} ({first['identity']})" != identity:
+        raise CheckError(f"{path} was built from other models ({first['identity']}) than the"
+                         f" kit's ({identity}); rebuild it with `lomnas tables`")
+    if heading[2].split(",") != list(COLUMNS):
+        raise CheckError(f"{path} line 3 is not the column header {','.join(COLUMNS)}")
+
+    try:
+        rows = pd.read_csv(path, skiprows=3, header=None, usecols=range(4), dtype=float,
+                           engine="c").to_numpy()
+    except (ValueError, pd.errors.ParserError) as error:
+        raise CheckError(f"{path}: garbled rows ({error})") from None
+    if not len(rows) or not pd.notna(rows).all() or not abs(rows).max() < math.inf:
+        raise CheckError(f"{path}: no rows, or an axis value that is not a finite number")
+    axes = [sorted(set(rows[:, k])) for k in range(4)]
+    if len(rows) != math.prod(len(axis) for axis in axes):
+        raise CheckError(f"{path}: {len(rows)} rows do not form a full grid")
+    return {name: (axis[0], axis[-1]) for name, axis in zip(COORDINATES, axes)}
+
+
+def agreement(cell, sizing):
+    """Differences between the devices of sizing.toml and those of the netlist."""
+    found = []
+    netlisted = {e.device: e for e in cell.elements if e.kind in ("mos", "resistor")}
+    for device, entry in sizing["devices"].items():
+        element = netlisted.get(device)
+        if element is None or element.kind != "mos":
+            found.append(f"transistor {device} is not in the netlist")
+            continue
+        if element.model != entry["model"]:
+            found.append(f"{device} is {element.model} in the netlist, {entry['model']} in"
+                         f" sizing.toml")
+        for key, name, scale in (("w_um", "w", 1e-6), ("l_um", "l", 1e-6), ("ng", "ng", 1.0)):
+            value = element.params.get(name, 1.0) / scale
+            if not math.isclose(value, entry[key], rel_tol=AGREEMENT):
+                found.append(f"{device} has {name} = {value:g} in the netlist, {key} ="
+                             f" {entry[key]:g} in sizing.toml")
+    for device, entry in sizing["resistors"].items():
+        element = netlisted.get(device)
+        if element is None or element.kind != "resistor":
+            found.append(f"resistor {device} is not in the netlist")
+            continue
+        for key, name in (("w_um", "w"), ("l_um", "l")):
+            value = element.params.get(name, math.nan) / 1e-6
+            if not math.isclose(value, entry[key], rel_tol=AGREEMENT):
+                found.append(f"{device} has {name} = {value:g} in the netlist, {key} ="
+                             f" {entry[key]:g} in sizing.toml")
+    for element in cell.transistors():
+        if element.device not in sizing["devices"]:
+            found.append(f"transistor {element.device} of the netlist is not in sizing.toml")
+    return found
+
+
+# netlist and simulation
+
+def netlist(schematic, folder, kit_path, xschem="xschem"):
+    """The cell's netlist, written by xschem into folder."""
+    target = folder / f"{schematic.stem}.spice"
+    target.unlink(missing_ok=True)
+    command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile",
+               str(kit_path / "libs.tech" / "xschem" / "xschemrc"), "--tcl", "set top_is_subckt 1",
+               "-o", str(folder), str(schematic)]
+    with open(folder / "xschem.log", "w") as log:
+        try:
+            run = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=log,
+                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK=kit.KIT))
+        except OSError as error:
+            raise CheckError(f"cannot start {xschem} ({error})") from None
+    if run.returncode != 0 or not target.is_file():
+        tail = (folder / "xschem.log").read_text(errors="replace").strip().splitlines()[-1:]
+        raise CheckError(f"xschem did not netlist {schematic} (exit code {run.returncode}"
+                         f"{': ' + tail[0] if tail else ''})")
+    return target
+
+
+def node(net):
+    return PORTS.get(net, f"{DUT}.{net}")
+
+
+def instance(element, inner=None):
+    path = f"{DUT}.{element.name}"
+    if element.model:
+        return f"@n.{path}.{inner or 'n' + element.model}"
+    return f"@{element.name[0]}.{path}"
+
+
+def supplied(element):
+    """Whether the element draws current from vdd through its drain, source or one end."""
+    if element.kind == "mos":
+        terminals = element.nets[0::2]
+    elif element.kind == "resistor":
+        terminals = element.nets[:2]
+    else:
+        return False
+    return terminals.count("vdd") == 1
+
+
+def saved_vectors(cell):
+    nets = sorted({net for e in cell.elements for net in e.nets if node(net) != "0"})
+    groups = [["i(vdd)"] + [f"v({node(net)})" for net in nets]]
+    for element in cell.transistors():
+        groups.append([f"{instance(element)}[{q}]" for q in MOS_QUANTITIES])
+    for element in cell.elements:
+        if element.kind == "resistor" and supplied(element):
+            if element.model:
+                groups.append([f"{instance(element, 'nr1')}[{q}]" for q in ("v", "r_dc")])
+            else:
+                groups.append([f"{instance(element)}[i]"])
+    return groups
+
+
+def corner_lines(corner, kit_path):
+    models = kit.ngspice_dir(kit_path) / "models"
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+            f".lib {models / 'cornerRES.lib'} res_{corner.res}",
+            f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
+            f".temp {corner.temp:g}"]
+
+
+def dut_line(cell):
+    return f"Xdut {' '.join(node(port) for port in cell.ports)} {cell.name}"
+
+
+def op_deck(cell, corner, netlist_path, kit_path):
+    lines = [f"* lomnas check: operating point of {cell.name} at corner {corner.name}"]
+    lines += corner_lines(corner, kit_path)
+    lines += [f".include {netlist_path}",
+              f"Vdd vdd 0 {corner.vdd:g}",
+              "* bias tee termination, ideal, bench only",
+              "Rtee in 0 10meg",
+              "Cl out 0 0.2p",
+              dut_line(cell),
+              "",
+              ".control",
+              "set num_threads=1",
+              "set filetype=ascii"]
+    lines += ["save " + " ".join(group) for group in saved_vectors(cell)]
+    lines += ["op", "write op.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(cell, corner, netlist_path, kit_path, rs_ohm, frequencies_mhz):
+    lines = [f"* lomnas check: noise of {cell.name} at corner {corner.name}"]
+    lines += corner_lines(corner, kit_path)
+    lines += [f".include {netlist_path}",
+              f"Vdd vdd 0 {corner.vdd:g}",
+              "Vsrc src 0 dc 0 ac 1",
+              "* Keep the source resistor noiseless, because NF is defined against T0 = 290 K"
+              " at every corner.",
+              f"Rs src a {rs_ohm:g} noisy=0",
+              "* off-chip coupling capacitor and bias tee, ideal, bench only",
+              "Cc a in 1u",
+              "Rtee in 0 10meg",
+              "Cl out 0 0.2p",
+              dut_line(cell),
+              "",
+              ".control",
+              "set num_threads=1",
+              "set filetype=ascii",
+              "* One point per summary gives every generator's share at each frequency."]
+    for frequency in frequencies_mhz:
+        lines += [f"noise v(out) Vsrc lin 1 {frequency:g}meg {frequency:g}meg 1",
+                  f"write {noise_file(frequency)}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_file(frequency_mhz):
+    return f"noise_{frequency_mhz:g}mhz.raw"
+
+
+def fresh(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def run_ngspice(folder, deck, what, kit_path, ngspice="ngspice"):
+    kit.write_spiceinit(folder, kit_path)
+    environment = dict(os.environ, PDK=kit.KIT, SPICE_USERINIT_DIR=str(folder),
+                       OMP_NUM_THREADS="1")
+    log_path = folder / "ngspice.log"
+    with open(log_path, "w") as log:
+        try:
+            code = subprocess.run([ngspice, "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+                                  stdout=log, stderr=subprocess.STDOUT,
+                                  env=environment).returncode
+        except OSError as error:
+            raise CheckError(f"{what}: cannot start {ngspice} ({error})") from None
+    if code < 0:
+        raise CheckError(f"{what}: ngspice died on signal {-code}")
+    errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
+              if "error" in line.lower()]
+    if code != 0 or errors:
+        raise CheckError(f"{what}: {errors[0] if errors else f'ngspice exited with code {code}'}"
+                         f" (log in {log_path})")
+
+
+def read_raw(path, plot):
+    """An ASCII raw file of one plot as {name: [values]}; vectors without data are left out."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CheckError(f"ngspice wrote no {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read {path}: {error}") from None
+
+    def unparsed(index):
+        text = lines[index] if index < len(lines) else "the end of the file"
+        return CheckError(f"{path} line {index + 1}: unparsed line {text!r}")
+
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, sep, value = lines[index].partition(":")
+        if not sep:
+            raise unparsed(index)
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise CheckError(f"{path}: no count of variables and points in the heading") from None
+    if header.get("Plotname") != plot or header.get("Flags") != "real":
+        raise CheckError(f"{path} holds plot {header.get('Plotname')!r} with flags"
+                         f" {header.get('Flags')!r}, not the real plot {plot!r}")
+
+    names = []
+    for k in range(count):
+        index += 1
+        fields = lines[index].split("\t") if index < len(lines) else []
+        if len(fields) != 4 or fields[0] or fields[1] != str(k):
+            raise unparsed(index)
+        names.append((fields[2].lower(), "dims=0" in fields[3]))
+    index += 1
+    if index >= len(lines) or lines[index] != "Values:":
+        raise unparsed(index)
+
+    values = [[] for _ in names]
+    for p in range(points):
+        for k in range(count):
+            index += 1
+            fields = lines[index].split("\t") if index < len(lines) else []
+            if len(fields) != 2 or fields[0].strip() != (str(p) if k == 0 else ""):
+                raise unparsed(index)
+            try:
+                value = float(fields[1])
+            except ValueError:
+                raise unparsed(index) from None
+            if not math.isfinite(value):
+                raise CheckError(f"{path} line {index + 1}: {names[k][0]} is {fields[1]}")
+            values[k].append(value)
+    for rest in range(index + 1, len(lines)):
+        if lines[rest].strip():
+            raise unparsed(rest)
+    return {name: data for (name, empty), data in zip(names, values) if not empty}
+
+
+def scalar(data, name, where):
+    for key in (name, f"i({name})", f"v({name})"):
+        if key in data:
+            return data[key][0]
+    raise CheckError(f"{where}: no value for {name}")
+
+
+def operating_point(cell, corner, netlist_path, folder, kit_path, ngspice="ngspice"):
+    """Runs the op of the cell at one corner and reads every device's bias."""
+    folder = fresh(folder)
+    (folder / "op.sp").write_text(op_deck(cell, corner, netlist_path, kit_path))
+    where = f"operating point at {corner.name}"
+    run_ngspice(folder, "op.sp", where, kit_path, ngspice)
+    data = read_raw(folder / "op.raw", "Operating Point")
+
+    def voltage(net):
+        return 0.0 if node(net) == "0" else scalar(data, f"v({node(net)})", where)
+
+    devices = {}
+    for element in cell.transistors():
+        values = {q: scalar(data, f"{instance(element)}[{q}]", where) for q in MOS_QUANTITIES}
+        values.update(bias(element.model, *(voltage(net) for net in element.nets)),
+                      L=element.params["l"] * 1e6)
+        devices[element.device] = dict(values, model=element.model)
+
+    branches = {}
+    for element in cell.elements:
+        if not supplied(element):
+            continue
+        if element.kind == "mos":
+            current = abs(devices[element.device]["ids"])
+        elif element.model:
+            v = scalar(data, f"{instance(element, 'nr1')}[v]", where)
+            current = abs(v) / scalar(data, f"{instance(element, 'nr1')}[r_dc]", where)
+        else:
+            current = abs(scalar(data, f"{instance(element)}[i]", where))
+        branches[element.device] = current * 1e6
+
+    write_devices(folder / "devices.csv", devices)
+    return OperatingPoint(corner.name, devices, branches, -scalar(data, "i(vdd)", where) * 1e6)
+
+
+def bias(model, drain, gate, source, bulk):
+    """VGS, VDS and VSB from the terminal voltages, as magnitudes for pmos like the tables."""
+    sign = 1.0 if model == "sg13_lv_nmos" else -1.0
+    # adding zero turns the -0.0 of a pmos at its own bulk into 0.0
+    return {"VGS": sign * (gate - source) + 0.0, "VDS": sign * (drain - source) + 0.0,
+            "VSB": sign * (source - bulk) + 0.0}
+
+
+def write_devices(path, devices):
+    columns = ("L", "VGS", "VDS", "VSB", "ids", "gm", "gds", "vdss")
+    lines = ["device,model," + ",".join(columns)]
+    for name, values in devices.items():
+        lines.append(f"{name},{values['model']}," + ",".join(f"{values[c]:.6g}" for c in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_run(cell, corner, netlist_path, folder, kit_path, rs_ohm, frequencies_mhz,
+              ngspice="ngspice"):
+    """One noise analysis per frequency; for each, the output noise densities by name."""
+    folder = fresh(folder)
+    (folder / "noise.sp").write_text(noise_deck(cell, corner, netlist_path, kit_path, rs_ohm,
+                                                frequencies_mhz))
+    run_ngspice(folder, "noise.sp", f"noise at {corner.name}", kit_path, ngspice)
+    found = []
+    for frequency in frequencies_mhz:
+        path = folder / noise_file(frequency)
+        data = read_raw(path, "Noise Spectral Density Curves")
+        if "frequency" not in data or not math.isclose(data["frequency"][0], frequency * 1e6,
+                                                       rel_tol=1e-9):
+            raise CheckError(f"{path} is not at {frequency:g} MHz")
+        found.append({name: values[0] for name, values in data.items()})
+    return found
+
+
+# comparisons
+
+def cancellation(gm3, gm4, gm5, rf_ohm, rs_ohm, corner="tt"):
+    ratio = (gm3 + gm5) / gm4
+    target = 1 + rf_ohm / rs_ohm
+    deviation = ratio / target - 1
+    met = abs(deviation) <= CANCELLATION_TOLERANCE
+    text = (f"cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS {'met' if met else 'missed'} at"
+            f" {corner}: {ratio:.2f} against {target:.2f} ({deviation * 100:+.1f} %); within"
+            f" {CANCELLATION_TOLERANCE * 100:g} % needed, gm3 {gm3 * 1e3:.3g} mS, gm4"
+            f" {gm4 * 1e3:.3g} mS, gm5 {gm5 * 1e3:.3g} mS, RF {rf_ohm:g} ohm, RS {rs_ohm:g} ohm")
+    return Verdict("cancellation", corner, met, text)
+
+
+def device_points(operating):
+    return [Point(device, values["model"], coordinate, values[coordinate])
+            for device, values in operating.devices.items() for coordinate in COORDINATES]
+
+
+def lookup_points(lookups, corner):
+    points = []
+    for lookup in lookups:
+        if lookup["corner"] != corner:
+            continue
+        for coordinate in COORDINATES:
+            for value in sorted(set(lookup[coordinate])):
+                points.append(Point(lookup["label"], lookup["model"], coordinate, value))
+    return points
+
+
+def table_range(corner, points, grids):
+    """Every point inside the grid of its model's table at the corner; grids[model] holds the
+    (low, high) extremes of each coordinate."""
+    misses = []
+    headroom = None
+    for point in points:
+        low, high = grids[point.model][point.coordinate]
+        unit = UNITS[point.coordinate]
+        if not low - EDGE <= point.value <= high + EDGE:
+            misses.append(f"{point.source} {point.coordinate} = {point.value:.4g} {unit} outside"
+                          f" {low:g} to {high:g} {unit} ({point.model} at {corner})")
+        elif point.coordinate != "L" and (headroom is None or high - point.value < headroom[0]):
+            headroom = (high - point.value, point, high)
+    transistors = len({p.source for p in points if not p.source.startswith("lookup")})
+    lookups = len({p.source for p in points if p.source.startswith("lookup")})
+    if misses:
+        return Verdict("table range", corner, False,
+                       f"table range missed at {corner}: " + "; ".join(misses))
+    text = (f"table range met at {corner}: {transistors} transistors and {lookups} looked-up"
+            f" device{'' if lookups == 1 else 's'} inside the grid")
+    if headroom:
+        space, point, high = headroom
+        text += (f", least headroom {space:.3f} V ({point.source} {point.coordinate}"
+                 f" {point.value:.3f} V, grid to {high:g} V)")
+    return Verdict("table range", corner, True, text)
+
+
+def current_budget(corner, branches, idd_ua, budget_ua):
+    """The sum of the branch currents (uA) at most the budget, and i(Vdd) within 1 % of it."""
+    total = sum(branches.values())
+    listed = ", ".join(f"{device} {current:.1f}" for device, current in branches.items())
+    apart = (total / idd_ua - 1) if idd_ua > 0 else math.inf
+    within = total <= budget_ua
+    agreed = abs(apart) <= BRANCH_TOLERANCE
+    text = (f"current budget {'met' if within and agreed else 'missed'} at {corner}:"
+            f" {total:.1f} uA from the branches ({listed}) against at most {budget_ua:g} uA;"
+            f" i(Vdd) {idd_ua:.1f} uA, {round(apart * 100, 2) + 0.0:+.2f} % apart")
+    if not agreed:
+        text += (f", more than {BRANCH_TOLERANCE * 100:g} %, so a branch to vdd is missing from"
+                 f" the sum")
+    return Verdict("current budget", corner, within and agreed, text)
+
+
+def device_of(vector):
+    """The cell's device that a noise vector belongs to, or the bench's own element."""
+    parts = vector.removeprefix("onoise_").split(".")
+    if DUT not in parts[:-1]:
+        return "bench " + ".".join(parts)
+    name = parts[parts.index(DUT) + 1]
+    return (name[1:] if name.startswith("x") else name).upper()
+
+
+def term_of(device):
+    for term, devices in TERMS.items():
+        if device in devices:
+            return term
+    return REST
+
+
+def noise_split(densities, rs_ohm, frequency_mhz):
+    """Splits F - 1 into the terms of the sizing contract. densities holds ngspice's noise
+    vectors in V/sqrt(Hz) at one frequency: inoise_spectrum, onoise_spectrum and every
+    generator's onoise_..., of which each device's total is the name the others extend."""
+    try:
+        output = densities["onoise_spectrum"]
+        referred = densities["inoise_spectrum"]
+    except KeyError as missing:
+        raise CheckError(f"noise at {frequency_mhz:g} MHz: no {missing.args[0]}") from None
+    if not output > 0 or not referred > 0:
+        raise CheckError(f"noise at {frequency_mhz:g} MHz: no output noise")
+    total = referred ** 2 / (4 * BOLTZMANN * T0 * rs_ohm)
+
+    names = [n for n in densities if n.startswith("onoise_") and n != "onoise_spectrum"]
+    totals = [n for n in names if not any(n != m and n.startswith(m + "_") for m in names)]
+    devices = {}
+    for name in totals:
+        device = device_of(name)
+        devices[device] = devices.get(device, 0.0) + densities[name] ** 2 / output ** 2 * total
+    terms = {term: 0.0 for term in (*TERMS, REST)}
+    for device, part in devices.items():
+        terms[term_of(device)] += part
+
+    parts = sum(terms.values())
+    if not abs(parts / total - 1) <= NOISE_SUM_TOLERANCE:
+        raise CheckError(f"noise at {frequency_mhz:g} MHz: the device parts add up to"
+                         f" {parts:.4g}, F - 1 is {total:.4g}, more than"
+                         f" {NOISE_SUM_TOLERANCE * 100:g} % apart")
+    return NoiseSplit(frequency_mhz, total, terms, devices)
+
+
+def noise_agreement(split, predicted):
+    """The report of one frequency: predicted terms and NF (from [noise.tt]) against ngspice."""
+    difference = split.nf_db - predicted["nf_db"]
+    met = abs(difference) <= NF_AGREEMENT_DB
+    lines = [f"noise at tt, {split.frequency_mhz:g} MHz: NF predicted {predicted['nf_db']:.2f} dB,"
+             f" simulated {split.nf_db:.2f} dB ({difference:+.2f} dB),"
+             f" {NF_AGREEMENT_DB:g} dB agreement {'met' if met else 'missed'}",
+             f"  {'term':6} {'predicted':>9} {'simulated':>9}  devices"]
+    for term, simulated in split.terms.items():
+        guess = f"{predicted[term]:9.4f}" if term in predicted else f"{'-':>9}"
+        members = sorted((d for d in split.devices if term_of(d) == term),
+                         key=lambda d: -split.devices[d])
+        listed = ", ".join(f"{d} {split.devices[d]:.4f}" for d in members)
+        lines.append(f"  {term:6} {guess} {simulated:9.4f}  {listed}")
+    lines.append(f"  {'F - 1':6} {sum(predicted[t] for t in TERMS):9.4f} {split.total:9.4f}")
+    return met, lines
+
+
+# the command
+
+def run_check(directory, root=".", out=None, tables=None, ngspice="ngspice", xschem="xschem"):
+    """Checks the sized design in directory, prints the report and returns the exit status:
+    0 when the cancellation, table range and current budget are met at every corner, 1 when one
+    misses, 2 when the check cannot run."""
+    try:
+        return check(Path(root), Path(directory), out, tables, ngspice, xschem)
+    except (CheckError, kit.KitError, OSError) as error:
+        print(f"lomnas check: {error}", file=sys.stderr)
+        return 2
+
+
+def check(root, directory, out, tables, ngspice, xschem):
+    # inputs
+    design = root / directory
+    if not design.is_dir():
+        raise CheckError(f"design folder {design} does not exist")
+    sizing = read_sizing(design / "sizing.toml")
+    schematic = design / f"{sizing['cell']}.sch"
+    if not schematic.is_file():
+        raise CheckError(f"{schematic} does not exist")
+    limits = root / sizing["limits"]
+    corners = read_corners(limits)
+    names = [corner.name for corner in corners]
+    if "tt" not in names:
+        raise CheckError(f"{limits} has no corner tt, where cancellation and noise are checked")
+    for lookup in sizing["lookups"]:
+        if lookup["corner"] not in names:
+            raise CheckError(f"sizing.toml holds a {lookup['label']} at corner"
+                             f" {lookup['corner']}, which {limits} does not name")
+    corners.sort(key=lambda corner: corner.name != "tt")
+    folder = Path(out) if out else root / "build" / "check" / design.resolve().name
+    folder.mkdir(parents=True, exist_ok=True)
+    folder = folder.resolve()
+    tables = Path(tables) if tables else root / "build" / "tables"
+    kit_path = kit.kit_root()
+    identity = kit.identity(kit_path)
+
+    # netlist
+    spice = netlist(schematic.resolve(), folder, kit_path, xschem)
+    cell = read_cell(spice.read_text(), sizing["cell"])
+    differences = agreement(cell, sizing)
+    if differences:
+        raise CheckError(f"sizing.toml and {schematic} disagree: " + "; ".join(differences))
+    for device in ("M3", "M4", "M5"):
+        if cell.element(device).kind != "mos":
+            raise CheckError(f"{device} is not a transistor in {schematic}")
+
+    # grids
+    models = sorted({e.model for e in cell.transistors()} | {x["model"] for x in sizing["lookups"]})
+    grids = {corner.name: {model: read_grid(table_path(tables, model, corner.name), model,
+                                            corner.name, identity) for model in models}
+             for corner in corners}
+
+    print(f"lomnas check: {directory}, cell {cell.name}, {len(corners)} corners of"
+          f" {sizing['limits']}, runs in {folder}")
+
+    # operating points
+    operating = {corner.name: operating_point(cell, corner, spice, folder / f"op_{corner.name}",
+                                              kit_path, ngspice)
+                 for corner in corners}
+    typical = operating["tt"].devices
+    verdicts = [cancellation(typical["M3"]["gm"], typical["M4"]["gm"], typical["M5"]["gm"],
+                             sizing["rf_ohm"], sizing["rs_ohm"])]
+    verdicts += [table_range(name, device_points(operating[name])
+                             + lookup_points(sizing["lookups"], name), grids[name])
+                 for name in names]
+    verdicts += [current_budget(name, operating[name].branches, operating[name].idd_ua,
+                                sizing["budget_ua"])
+                 for name in names]
+    for verdict in verdicts:
+        print(verdict.text)
+    sys.stdout.flush()
+
+    # noise at tt
+    predicted = sizing["noise"]
+    frequencies = predicted["frequencies_mhz"]
+    typical_corner = next(corner for corner in corners if corner.name == "tt")
+    found = noise_run(cell, typical_corner, spice, folder / "noise_tt", kit_path,
+                      sizing["rs_ohm"], frequencies, ngspice)
+    for k, (densities, frequency) in enumerate(zip(found, frequencies)):
+        split = noise_split(densities, sizing["rs_ohm"], frequency)
+        _, lines = noise_agreement(split, {key: values[k] for key, values in predicted.items()})
+        print("\n".join(lines))
+
+    misses = [f"{v.invariant} at {v.corner}" for v in verdicts if not v.met]
+    if misses:
+        print(f"lomnas check: missed {', '.join(misses)}")
+        return 1
+    print("lomnas check: cancellation, table range and current budget met")
+    return 0

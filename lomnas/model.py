@@ -1,0 +1,556 @@
+"""The LNA's DC and small-signal model, evaluated from the gm/ID tables.
+
+solve() finds the operating point at one corner from the drawn sizes, one node at a time: the
+reference diode MB against RREF, the inverter's X = Y, the replica node r and the output node.
+respond() then stamps every device's gm, gds, gmb and capacitances and every resistor and
+capacitor into the node equations of X, Y, g2, g4, g5, r, vb and OUT, and solves them at each
+frequency for the source, for a current at X and for each noise source. G_core is referred to
+node X (equation (8) of the reference); the noise terms divide by the source-plane
+transconductance G = G_core Zin / (Zin + RS), which at a match is G_core / 2.
+"""
+
+import bisect
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from lomnas.lookup import LookupRangeError, TableError
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+KELVIN = 273.15
+EDGE = 1e-9
+NODES = ("x", "y", "g2", "g4", "g5", "r", "vb", "out")
+QUANTITIES = ("ID/W", "gm/ID", "gm/gds", "Cgg/W", "Cgd/W", "Cdb/W", "VDSsat", "gamma")
+
+# device: model, drain, gate, source (AC nets; vdd and vss are ground)
+CONNECTIONS = {
+    "M1": ("sg13_lv_nmos", "y", "x", "vss"),
+    "M2": ("sg13_lv_pmos", "y", "g2", "vdd"),
+    "MB": ("sg13_lv_pmos", "vb", "vb", "vdd"),
+    "M3": ("sg13_lv_nmos", "out", "x", "vss"),
+    "M3R": ("sg13_lv_nmos", "r", "x", "vss"),
+    "M5": ("sg13_lv_pmos", "out", "g5", "vdd"),
+    "M5R": ("sg13_lv_pmos", "r", "r", "vdd"),
+    "M4": ("sg13_lv_nmos", "vdd", "g4", "out"),
+}
+RESISTORS = {"RF": ("x", "y"), "RB1": ("vb", "g2"), "RB2": ("r", "g5"), "RB3": ("vdd", "g4"),
+             "RREF": ("vb", "vss")}
+CAPACITORS = {"C1": ("g2", "x"), "C2": ("g5", "x"), "C3": ("g4", "y"), "CB": ("vb", "vdd")}
+
+# noise terms of F - 1: the reference's F1, F2 and F_RF, and the uncancelled gate feeds
+TERMS = {
+    "f1": ("M1", "M2", "RB1", "MB", "RREF"),
+    "f2": ("M3", "M4", "M5"),
+    "f_rf": ("RF",),
+    "f_rb2": ("RB2", "M3R", "M5R"),
+    "f_rb3": ("RB3",),
+}
+
+
+class ModelError(Exception):
+    pass
+
+
+class CancellationError(ModelError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """Conditions of one evaluation: MOS tables of a corner, passives, temperature, supply."""
+    name: str
+    tables: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+
+
+def uniform(axis):
+    """The step of an evenly spaced axis, or None."""
+    steps = np.diff(axis)
+    if len(steps) and np.allclose(steps, steps[0], rtol=0, atol=1e-9):
+        return float(steps[0])
+    return None
+
+
+class Curves:
+    """One device model at one corner and one length of the grid, with fast trilinear lookups
+    in VGS, VDS and VSB. Every lookup widens the recorded range of its coordinates."""
+
+    def __init__(self, table, length):
+        matches = [i for i, value in enumerate(table.lengths) if abs(value - length) < EDGE]
+        if not matches:
+            lengths = ", ".join(f"{value:g}" for value in table.lengths)
+            raise LookupRangeError(f"{table.device} ({table.corner}): L = {length:g} um is not"
+                                   f" a length of the grid ({lengths})")
+        index = matches[0]
+        self.device = table.device
+        self.corner = table.corner
+        self.length = float(table.lengths[index])
+        self.vgs = [float(v) for v in table.vgs]
+        self.vds = [float(v) for v in table.vds]
+        self.vsb = [float(v) for v in table.vsb]
+        self.stack = np.stack([table.data[name][index] for name in QUANTITIES], axis=-1)
+        self.density_grid = table.data["ID/W"][index]
+        self.gmid_grid = table.data["gm/ID"][index]
+        self.ranges = None
+        self.recording = False
+        # uniform axes are indexed by arithmetic, the others by bisection
+        self.steps = {name: uniform(axis) for name, axis in
+                      (("VGS", self.vgs), ("VDS", self.vds), ("VSB", self.vsb))}
+
+    def reset(self):
+        self.ranges = None
+
+    def bracket(self, axis, name, value):
+        if not axis[0] - EDGE <= value <= axis[-1] + EDGE:
+            raise LookupRangeError(f"{self.device} ({self.corner}): {name} = {value:.4g} V is"
+                                   f" outside the grid, {axis[0]:g} to {axis[-1]:g} V"
+                                   f" (L = {self.length:g} um)")
+        step = self.steps[name]
+        if step:
+            position = (value - axis[0]) / step
+            i = min(max(int(position), 0), len(axis) - 2)
+            return i, min(max(position - i, 0.0), 1.0)
+        if value <= axis[0]:
+            return 0, 0.0
+        if value >= axis[-1]:
+            return len(axis) - 2, 1.0
+        i = bisect.bisect_right(axis, value) - 1
+        return i, (value - axis[i]) / (axis[i + 1] - axis[i])
+
+    def note(self, vgs, vds, vsb):
+        if self.ranges is None:
+            self.ranges = [[vgs, vgs], [vds, vds], [vsb, vsb]]
+            return
+        for bounds, value in zip(self.ranges, (vgs, vds, vsb)):
+            if value < bounds[0]:
+                bounds[0] = value
+            elif value > bounds[1]:
+                bounds[1] = value
+
+    def locate(self, vgs, vds, vsb):
+        if self.recording:
+            self.note(vgs, vds, vsb)
+        return (self.bracket(self.vgs, "VGS", vgs), self.bracket(self.vds, "VDS", vds),
+                self.bracket(self.vsb, "VSB", vsb))
+
+    def density(self, vgs, vds, vsb):
+        """ID/W in uA/um."""
+        (i, a), (j, b), (k, c) = self.locate(vgs, vds, vsb)
+        item = self.density_grid.item
+        low = ((1 - b) * ((1 - c) * item(i, j, k) + c * item(i, j, k + 1))
+               + b * ((1 - c) * item(i, j + 1, k) + c * item(i, j + 1, k + 1)))
+        high = ((1 - b) * ((1 - c) * item(i + 1, j, k) + c * item(i + 1, j, k + 1))
+                + b * ((1 - c) * item(i + 1, j + 1, k) + c * item(i + 1, j + 1, k + 1)))
+        return (1 - a) * low + a * high
+
+    def point(self, vgs, vds, vsb):
+        (i, a), (j, b), (k, c) = self.locate(vgs, vds, vsb)
+        cube = self.stack[i:i + 2, j:j + 2, k:k + 2]
+        weights = np.einsum("i,j,k->ijk", [1 - a, a], [1 - b, b], [1 - c, c])
+        values = np.tensordot(weights, cube, axes=3)
+        return dict(zip(QUANTITIES, (float(v) for v in values)))
+
+    def vgs_at_gmid(self, gmid, vds, vsb):
+        """VGS on the falling branch of gm/ID, past its peak."""
+        (j, b), (k, c) = self.bracket(self.vds, "VDS", vds), self.bracket(self.vsb, "VSB", vsb)
+        grid = self.gmid_grid
+        curve = ((1 - b) * (1 - c) * grid[:, j, k] + b * (1 - c) * grid[:, j + 1, k]
+                 + (1 - b) * c * grid[:, j, k + 1] + b * c * grid[:, j + 1, k + 1])
+        peak = int(np.argmax(curve))
+        branch = curve[peak:]
+        if not branch.min() <= gmid <= branch[0]:
+            raise LookupRangeError(f"{self.device} ({self.corner}): gm/ID = {gmid:.4g} 1/V is"
+                                   f" outside the falling branch, {branch.min():.4g} to"
+                                   f" {branch[0]:.4g} 1/V (L = {self.length:g} um,"
+                                   f" VDS {vds:.3g} V, VSB {vsb:.3g} V)")
+        n = peak + int(np.argmax(branch <= gmid))
+        vgs = self.vgs[n]
+        if n > peak:
+            t = (curve[n - 1] - gmid) / (curve[n - 1] - curve[n])
+            vgs = self.vgs[n - 1] + t * (self.vgs[n] - self.vgs[n - 1])
+        if self.recording:
+            self.note(vgs, vds, vsb)
+        return float(vgs)
+
+
+class Library:
+    """The tables of both devices at every corner, and the passives at each condition."""
+
+    def __init__(self, tables, passives):
+        self.tables = tables            # (model, table corner) -> lookup.Table
+        self.passives = passives        # (res, cap, temp) -> passives.Passives
+        self.cache = {}
+        self.recording = False
+
+    def curves(self, model, corner, length):
+        key = (model, corner, round(length, 6))
+        if key not in self.cache:
+            if (model, corner) not in self.tables:
+                raise TableError(f"no table of {model} at corner {corner}")
+            self.cache[key] = Curves(self.tables[(model, corner)], length)
+            self.cache[key].recording = self.recording
+        return self.cache[key]
+
+    def record(self, on):
+        """Starts or stops recording the range of every lookup, from nothing."""
+        self.recording = on
+        for curves in self.cache.values():
+            curves.reset()
+            curves.recording = on
+
+    def ranges(self):
+        found = []
+        for (model, corner, length), curves in sorted(self.cache.items()):
+            if curves.ranges is not None:
+                found.append({"model": model, "corner": corner, "l_um": length,
+                              "ranges": [list(bounds) for bounds in curves.ranges]})
+        return found
+
+    def passive(self, point):
+        key = (point.res, point.cap, float(point.temp))
+        if key not in self.passives:
+            raise ModelError(f"no passives measured at {point.res}/{point.cap}, {point.temp} C")
+        return self.passives[key]
+
+
+@dataclass
+class Size:
+    model: str
+    w: float            # um, total
+    l: float            # um
+    ng: int             # fingers, total
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+
+@dataclass
+class Design:
+    devices: dict                       # name -> Size
+    resistors: dict                     # name -> rppd length in um (w 0.5 um, b 0)
+    capacitors: dict                    # name -> count of 30 um MIM units
+    rs: float
+    load: float                         # F
+
+    def resistance(self, name, passives):
+        return passives.resistance(self.resistors[name])
+
+    def capacitance(self, name, passives):
+        return self.capacitors.get(name, 0) * passives.unit_farad
+
+
+@dataclass
+class DeviceOp:
+    vgs: float
+    vds: float
+    vsb: float
+    id: float               # A
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float              # F
+    cgd: float
+    cdb: float
+    vdsat: float
+    gamma: float
+
+    @property
+    def margin(self):
+        return self.vds - self.vdsat
+
+
+@dataclass
+class OperatingPoint:
+    point: Point
+    nodes: dict                         # DC node voltages
+    devices: dict = field(default_factory=dict)
+    resistors: dict = field(default_factory=dict)     # ohm
+    capacitors: dict = field(default_factory=dict)    # F
+
+    @property
+    def supply_current(self):
+        return sum(self.devices[name].id for name in ("MB", "M2", "M5", "M5R", "M4"))
+
+    @property
+    def follower_share(self):
+        return self.devices["M4"].id / self.devices["M3"].id
+
+    @property
+    def saturation_margin(self):
+        return min(op.margin for op in self.devices.values())
+
+
+def root(function, low, high, what, point):
+    try:
+        f_low, f_high = function(low), function(high)
+    except LookupRangeError as error:
+        raise ModelError(f"{what} at {point.name}: {error}") from None
+    if f_low * f_high > 0:
+        raise ModelError(f"{what} at {point.name} has no solution between {low:.3g} and"
+                         f" {high:.3g} V")
+    try:
+        return brentq(function, low, high, xtol=1e-6, maxiter=200)
+    except LookupRangeError as error:
+        raise ModelError(f"{what} at {point.name}: {error}") from None
+
+
+def solve(design, point, library):
+    """DC operating point of the block at one point, from the tables."""
+    vdd = point.vdd
+    passives = library.passive(point)
+    sizes = design.devices
+    curve = {name: library.curves(sizes[name].model, point.tables, sizes[name].l)
+             for name in CONNECTIONS}
+    current = {name: (lambda vgs, vds, vsb, name=name:
+                      curve[name].density(vgs, vds, vsb) * sizes[name].w * 1e-6)
+               for name in CONNECTIONS}
+    rref = design.resistance("RREF", passives)
+    low = curve["M1"].vds[0]
+
+    # reference diode against RREF
+    vsg_b = root(lambda v: current["MB"](v, v, 0.0) - (vdd - v) / rref, low, vdd - 0.01,
+                 "the reference MB/RREF", point)
+
+    # inverter, X = Y at DC
+    x = root(lambda v: current["M1"](v, v, 0.0) - current["M2"](vsg_b, vdd - v, 0.0),
+             low, vdd - low, "the inverter M1/M2", point)
+
+    # replica node r
+    r = root(lambda v: current["M3R"](x, v, 0.0) - current["M5R"](vdd - v, vdd - v, 0.0),
+             low, vdd - low, "the replica M3R/M5R", point)
+
+    # output node, where M3 carries M4 and M5
+    top = min(vdd - low, curve["M4"].vsb[-1])
+    out = root(lambda v: current["M3"](x, v, 0.0) - current["M5"](vdd - r, vdd - v, 0.0)
+               - current["M4"](vdd - v, vdd - v, v), low, top, "the output node", point)
+
+    biases = {"M1": (x, x, 0.0), "M2": (vsg_b, vdd - x, 0.0), "MB": (vsg_b, vsg_b, 0.0),
+              "M3": (x, out, 0.0), "M3R": (x, r, 0.0), "M5": (vdd - r, vdd - out, 0.0),
+              "M5R": (vdd - r, vdd - r, 0.0), "M4": (vdd - out, vdd - out, out)}
+    op = OperatingPoint(point, {"vb": vdd - vsg_b, "x": x, "y": x, "r": r, "out": out,
+                                "g2": vdd - vsg_b, "g4": vdd, "g5": r})
+    for name, (vgs, vds, vsb) in biases.items():
+        values = curve[name].point(vgs, vds, vsb)
+        width = sizes[name].w
+        drain = values["ID/W"] * width * 1e-6
+        gm = values["gm/ID"] * drain
+        gmb = 0.0
+        if name == "M4":
+            step = min(0.05, vsb, curve[name].vsb[-1] - vsb)
+            if step > 0:
+                gmb = (current[name](vgs, vds, vsb - step)
+                       - current[name](vgs, vds, vsb + step)) / (2 * step)
+        op.devices[name] = DeviceOp(vgs, vds, vsb, drain, gm, gm / values["gm/gds"], gmb,
+                                    values["Cgg/W"] * width * 1e-15,
+                                    values["Cgd/W"] * width * 1e-15,
+                                    values["Cdb/W"] * width * 1e-15,
+                                    values["VDSsat"], values["gamma"])
+    for name in RESISTORS:
+        op.resistors[name] = design.resistance(name, passives)
+    for name in CAPACITORS:
+        op.capacitors[name] = design.capacitance(name, passives)
+    return op
+
+
+# small-signal network
+
+class Network:
+    def __init__(self, frequencies):
+        self.s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+        size = len(NODES)
+        self.matrix = np.zeros((len(self.s), size, size), dtype=complex)
+
+    def index(self, node):
+        return NODES.index(node) if node in NODES else None
+
+    def admittance(self, a, b, value):
+        value = np.broadcast_to(value, self.s.shape)
+        i, j = self.index(a), self.index(b)
+        if i is not None:
+            self.matrix[:, i, i] += value
+        if j is not None:
+            self.matrix[:, j, j] += value
+        if i is not None and j is not None:
+            self.matrix[:, i, j] -= value
+            self.matrix[:, j, i] -= value
+
+    def conductance(self, a, b, g):
+        self.admittance(a, b, g)
+
+    def capacitance(self, a, b, c):
+        self.admittance(a, b, self.s * c)
+
+    def transconductance(self, a, b, c, d, g):
+        """Current g (v(c) - v(d)) flowing from node a to node b through the element."""
+        for node, sign in ((a, 1), (b, -1)):
+            i = self.index(node)
+            if i is None:
+                continue
+            for control, polarity in ((c, 1), (d, -1)):
+                j = self.index(control)
+                if j is not None:
+                    self.matrix[:, i, j] += sign * polarity * g
+
+
+def stamp(op, design):
+    """The network of the block at op, with the source resistor at X."""
+    def network(frequencies):
+        net = Network(frequencies)
+        for name, (model, drain, gate, source) in CONNECTIONS.items():
+            device = op.devices[name]
+            net.transconductance(drain, source, gate, source, device.gm)
+            net.conductance(drain, source, device.gds)
+            if device.gmb:
+                net.transconductance(drain, source, "vss", source, device.gmb)
+            bulk = "vss" if model == "sg13_lv_nmos" else "vdd"
+            net.capacitance(gate, drain, device.cgd)
+            net.capacitance(gate, source, device.cgg - device.cgd)
+            net.capacitance(drain, bulk, device.cdb)
+            if source not in ("vss", "vdd"):
+                # the source junction, taken equal to the drain's
+                net.capacitance(source, bulk, device.cdb)
+        for name, (a, b) in RESISTORS.items():
+            net.conductance(a, b, 1 / op.resistors[name])
+        for name, (a, b) in CAPACITORS.items():
+            if op.capacitors[name] > 0:
+                net.capacitance(a, b, op.capacitors[name])
+        net.conductance("x", "vss", 1 / design.rs)
+        net.capacitance("out", "vss", design.load)
+        return net
+    return network
+
+
+def noise_sources(op):
+    """Each noise source: name, the nodes it drives a current between, its PSD in A^2/Hz."""
+    kt = BOLTZMANN * (op.point.temp + KELVIN)
+    sources = []
+    for name, (model, drain, gate, source) in CONNECTIONS.items():
+        device = op.devices[name]
+        sources.append((name, drain, source, 4 * kt * device.gamma * device.gm))
+    for name, (a, b) in RESISTORS.items():
+        sources.append((name, a, b, 4 * kt / op.resistors[name]))
+    return sources
+
+
+@dataclass
+class Response:
+    frequencies: np.ndarray
+    zin: np.ndarray
+    s11: np.ndarray
+    gain: np.ndarray                    # v(out)/v(x)
+    terms: dict                         # term -> F contribution per frequency
+    parts: dict                         # source -> F contribution per frequency
+
+    @property
+    def noise_factor(self):
+        return 1 + sum(self.terms.values())
+
+
+def respond(op, design, frequencies):
+    net = stamp(op, design)(frequencies)
+    size = len(NODES)
+    sources = noise_sources(op)
+    x, out = NODES.index("x"), NODES.index("out")
+
+    # right-hand sides: the source's Norton current at X, then each noise source
+    rhs = np.zeros((len(net.s), size, 1 + len(sources)), dtype=complex)
+    rhs[:, x, 0] = 1 / design.rs
+    for k, (name, a, b, psd) in enumerate(sources, start=1):
+        for node, sign in ((a, -1), (b, 1)):
+            if node in NODES:
+                rhs[:, NODES.index(node), k] = sign
+    solution = np.linalg.solve(net.matrix, rhs)
+
+    vx, vout = solution[:, x, 0], solution[:, out, 0]
+    zin = design.rs * vx / (1 - vx)
+    # the source's own noise, as a Norton current 4 k T0 / RS into X
+    source = 4 * BOLTZMANN * T0 / design.rs * np.abs(vout * design.rs) ** 2
+    parts = {}
+    for k, (name, a, b, psd) in enumerate(sources, start=1):
+        parts[name] = psd * np.abs(solution[:, out, k]) ** 2 / source
+    terms = {term: sum(parts[name] for name in names) for term, names in TERMS.items()}
+    return Response(np.asarray(frequencies, dtype=float), zin, 2 * vx - 1, vout / vx, terms,
+                    parts)
+
+
+def upper_corner(op, design, reference_frequency, stop=5e9, per_decade=200):
+    """First frequency above the reference where the gain falls 3 dB below it."""
+    decades = math.log10(stop / reference_frequency)
+    frequencies = reference_frequency * 10 ** (np.arange(int(decades * per_decade) + 1)
+                                                / per_decade)
+    gain = np.abs(respond_gain(op, design, frequencies))
+    limit = gain[0] / math.sqrt(2)
+    below = np.nonzero(gain < limit)[0]
+    if len(below) == 0:
+        return stop
+    n = below[0]
+    t = (gain[n - 1] - limit) / (gain[n - 1] - gain[n])
+    return frequencies[n - 1] + t * (frequencies[n] - frequencies[n - 1])
+
+
+def respond_gain(op, design, frequencies):
+    net = stamp(op, design)(frequencies)
+    rhs = np.zeros((len(net.s), len(NODES)), dtype=complex)
+    rhs[:, NODES.index("x")] = 1 / design.rs
+    solution = np.linalg.solve(net.matrix, rhs[..., None])[..., 0]
+    return solution[:, NODES.index("out")] / solution[:, NODES.index("x")]
+
+
+# closed forms of the architecture, for the sheet
+
+def closed_forms(op, design, frequency):
+    """Rin from equation (2), the Miller input capacitance at X, the coupling factors, Gout,
+    Cout and G_core of equation (8), each from the operating point."""
+    d, res, cap = op.devices, op.resistors, op.capacitors
+    w = 2 * math.pi * frequency
+    rf = res["RF"]
+    ro = 1 / (d["M1"].gds + d["M2"].gds)
+
+    def coupling(c, gate_c, rb):
+        return abs(1j * w * c / (1j * w * (c + gate_c) + 1 / rb))
+
+    gm12_raw = d["M1"].gm + d["M2"].gm
+    av = (1 - gm12_raw * rf) * ro / (ro + rf)
+    gout = d["M4"].gm + d["M4"].gmb + d["M3"].gds + d["M4"].gds + d["M5"].gds
+    gain_out = abs((d["M4"].gm * av - d["M3"].gm - d["M5"].gm) / gout)
+    a1 = coupling(cap["C1"], d["M2"].cgg + d["M2"].cgd * abs(av), res["RB1"])
+    a2 = coupling(cap["C2"], d["M5"].cgg + d["M5"].cgd * gain_out, res["RB2"])
+    a3 = coupling(cap["C3"], d["M4"].cgg, res["RB3"])
+    gm12 = d["M1"].gm + a1 * d["M2"].gm
+    rin = (rf + ro) / (1 + gm12 * ro)
+    miller = {"M1": d["M1"].cgg + d["M1"].cgd * abs(av),
+              "M3": d["M3"].cgg + d["M3"].cgd * gain_out}
+    cin = (miller["M1"] + miller["M3"] + d["M3R"].cgg
+           + a1 * (d["M2"].cgg + d["M2"].cgd * abs(av))
+           + a2 * (d["M5"].cgg + d["M5"].cgd * gain_out))
+    cout = (design.load + d["M3"].cdb + d["M3"].cgd + d["M5"].cdb + d["M5"].cgd + d["M4"].cdb
+            + d["M4"].cgg - d["M4"].cgd)
+    gm5 = a2 * d["M5"].gm
+    g_core = a3 * d["M4"].gm * (1 - gm12 * rf) - (d["M3"].gm + gm5)
+    return {"rin_ohm": rin, "ro_ohm": ro, "cin_pf": cin * 1e12, "a1": a1, "a2": a2, "a3": a3,
+            "gm12_ms": gm12 * 1e3, "gout_ms": gout * 1e3, "cout_pf": cout * 1e12,
+            "pole_mhz": gout / (2 * math.pi * cout) / 1e6, "g_core_ms": abs(g_core) * 1e3}
+
+
+def reference_terms(gm, rf, rs, gamma, temp):
+    """Equations (5) to (8) of the reference for ideal devices (no capacitance, infinite ro),
+    where Zin = 1/gm12 and so the source-plane G is G_core / (1 + gm12 RS); every term is
+    scaled by T/T0. gm and gamma are dicts over M1 to M5."""
+    gm12 = gm["M1"] + gm["M2"]
+    g_core = abs(gm["M4"] * (1 - gm12 * rf) - (gm["M3"] + gm["M5"]))
+    g = g_core / (1 + gm12 * rs)
+    scale = (temp + KELVIN) / T0
+    bracket = (gm["M4"] * (rf + rs) - rs * (gm["M3"] + gm["M5"])) / (1 + rs * gm12)
+    f1 = scale * (gamma["M1"] * gm["M1"] + gamma["M2"] * gm["M2"]) * bracket ** 2 / (rs * g * g)
+    auxiliary = gamma["M3"] * gm["M3"] + gamma["M4"] * gm["M4"] + gamma["M5"] * gm["M5"]
+    f2 = scale * auxiliary / (rs * g * g)
+    f_rf = scale * rf * gm["M4"] ** 2 / (rs * g * g)
+    return {"f1": f1, "f2": f2, "f_rf": f_rf}

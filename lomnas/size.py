@@ -1,0 +1,548 @@
+"""The sizer: from a specification and the gm/ID tables to a sized LNA.
+
+A Choice holds the designer's variables (gm/ID and L of the devices, the inverter and auxiliary
+currents, RF and the coupling capacitors). size_design() turns one into drawn sizes at tt, meeting
+the cancellation condition through the M5/M4 current split, and evaluate() predicts every row at
+the corners where it binds with lomnas.model. search() runs scipy's differential evolution over
+the choices with a fixed seed and keeps the best score.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, differential_evolution, minimize
+
+from lomnas import model, passives
+from lomnas.lookup import LookupRangeError, Table
+from lomnas.model import CancellationError, Design, ModelError, Point, Size
+from lomnas.tables import table_path
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+LENGTHS = (0.13, 0.15, 0.18, 0.25, 0.3, 0.35, 0.42, 0.5, 0.7, 1.0)
+FINGER_MIN, FINGER_MAX = 1.0, 4.0
+SEGMENT_MAX = 25.0
+RF_MIN_LENGTH = 0.5
+GATE_FEED_OHM = 5.0
+COUPLING_LOSS = 0.1
+REPLICA_FINGERS = 2
+REFERENCE_FINGERS = 4
+BIAS_CB_UNITS = 1
+CANCELLATION_TOLERANCE = 0.05
+HEADROOM = 0.02
+PENALTY = 100.0
+HARD = 1000.0
+HARD_ROWS = ("supply_current", "area", "follower_share", "saturation_margin")
+GM_ROWS = ("noise_figure", "input_match", "gain", "bandwidth")
+GM_CORNERS = ("ss_hot", "ss_cold")
+SWEEP = 11
+# layout geometry for the area estimate, um
+FINGER_SPACE = 0.38
+UNIT_GAP = 1.6
+ROW_EXTRA = 9.3
+CAPACITOR_PITCH = 32.0
+SEGMENT_PITCH = 1.4
+STRIP_EXTRA = 7.5
+ROWS_HEIGHT = 33.1
+POLISH = 600
+
+
+@dataclass(frozen=True)
+class Choice:
+    i_inverter: float       # A at tt
+    gmid1: float
+    l1: float
+    gmid2: float
+    l2: float
+    i3: float               # A at tt
+    l3: float
+    gmid4: float
+    l4: float
+    gmid5: float
+    l5: float
+    rf: float               # ohm at tt
+    c1: int                 # MIM units
+    c2: int
+    c3: int
+
+
+# search ranges: continuous (low, high) or a tuple of allowed values
+BOUNDS = {
+    "i_inverter": (80e-6, 450e-6),
+    "gmid1": (8.0, 26.0),
+    "l1": LENGTHS[:8],
+    "gmid2": (8.0, 24.0),
+    "l2": LENGTHS[:8],
+    "i3": (80e-6, 450e-6),
+    "l3": LENGTHS,
+    "gmid4": (5.0, 18.0),
+    "l4": LENGTHS[:4],
+    "gmid5": (8.0, 24.0),
+    "l5": LENGTHS,
+    "rf": (400.0, 3000.0),
+    "c1": tuple(range(1, 11)),
+    "c2": tuple(range(1, 9)),
+    "c3": tuple(range(1, 5)),
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+# cancellation step
+
+def cancellation_error(gm3, gm4, gm5, rf, rs):
+    """How far (gm3 + gm5)/gm4 is from 1 + RF/RS, as a difference of the two sides."""
+    return (gm3 + gm5) / gm4 - (1 + rf / rs)
+
+
+def follower_split(gmid3, gmid4, gmid5, rf, rs):
+    """I5/I3 that meets the cancellation condition with I4 = I3 - I5, per unit of I3."""
+    def error(share):
+        return cancellation_error(gmid3, gmid4 * (1 - share), gmid5 * share, rf, rs)
+
+    low, high = 1e-6, 1 - 1e-6
+    if error(low) * error(high) > 0:
+        raise CancellationError(
+            f"cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be met: with gm/ID"
+            f" {gmid3:.3g}, {gmid4:.3g} and {gmid5:.3g} 1/V for M3, M4 and M5 and RF ="
+            f" {rf:.0f} ohm, no split of I3 between M4 and M5 gives {1 + rf / rs:.3g}")
+    return brentq(error, low, high, xtol=1e-10)
+
+
+# conditions
+
+def read_points(limits_file, spec):
+    """The specification's corners, then its crossings on the tables of the corner with the same
+    process and temperature."""
+    data = tomllib.loads(Path(limits_file).read_text())
+    points = []
+    for corner in data.get("corner", []):
+        points.append(Point(corner["name"], corner["name"], corner["process"],
+                            float(corner["temp"]),
+                            float(corner.get("vdd", spec.vdd)), corner.get("res", "typ"),
+                            corner.get("cap", "typ")))
+    for crossing in spec.crossings:
+        same = [p for p in data.get("corner", [])
+                if p["process"] == crossing.process and float(p["temp"]) == crossing.temp_c]
+        if not same:
+            raise SizingError(f"crossing {crossing.name}: no corner of {limits_file} has"
+                              f" process {crossing.process} at {crossing.temp_c:g} C, so no"
+                              f" table serves it")
+        points.append(Point(crossing.name, same[0]["name"], crossing.process, crossing.temp_c,
+                            crossing.vdd,
+                            crossing.res, crossing.cap))
+    if not points or points[0].name != "tt":
+        raise SizingError(f"{limits_file} must name tt first, the corner the sizer sizes at")
+    return points
+
+
+def load_library(points, tables_dir, identity=None, root=None):
+    tables = {}
+    for point in points:
+        for device in (NMOS, PMOS):
+            key = (device, point.tables)
+            if key not in tables:
+                tables[key] = Table.read(table_path(tables_dir, device, point.tables),
+                                         device=device, corner=point.tables, identity=identity)
+    measured = {}
+    for point in points:
+        key = (point.res, point.cap, float(point.temp))
+        if key not in measured:
+            measured[key] = passives.measure(point.res, point.cap, point.temp, root=root)
+    return model.Library(tables, measured)
+
+
+# sizing at tt
+
+def fingers(width, finger=None):
+    """Even finger count and finger width for a total width, or the given finger width."""
+    if finger is None:
+        count = 2 * max(1, math.ceil(width / (2 * FINGER_MAX)))
+        finger = round(width / count, 2)
+    else:
+        count = max(2, 2 * round(width / (2 * finger)))
+    if not FINGER_MIN <= finger <= 5.0:
+        raise ModelError(f"a finger of {finger:.2f} um is outside 1 to 5 um")
+    return Size("", round(count * finger, 4), 0.0, count)
+
+
+def device(model_name, length, width, finger=None):
+    size = fingers(width, finger)
+    return Size(model_name, size.w, length, size.ng)
+
+
+def segmented(length):
+    count = max(1, math.ceil(length / SEGMENT_MAX))
+    return count, math.ceil(length / count * 100) / 100
+
+
+def size_design(choice, spec, library, tt):
+    """Drawn sizes from one choice, with the tt operating point that the choice asks for."""
+    vdd, rs = tt.vdd, spec.rs
+    typical = library.passive(tt)
+    curves = {name: library.curves(model_name, tt.tables, length) for name, model_name, length in (
+        ("M1", NMOS, choice.l1), ("M2", PMOS, choice.l2), ("M3", NMOS, choice.l3),
+        ("M4", NMOS, choice.l4), ("M5", PMOS, choice.l5))}
+
+    # inverter, X = Y
+    x = 0.5
+    for _ in range(5):
+        x = curves["M1"].vgs_at_gmid(choice.gmid1, x, 0.0)
+    vsg2 = curves["M2"].vgs_at_gmid(choice.gmid2, vdd - x, 0.0)
+
+    # follower level, with M4's body at vss
+    out = 0.6
+    for _ in range(8):
+        out = vdd - curves["M4"].vgs_at_gmid(choice.gmid4, vdd - out, out)
+    vgs4 = vdd - out
+    gmid3 = curves["M3"].point(x, out, 0.0)["gm/ID"]
+    vsg5 = curves["M5"].vgs_at_gmid(choice.gmid5, vdd - out, 0.0)
+
+    # cancellation step, before the widths that follow from it
+    share = follower_split(gmid3, choice.gmid4, choice.gmid5, choice.rf, rs)
+    i5 = share * choice.i3
+    i4 = choice.i3 - i5
+
+    def width(name, vgs, vds, vsb, current):
+        return current / (curves[name].density(vgs, vds, vsb) * 1e-6)
+
+    sizes = {
+        "M1": device(NMOS, choice.l1, width("M1", x, x, 0.0, choice.i_inverter)),
+        "M2": device(PMOS, choice.l2, width("M2", vsg2, vdd - x, 0.0, choice.i_inverter)),
+        "M3": device(NMOS, choice.l3, width("M3", x, out, 0.0, choice.i3)),
+        "M4": device(NMOS, choice.l4, width("M4", vgs4, vgs4, out, i4)),
+        "M5": device(PMOS, choice.l5, width("M5", vsg5, vdd - out, 0.0, i5)),
+    }
+
+    # replica: M3's fingers, and M5R carries the same current at M5's VSG
+    r = vdd - vsg5
+    finger3 = sizes["M3"].finger
+    sizes["M3R"] = device(NMOS, choice.l3, REPLICA_FINGERS * finger3, finger3)
+    replica = sizes["M3R"].w * curves["M3"].density(x, r, 0.0) * 1e-6
+    m5r = replica / (curves["M5"].density(vsg5, vsg5, 0.0) * 1e-6)
+    sizes["M5R"] = device(PMOS, choice.l5, m5r)
+
+    # reference: MB from M2's fingers, RREF sets its current at M2's VSG
+    finger2 = sizes["M2"].finger
+    sizes["MB"] = device(PMOS, choice.l2, REFERENCE_FINGERS * finger2, finger2)
+    iref = sizes["MB"].w * curves["M2"].density(vsg2, vsg2, 0.0) * 1e-6
+    rref = (vdd - vsg2) / iref
+
+    # gate feeds: Re(Z) = 1/(w^2 C^2 RB) under 5 ohm at the band's low end, without Miller terms
+    w_low = 2 * math.pi * spec.band[0]
+    unit = typical.unit_farad
+    c1, c2, c3 = (choice.c1 * unit, choice.c2 * unit, choice.c3 * unit)
+    cg2 = curves["M2"].point(vsg2, vdd - x, 0.0)["Cgg/W"] * sizes["M2"].w * 1e-15
+    cg4 = curves["M4"].point(vgs4, vgs4, out)["Cgg/W"] * sizes["M4"].w * 1e-15
+    cg5 = curves["M5"].point(vsg5, vdd - out, 0.0)["Cgg/W"] * sizes["M5"].w * 1e-15
+    rb2 = 1 / (GATE_FEED_OHM * (w_low * (c2 + cg5)) ** 2)
+    rb3 = 1 / (GATE_FEED_OHM * (w_low * (c3 + cg4)) ** 2)
+    # RB1 only has to keep C1's high-pass below the band, since its noise is cancelled
+    rb1 = 1 / (COUPLING_LOSS * w_low * (c1 + cg2))
+
+    lengths = {}
+    for name, ohms in (("RF", choice.rf), ("RB1", rb1), ("RB2", rb2), ("RB3", rb3),
+                       ("RREF", rref)):
+        length = typical.length(ohms)
+        if name == "RF":
+            if length < RF_MIN_LENGTH:
+                raise ModelError(f"RF = {ohms:.0f} ohm needs {length:.2f} um of rppd, below"
+                                 f" {RF_MIN_LENGTH} um")
+            lengths[name] = round(length, 2)
+        else:
+            count, segment = segmented(max(length, 1.0))
+            lengths[name] = round(count * segment, 2)
+    design = Design(sizes, lengths, {"C1": choice.c1, "C2": choice.c2, "C3": choice.c3,
+                                     "CB": BIAS_CB_UNITS}, rs, spec.load)
+    intent = {"x": x, "out": out, "r": r, "vsg2": vsg2, "gmid3": gmid3, "share": share,
+              "i4": i4, "i5": i5, "iref": iref, "replica": replica}
+    return design, intent
+
+
+# evaluation
+
+@dataclass
+class Figures:
+    supply_current: float       # uA
+    follower_share: float
+    saturation_margin: float    # mV
+    input_match: float = math.nan       # dB
+    gain: float = math.nan              # dB
+    bandwidth: float = math.nan         # MHz
+    noise_figure: float = math.nan      # dB
+
+
+ROW_SENSE = {"supply_current": "max", "noise_figure": "max", "input_match": "max", "gain": "min",
+             "bandwidth": "min", "area": "max", "follower_share": "min",
+             "saturation_margin": "min"}
+
+
+def limits(spec):
+    t = spec.targets
+    return {"supply_current": spec.budget * 1e6, "noise_figure": t.noise_figure_db,
+            "input_match": t.input_match_db, "gain": t.gain_db, "bandwidth": t.bandwidth / 1e6,
+            "area": t.area_um2, "follower_share": t.follower_share,
+            "saturation_margin": t.saturation_margin * 1e3}
+
+
+def margin(row, value, limit):
+    """Margin of a value against its limit, as a fraction of the limit; negative misses."""
+    if not math.isfinite(value):
+        return -math.inf
+    if ROW_SENSE[row] == "max":
+        return (limit - value) / abs(limit)
+    return (value - limit) / abs(limit)
+
+
+def band_frequencies(spec, count=SWEEP):
+    return np.linspace(spec.band[0], spec.band[1], count)
+
+
+def small_signal(op, design, spec, count=SWEEP):
+    response = model.respond(op, design, band_frequencies(spec, count))
+    gain = model.respond_gain(op, design, [spec.gain_frequency])[0]
+    return (float(20 * np.log10(np.max(np.abs(response.s11)))), float(20 * np.log10(abs(gain))),
+            model.upper_corner(op, design, spec.gain_frequency) / 1e6,
+            float(10 * np.log10(np.max(response.noise_factor))), response)
+
+
+def area_estimate(design):
+    """Block area in um2 as layout/lna.tcl draws it: the wider of the transistor rows and of the
+    MIM grid with the resistor strip beside it, over the rows, the channel and the grid. The grid
+    takes the row count that gives the least area, as the layout script does. The constants were
+    fitted to three drawn layouts (doc/sizer.rst)."""
+    widths, fingers = {}, {}
+    for size in design.devices.values():
+        pitch = size.l + FINGER_SPACE
+        widths[size.model] = widths.get(size.model, ROW_EXTRA) + size.ng * pitch + 2 * UNIT_GAP
+        fingers[size.model] = max(fingers.get(size.model, 0.0), size.finger)
+    rows = max(widths.values())
+    strip = sum(SEGMENT_PITCH * segments * (SEGMENT_MAX + 3.0)
+                for segments in (math.ceil(length / SEGMENT_MAX)
+                                 for name, length in design.resistors.items() if name != "RF"))
+    units = sum(design.capacitors.values())
+    best = math.inf
+    for grid_rows in range(1, units + 1):
+        grid_height = grid_rows * CAPACITOR_PITCH
+        grid_width = math.ceil(units / grid_rows) * CAPACITOR_PITCH
+        width = max(rows, grid_width + strip / grid_height + STRIP_EXTRA)
+        best = min(best, width * (ROWS_HEIGHT + sum(fingers.values()) + grid_height))
+    return best
+
+
+def evaluate(design, spec, library, points, gm_points=GM_CORNERS, count=SWEEP):
+    """Figures at every point, with the small-signal rows at gm_points (every point if None)."""
+    figures = {}
+    operating = {}
+    for point in points:
+        op = model.solve(design, point, library)
+        operating[point.name] = op
+        found = Figures(op.supply_current * 1e6, op.follower_share, op.saturation_margin * 1e3)
+        if gm_points is None or point.name in gm_points:
+            s11, gain, f3db, nf, _ = small_signal(op, design, spec, count)
+            found = replace(found, input_match=s11, gain=gain, bandwidth=f3db, noise_figure=nf)
+        figures[point.name] = found
+    return figures, operating
+
+
+def row_worst(row, figures, points):
+    """Worst value of a row over the points that hold it, and its point."""
+    values = [(getattr(figures[p], row), p) for p in points
+              if math.isfinite(getattr(figures[p], row))]
+    if not values:
+        raise SizingError(f"no point predicts {row}")
+    pick = max if ROW_SENSE[row] == "max" else min
+    return pick(values, key=lambda item: item[0])
+
+
+def binding(spec, points, crossings, held=None):
+    """The points at which each row binds in the search; held names the rows the search holds
+    beside the noise row (every binding row if None)."""
+    corners = [p.name for p in points if p.name not in crossings]
+    rows = {"supply_current": corners, "saturation_margin": corners,
+            "follower_share": [p.name for p in points], "area": []}
+    for row in GM_ROWS:
+        rows[row] = list(GM_CORNERS)
+    if held is not None:
+        rows = {row: names for row, names in rows.items()
+                if row in held or row in ("supply_current", "noise_figure")}
+    return rows
+
+
+def margins(design, figures, spec, rows):
+    limit = limits(spec)
+    found = {}
+    for row, names in rows.items():
+        if row == "area":
+            value, where = area_estimate(design), "estimate"
+        else:
+            value, where = row_worst(row, figures, names)
+        found[row] = (margin(row, value, limit[row]), value, where)
+    return found
+
+
+def score(found):
+    """The rows that the block already meets, and that `lomnas check` holds, come first: below
+    2 % of margin the smallest margin of the current budget, the area, the follower share and the
+    saturation margin counts a thousand times. Then the other binding rows: below 2 % their
+    smallest margin counts a hundred times. Above both, the noise row's margin is maximised."""
+    hard = min(found[row][0] for row in HARD_ROWS if row in found)
+    others = [value for row, (value, _, _) in found.items()
+              if row not in HARD_ROWS and row != "noise_figure"]
+    other = min(others) if others else HEADROOM
+    return (HARD * min(0.0, hard - HEADROOM) + PENALTY * min(0.0, other - HEADROOM)
+            + found["noise_figure"][0])
+
+
+# search
+
+def continuous(name):
+    return not name.startswith(("l", "c"))
+
+
+def decode(vector):
+    values = {}
+    for k, (name, bound) in enumerate(BOUNDS.items()):
+        values[name] = float(vector[k]) if continuous(name) else bound[int(round(vector[k]))]
+    return Choice(**values)
+
+
+def search_space():
+    bounds, integral = [], []
+    for name, bound in BOUNDS.items():
+        if continuous(name):
+            bounds.append(bound)
+            integral.append(False)
+        else:
+            bounds.append((0, len(bound) - 1))
+            integral.append(True)
+    return bounds, integral
+
+
+class Tally:
+    """Why candidates failed, so that a search in which none meets the cancellation condition
+    ends with the cancellation message."""
+
+    def __init__(self):
+        self.cancelled = None
+        self.passed_cancellation = 0
+
+
+def objective(vector, spec, library, points, rows, tt, tally):
+    try:
+        choice = decode(vector)
+        design, _ = size_design(choice, spec, library, tt)
+        tally.passed_cancellation += 1
+        figures, _ = evaluate(design, spec, library, points, count=6)
+        return -score(margins(design, figures, spec, rows))
+    except CancellationError as error:
+        tally.cancelled = error
+        return 1e3
+    except (ModelError, LookupRangeError):
+        return 1e3
+
+
+def search(spec, library, points, budget=None, seed=1, generations=40, population=8, held=None):
+    """The best choice under a current budget (the specification's if None)."""
+    if budget is not None:
+        spec = replace(spec, budget=budget)
+    tt = points[0]
+    rows = binding(spec, points, [c.name for c in spec.crossings], held)
+    bounds, integral = search_space()
+    tally = Tally()
+    result = differential_evolution(
+        objective, bounds, args=(spec, library, points, rows, tt, tally), seed=seed,
+        maxiter=generations, popsize=population, integrality=integral, polish=False,
+        tol=0, mutation=(0.5, 1.0), recombination=0.8, init="sobol", workers=1)
+    if result.fun >= 1e3:
+        if tally.passed_cancellation == 0 and tally.cancelled is not None:
+            raise tally.cancelled
+        raise SizingError("no choice in the search ranges gives a design the model can solve")
+
+    # polish the continuous choices with the lengths and capacitor units held
+    free = [k for k, name in enumerate(BOUNDS) if continuous(name)]
+    low = np.array([bounds[k][0] for k in free])
+    high = np.array([bounds[k][1] for k in free])
+
+    def polished(values):
+        vector = np.array(result.x, dtype=float)
+        vector[free] = np.clip(values, low, high)
+        return objective(vector, spec, library, points, rows, tt, tally)
+
+    local = minimize(polished, np.array(result.x, dtype=float)[free], method="Nelder-Mead",
+                     options={"maxfev": POLISH, "xatol": 1e-4, "fatol": 1e-5})
+    best = np.array(result.x, dtype=float)
+    if local.fun < result.fun:
+        best[free] = np.clip(local.x, low, high)
+    return decode(best), -min(local.fun, result.fun), result.nfev + local.nfev
+
+
+# the whole sizing
+
+@dataclass
+class Result:
+    spec: object
+    choice: Choice
+    design: Design
+    points: list
+    figures: dict
+    operating: dict
+    limits: dict
+    sense: dict
+    worst: dict
+    area: float
+    score: float
+    evaluations: int
+    noise: dict
+    closed: dict
+    lookups: list
+    cancellation: float
+
+
+NOISE_FREQUENCIES = (100e6, 300e6, 600e6)
+SHEET_CORNERS = ("tt", "ss_hot")
+
+
+def finish(choice, spec, library, points, score_value, evaluations):
+    """The design of a choice, predicted at every point, with the sizer's own checks."""
+    tt = points[0]
+    library.record(True)
+    design, _ = size_design(choice, spec, library, tt)
+    figures, operating = evaluate(design, spec, library, points, gm_points=None)
+    lookups = library.ranges()
+    library.record(False)
+    for entry in lookups:
+        entry["device"] = " ".join(name for name, drawn in design.devices.items()
+                                   if drawn.model == entry["model"]
+                                   and abs(drawn.l - entry["l_um"]) < 1e-9)
+
+    # the sizer's own check of cancellation on the solved operating point at tt
+    op = operating[tt.name]
+    d = op.devices
+    ratio = (d["M3"].gm + d["M5"].gm) / d["M4"].gm
+    target = 1 + op.resistors["RF"] / spec.rs
+    if abs(ratio / target - 1) > CANCELLATION_TOLERANCE:
+        raise CancellationError(
+            f"cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS missed by the sized design at"
+            f" tt: {ratio:.3f} against {target:.3f}")
+
+    corners = [p.name for p in points if p.name not in [c.name for c in spec.crossings]]
+    rows = {row: corners for row in ("supply_current", "saturation_margin") + GM_ROWS}
+    rows["follower_share"] = [p.name for p in points]
+    rows["area"] = []
+    found = margins(design, figures, spec, rows)
+    noise, closed = {}, {}
+    for name in SHEET_CORNERS:
+        response = model.respond(operating[name], design, NOISE_FREQUENCIES)
+        terms = {"frequencies_mhz": [f / 1e6 for f in NOISE_FREQUENCIES]}
+        terms.update({term: [float(v) for v in values] for term, values in response.terms.items()})
+        terms["nf_db"] = [float(v) for v in 10 * np.log10(response.noise_factor)]
+        noise[name] = terms
+        closed[name] = model.closed_forms(operating[name], design, 300e6)
+    return Result(spec, choice, design, points, figures, operating, limits(spec), ROW_SENSE,
+                  found, found["area"][1], score_value, evaluations, noise, closed, lookups,
+                  ratio)

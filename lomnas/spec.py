@@ -1,0 +1,291 @@
+"""Reads an LNA specification file strictly into SI values.
+
+Every value is a string "NUMBER UNIT", and the unit may carry an SI prefix where the key's
+quantity allows one. Every key is required and an unknown key is an error, so that a mistyped key
+never leaves a value unread. TARGET_SENSE holds whether each target is a maximum or a minimum, in
+the same sense as the sign-off row of the same name.
+"""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+
+PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "M": 6, "G": 9}
+NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+))(?:[eE](?P<exponent>[+-]?\d+))?")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+EXTRACTION_CORNERS = ("typ", "bcs", "wcs")
+
+
+class SpecError(Exception):
+    pass
+
+
+class Problem(Exception):
+    """What is wrong with one value, before the reader adds the file and the key."""
+
+
+@dataclass(frozen=True)
+class Targets:
+    noise_figure_db: float
+    input_match_db: float
+    gain_db: float
+    bandwidth: float
+    area_um2: float
+    follower_share: float
+    saturation_margin: float
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    temp_c: float
+    vdd: float
+    res: str
+    cap: str
+
+
+@dataclass(frozen=True)
+class Spec:
+    vdd: float
+    budget: float
+    rs: float
+    band: tuple[float, float]
+    load: float
+    gain_frequency: float
+    targets: Targets
+    crossings: tuple[Crossing, ...]
+
+
+@dataclass(frozen=True)
+class Quantity:
+    what: str
+    unit: str | None
+    listed: str
+    example: str
+    prefixed: bool = True
+
+    @property
+    def expected(self):
+        if self.unit is None:
+            return f'{self.what} without a unit, such as "{self.example}"'
+        return f'{self.what} in {self.listed}, such as "{self.example}"'
+
+    def read(self, value):
+        if not isinstance(value, str):
+            raise Problem(f"is {value!r}, not a string")
+        number, space, unit = value.partition(" ")
+        match = NUMBER.fullmatch(number)
+        if not match:
+            raise Problem(f'is "{value}", which does not begin with a number')
+        if self.unit is None and space:
+            raise Problem(f'is "{value}", with a unit')
+        if self.unit is not None and not unit:
+            raise Problem(f'is "{value}", without a unit')
+
+        exponent = int(match["exponent"] or 0)
+        if self.unit is not None:
+            exponent += self.prefix(value, unit)
+        scaled = float(f"{match['mantissa']}e{exponent}")
+        if not math.isfinite(scaled):
+            raise Problem(f'is "{value}", not a finite number')
+        return scaled
+
+    def prefix(self, value, unit):
+        if unit == self.unit:
+            return 0
+        if self.prefixed and unit[1:] == self.unit and unit[0] in PREFIXES:
+            return PREFIXES[unit[0]]
+        raise Problem(f'is "{value}", in {unit}')
+
+
+@dataclass(frozen=True)
+class Choice:
+    options: tuple[str, ...]
+
+    @property
+    def expected(self):
+        return "one of " + ", ".join(self.options)
+
+    def read(self, value):
+        if not isinstance(value, str):
+            raise Problem(f"is {value!r}, not a string")
+        if value not in self.options:
+            raise Problem(f'is "{value}"')
+        return value
+
+
+class Word:
+    expected = "a name of letters, digits and underscores"
+
+    def read(self, value):
+        if not isinstance(value, str):
+            raise Problem(f"is {value!r}, not a string")
+        if not re.fullmatch(r"\w+", value, re.ASCII):
+            raise Problem(f'is "{value}"')
+        return value
+
+
+@dataclass(frozen=True)
+class Range:
+    low: float = -math.inf
+    high: float = math.inf
+    closed: bool = False
+
+    def holds(self, value):
+        if self.closed:
+            return self.low <= value <= self.high
+        return self.low < value < self.high
+
+    def text(self, unit):
+        def show(limit):
+            return f"{limit:g} {unit}" if unit else f"{limit:g}"
+
+        if math.isfinite(self.low) and math.isfinite(self.high):
+            if self.closed:
+                return f"from {show(self.low)} to {show(self.high)}"
+            return f"strictly between {show(self.low)} and {show(self.high)}"
+        if math.isfinite(self.low):
+            return f"{'at least' if self.closed else 'above'} {show(self.low)}"
+        return f"{'at most' if self.closed else 'below'} {show(self.high)}"
+
+
+@dataclass(frozen=True)
+class Key:
+    field: str
+    kind: Quantity | Choice | Word
+    bounds: Range | None = None
+    sense: str | None = None
+
+
+# quantities in the units the Spec holds
+VOLTAGE = Quantity("a voltage", "V", "mV or V", "1.2 V")
+CURRENT = Quantity("a current", "A", "uA, mA or A", "700 uA")
+RESISTANCE = Quantity("a resistance", "ohm", "ohm, kohm or Mohm", "50 ohm")
+FREQUENCY = Quantity("a frequency", "Hz", "kHz, MHz, GHz or Hz", "250 MHz")
+CAPACITANCE = Quantity("a capacitance", "F", "fF or pF", "0.2 pF")
+LEVEL = Quantity("a level", "dB", "dB", "16 dB", prefixed=False)
+AREA = Quantity("an area", "um2", "um2", "20000 um2", prefixed=False)
+TEMPERATURE = Quantity("a temperature", "C", "C", "27 C", prefixed=False)
+RATIO = Quantity("a ratio", None, "", "0.3")
+
+POSITIVE = Range(low=0)
+# the kit's full temperature range
+KIT_TEMPERATURES = Range(-40, 125, closed=True)
+
+LNA_KEYS = {
+    "supply": Key("vdd", VOLTAGE, POSITIVE),
+    "current_budget": Key("budget", CURRENT, POSITIVE),
+    "source_impedance": Key("rs", RESISTANCE, POSITIVE),
+    "band_low": Key("band_low", FREQUENCY, POSITIVE),
+    "band_high": Key("band_high", FREQUENCY, POSITIVE),
+    "load": Key("load", CAPACITANCE, POSITIVE),
+    "gain_frequency": Key("gain_frequency", FREQUENCY, POSITIVE),
+}
+
+# each target is a limit, "max" or "min" as in the sign-off rows
+TARGET_KEYS = {
+    "noise_figure": Key("noise_figure_db", LEVEL, POSITIVE, "max"),
+    "input_match": Key("input_match_db", LEVEL, Range(high=0), "max"),
+    "gain": Key("gain_db", LEVEL, None, "min"),
+    "bandwidth": Key("bandwidth", FREQUENCY, POSITIVE, "min"),
+    "area": Key("area_um2", AREA, POSITIVE, "max"),
+    "follower_share": Key("follower_share", RATIO, Range(0, 1), "min"),
+    "saturation_margin": Key("saturation_margin", VOLTAGE, Range(low=0, closed=True), "min"),
+}
+TARGET_SENSE = {key.field: key.sense for key in TARGET_KEYS.values()}
+
+CROSSING_KEYS = {
+    "name": Key("name", Word()),
+    "process": Key("process", Choice(PROCESSES)),
+    "temp": Key("temp_c", TEMPERATURE, KIT_TEMPERATURES),
+    "supply": Key("vdd", VOLTAGE, POSITIVE),
+    "res": Key("res", Choice(EXTRACTION_CORNERS)),
+    "cap": Key("cap", Choice(EXTRACTION_CORNERS)),
+}
+
+SECTIONS = ("lna", "targets", "crossing")
+
+
+class Reader:
+    def __init__(self, path):
+        self.path = path
+
+    def error(self, text):
+        return SpecError(f"{self.path}: {text}")
+
+    def known(self, table, prefix, keys):
+        for key in table:
+            if key not in keys:
+                raise self.error(f"{prefix}{key} is not a key of the specification,"
+                                 f" expected one of {', '.join(keys)}")
+
+    def table(self, data, name):
+        if name not in data:
+            raise self.error(f"{name} is missing, expected the [{name}] table")
+        if not isinstance(data[name], dict):
+            raise self.error(f"{name} is {data[name]!r}, expected the [{name}] table")
+        return data[name]
+
+    def values(self, table, prefix, keys):
+        self.known(table, prefix, keys)
+        found = {}
+        for name, key in keys.items():
+            dotted = prefix + name
+            if name not in table:
+                raise self.error(f"{dotted} is missing, expected {key.kind.expected}")
+            try:
+                value = key.kind.read(table[name])
+            except Problem as problem:
+                raise self.error(f"{dotted} {problem}, expected {key.kind.expected}") from None
+            if key.bounds and not key.bounds.holds(value):
+                raise self.error(f'{dotted} is "{table[name]}",'
+                                 f" expected {key.kind.what} {key.bounds.text(key.kind.unit)}")
+            found[key.field] = value
+        return found
+
+    def crossings(self, data):
+        entries = data.get("crossing")
+        if entries is None:
+            raise self.error("crossing is missing, expected at least one [[crossing]] table")
+        if not isinstance(entries, list) or not all(isinstance(e, dict) for e in entries):
+            raise self.error("crossing is not a list of tables, expected [[crossing]] tables")
+        if not entries:
+            raise self.error("crossing is empty, expected at least one [[crossing]] table")
+
+        found = []
+        for index, entry in enumerate(entries):
+            crossing = Crossing(**self.values(entry, f"crossing[{index}].", CROSSING_KEYS))
+            if any(crossing.name == other.name for other in found):
+                raise self.error(f'crossing[{index}].name is "{crossing.name}",'
+                                 " expected a name that no other crossing has")
+            found.append(crossing)
+        return tuple(found)
+
+
+def read_spec(path):
+    reader = Reader(path)
+    try:
+        with open(path, "rb") as file:
+            data = tomllib.load(file)
+    except OSError as error:
+        raise reader.error(f"cannot read the specification ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise reader.error(f"not a valid TOML file ({error})") from None
+    reader.known(data, "", SECTIONS)
+
+    lna_table = reader.table(data, "lna")
+    lna = reader.values(lna_table, "lna.", LNA_KEYS)
+    low, high = lna.pop("band_low"), lna.pop("band_high")
+    if low >= high:
+        raise reader.error(f'lna.band_low is "{lna_table["band_low"]}" and lna.band_high is'
+                           f' "{lna_table["band_high"]}", expected band_low below band_high')
+    if not low <= lna["gain_frequency"] <= high:
+        raise reader.error(f'lna.gain_frequency is "{lna_table["gain_frequency"]}", expected a'
+                           f' frequency inside the band, from {lna_table["band_low"]}'
+                           f' to {lna_table["band_high"]}')
+
+    targets = reader.values(reader.table(data, "targets"), "targets.", TARGET_KEYS)
+    crossings = reader.crossings(data)
+    return Spec(band=(low, high), targets=Targets(**targets), crossings=crossings, **lna)

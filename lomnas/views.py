@@ -1,0 +1,318 @@
+"""Writes a sized LNA's views: sizing.toml, the schematic, the benches, the layout parameters, the
+figure sheet and the list of predicted misses. Every file is rendered first and then all are
+written together, so a failure leaves the committed views as they were."""
+
+import math
+import os
+import tempfile
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from lomnas import model
+
+TEMPLATES = Path(__file__).parent / "templates"
+SPLIT = {"M1": "m1", "M2": "m2", "M3": "m3", "M3R": "m3r", "M4": "m4", "M5": "m5", "M5R": "m5r",
+         "MB": "mb"}
+UNITS = {"supply_current": "uA", "noise_figure": "dB", "input_match": "dB", "gain": "dB",
+         "bandwidth": "MHz", "area": "um2", "follower_share": "", "saturation_margin": "mV"}
+ROWS = tuple(UNITS)
+
+# schematic places and nets: kind, name, x, y, pins
+PLACES = (
+    ("nmos", "M1", 0, 0, {"d": "y", "g": "in", "s": "vss", "b": "vss"}),
+    ("pmos", "M2", 280, 0, {"d": "y", "g": "g2", "s": "vdd", "b": "vdd"}),
+    ("rppd", "RF", 560, 0, {"p": "in", "m": "y"}),
+    ("cmim", "C1", 840, 0, {"c0": "g2", "c1": "in"}),
+    ("rppd", "RB1", 1120, 0, {"p": "vb", "m": "g2"}),
+    ("nmos", "M3", 1400, 0, {"d": "out", "g": "in", "s": "vss", "b": "vss"}),
+    ("pmos", "M5", 0, 220, {"d": "out", "g": "g5", "s": "vdd", "b": "vdd"}),
+    ("cmim", "C2", 280, 220, {"c0": "g5", "c1": "in"}),
+    ("rppd", "RB2", 560, 220, {"p": "r", "m": "g5"}),
+    ("nmos", "M3R", 840, 220, {"d": "r", "g": "in", "s": "vss", "b": "vss"}),
+    ("pmos", "M5R", 1120, 220, {"d": "r", "g": "r", "s": "vdd", "b": "vdd"}),
+    ("nmos", "M4", 1400, 220, {"d": "vdd", "g": "g4", "s": "out", "b": "vss"}),
+    ("cmim", "C3", 0, 440, {"c0": "g4", "c1": "y"}),
+    ("rppd", "RB3", 280, 440, {"p": "vdd", "m": "g4"}),
+    ("pmos", "MB", 560, 440, {"d": "vb", "g": "vb", "s": "vdd", "b": "vdd"}),
+    ("rppd", "RREF", 840, 440, {"p": "vb", "m": "vss"}),
+    ("cmim", "CB", 1120, 440, {"c0": "vb", "c1": "vdd"}),
+)
+
+
+def number(value, digits=6):
+    """A short decimal without a trailing zero, for sizes in the schematic and the layout."""
+    text = f"{value:.{digits}f}".rstrip("0").rstrip(".")
+    return text if text not in ("", "-0") else "0"
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if isinstance(value, (float, np.floating)):
+        if not math.isfinite(value):
+            raise ValueError(f"a value to write is not finite: {value}")
+        return repr(float(f"{float(value):.6g}"))
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    raise TypeError(f"cannot write {value!r} to TOML")
+
+
+def toml_table(name, table):
+    lines = [f"[{name}]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+    return "\n".join(lines)
+
+
+def toml_array(name, tables):
+    blocks = []
+    for table in tables:
+        lines = [f"[[{name}]]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in table.items()]
+        blocks.append("\n".join(lines))
+    return "\n\n".join(blocks)
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def schematic(result, generator):
+    design = result.design
+    parts = []
+    for kind, name, x, y, pins in PLACES:
+        if kind in ("nmos", "pmos"):
+            size = design.devices[name]
+            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(size.w), l=number(size.l),
+                              ng=size.ng, **pins))
+        elif kind == "rppd":
+            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(0.5),
+                              l=number(design.resistors[name]), **pins))
+        elif design.capacitors.get(name, 0) > 0:
+            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(30.0), l=number(30.0),
+                              m=design.capacitors[name], **pins))
+    return environment().get_template("lna.sch.j2").render(parts=parts, generator=generator)
+
+
+def benches(spec, generator):
+    low, high = spec.band
+    points = 51
+    step = (high - low) / (points - 1)
+    index = round((300e6 - low) / step)
+    if not 0 <= index < points or abs(low + index * step - 300e6) > 1:
+        raise ValueError("the noise bench's sweep has no point at 300 MHz")
+    values = dict(generator=generator, rs=number(spec.rs), load_pf=number(spec.load * 1e12),
+                  gain_hz=f"{spec.gain_frequency:.6g}", gain_mhz=number(spec.gain_frequency / 1e6),
+                  low_hz=f"{low:.6g}", high_hz=f"{high:.6g}", low_mhz=number(low / 1e6),
+                  high_mhz=number(high / 1e6), points=points, index_300=index)
+    env = environment()
+    return {name: env.get_template(f"{name}.sp.j2").render(**values)
+            for name in ("ac", "noise", "dc")}
+
+
+def layout_parameters(result, generator):
+    design = result.design
+    order = ("M1", "M3", "M3R", "M4", "M2", "MB", "M5", "M5R")
+    devices = {SPLIT[name]: dict(w=number(design.devices[name].finger, 3),
+                                 l=number(design.devices[name].l),
+                                 nf=design.devices[name].ng // 2) for name in order}
+    resistors = {}
+    for name, length in design.resistors.items():
+        count = 1 if name == "RF" else max(1, math.ceil(length / 25.0 - 1e-9))
+        resistors[name.lower()] = dict(length=number(length / count, 3), segments=count)
+    capacitors = {name.lower(): units for name, units in design.capacitors.items()}
+    return environment().get_template("lna_params.tcl.j2").render(
+        generator=generator, devices=devices, resistors=resistors, capacitors=capacitors)
+
+
+def operating_point_table(op):
+    table = {}
+    for name, device in op.devices.items():
+        table[name] = dict(id_ua=device.id * 1e6, vgs_v=device.vgs, vds_v=device.vds,
+                           vsb_v=device.vsb, gm_ms=device.gm * 1e3,
+                           gmid=device.gm / device.id, gds_us=device.gds * 1e6,
+                           vdsat_v=device.vdsat, gamma=device.gamma)
+    return table
+
+
+def sizing_toml(result, generator, spec_path, limits_path, identity):
+    spec, design = result.spec, result.design
+    tt = result.operating["tt"]
+    op = operating_point_table(tt)
+    blocks = [f"# {generator}", toml_table("design", {
+        "cell": "lna", "spec": str(spec_path), "limits": str(limits_path), "kit": identity,
+        "reference": "supply", "g_core_plane": "X", "vdd_v": spec.vdd, "rs_ohm": spec.rs,
+        "budget_ua": spec.budget * 1e6, "load_pf": spec.load * 1e12,
+        "band_mhz": [spec.band[0] / 1e6, spec.band[1] / 1e6]})]
+    blocks.append(toml_table("choice", {
+        "i_inverter_ua": result.choice.i_inverter * 1e6, "gmid1": result.choice.gmid1,
+        "l1_um": result.choice.l1, "gmid2": result.choice.gmid2, "l2_um": result.choice.l2,
+        "i3_ua": result.choice.i3 * 1e6, "l3_um": result.choice.l3, "gmid4": result.choice.gmid4,
+        "l4_um": result.choice.l4, "gmid5": result.choice.gmid5, "l5_um": result.choice.l5,
+        "rf_ohm": result.choice.rf, "c1_units": result.choice.c1, "c2_units": result.choice.c2,
+        "c3_units": result.choice.c3}))
+    for name, size in design.devices.items():
+        entry = {"model": size.model, "w_um": size.w, "l_um": size.l, "ng": size.ng, "m": 1,
+                 "finger_um": size.finger}
+        entry.update(op[name])
+        blocks.append(toml_table(f"device.{name}", entry))
+    for name, length in design.resistors.items():
+        count = 1 if name == "RF" else max(1, math.ceil(length / 25.0 - 1e-9))
+        blocks.append(toml_table(f"resistor.{name}", {
+            "w_um": 0.5, "l_um": length, "b": 0, "m": 1, "segments": count,
+            "r_ohm": tt.resistors[name]}))
+    for name, units in design.capacitors.items():
+        if units:
+            blocks.append(toml_table(f"capacitor.{name}", {
+                "w_um": 30.0, "l_um": 30.0, "m": units, "c_pf": tt.capacitors[name] * 1e12}))
+    d = tt.devices
+    blocks.append(toml_table("bias", {
+        "iref_ua": d["MB"].id * 1e6, "inverter_ua": d["M2"].id * 1e6, "i3_ua": d["M3"].id * 1e6,
+        "i4_ua": d["M4"].id * 1e6, "i5_ua": d["M5"].id * 1e6, "replica_ua": d["M5R"].id * 1e6,
+        "total_ua": tt.supply_current * 1e6}))
+    blocks.append(toml_table("nodes", {f"{name}_v": value for name, value in tt.nodes.items()}))
+    blocks.append(toml_table("cancellation", {
+        "ratio": result.cancellation, "target": 1 + tt.resistors["RF"] / spec.rs}))
+    lookups = []
+    for entry in result.lookups:
+        (vgs, vds, vsb) = entry["ranges"]
+        lookups.append({"device": entry["device"], "model": entry["model"],
+                        "corner": entry["corner"], "l_um": entry["l_um"],
+                        "vgs_v": vgs, "vds_v": vds, "vsb_v": vsb})
+    blocks.append(toml_array("lookup", lookups))
+    for corner, terms in result.noise.items():
+        blocks.append(toml_table(f"noise.{corner}", terms))
+    return "\n\n".join(blocks) + "\n"
+
+
+def fmt(value, row):
+    if not math.isfinite(value):
+        return "-"
+    if row in ("follower_share",):
+        return f"{value:.3f}"
+    if row in ("supply_current", "bandwidth", "saturation_margin", "area"):
+        return f"{value:.0f}" if row == "area" else f"{value:.1f}"
+    return f"{value:.2f}"
+
+
+def sheet(result, generator):
+    spec = result.spec
+    points = [p.name for p in result.points]
+    limits = result.limits
+    lines = [f"<!-- {generator} -->", "# LNA sizing sheet", "",
+             "Figures predicted by lomnas's small-signal model from the gm/ID tables, on the"
+             " schematic without wiring. G_core is referred to node X (equation (8) of the"
+             " reference); every noise term divides by the source-plane G = G_core Zin/(Zin + RS).",
+             "", "## Rows at every corner", "",
+             "| Row | Limit | " + " | ".join(points) + " | Worst margin |",
+             "|---|---|" + "---|" * len(points) + "---|"]
+    for row in ROWS:
+        if row == "area":
+            continue
+        sense = "<=" if result.sense[row] == "max" else ">="
+        unit = f" {UNITS[row]}" if UNITS[row] else ""
+        values = [fmt(getattr(result.figures[p], row), row) for p in points]
+        worst = result.worst.get(row)
+        note = f"{worst[0] * 100:+.1f} % at {worst[2]}" if worst else "-"
+        lines.append(f"| {row} | {sense} {limits[row]:g}{unit} | " + " | ".join(values)
+                     + f" | {note} |")
+    lines += ["", f"Area estimate: {result.area:.0f} um2 against {limits['area']:g} um2 (signoff's"
+              " lna.area_um2 measures the drawn block).", "",
+              f"The search scored {result.score:+.4f} after {result.evaluations} evaluations."
+              " Margins are fractions of the limit. The score is the noise row's margin while"
+              " every other row keeps 2 % of margin. Below 2 %, the smallest margin of the"
+              " current, the area, the follower share and the saturation margin adds a thousand"
+              " times its shortfall, and that of the other rows a hundred times.", ""]
+
+    lines += ["## Noise terms", "", "Parts of F - 1, each at the corner's temperature against a"
+              " source at 290 K.", "",
+              "| Corner | MHz | f1 (M1, M2, RB1, reference) | f2 (M3, M4, M5) | f_rf"
+              " | f_rb2 (with r) | f_rb3 | NF dB |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, terms in result.noise.items():
+        for k, frequency in enumerate(terms["frequencies_mhz"]):
+            lines.append(f"| {corner} | {frequency:g} | " + " | ".join(
+                f"{terms[name][k]:.4f}" for name in model.TERMS) + f" | {terms['nf_db'][k]:.2f} |")
+
+    lines += ["", "## Closed forms at 300 MHz", "",
+              "| Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS"
+              " | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, forms in result.closed.items():
+        lines.append(f"| {corner} | {forms['rin_ohm']:.1f} | {forms['ro_ohm']:.0f} |"
+                     f" {forms['cin_pf']:.2f} | {forms['gm12_ms']:.2f} | {forms['a1']:.3f} |"
+                     f" {forms['a2']:.3f} | {forms['a3']:.3f} | {forms['gout_ms']:.2f} |"
+                     f" {forms['cout_pf']:.3f} | {forms['pole_mhz']:.0f} |"
+                     f" {forms['g_core_ms']:.2f} |")
+
+    tt = result.operating["tt"]
+    lines += ["", "## Operating point at tt", "",
+              "| Device | W um | L um | ng | ID uA | VGS V | VDS V | VSB V | gm/ID 1/V"
+              " | VDS - VDSsat mV |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, size in result.design.devices.items():
+        d = tt.devices[name]
+        lines.append(f"| {name} | {size.w:.2f} | {size.l:g} | {size.ng} | {d.id * 1e6:.1f} |"
+                     f" {d.vgs:.3f} | {d.vds:.3f} | {d.vsb:.3f} | {d.gm / d.id:.1f} |"
+                     f" {d.margin * 1e3:.0f} |")
+    lines += ["", f"Cancellation at tt: (gm3 + gm5)/gm4 = {result.cancellation:.3f} against"
+              f" 1 + RF/RS = {1 + tt.resistors['RF'] / spec.rs:.3f}.", ""]
+    return "\n".join(lines)
+
+
+def misses(result, generator):
+    lines = [f"# {generator}"]
+    for row in ROWS:
+        worst = result.worst.get(row)
+        if worst and worst[0] < 0:
+            sense = "at most" if result.sense[row] == "max" else "at least"
+            unit = f" {UNITS[row]}" if UNITS[row] else ""
+            lines.append(f"{row} {worst[2]}: {fmt(worst[1], row)}{unit}, limit {sense}"
+                         f" {result.limits[row]:g}{unit}")
+    return "\n".join(lines) + "\n"
+
+
+def write(files, root):
+    """Writes every file or none: each goes to a temporary file first, then all are renamed."""
+    root = Path(root)
+    for relative, text in files.items():
+        if not isinstance(text, str):
+            raise TypeError(f"{relative}: the rendered view is not text")
+    staged = []
+    try:
+        for relative, text in files.items():
+            target = root / relative
+            target.parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+            staged.append((temporary, target))
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+    except BaseException:
+        for temporary, _ in staged:
+            os.unlink(temporary)
+        raise
+    for temporary, target in staged:
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, target)
+    return [target for _, target in staged]
+
+
+def render(result, spec_path, limits_path, identity):
+    """Every view of a sized LNA, by path relative to the project's root."""
+    generator = f"generated by lomnas size from {spec_path}; do not edit"
+    files = {
+        "design/lna/sizing.toml": sizing_toml(result, generator, spec_path, limits_path, identity),
+        "design/lna/lna.sch": schematic(result, generator),
+        "design/lna/sheet.md": sheet(result, generator),
+        "design/lna/misses.txt": misses(result, generator),
+        "layout/lna_params.tcl": layout_parameters(result, generator),
+    }
+    for name, text in benches(result.spec, generator).items():
+        files[f"benches/{name}.sp"] = text
+    return files

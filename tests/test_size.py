@@ -1,0 +1,212 @@
+"""The sizer's cancellation step, its margins and score, its failures and its views."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from lomnas import kit, model, simulate, size, views
+from lomnas.model import CancellationError, Design, Point, Size
+from lomnas.spec import read_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "lna.toml"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+TABLES = ROOT / "build" / "tables"
+FAULTS = ROOT / "tests" / "faults"
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+# the hand-sized first block, as a fixed design point for the model against the benches
+HAND = Design({"M1": Size(NMOS, 300, 0.3, 100), "M2": Size(PMOS, 240, 0.18, 80),
+               "M3": Size(NMOS, 60, 0.3, 20), "M3R": Size(NMOS, 6, 0.3, 4),
+               "M4": Size(NMOS, 36, 0.13, 12), "M5": Size(PMOS, 18, 0.42, 4),
+               "M5R": Size(PMOS, 12, 0.42, 4), "MB": Size(PMOS, 6, 0.18, 4)},
+              {"RF": 1.0, "RB1": 20.0, "RB2": 200.0, "RB3": 200.0, "RREF": 168.0},
+              {"C1": 4, "C2": 2, "C3": 2, "CB": 1}, 50.0, 0.2e-12)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    spec = read_spec(SPEC)
+    points = size.read_points(LIMITS, spec)[:1]
+    return spec, points, size.load_library(points, TABLES, identity=kit.identity(kit.kit_root()))
+
+
+# cancellation step
+
+def test_split_meets_the_cancellation_condition():
+    share = size.follower_split(15.0, 8.0, 16.0, 600.0, 50.0)
+    assert 0 < share < 1
+    gm3, gm4, gm5 = 15.0, 8.0 * (1 - share), 16.0 * share
+    assert (gm3 + gm5) / gm4 == pytest.approx(1 + 600 / 50, rel=1e-6)
+
+
+def test_impossible_split_ends_with_the_cancellation_message():
+    with pytest.raises(CancellationError, match=r"cancellation condition \(gm3 \+ gm5\)/gm4"):
+        size.follower_split(30.0, 1.0, 1.0, 50.0, 50.0)
+
+
+def test_infeasible_choice_ends_with_the_cancellation_message(typical):
+    # RF of 50 ohm asks (gm3 + gm5)/gm4 = 2, below gm3/gm4 alone: no split reaches it, and the
+    # sizer says so before it looks up any width
+    spec, points, library = typical
+    choice = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 6.0, 0.13, 16.0, 0.3,
+                         50.0, 4, 2, 2)
+    with pytest.raises(CancellationError, match="cancellation condition"):
+        size.size_design(choice, spec, library, points[0])
+
+
+def test_feasible_choice_is_sized_on_the_cancellation_condition(typical):
+    spec, points, library = typical
+    choice = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 8.0, 0.13, 16.0, 0.3,
+                         500.0, 4, 2, 2)
+    design, intent = size.size_design(choice, spec, library, points[0])
+    assert 0 < intent["share"] < 1
+    assert all(size.FINGER_MIN <= d.finger <= 5 and d.ng % 2 == 0
+               for d in design.devices.values())
+    op = model.solve(design, points[0], library)
+    d = op.devices
+    ratio = (d["M3"].gm + d["M5"].gm) / d["M4"].gm
+    assert ratio == pytest.approx(1 + op.resistors["RF"] / 50, rel=0.05)
+
+
+# margins, worst values and the score
+
+def test_margin_sense():
+    assert size.margin("supply_current", 699.0, 700.0) > 0
+    assert size.margin("supply_current", 701.0, 700.0) < 0
+    assert size.margin("input_match", -10.1, -10.0) > 0
+    assert size.margin("input_match", -9.9, -10.0) < 0
+    assert size.margin("gain", 16.1, 16.0) > 0
+    assert size.margin("gain", 15.9, 16.0) < 0
+    assert size.margin("bandwidth", math.nan, 700.0) == -math.inf
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_value_in_both_orders(order):
+    values = {"a": size.Figures(690.0, 0.40, 80.0, gain=17.0),
+              "b": size.Figures(650.0, 0.35, 120.0, gain=16.5)}
+    figures = {name: values[name] for name in order}
+    assert size.row_worst("supply_current", figures, list(order)) == (690.0, "a")
+    assert size.row_worst("follower_share", figures, list(order)) == (0.35, "b")
+    assert size.row_worst("saturation_margin", figures, list(order)) == (80.0, "a")
+    assert size.row_worst("gain", figures, list(order)) == (16.5, "b")
+
+
+def test_no_point_predicting_a_row_fails():
+    figures = {"a": size.Figures(690.0, 0.4, 80.0)}
+    with pytest.raises(size.SizingError, match="no point predicts gain"):
+        size.row_worst("gain", figures, ["a"])
+
+
+def found(current, other, noise):
+    return {"supply_current": (current, 0, "x"), "gain": (other, 0, "x"),
+            "follower_share": (0.5, 0, "x"), "noise_figure": (noise, 0, "x")}
+
+
+def test_score_holds_the_current_first_then_the_other_rows_then_noise():
+    assert size.score(found(0.01, 0.5, 0.0)) < size.score(found(0.03, 0.0, -0.5))
+    assert size.score(found(0.03, 0.01, 0.2)) < size.score(found(0.03, 0.03, -0.3))
+    assert size.score(found(0.03, 0.03, -0.2)) < size.score(found(0.03, 0.03, -0.1))
+
+
+def test_score_holds_the_follower_share_with_the_current():
+    short = dict(found(0.5, 0.5, 0.0), follower_share=(0.0, 0, "x"))
+    assert size.score(short) < size.score(found(0.5, -0.1, -0.5))
+
+
+def test_score_without_other_rows_is_the_noise_margin():
+    rows = {"supply_current": (0.05, 0, "x"), "follower_share": (0.1, 0, "x"),
+            "saturation_margin": (1.0, 0, "x"), "noise_figure": (-0.4, 0, "x")}
+    assert size.score(rows) == -0.4
+
+
+def test_area_estimate_against_the_drawn_hand_sized_block():
+    # the hand-sized block drawn by layout/lna.tcl measured 15,481 um2 in signoff (lna.area_um2)
+    assert size.area_estimate(HAND) == pytest.approx(15481, rel=0.03)
+
+
+def test_area_estimate_grows_with_the_capacitors():
+    larger = Design(HAND.devices, HAND.resistors, dict(HAND.capacitors, C1=10), 50.0, 0.2e-12)
+    assert size.area_estimate(larger) > size.area_estimate(HAND) + 5 * 900
+
+
+# failures of the command
+
+def run_lomnas(arguments, cwd, python_path=None):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if python_path:
+        env["PYTHONPATH"] = str(python_path)
+    return subprocess.run([sys.executable, "-m", "lomnas", *arguments], cwd=cwd, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def test_missing_key_stops_the_sizer_and_writes_nothing(tmp_path):
+    spec = tmp_path / "lna.toml"
+    spec.write_text(SPEC.read_text().replace('load = "0.2 pF"\n', ""))
+    out = tmp_path / "out"
+    run = run_lomnas(["size", str(spec), "--limits", str(LIMITS), "--tables", str(TABLES),
+                      "--root", str(out)], ROOT)
+    assert run.returncode == 1
+    assert str(spec) in run.stderr and "lna.load" in run.stderr
+    assert not out.exists()
+
+
+def test_swap_fault_ends_a_fresh_sizing_with_the_cancellation_message(tmp_path):
+    shutil.copytree(ROOT / "lomnas", tmp_path / "lomnas",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "swap_gm3_gm4.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    out = tmp_path / "out"
+    run = run_lomnas(["size", str(SPEC), "--limits", str(LIMITS), "--tables", str(TABLES),
+                      "--root", str(out), "--generations", "1"], tmp_path, tmp_path)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be met" in run.stderr
+    assert "Traceback" not in run.stderr
+    assert not out.exists()
+
+
+# views
+
+GENERATED = ("design/lna/sizing.toml", "design/lna/lna.sch", "design/lna/sheet.md",
+             "design/lna/misses.txt", "layout/lna_params.tcl", "benches/ac.sp",
+             "benches/noise.sp", "benches/dc.sp")
+
+
+@pytest.mark.parametrize("path", GENERATED)
+def test_committed_views_name_their_generator_in_the_first_line(path):
+    first = (ROOT / path).read_text().split("\n", 1)[0]
+    assert "generated by lomnas size from specs/lna.toml" in first
+
+
+def test_views_are_written_all_or_none(tmp_path):
+    files = {"a/one.txt": "one\n", "two.txt": object()}
+    with pytest.raises(TypeError):
+        views.write(files, tmp_path)
+    assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+
+
+# the model against the ac bench at one design point
+
+def test_predicted_ac_figures_against_the_bench(typical, tmp_path):
+    spec, points, library = typical
+    tt = points[0]
+    op = model.solve(HAND, tt, library)
+    s11, gain, f3db, _, _ = size.small_signal(op, HAND, spec)
+
+    root = kit.kit_root()
+    (tmp_path / "lna.sch").write_text(views.schematic(SimpleNamespace(design=HAND), "test"))
+    cell = simulate.netlist(tmp_path / "lna.sch", tmp_path / "netlist", root)
+    deck = views.benches(spec, "test")["ac"]
+    bench = simulate.run_bench(tmp_path / "ac", deck, simulate.corner_header(tt, root), cell,
+                               root, ("gain_db", "f3db_mhz", "s11_max_db"))
+    assert gain == pytest.approx(bench["gain_db"], abs=1.0)
+    assert f3db == pytest.approx(bench["f3db_mhz"], rel=0.10)
+    assert s11 == pytest.approx(bench["s11_max_db"], abs=1.5)
