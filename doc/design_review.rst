@@ -5,9 +5,9 @@ The plan of the LNA went through two reviews before the first block was built: o
 reviewers who worked the plan by hand and with small simulations, and a second, by reading only,
 of the plan and the specification. This table keeps each finding with its fix and with the test
 or run that covers it in the project as it stands. A finding whose covering part is not built
-yet says so, and the part stands on signoff/pending. The measured figures quoted here are from
-the runs named in the Results section of doc/hand_sizing.rst: ``signoff run signoff/lna.toml``
-on the extracted layout, and ``signoff sim ... --schematic`` for the schematic.
+yet says so, and the part stands on signoff/pending. The figures of the hand-sized block are
+from the runs named in the Results section of doc/hand_sizing.rst; those of the sized block are
+from design/lna/sheet.md (the sizer's prediction) and from the run named in doc/sizer.rst.
 
 First review
 ------------
@@ -25,22 +25,29 @@ First review
      - M4's source is OUT and its body the substrate, so VSB4 is 0.65 to 0.8 V; a table that
        stops at 0.6 V stops the sizer on M4.
      - high
-     - The table grid reaches 0.9 V and is checked against the highest predicted OUT.
-     - Not covered yet: comes with the gm/ID tables (lomnas:tables on signoff/pending).
+     - The table grid reaches 0.9 V. The sizer's model never looks outside the grid, and
+       ``lomnas check`` holds every device's VSB (M4's is OUT) and every lookup of the sizer
+       inside it at every corner.
+     - tests/test_full_tables.py (M4's lookup at VSB = 0.75 V at every corner),
+       tests/test_lookup.py (a VSB just past the grid fails), tests/test_check.py (the table
+       range invariant just inside and just outside), and ``lomnas check`` in the
+       swap_gm3_gm4 fault's clean run.
    * - 2
      - Iref = (VDD - VSG,B)/RREF rises about 25 % at ff_hot with rppd bcs, so 600 uA at tt is
        over 700 uA there.
      - high
-     - The v0 block is held near 550 uA at tt; its supply current at ff_hot is 677 uA on the
-       extracted layout.
-     - The dc bench at all six corners in signoff (supply_current).
+     - The sizer holds the current at every corner, ff_hot with rppd bcs drawing most, with 2 %
+       of margin ahead of every other row; the sized block draws about 585 uA at tt.
+     - The dc bench at all six corners in signoff (supply_current), and ``lomnas check``'s
+       current budget at every corner.
    * - 3
      - RB2's noise at M5's gate is not cancelled; 20 kOhm with 1 pF adds 0.6 to F.
      - high
-     - RB2 and RB3 are 200 um of rppd (about 102 kOhm) with C2 = C3 = 2.7 pF, so
-       1/(w^2 C^2 RB) is 3.4 ohm at 100 MHz. CB decouples the reference node.
-     - The noise bench at six corners. The predictor's gate-feed term and its unit test come
-       with the sizer.
+     - The sizer sets RB2 and RB3 so that 1/(w^2 C^2 RB) is 5 ohm at 100 MHz, with C the
+       coupling capacitor plus the gate, and predicts each gate feed as its own noise term
+       (f_rb2 with the replica node r behind RB2, f_rb3). CB decouples the reference node.
+     - tests/test_model.py (the gate-feed term against a hand case), ``lomnas check`` (each
+       term against ngspice at 100, 300 and 600 MHz), and the noise bench at six corners.
    * - 4
      - ngspice-45's resistor temp=16.85 gives 317 K, so NF reads high by 0.16 dB.
      - medium
@@ -63,15 +70,18 @@ First review
    * - 7
      - The noise budget does not close: 4.0 dB at ss_hot needs about 13 mS of gm3 + gm5.
      - high
-     - No limit eased. The v0 block misses the noise row widely and says so on
-       signoff/pending. The frontier of NF against current comes with the sizer.
-     - The noise bench at six corners; the frontier run (lomnas:sizer).
+     - No limit eased. The sizer's model carries T/T0, the tables' gamma and the gate feeds.
+       Its frontier (doc/frontier.rst) is the first recorded attempt on the row, which stays
+       on signoff/pending with its best figure.
+     - The noise bench at six corners; ``lomnas frontier`` with ngspice's NF at each point.
    * - 8
      - Rin follows equation (2), (RF + ro)/(1 + gm12 ro); S11 is near -9.4 dB at ss_hot.
      - high
-     - v0 was sized with ro in Rin (doc/hand_sizing.rst). It still misses: -8.45 dB at ss_hot on
-       the schematic and -6.87 dB extracted; the row is on signoff/pending with its value.
-     - The ac bench at six corners (input_match).
+     - The sizer's model takes Rin from equation (2) with ro and the capacitances at X with
+       their Miller terms, and holds S11 at ss_hot and ss_cold. The sized block still misses
+       at ss_hot, and the row is on signoff/pending with its value.
+     - The ac bench at six corners (input_match), and tests/test_size.py (predicted S11, gain
+       and f3dB against the ac bench at one design point).
    * - 9
      - Cout is about 0.385 pF, so the 700 MHz pole needs Gout of 1.7 mS; at ss_hot the
        bandwidth was 560 MHz.
@@ -84,7 +94,8 @@ First review
      - C1 against M2's Miller-multiplied gate capacitance needs 23 pF for a 5 % loss.
      - high
      - v0 trades C1 at 5.4 pF against area; the loss is carried in the hand calculation.
-     - signoff's lna.area_um2 (area). The sizer's area estimate comes with the sizer.
+     - signoff's lna.area_um2 (area), beside the sizer's area estimate in design/lna/sheet.md;
+       the coupling factors a1 to a3 are printed there too.
    * - 11
      - Halving W4 moves NF by only 0.15 to 0.3 dB, while the NF row already fails.
      - medium
@@ -93,8 +104,11 @@ First review
    * - 12
      - The swapped-gm fault would end in a lookup error, which is no catch.
      - medium
-     - The sizer checks cancellation before any dependent lookup.
-     - Not covered yet: comes with the sizer (lomnas:fault_swap_gm3_gm4).
+     - The sizer solves the cancellation step before any width that depends on it, and ends
+       a search in which no choice meets it with the cancellation message.
+     - The swap_gm3_gm4 [[fault]] in signoff/lna.toml (``make size check`` on a copy with
+       the patch), and tests/test_size.py (an infeasible choice, and the patched sizer on a
+       copy, end with the message and no traceback).
 
 Second review
 -------------
@@ -122,5 +136,6 @@ Second review
      - high
      - Rows of the project with 30 fixed-seed mismatch samples, mean less three sigma, at tt
        and ss_hot: follower_share_mismatch, bandwidth_mismatch and gain_mismatch. The sizer
-       is to carry replica mismatch when it sets I4 and the replica's area.
-     - signoff's spec check on those rows. The sizer's part comes with the sizer.
+       holds I4/I3 less three sigma of the kit's mismatch at tt and ss_hot and chooses the
+       replica's fingers for it (doc/sizer.rst).
+     - signoff's spec check on those rows; tests/test_size.py (the mismatch sigma by hand).

@@ -1,5 +1,5 @@
 The sizer and its invariants
-===========================
+============================
 
 ``lomnas size specs/lna.toml`` turns the specification and the gm/ID tables into a sized LNA, and
 ``lomnas check design/lna`` measures the sized schematic with ngspice against the invariants
@@ -23,6 +23,7 @@ gmid4, l4           the follower M4                                      5 to 18
 gmid5, l5           M5 (M5R takes M5's length)                           8 to 24 /V, 0.13 to 1 um
 rf                  RF at tt                                             400 to 3000 ohm
 c1, c2, c3          30 um MIM units of C1, C2 and C3                     1 to 10, 1 to 8, 1 to 4
+replica             M3R's fingers, each as wide as M3's                  2, 4, 6 or 8
 ==================  ===================================================  ====================
 
 Lengths are the lengths of the tables' grid, so that every lookup lies on a tabulated length.
@@ -41,8 +42,8 @@ Sizing at tt (``size_design``):
    (gm3 + gm5)/gm4 = 1 + RF/RS with I4 = I3 - I5. It comes before any width that depends on
    the split, and a choice that no split satisfies ends with the message "cancellation
    condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be met".
-#. W3, W4 and W5 follow from the currents and the tables' ID/W. M3R is two of M3's fingers,
-   and M5R carries M3R's current at M5's VSG. MB is four of M2's fingers, and RREF sets its
+#. W3, W4 and W5 follow from the currents and the tables' ID/W. M3R is the chosen number of
+   M3's fingers, and M5R carries M3R's current at M5's VSG. MB is four of M2's fingers, and RREF sets its
    current at M2's VSG.
 #. RB2 and RB3 are sized so that the real part of the gate node's impedance,
    1/(w^2 C^2 RB), stays under 5 ohm at 100 MHz, with C the coupling capacitor plus the gate's
@@ -88,9 +89,11 @@ G = G_core/(1 + gm12 RS), and tests/test_model.py holds that.
 The search
 ----------
 
-scipy's differential evolution runs over the choices with a fixed seed, one worker, 40
-generations of 120 candidates, and then a Nelder-Mead polish of the continuous choices with the
-lengths and capacitor units held. Each candidate is predicted at the corners where its rows bind:
+scipy's differential evolution runs over the choices with one worker, 40 generations of 128
+candidates, and then a Nelder-Mead polish of the continuous choices with the lengths and
+capacitor units held. It runs from three fixed seeds (1, 2 and 3) and keeps the best score,
+because one run alone depends on its seed: from seeds 1, 2 and 3, single runs of this search
+left the match and the bandwidth at -21, -18 and -13 % of margin. Each candidate is predicted at the corners where its rows bind:
 
 ==================  ============================================
 Row                 Points
@@ -98,15 +101,28 @@ Row                 Points
 supply_current      the six corners (ff_hot draws most)
 saturation_margin   the six corners
 follower_share      the six corners and ss at 0 C, 1.14 V with rppd and MIM at bcs
+follower share      tt and ss_hot, I4/I3 less three sigma of mismatch
+under mismatch
 input_match, gain   ss_hot and ss_cold
 bandwidth           ss_hot and ss_cold
 noise_figure        ss_hot and ss_cold
 area                an estimate of the drawn block (below)
 ==================  ============================================
 
-Margins are fractions of each limit. The current, the area, the follower share and the
-saturation margin come first, because the block already meets them and ``lomnas check`` or the
-project's own rows hold them: below 2 % of margin their smallest margin counts a thousand times.
+The follower share under mismatch is predicted from the kit's mismatch parameters
+(sg13g2_moslv_mismatch.lib: one sigma of VT of 3.9 mV um for the nmos and 2.2 mV um for the
+pmos, and of mobility 0.5 % um and 0.33 % um, each over sqrt(W L)). I5/I3 follows M3R against
+M3 and M5 against M5R, so the relative current mismatch of the four devices,
+sqrt((gm/ID sigma_VT)^2 + sigma_mobility^2) each, adds in quadrature, and the sigma of I4/I3
+is I5/I3 times that sum. For the sizer's first result (commit 4f4d726), whose replica was two
+of M3's fingers, this gave 0.273 for I4/I3 less three sigma at tt, and signoff's 30 mismatch
+samples on the extracted layout gave 0.277 (``signoff run signoff/lna.toml`` at that commit).
+That run is why the sizer now holds the row.
+
+Margins are fractions of each limit. The current, the area, the follower share (also under
+mismatch) and the saturation margin come first, because the block already meets them and ``lomnas check`` or the
+project's own rows hold them: below 2 % of margin (5 % for the area, whose estimate runs up to
+4 % low) their smallest margin counts a thousand times.
 The other binding rows come next, a hundred times their shortfall below 2 %. Above both, the
 score is the noise row's margin. The noise row is taken last because the model places it far out of reach at 700 uA
 (doc/frontier.rst), and a search led by it would spend the match, the gain and the bandwidth on
@@ -119,7 +135,10 @@ it, times the height of the rows, the channel and the grid, with the grid's row 
 for the least area as the script chooses it. Its constants were fitted to three layouts that the
 script drew and signoff measured (``signoff run signoff/lna.toml --only drc,lvs``): the
 hand-sized block, 15,481 um2, and two synthetic sizings of 23,221 and 38,025 um2. The estimate
-gives 15,477, 23,155 and 37,162 um2 for them.
+gives 15,477, 23,155 and 37,162 um2 for them. On a sizing with an 11-unit grid, from the sizer
+before it kept 5 % of area margin, it gave 18,282 um2 against 19,060 um2 drawn (signoff's
+lna.area_um2 in a whole ``signoff run signoff/lna.toml``), 4 % low, because the script widened
+the grid's column gaps for capacitor exits that the estimate does not count.
 
 Outputs
 -------
@@ -153,19 +172,27 @@ Invariants
 agree, runs one ngspice operating point at every corner of the limits file and one noise
 analysis per frequency at tt, each in its own folder with one thread:
 
-=================  ======================================================  ==============
-Invariant          Measured                                                Bound
-=================  ======================================================  ==============
-Cancellation       (gm3 + gm5)/gm4 from ngspice's operating point at tt     within 10 % of
-                   against 1 + RF/RS                                       1 + RF/RS
-Table range        every transistor's VGS, VDS, VSB and L at every         inside the
-                   corner, and every lookup range of sizing.toml            tables' grid
-Current budget     the sum of the branch currents from vdd at every        at most the
-                   corner, against i(Vdd) within 1 %                       budget
-Noise prediction   each term and NF at 100, 300 and 600 MHz from one        reported; the
-                   noise run per frequency (ngspice's onoise of each        0.5 dB agreement
-                   device), against the sizer's prediction                  is printed
-=================  ======================================================  ==============
+.. list-table::
+   :header-rows: 1
+   :widths: 16 56 28
+
+   * - Invariant
+     - Measured
+     - Bound
+   * - Cancellation
+     - (gm3 + gm5)/gm4 from ngspice's operating point at tt, against 1 + RF/RS
+     - within 10 % of 1 + RF/RS
+   * - Table range
+     - every transistor's VGS, VDS, VSB and L at every corner, and every lookup range of
+       sizing.toml
+     - inside the tables' grid
+   * - Current budget
+     - the sum of the branch currents from vdd at every corner, against i(Vdd) within 1 %
+     - at most the budget
+   * - Noise prediction
+     - each term and NF at 100, 300 and 600 MHz from one noise run per frequency (ngspice's
+       onoise of each device), against the sizer's prediction
+     - reported; the 0.5 dB agreement is printed
 
 The first three set the exit status (1 on a miss). A missing file, a netlist line that cannot
 be read, a failed simulation or a value ngspice did not print ends the check with status 2.

@@ -30,6 +30,20 @@ def run_plots(args):
         print(f"lomnas plots: wrote {path}")
 
 
+def seed_list(text):
+    try:
+        return tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of"
+                                         f" integers") from None
+
+
+def size_seeds():
+    from lomnas import size
+
+    return size.SEEDS
+
+
 def run_size(args):
     from lomnas import size, spec, views
 
@@ -38,7 +52,7 @@ def run_size(args):
     identity = kit.identity(root)
     points = size.read_points(args.limits, specification)
     library = size.load_library(points, args.tables, identity=identity, root=root)
-    choice, score, evaluations = size.search(specification, library, points, seed=args.seed,
+    choice, score, evaluations = size.search(specification, library, points, seeds=args.seeds,
                                              generations=args.generations)
     result = size.finish(choice, specification, library, points, score, evaluations)
     for path in views.write(views.render(result, args.spec, args.limits, identity), args.root):
@@ -51,9 +65,8 @@ def run_frontier(args):
     from lomnas import frontier
 
     budgets = [float(text) * 1e-6 for text in args.budgets.split(",")]
-    generations = {"sizer": args.generations, "bound": args.bound_generations}
     frontier.run(args.spec, args.limits, args.tables, budgets, args.csv, args.png, args.folder,
-                 generations, args.seed, args.jobs)
+                 args.generations, args.seeds, args.jobs)
 
 
 def run_check(args):
@@ -87,7 +100,8 @@ def main(argv=None):
     sizer.add_argument("--tables", default="build/tables", help="folder of the tables")
     sizer.add_argument("--root", default=".", help="folder under which the views are written")
     sizer.add_argument("--generations", type=int, default=40, help="generations of the search")
-    sizer.add_argument("--seed", type=int, default=1, help="seed of the search")
+    sizer.add_argument("--seeds", type=seed_list, default=size_seeds(),
+                       help="seeds of the searches, comma-separated; the best result is kept")
     sizer.set_defaults(run=run_size)
 
     line = commands.add_parser("frontier", help="NF against supply current over budgets")
@@ -99,11 +113,9 @@ def main(argv=None):
     line.add_argument("--csv", default="doc/frontier.csv", help="table of the results")
     line.add_argument("--png", default="doc/frontier.png", help="plot of the results")
     line.add_argument("--folder", default="build/frontier", help="run folders")
-    line.add_argument("--generations", type=int, default=40,
-                      help="generations of each search of the sizer, as in lomnas size")
-    line.add_argument("--bound-generations", type=int, default=80,
-                      help="generations of each search of the noise bound")
-    line.add_argument("--seed", type=int, default=1, help="seed of each search")
+    line.add_argument("--generations", type=int, default=40, help="generations of each search")
+    line.add_argument("--seeds", type=seed_list, default=size_seeds(),
+                      help="seeds of the searches at each budget, comma-separated")
     line.add_argument("--jobs", type=int, default=1, help="searches at a time")
     line.set_defaults(run=run_frontier)
 

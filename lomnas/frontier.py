@@ -13,17 +13,18 @@ from types import SimpleNamespace
 
 from lomnas import kit, simulate, size, views
 
-MODES = {"sizer": None, "bound": ("follower_share", "saturation_margin")}
+MODES = {"sizer": None,
+         "bound": ("follower_share", "follower_share_mismatch", "saturation_margin")}
 CORNERS = ("ss_hot", "ff_hot")
 COLUMNS = ("mode", "budget_ua", "tt_ua", "ff_hot_ua", "nf_ss_hot_db", "nf_ss_hot_ngspice_db",
            "nf_ff_hot_db", "nf_ff_hot_ngspice_db", "s11_db", "gain_db", "bandwidth_mhz",
            "follower_share", "rows_missed")
 
 
-def point(spec, library, points, budget, mode, folder, root, generations, seed):
+def point(spec, library, points, budget, mode, folder, root, generations, seeds):
     """One budget in one mode: search, predict at every corner, simulate the noise."""
     held = MODES[mode]
-    choice, value, count = size.search(spec, library, points, budget=budget, seed=seed,
+    choice, value, count = size.search(spec, library, points, budget=budget, seeds=seeds,
                                        generations=generations, held=held)
     result = size.finish(choice, replace(spec, budget=budget), library, points, value, count)
 
@@ -102,23 +103,22 @@ def start_worker(spec_path, limits_path, tables, identity):
 
 
 def work(task):
-    mode, budget, folder, generations, seed = task
+    mode, budget, folder, generations, seeds = task
     return point(WORKER["spec"], WORKER["library"], WORKER["points"], budget, mode, folder,
-                 kit.kit_root(), generations, seed)
+                 kit.kit_root(), generations, seeds)
 
 
-def run(spec_path, limits_path, tables, budgets, out_csv, out_png, folder, generations, seed,
+def run(spec_path, limits_path, tables, budgets, out_csv, out_png, folder, generations, seeds,
         jobs=1, modes=tuple(MODES)):
-    """Every budget in each mode, on jobs worker processes, each loading the tables once.
-    generations maps each mode to the generations of its searches."""
+    """Every budget in each mode, on jobs worker processes, each loading the tables once."""
     from concurrent.futures import ProcessPoolExecutor
 
     from lomnas import spec as specs
 
     spec = specs.read_spec(spec_path)
     identity = kit.identity(kit.kit_root())
-    tasks = [(mode, budget, str(Path(folder) / f"{mode}_{budget * 1e6:.0f}"),
-              generations[mode], seed) for mode in modes for budget in budgets]
+    tasks = [(mode, budget, str(Path(folder) / f"{mode}_{budget * 1e6:.0f}"), generations,
+              seeds) for mode in modes for budget in budgets]
     with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
                              initargs=(spec_path, limits_path, tables, identity)) as pool:
         rows = list(pool.map(work, tasks))

@@ -11,7 +11,9 @@ transconductance G = G_core Zin / (Zin + RS), which at a match is G_core / 2.
 
 import bisect
 import math
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -52,6 +54,34 @@ TERMS = {
 
 class ModelError(Exception):
     pass
+
+
+def read_mismatch(root):
+    """The kit's one-sigma mismatch of VT (V um) and of mobility (fraction um) per device, from
+    its ngspice mismatch parameters, each divided by sqrt(W L) in um."""
+    path = Path(root) / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mismatch.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the kit's mismatch parameters: {error}") from None
+    found = {}
+    for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        values = []
+        for name in ("delvto", "factuo"):
+            key = f"sg13g2_{device[5:]}_{name}_mm"
+            match = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE)
+            if not match:
+                raise ModelError(f"{path} has no parameter {key}")
+            values.append(float(match.group(1)))
+        found[device] = tuple(values)
+    return found
+
+
+def current_sigma(size, gmid, mismatch):
+    """One-sigma relative mismatch of a device's drain current at a given gm/ID."""
+    vt, mobility = mismatch[size.model]
+    root_area = math.sqrt(size.w * size.l)
+    return math.hypot(gmid * vt / root_area, mobility / root_area)
 
 
 class CancellationError(ModelError):
@@ -183,9 +213,10 @@ class Curves:
 class Library:
     """The tables of both devices at every corner, and the passives at each condition."""
 
-    def __init__(self, tables, passives):
+    def __init__(self, tables, passives, mismatch):
         self.tables = tables            # (model, table corner) -> lookup.Table
         self.passives = passives        # (res, cap, temp) -> passives.Passives
+        self.mismatch = mismatch        # model -> (VT, mobility) one-sigma coefficients
         self.cache = {}
         self.recording = False
 
@@ -282,6 +313,14 @@ class OperatingPoint:
     @property
     def follower_share(self):
         return self.devices["M4"].id / self.devices["M3"].id
+
+    def follower_sigma(self, sizes, mismatch):
+        """One sigma of I4/I3 under mismatch. I4 = I3 - I5, and I5/I3 follows M3R against M3
+        and M5 against M5R, so the four devices' current mismatch adds in I5/I3."""
+        share = self.devices["M5"].id / self.devices["M3"].id
+        parts = [current_sigma(sizes[name], self.devices[name].gm / self.devices[name].id,
+                               mismatch) for name in ("M3", "M3R", "M5", "M5R")]
+        return share * math.sqrt(sum(part * part for part in parts))
 
     @property
     def saturation_margin(self):

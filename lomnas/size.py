@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution, minimize
 
-from lomnas import model, passives
+from lomnas import kit, model, passives
 from lomnas.lookup import LookupRangeError, Table
 from lomnas.model import CancellationError, Design, ModelError, Point, Size
 from lomnas.tables import table_path
@@ -27,14 +27,18 @@ SEGMENT_MAX = 25.0
 RF_MIN_LENGTH = 0.5
 GATE_FEED_OHM = 5.0
 COUPLING_LOSS = 0.1
-REPLICA_FINGERS = 2
 REFERENCE_FINGERS = 4
 BIAS_CB_UNITS = 1
 CANCELLATION_TOLERANCE = 0.05
 HEADROOM = 0.02
 PENALTY = 100.0
 HARD = 1000.0
-HARD_ROWS = ("supply_current", "area", "follower_share", "saturation_margin")
+HARD_ROWS = ("supply_current", "area", "follower_share", "follower_share_mismatch",
+             "saturation_margin")
+# The area estimate fell 0 to 4 % below the drawn area on four layouts (doc/sizer.rst).
+HEADROOMS = {"area": 0.05}
+MISMATCH_SIGMAS = 3
+MISMATCH_CORNERS = ("tt", "ss_hot")
 GM_ROWS = ("noise_figure", "input_match", "gain", "bandwidth")
 GM_CORNERS = ("ss_hot", "ss_cold")
 SWEEP = 11
@@ -47,6 +51,7 @@ SEGMENT_PITCH = 1.4
 STRIP_EXTRA = 7.5
 ROWS_HEIGHT = 33.1
 POLISH = 600
+SEEDS = (1, 2, 3)
 
 
 @dataclass(frozen=True)
@@ -66,6 +71,7 @@ class Choice:
     c1: int                 # MIM units
     c2: int
     c3: int
+    replica: int            # M3R's fingers, of M3's width
 
 
 # search ranges: continuous (low, high) or a tuple of allowed values
@@ -85,6 +91,7 @@ BOUNDS = {
     "c1": tuple(range(1, 11)),
     "c2": tuple(range(1, 9)),
     "c3": tuple(range(1, 5)),
+    "replica": (2, 4, 6, 8),
 }
 
 
@@ -153,7 +160,7 @@ def load_library(points, tables_dir, identity=None, root=None):
         key = (point.res, point.cap, float(point.temp))
         if key not in measured:
             measured[key] = passives.measure(point.res, point.cap, point.temp, root=root)
-    return model.Library(tables, measured)
+    return model.Library(tables, measured, model.read_mismatch(root or kit.kit_root()))
 
 
 # sizing at tt
@@ -221,7 +228,7 @@ def size_design(choice, spec, library, tt):
     # replica: M3's fingers, and M5R carries the same current at M5's VSG
     r = vdd - vsg5
     finger3 = sizes["M3"].finger
-    sizes["M3R"] = device(NMOS, choice.l3, REPLICA_FINGERS * finger3, finger3)
+    sizes["M3R"] = device(NMOS, choice.l3, choice.replica * finger3, finger3)
     replica = sizes["M3R"].w * curves["M3"].density(x, r, 0.0) * 1e-6
     m5r = replica / (curves["M5"].density(vsg5, vsg5, 0.0) * 1e-6)
     sizes["M5R"] = device(PMOS, choice.l5, m5r)
@@ -269,6 +276,7 @@ def size_design(choice, spec, library, tt):
 class Figures:
     supply_current: float       # uA
     follower_share: float
+    follower_share_mismatch: float      # less three sigma
     saturation_margin: float    # mV
     input_match: float = math.nan       # dB
     gain: float = math.nan              # dB
@@ -278,6 +286,7 @@ class Figures:
 
 ROW_SENSE = {"supply_current": "max", "noise_figure": "max", "input_match": "max", "gain": "min",
              "bandwidth": "min", "area": "max", "follower_share": "min",
+             "follower_share_mismatch": "min",
              "saturation_margin": "min"}
 
 
@@ -286,6 +295,7 @@ def limits(spec):
     return {"supply_current": spec.budget * 1e6, "noise_figure": t.noise_figure_db,
             "input_match": t.input_match_db, "gain": t.gain_db, "bandwidth": t.bandwidth / 1e6,
             "area": t.area_um2, "follower_share": t.follower_share,
+            "follower_share_mismatch": t.follower_share,
             "saturation_margin": t.saturation_margin * 1e3}
 
 
@@ -341,7 +351,9 @@ def evaluate(design, spec, library, points, gm_points=GM_CORNERS, count=SWEEP):
     for point in points:
         op = model.solve(design, point, library)
         operating[point.name] = op
-        found = Figures(op.supply_current * 1e6, op.follower_share, op.saturation_margin * 1e3)
+        spread = MISMATCH_SIGMAS * op.follower_sigma(design.devices, library.mismatch)
+        found = Figures(op.supply_current * 1e6, op.follower_share, op.follower_share - spread,
+                        op.saturation_margin * 1e3)
         if gm_points is None or point.name in gm_points:
             s11, gain, f3db, nf, _ = small_signal(op, design, spec, count)
             found = replace(found, input_match=s11, gain=gain, bandwidth=f3db, noise_figure=nf)
@@ -364,7 +376,8 @@ def binding(spec, points, crossings, held=None):
     beside the noise row (every binding row if None)."""
     corners = [p.name for p in points if p.name not in crossings]
     rows = {"supply_current": corners, "saturation_margin": corners,
-            "follower_share": [p.name for p in points], "area": []}
+            "follower_share": [p.name for p in points], "area": [],
+            "follower_share_mismatch": list(MISMATCH_CORNERS)}
     for row in GM_ROWS:
         rows[row] = list(GM_CORNERS)
     if held is not None:
@@ -387,10 +400,12 @@ def margins(design, figures, spec, rows):
 
 def score(found):
     """The rows that the block already meets, and that `lomnas check` holds, come first: below
-    2 % of margin the smallest margin of the current budget, the area, the follower share and the
-    saturation margin counts a thousand times. Then the other binding rows: below 2 % their
+    2 % of margin (5 % for the area) the smallest margin of the current budget, the area, the
+    follower share (also less three sigma of mismatch) and the saturation margin counts a
+    thousand times. Then the other binding rows: below 2 % their
     smallest margin counts a hundred times. Above both, the noise row's margin is maximised."""
-    hard = min(found[row][0] for row in HARD_ROWS if row in found)
+    hard = min(found[row][0] - HEADROOMS.get(row, HEADROOM) + HEADROOM for row in HARD_ROWS
+               if row in found)
     others = [value for row, (value, _, _) in found.items()
               if row not in HARD_ROWS and row != "noise_figure"]
     other = min(others) if others else HEADROOM
@@ -401,7 +416,7 @@ def score(found):
 # search
 
 def continuous(name):
-    return not name.startswith(("l", "c"))
+    return not name.startswith(("l", "c", "replica"))
 
 
 def decode(vector):
@@ -446,8 +461,22 @@ def objective(vector, spec, library, points, rows, tt, tally):
         return 1e3
 
 
-def search(spec, library, points, budget=None, seed=1, generations=40, population=8, held=None):
-    """The best choice under a current budget (the specification's if None)."""
+def search(spec, library, points, budget=None, seeds=SEEDS, generations=40, population=8,
+           held=None):
+    """The best choice under a current budget (the specification's if None): one search from
+    each seed, and the best score of them, the first seed's on a tie."""
+    best = None
+    count = 0
+    for seed in seeds:
+        choice, value, evaluations = search_once(spec, library, points, budget, seed,
+                                                 generations, population, held)
+        count += evaluations
+        if best is None or value > best[1]:
+            best = (choice, value)
+    return best[0], best[1], count
+
+
+def search_once(spec, library, points, budget, seed, generations, population, held):
     if budget is not None:
         spec = replace(spec, budget=budget)
     tt = points[0]
@@ -533,6 +562,7 @@ def finish(choice, spec, library, points, score_value, evaluations):
     corners = [p.name for p in points if p.name not in [c.name for c in spec.crossings]]
     rows = {row: corners for row in ("supply_current", "saturation_margin") + GM_ROWS}
     rows["follower_share"] = [p.name for p in points]
+    rows["follower_share_mismatch"] = list(MISMATCH_CORNERS)
     rows["area"] = []
     found = margins(design, figures, spec, rows)
     noise, closed = {}, {}

@@ -16,7 +16,8 @@ TEMPLATES = Path(__file__).parent / "templates"
 SPLIT = {"M1": "m1", "M2": "m2", "M3": "m3", "M3R": "m3r", "M4": "m4", "M5": "m5", "M5R": "m5r",
          "MB": "mb"}
 UNITS = {"supply_current": "uA", "noise_figure": "dB", "input_match": "dB", "gain": "dB",
-         "bandwidth": "MHz", "area": "um2", "follower_share": "", "saturation_margin": "mV"}
+         "bandwidth": "MHz", "area": "um2", "follower_share": "", "follower_share_mismatch": "",
+         "saturation_margin": "mV"}
 ROWS = tuple(UNITS)
 
 # schematic places and nets: kind, name, x, y, pins
@@ -156,7 +157,7 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
         "i3_ua": result.choice.i3 * 1e6, "l3_um": result.choice.l3, "gmid4": result.choice.gmid4,
         "l4_um": result.choice.l4, "gmid5": result.choice.gmid5, "l5_um": result.choice.l5,
         "rf_ohm": result.choice.rf, "c1_units": result.choice.c1, "c2_units": result.choice.c2,
-        "c3_units": result.choice.c3}))
+        "c3_units": result.choice.c3, "replica_fingers": result.choice.replica}))
     for name, size in design.devices.items():
         entry = {"model": size.model, "w_um": size.w, "l_um": size.l, "ng": size.ng, "m": 1,
                  "finger_um": size.finger}
@@ -194,7 +195,7 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
 def fmt(value, row):
     if not math.isfinite(value):
         return "-"
-    if row in ("follower_share",):
+    if row in ("follower_share", "follower_share_mismatch"):
         return f"{value:.3f}"
     if row in ("supply_current", "bandwidth", "saturation_margin", "area"):
         return f"{value:.0f}" if row == "area" else f"{value:.1f}"
@@ -222,13 +223,17 @@ def sheet(result, generator):
         note = f"{worst[0] * 100:+.1f} % at {worst[2]}" if worst else "-"
         lines.append(f"| {row} | {sense} {limits[row]:g}{unit} | " + " | ".join(values)
                      + f" | {note} |")
-    lines += ["", f"Area estimate: {result.area:.0f} um2 against {limits['area']:g} um2 (signoff's"
+    lines += ["", "follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch"
+              " (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R,"
+              " at tt and ss_hot as signoff samples it.", "",
+              f"Area estimate: {result.area:.0f} um2 against {limits['area']:g} um2 (signoff's"
               " lna.area_um2 measures the drawn block).", "",
               f"The search scored {result.score:+.4f} after {result.evaluations} evaluations."
               " Margins are fractions of the limit. The score is the noise row's margin while"
-              " every other row keeps 2 % of margin. Below 2 %, the smallest margin of the"
-              " current, the area, the follower share and the saturation margin adds a thousand"
-              " times its shortfall, and that of the other rows a hundred times.", ""]
+              " every other row keeps 2 % of margin (the area 5 %). Below that, the smallest"
+              " margin of the current, the area, the follower share and the saturation margin"
+              " adds a thousand times its shortfall, and that of the other rows a hundred"
+              " times.", ""]
 
     lines += ["## Noise terms", "", "Parts of F - 1, each at the corner's temperature against a"
               " source at 290 K.", "",

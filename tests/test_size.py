@@ -57,7 +57,7 @@ def test_infeasible_choice_ends_with_the_cancellation_message(typical):
     # sizer says so before it looks up any width
     spec, points, library = typical
     choice = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 6.0, 0.13, 16.0, 0.3,
-                         50.0, 4, 2, 2)
+                         50.0, 4, 2, 2, 2)
     with pytest.raises(CancellationError, match="cancellation condition"):
         size.size_design(choice, spec, library, points[0])
 
@@ -65,7 +65,7 @@ def test_infeasible_choice_ends_with_the_cancellation_message(typical):
 def test_feasible_choice_is_sized_on_the_cancellation_condition(typical):
     spec, points, library = typical
     choice = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 8.0, 0.13, 16.0, 0.3,
-                         500.0, 4, 2, 2)
+                         500.0, 4, 2, 2, 2)
     design, intent = size.size_design(choice, spec, library, points[0])
     assert 0 < intent["share"] < 1
     assert all(size.FINGER_MIN <= d.finger <= 5 and d.ng % 2 == 0
@@ -90,17 +90,18 @@ def test_margin_sense():
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_value_in_both_orders(order):
-    values = {"a": size.Figures(690.0, 0.40, 80.0, gain=17.0),
-              "b": size.Figures(650.0, 0.35, 120.0, gain=16.5)}
+    values = {"a": size.Figures(690.0, 0.40, 0.31, 80.0, gain=17.0),
+              "b": size.Figures(650.0, 0.35, 0.33, 120.0, gain=16.5)}
     figures = {name: values[name] for name in order}
     assert size.row_worst("supply_current", figures, list(order)) == (690.0, "a")
     assert size.row_worst("follower_share", figures, list(order)) == (0.35, "b")
     assert size.row_worst("saturation_margin", figures, list(order)) == (80.0, "a")
+    assert size.row_worst("follower_share_mismatch", figures, list(order)) == (0.31, "a")
     assert size.row_worst("gain", figures, list(order)) == (16.5, "b")
 
 
 def test_no_point_predicting_a_row_fails():
-    figures = {"a": size.Figures(690.0, 0.4, 80.0)}
+    figures = {"a": size.Figures(690.0, 0.4, 0.35, 80.0)}
     with pytest.raises(size.SizingError, match="no point predicts gain"):
         size.row_worst("gain", figures, ["a"])
 
@@ -121,6 +122,24 @@ def test_score_holds_the_follower_share_with_the_current():
     assert size.score(short) < size.score(found(0.5, -0.1, -0.5))
 
 
+@pytest.mark.parametrize("scores", [(-0.3, -0.1, -0.2), (-0.1, -0.3, -0.2), (-0.2, -0.3, -0.1)])
+def test_search_keeps_the_best_seed_in_any_order(monkeypatch, scores):
+    results = dict(zip((1, 2, 3), scores))
+    monkeypatch.setattr(size, "search_once", lambda spec, library, points, budget, seed, *rest:
+                        (f"choice of seed {seed}", results[seed], 100))
+    choice, value, count = size.search(None, None, None, seeds=(1, 2, 3))
+    best = max(results, key=results.get)
+    assert (choice, value, count) == (f"choice of seed {best}", results[best], 300)
+
+
+def test_score_keeps_five_percent_of_area_margin():
+    # 4 % of area margin is short of the area's 5 %; 6 % is not, at a far worse noise margin
+    tight = dict(found(0.5, 0.5, 0.0), area=(0.04, 0, "estimate"))
+    loose = dict(found(0.5, 0.5, -0.9), area=(0.06, 0, "estimate"))
+    assert size.score(tight) < size.score(loose)
+    assert size.score(dict(found(0.5, 0.5, 0.0), area=(0.05, 0, "estimate"))) == 0.0
+
+
 def test_score_without_other_rows_is_the_noise_margin():
     rows = {"supply_current": (0.05, 0, "x"), "follower_share": (0.1, 0, "x"),
             "saturation_margin": (1.0, 0, "x"), "noise_figure": (-0.4, 0, "x")}
@@ -135,6 +154,37 @@ def test_area_estimate_against_the_drawn_hand_sized_block():
 def test_area_estimate_grows_with_the_capacitors():
     larger = Design(HAND.devices, HAND.resistors, dict(HAND.capacitors, C1=10), 50.0, 0.2e-12)
     assert size.area_estimate(larger) > size.area_estimate(HAND) + 5 * 900
+
+
+def test_follower_share_sigma_by_hand():
+    # sigma(I/I) = sqrt((gm/ID sigma_VT)^2 + sigma_mobility^2) with both over sqrt(W L), and
+    # sigma(I4/I3) = I5/I3 times the four devices' sigmas added in quadrature
+    mismatch = {NMOS: (0.0039, 0.005), PMOS: (0.0022, 0.0033)}
+    op = model.OperatingPoint(None, {})
+    currents = {"M3": 300e-6, "M3R": 30e-6, "M5": 200e-6, "M5R": 30e-6}
+    for name, current in currents.items():
+        op.devices[name] = model.DeviceOp(0.4, 0.6, 0.0, current, 15 * current, 0, 0, 0, 0, 0,
+                                          0.1, 1.0)
+    sizes = {"M3": Size(NMOS, 64.0, 0.25, 16), "M3R": Size(NMOS, 4.0, 0.25, 2),
+             "M5": Size(PMOS, 100.0, 0.16, 20), "M5R": Size(PMOS, 16.0, 0.16, 4)}
+    parts = [math.hypot(15 * vt / math.sqrt(w * l), mobility / math.sqrt(w * l))
+             for (vt, mobility), w, l in ((mismatch[NMOS], 64.0, 0.25), (mismatch[NMOS], 4.0, 0.25),
+                                         (mismatch[PMOS], 100.0, 0.16), (mismatch[PMOS], 16.0, 0.16))]
+    expected = 200 / 300 * math.sqrt(sum(part * part for part in parts))
+    assert op.follower_sigma(sizes, mismatch) == pytest.approx(expected, rel=1e-9)
+    assert expected == pytest.approx(0.0430, abs=0.0005)
+
+
+def test_kit_mismatch_parameters_are_read():
+    found = model.read_mismatch(kit.kit_root())
+    assert found[NMOS] == (0.0039, 0.005)
+    assert found[PMOS] == (0.0022, 0.0033)
+
+
+def test_missing_mismatch_parameters_fail(tmp_path):
+    (tmp_path / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    with pytest.raises(model.ModelError, match="mismatch"):
+        model.read_mismatch(tmp_path)
 
 
 # failures of the command

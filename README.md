@@ -6,18 +6,22 @@ script and signed off. The LNA is the front end of a room-temperature reflectome
 for spin-qubit readout, and an SPDT switch behind it steers its output. Everything is simulated at
 the kit's own temperatures (0 to 70 C); no cryogenic claim is made.
 
-The first block is the hand-sized LNA (doc/hand_sizing.rst). The tool's gm/ID tables and their
-lookup are built (doc/tables.rst); the sizer itself and the switch come next. signoff/pending
-lists every part of the specification that is not built or not met yet.
+The LNA is sized by the tool from specs/lna.toml (doc/sizer.rst), on gm/ID tables that it builds
+from the kit's models (doc/tables.rst). Its first, hand-sized version is kept as the baseline in
+doc/hand_sizing.rst, and the noise figure against supply current is in doc/frontier.rst. The
+switch comes later. signoff/pending lists every part of the specification that is not built or
+not met yet.
 
 ## Set-up and use
 
 Two commands do everything on a machine with the tools below:
 
-    make          # installs lomnas, builds the gm/ID tables and every view of the LNA into build/
+    make          # installs lomnas, builds the gm/ID tables, sizes the LNA and builds every view
     make test     # rebuilds all of that from scratch, runs pytest and sign-off
 
-`make test` prints signoff/pending and then runs `signoff run signoff/lna.toml` whole. pytest runs
+`make` writes the sizer's views in place (design/lna, benches, layout/lna_params.tcl); `make test`
+sizes the block again into build/rebuilt, where signoff's rebuilt check compares the two. It then
+prints signoff/pending and runs `signoff run signoff/lna.toml` whole. pytest runs
 with `-rx`, so the listed misses (test cases that fail and stay in, marked xfail with their
 reason) are printed too. CI (.ci/run) installs what it uses and runs `make test`.
 
@@ -30,6 +34,9 @@ lomnas`):
 |---|---|
 | `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
 | `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ |
+| `lomnas size specs/lna.toml` | sizes the LNA and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`) |
+| `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget) with ngspice and compares the predicted noise term by term (`make check`) |
+| `lomnas frontier specs/lna.toml` | runs the sizer over current budgets and simulates the noise of each result (doc/frontier.rst) |
 
 lomnas.lookup reads a table and interpolates it by (L, gm/ID, VDS, VSB) or (L, VGS, VDS, VSB),
 never outside its grid. It depends on numpy, scipy, pandas, spicelib, jinja2, scikit-rf and
@@ -55,12 +62,13 @@ everything that failed is on signoff/pending, with its reason.
 
 | Path | Contents |
 |---|---|
-| design/lna/ | the schematic lna.sch and its symbol lna.sym |
-| layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl |
-| lomnas/ | the Python package: kit and corners, table builder and its deck template, lookup, plots |
-| benches/ | ngspice decks dc.sp, ac.sp, noise.sp and the dc driver dc.py |
+| specs/ | the LNA's specification for the sizer (lna.toml) |
+| design/lna/ | the sizer's result: sizing.toml, the schematic lna.sch, sheet.md, misses.txt; and the symbol lna.sym |
+| layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl (written by the sizer) |
+| lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, views and their templates, check, frontier |
+| benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer) and the dc driver dc.py |
 | signoff/ | the locked limits, lna.toml and pending |
-| doc/ | hand sizing, layout, the gm/ID tables with their charts, and the design review |
+| doc/ | the sizer and its frontier, hand sizing, layout, the gm/ID tables with their charts, and the design review |
 | tests/ | pytest; tests/cases holds inputs written here (among them the table excerpts and the stand-in ngspice scripts), tests/faults the planted test bugs |
 
 ## Results

@@ -7,17 +7,20 @@ Figures predicted by lomnas's small-signal model from the gm/ID tables, on the s
 
 | Row | Limit | tt | ss_hot | ff_hot | ss_cold | sf | fs | ss_0c_low | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_current | <= 700 uA | 596.2 | 506.4 | 685.9 | 525.3 | 615.4 | 578.7 | 545.2 | +2.0 % at ff_hot |
-| noise_figure | <= 4 dB | 7.81 | 8.92 | 8.68 | 7.22 | 7.81 | 7.78 | 7.45 | -123.0 % at ss_hot |
-| input_match | <= -10 dB | -10.28 | -8.54 | -10.86 | -9.76 | -10.68 | -10.01 | -10.37 | -14.6 % at ss_hot |
-| gain | >= 16 dB | 17.16 | 16.26 | 16.81 | 17.40 | 17.52 | 16.84 | 17.08 | +1.7 % at ss_hot |
-| bandwidth | >= 700 MHz | 668.2 | 597.5 | 665.9 | 663.3 | 660.2 | 678.4 | 682.3 | -14.6 % at ss_hot |
-| follower_share | >= 0.3 | 0.357 | 0.363 | 0.356 | 0.360 | 0.326 | 0.390 | 0.359 | +8.8 % at sf |
-| saturation_margin | >= 50 mV | 236.2 | 245.6 | 144.0 | 319.1 | 258.7 | 208.1 | 279.2 | +188.0 % at ff_hot |
+| supply_current | <= 700 uA | 597.3 | 511.1 | 685.9 | 530.1 | 618.4 | 579.4 | 548.4 | +2.0 % at ff_hot |
+| noise_figure | <= 4 dB | 7.87 | 8.93 | 8.79 | 7.22 | 7.86 | 7.84 | 7.45 | -123.4 % at ss_hot |
+| input_match | <= -10 dB | -10.37 | -8.70 | -10.93 | -9.92 | -10.84 | -10.06 | -10.57 | -13.0 % at ss_hot |
+| gain | >= 16 dB | 16.47 | 15.71 | 16.13 | 16.76 | 16.83 | 16.16 | 16.37 | -1.8 % at ss_hot |
+| bandwidth | >= 700 MHz | 681.1 | 609.0 | 675.9 | 678.8 | 677.8 | 687.2 | 704.1 | -13.0 % at ss_hot |
+| follower_share | >= 0.3 | 0.412 | 0.423 | 0.406 | 0.422 | 0.375 | 0.452 | 0.422 | +25.1 % at sf |
+| follower_share_mismatch | >= 0.3 | 0.331 | 0.347 | 0.332 | 0.335 | 0.291 | 0.374 | 0.335 | +10.2 % at tt |
+| saturation_margin | >= 50 mV | 246.6 | 259.6 | 151.8 | 328.3 | 257.2 | 217.3 | 273.7 | +203.5 % at ff_hot |
 
-Area estimate: 18276 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R, at tt and ss_hot as signoff samples it.
 
-The search scored -17.8664 after 5499 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin. Below 2 %, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
+Area estimate: 15970 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+
+The search scored -16.2644 after 16497 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
 
 ## Noise terms
 
@@ -25,31 +28,31 @@ Parts of F - 1, each at the corner's temperature against a source at 290 K.
 
 | Corner | MHz | f1 (M1, M2, RB1, reference) | f2 (M3, M4, M5) | f_rf | f_rb2 (with r) | f_rb3 | NF dB |
 |---|---|---|---|---|---|---|---|
-| tt | 100 | 0.0164 | 4.4883 | 0.1336 | 0.0232 | 0.0017 | 7.53 |
-| tt | 300 | 0.0237 | 4.6083 | 0.1329 | 0.0045 | 0.0002 | 7.61 |
-| tt | 600 | 0.0276 | 4.8798 | 0.1280 | 0.0027 | 0.0001 | 7.81 |
-| ss_hot | 100 | 0.0228 | 6.0823 | 0.1644 | 0.0200 | 0.0016 | 8.63 |
-| ss_hot | 300 | 0.0292 | 6.2374 | 0.1628 | 0.0041 | 0.0002 | 8.71 |
-| ss_hot | 600 | 0.0315 | 6.6075 | 0.1551 | 0.0026 | 0.0001 | 8.92 |
+| tt | 100 | 0.0145 | 4.4289 | 0.1356 | 0.0249 | 0.0018 | 7.49 |
+| tt | 300 | 0.0207 | 4.5782 | 0.1336 | 0.0032 | 0.0002 | 7.59 |
+| tt | 600 | 0.0272 | 4.9641 | 0.1258 | 0.0011 | 0.0001 | 7.87 |
+| ss_hot | 100 | 0.0203 | 5.9259 | 0.1642 | 0.0210 | 0.0016 | 8.53 |
+| ss_hot | 300 | 0.0256 | 6.1234 | 0.1608 | 0.0027 | 0.0002 | 8.64 |
+| ss_hot | 600 | 0.0305 | 6.6432 | 0.1492 | 0.0010 | 0.0001 | 8.93 |
 
 ## Closed forms at 300 MHz
 
 | Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 95.5 | 1662 | 2.37 | 12.38 | 0.909 | 0.933 | 0.999 | 1.11 | 0.287 | 613 | 9.22 |
-| ss_hot | 112.6 | 1989 | 2.14 | 10.26 | 0.924 | 0.944 | 0.999 | 0.94 | 0.287 | 518 | 7.17 |
+| tt | 94.1 | 1555 | 2.65 | 12.72 | 0.886 | 0.785 | 0.998 | 1.17 | 0.294 | 633 | 9.11 |
+| ss_hot | 109.8 | 1886 | 2.40 | 10.61 | 0.904 | 0.814 | 0.999 | 1.00 | 0.295 | 538 | 7.18 |
 
 ## Operating point at tt
 
 | Device | W um | L um | ng | ID uA | VGS V | VDS V | VSB V | gm/ID 1/V | VDS - VDSsat mV |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 311.22 | 0.18 | 78 | 298.1 | 0.358 | 0.358 | 0.000 | 23.4 | 236 |
-| M2 | 311.22 | 0.18 | 78 | 298.1 | 0.418 | 0.842 | 0.000 | 19.9 | 708 |
-| M3 | 75.60 | 0.42 | 20 | 256.2 | 0.358 | 0.514 | 0.000 | 15.4 | 377 |
-| M4 | 2.48 | 0.15 | 2 | 91.5 | 0.686 | 0.686 | 0.514 | 8.0 | 469 |
-| M5 | 66.42 | 0.15 | 18 | 164.7 | 0.469 | 0.686 | 0.000 | 15.7 | 535 |
-| M3R | 7.56 | 0.42 | 2 | 29.2 | 0.358 | 0.731 | 0.000 | 14.7 | 594 |
-| M5R | 13.40 | 0.15 | 4 | 29.2 | 0.469 | 0.469 | 0.000 | 16.1 | 320 |
-| MB | 15.96 | 0.18 | 4 | 12.6 | 0.418 | 0.418 | 0.000 | 20.1 | 286 |
+| M1 | 437.80 | 0.15 | 110 | 300.3 | 0.370 | 0.370 | 0.000 | 24.5 | 247 |
+| M2 | 329.28 | 0.18 | 84 | 300.3 | 0.415 | 0.830 | 0.000 | 20.2 | 697 |
+| M3 | 65.70 | 0.35 | 18 | 252.3 | 0.370 | 0.510 | 0.000 | 15.4 | 373 |
+| M4 | 2.36 | 0.18 | 2 | 104.0 | 0.690 | 0.690 | 0.510 | 7.2 | 455 |
+| M5 | 90.96 | 0.13 | 24 | 148.3 | 0.436 | 0.690 | 0.000 | 18.9 | 548 |
+| M3R | 7.30 | 0.35 | 2 | 32.9 | 0.370 | 0.764 | 0.000 | 14.6 | 627 |
+| M5R | 25.44 | 0.13 | 8 | 32.9 | 0.436 | 0.436 | 0.000 | 19.5 | 296 |
+| MB | 15.68 | 0.18 | 4 | 11.9 | 0.415 | 0.415 | 0.000 | 20.4 | 284 |
 
-Cancellation at tt: (gm3 + gm5)/gm4 = 8.965 against 1 + RF/RS = 8.982.
+Cancellation at tt: (gm3 + gm5)/gm4 = 8.986 against 1 + RF/RS = 8.982.
