@@ -132,13 +132,27 @@ ratio at tt must lie within 5 % of 1 + RF/RS before any view is written.
 The area estimate follows layout/lna.tcl: the wider of the two transistor rows (fingers at a
 pitch of L + 0.38 um, unit gaps and dummies) and of the MIM grid with the resistor strip beside
 it, times the height of the rows, the channel and the grid, with the grid's row count chosen
-for the least area as the script chooses it. Its constants were fitted to three layouts that the
-script drew and signoff measured (``signoff run signoff/lna.toml --only drc,lvs``): the
-hand-sized block, 15,481 um2, and two synthetic sizings of 23,221 and 38,025 um2. The estimate
-gives 15,477, 23,155 and 37,162 um2 for them. On a sizing with an 11-unit grid, from the sizer
-before it kept 5 % of area margin, it gave 18,282 um2 against 19,060 um2 drawn (signoff's
-lna.area_um2 in a whole ``signoff run signoff/lna.toml``), 4 % low, because the script widened
-the grid's column gaps for capacitor exits that the estimate does not count.
+for the least area as the script chooses it. Each resistor keeps its segments side by side in
+one tier of the strip, so the strip is at least as wide as the longest resistor's segments.
+The constants were fitted to layouts that the script drew and signoff measured (lna.area_um2):
+
+=========================================  ==============  =============  =========
+Layout                                     Drawn (um2)     Estimate       Error
+=========================================  ==============  =============  =========
+hand-sized block                           15,481          15,373         -0.7 %
+synthetic sizing A                         23,221          23,155         -0.3 %
+synthetic sizing B (no CB)                 38,025          38,615         +1.6 %
+sizer, 9-unit grid, RB2 in 19 segments     17,157          17,207         +0.3 %
+sizer, 11-unit grid                        19,060          18,282         -4.1 %
+the sized block in design/lna              17,697          17,370         -1.8 %
+=========================================  ==============  =============  =========
+
+The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on
+parameter sets written for the purpose, the others in whole sign-off runs of the sizer's
+results: two earlier ones (the 9-unit grid committed as 91a3ef0, the 11-unit grid before it
+and not committed) and the block as it stands. The 11-unit grid is 4 % low
+because the script widens the grid's column gaps for capacitor exits that the estimate does
+not count, so the sizer keeps 5 % of area margin.
 
 Outputs
 -------

@@ -3,14 +3,14 @@
 
 # transistor units per half (w per finger)
 set devices {
-    m1  {w 3.98 l 0.15 nf 55}
-    m3  {w 3.65 l 0.35 nf 9}
-    m3r {w 3.65 l 0.35 nf 1}
-    m4  {w 1.18 l 0.18 nf 1}
-    m2  {w 3.92 l 0.18 nf 42}
-    mb  {w 3.92 l 0.18 nf 2}
-    m5  {w 3.79 l 0.13 nf 12}
-    m5r {w 3.18 l 0.13 nf 4}
+    m1  {w 3.99 l 0.25 nf 36}
+    m3  {w 3.8 l 0.3 nf 17}
+    m3r {w 3.8 l 0.3 nf 1}
+    m4  {w 1.44 l 0.15 nf 1}
+    m2  {w 3.94 l 0.25 nf 56}
+    mb  {w 3.94 l 0.25 nf 2}
+    m5  {w 3.99 l 0.13 nf 12}
+    m5r {w 3.75 l 0.13 nf 2}
 }
 set dummy_fingers 2
 
@@ -59,16 +59,16 @@ set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
     rf   {length 0.51 segments 1}
-    rb1  {length 4.07 segments 1}
-    rb2  {length 24.81 segments 19}
-    rb3  {length 22.54 segments 6}
-    rref {length 21.67 segments 6}
+    rb1  {length 3.87 segments 1}
+    rb2  {length 24.67 segments 19}
+    rb3  {length 24.54 segments 22}
+    rref {length 23.09 segments 7}
 }
 
 # cap_cmim units of capacitor_size, on the grid's row pitch
 set capacitor_size 30
 set capacitor_pitch 32.0
-set capacitor_units {c1 5 c2 1 c3 2 cb 1}
+set capacitor_units {c1 5 c2 1 c3 1 cb 1}
 
 # block clearances
 set block_gap 2.5

@@ -48,7 +48,8 @@ UNIT_GAP = 1.6
 ROW_EXTRA = 9.3
 CAPACITOR_PITCH = 32.0
 SEGMENT_PITCH = 1.4
-STRIP_EXTRA = 7.5
+STRIP_EXTRA = 3.0
+TIER_GAP = 4.0
 ROWS_HEIGHT = 33.1
 POLISH = 600
 SEEDS = (1, 2, 3)
@@ -331,15 +332,19 @@ def area_estimate(design):
         widths[size.model] = widths.get(size.model, ROW_EXTRA) + size.ng * pitch + 2 * UNIT_GAP
         fingers[size.model] = max(fingers.get(size.model, 0.0), size.finger)
     rows = max(widths.values())
-    strip = sum(SEGMENT_PITCH * segments * (SEGMENT_MAX + 3.0)
-                for segments in (math.ceil(length / SEGMENT_MAX)
-                                 for name, length in design.resistors.items() if name != "RF"))
+
+    # Each resistor keeps its segments side by side in one tier of the strip, and the tiers
+    # stack beside the grid, so the strip is as wide as its widest tier.
+    resistors = [SEGMENT_PITCH * math.ceil(length / SEGMENT_MAX - 1e-9)
+                 for name, length in design.resistors.items() if name != "RF"]
     units = sum(design.capacitors.values())
     best = math.inf
     for grid_rows in range(1, units + 1):
         grid_height = grid_rows * CAPACITOR_PITCH
         grid_width = math.ceil(units / grid_rows) * CAPACITOR_PITCH
-        width = max(rows, grid_width + strip / grid_height + STRIP_EXTRA)
+        tiers = max(1, int(grid_height // (SEGMENT_MAX + TIER_GAP)))
+        strip = max(max(resistors), sum(resistors) / tiers)
+        width = max(rows, grid_width + strip + STRIP_EXTRA)
         best = min(best, width * (ROWS_HEIGHT + sum(fingers.values()) + grid_height))
     return best
 

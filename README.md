@@ -73,6 +73,8 @@ everything that failed is on signoff/pending, with its reason.
 
 ## Results
 
-The hand-sized block meets the supply current, the area, the follower share and the saturation
-margin on the extracted layout at every corner, and misses the noise figure, S11, gain and
-bandwidth; doc/hand_sizing.rst has the figures and signoff/pending the open rows.
+The sized block, like the hand-sized one before it, meets the supply current, the area, the
+follower share (also under mismatch) and the saturation margin on the extracted layout at every
+corner, and misses the noise figure, S11, gain and bandwidth. design/lna/sheet.md has the
+sizer's predictions, signoff/pending the open rows with their values from the last whole
+`signoff run signoff/lna.toml`, and doc/frontier.rst the noise figure against supply current.

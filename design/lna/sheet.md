@@ -7,20 +7,20 @@ Figures predicted by lomnas's small-signal model from the gm/ID tables, on the s
 
 | Row | Limit | tt | ss_hot | ff_hot | ss_cold | sf | fs | ss_0c_low | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|
-| supply_current | <= 700 uA | 597.3 | 511.1 | 685.9 | 530.1 | 618.4 | 579.4 | 548.4 | +2.0 % at ff_hot |
-| noise_figure | <= 4 dB | 7.87 | 8.93 | 8.79 | 7.22 | 7.86 | 7.84 | 7.45 | -123.4 % at ss_hot |
-| input_match | <= -10 dB | -10.37 | -8.70 | -10.93 | -9.92 | -10.84 | -10.06 | -10.57 | -13.0 % at ss_hot |
-| gain | >= 16 dB | 16.47 | 15.71 | 16.13 | 16.76 | 16.83 | 16.16 | 16.37 | -1.8 % at ss_hot |
-| bandwidth | >= 700 MHz | 681.1 | 609.0 | 675.9 | 678.8 | 677.8 | 687.2 | 704.1 | -13.0 % at ss_hot |
-| follower_share | >= 0.3 | 0.412 | 0.423 | 0.406 | 0.422 | 0.375 | 0.452 | 0.422 | +25.1 % at sf |
-| follower_share_mismatch | >= 0.3 | 0.331 | 0.347 | 0.332 | 0.335 | 0.291 | 0.374 | 0.335 | +10.2 % at tt |
-| saturation_margin | >= 50 mV | 246.6 | 259.6 | 151.8 | 328.3 | 257.2 | 217.3 | 273.7 | +203.5 % at ff_hot |
+| supply_current | <= 700 uA | 552.7 | 474.5 | 685.4 | 451.0 | 562.0 | 543.6 | 478.9 | +2.1 % at ff_hot |
+| noise_figure | <= 4 dB | 7.43 | 8.49 | 7.88 | 7.19 | 7.51 | 7.33 | 7.40 | -112.3 % at ss_hot |
+| input_match | <= -10 dB | -10.10 | -8.37 | -10.42 | -9.75 | -10.43 | -9.88 | -10.37 | -16.3 % at ss_hot |
+| gain | >= 16 dB | 16.39 | 15.47 | 16.17 | 16.50 | 16.71 | 16.12 | 16.11 | -3.3 % at ss_hot |
+| bandwidth | >= 700 MHz | 652.4 | 586.0 | 708.6 | 602.7 | 637.8 | 667.8 | 626.1 | -16.3 % at ss_hot |
+| follower_share | >= 0.3 | 0.421 | 0.434 | 0.415 | 0.435 | 0.380 | 0.466 | 0.434 | +26.5 % at sf |
+| follower_share_mismatch | >= 0.3 | 0.314 | 0.334 | 0.322 | 0.313 | 0.265 | 0.365 | 0.313 | +4.6 % at tt |
+| saturation_margin | >= 50 mV | 209.5 | 215.1 | 119.5 | 288.6 | 239.1 | 182.6 | 291.5 | +139.1 % at ff_hot |
 
 follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R, at tt and ss_hot as signoff samples it.
 
-Area estimate: 15970 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+Area estimate: 17370 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
 
-The search scored -16.2644 after 16497 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
+The search scored -19.4130 after 16530 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
 
 ## Noise terms
 
@@ -28,31 +28,31 @@ Parts of F - 1, each at the corner's temperature against a source at 290 K.
 
 | Corner | MHz | f1 (M1, M2, RB1, reference) | f2 (M3, M4, M5) | f_rf | f_rb2 (with r) | f_rb3 | NF dB |
 |---|---|---|---|---|---|---|---|
-| tt | 100 | 0.0145 | 4.4289 | 0.1356 | 0.0249 | 0.0018 | 7.49 |
-| tt | 300 | 0.0207 | 4.5782 | 0.1336 | 0.0032 | 0.0002 | 7.59 |
-| tt | 600 | 0.0272 | 4.9641 | 0.1258 | 0.0011 | 0.0001 | 7.87 |
-| ss_hot | 100 | 0.0203 | 5.9259 | 0.1642 | 0.0210 | 0.0016 | 8.53 |
-| ss_hot | 300 | 0.0256 | 6.1234 | 0.1608 | 0.0027 | 0.0002 | 8.64 |
-| ss_hot | 600 | 0.0305 | 6.6432 | 0.1492 | 0.0010 | 0.0001 | 8.93 |
+| tt | 100 | 0.0139 | 3.9631 | 0.1352 | 0.0187 | 0.0017 | 7.10 |
+| tt | 300 | 0.0188 | 4.0804 | 0.1342 | 0.0024 | 0.0002 | 7.19 |
+| tt | 600 | 0.0207 | 4.3840 | 0.1288 | 0.0009 | 0.0001 | 7.43 |
+| ss_hot | 100 | 0.0219 | 5.3145 | 0.1698 | 0.0155 | 0.0016 | 8.14 |
+| ss_hot | 300 | 0.0256 | 5.4686 | 0.1675 | 0.0021 | 0.0002 | 8.24 |
+| ss_hot | 600 | 0.0252 | 5.8820 | 0.1588 | 0.0008 | 0.0001 | 8.49 |
 
 ## Closed forms at 300 MHz
 
 | Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 94.1 | 1555 | 2.65 | 12.72 | 0.886 | 0.785 | 0.998 | 1.17 | 0.294 | 633 | 9.11 |
-| ss_hot | 109.8 | 1886 | 2.40 | 10.61 | 0.904 | 0.814 | 0.999 | 1.00 | 0.295 | 538 | 7.18 |
+| tt | 95.9 | 1973 | 3.02 | 12.03 | 0.833 | 0.776 | 0.997 | 1.23 | 0.337 | 582 | 9.42 |
+| ss_hot | 113.6 | 2299 | 2.74 | 9.98 | 0.860 | 0.808 | 0.997 | 1.05 | 0.338 | 496 | 7.37 |
 
 ## Operating point at tt
 
 | Device | W um | L um | ng | ID uA | VGS V | VDS V | VSB V | gm/ID 1/V | VDS - VDSsat mV |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 437.80 | 0.15 | 110 | 300.3 | 0.370 | 0.370 | 0.000 | 24.5 | 247 |
-| M2 | 329.28 | 0.18 | 84 | 300.3 | 0.415 | 0.830 | 0.000 | 20.2 | 697 |
-| M3 | 65.70 | 0.35 | 18 | 252.3 | 0.370 | 0.510 | 0.000 | 15.4 | 373 |
-| M4 | 2.36 | 0.18 | 2 | 104.0 | 0.690 | 0.690 | 0.510 | 7.2 | 455 |
-| M5 | 90.96 | 0.13 | 24 | 148.3 | 0.436 | 0.690 | 0.000 | 18.9 | 548 |
-| M3R | 7.30 | 0.35 | 2 | 32.9 | 0.370 | 0.764 | 0.000 | 14.6 | 627 |
-| M5R | 25.44 | 0.13 | 8 | 32.9 | 0.436 | 0.436 | 0.000 | 19.5 | 296 |
-| MB | 15.68 | 0.18 | 4 | 11.9 | 0.415 | 0.415 | 0.000 | 20.4 | 284 |
+| M1 | 287.28 | 0.25 | 72 | 304.0 | 0.330 | 0.330 | 0.000 | 22.7 | 210 |
+| M2 | 441.28 | 0.25 | 112 | 304.0 | 0.408 | 0.870 | 0.000 | 20.2 | 742 |
+| M3 | 129.20 | 0.3 | 34 | 223.0 | 0.330 | 0.527 | 0.000 | 20.1 | 404 |
+| M4 | 2.88 | 0.15 | 2 | 94.0 | 0.673 | 0.673 | 0.527 | 8.3 | 464 |
+| M5 | 95.76 | 0.13 | 24 | 129.0 | 0.427 | 0.673 | 0.000 | 19.8 | 533 |
+| M3R | 7.60 | 0.3 | 2 | 16.0 | 0.330 | 0.773 | 0.000 | 19.3 | 650 |
+| M5R | 15.00 | 0.13 | 4 | 16.0 | 0.427 | 0.427 | 0.000 | 20.3 | 289 |
+| MB | 15.76 | 0.25 | 4 | 9.6 | 0.408 | 0.408 | 0.000 | 20.2 | 280 |
 
-Cancellation at tt: (gm3 + gm5)/gm4 = 8.986 against 1 + RF/RS = 8.982.
+Cancellation at tt: (gm3 + gm5)/gm4 = 8.988 against 1 + RF/RS = 8.982.
