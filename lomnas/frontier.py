@@ -24,8 +24,9 @@ COLUMNS = ("mode", "budget_ua", "tt_ua", "ff_hot_ua", "nf_ss_hot_db", "nf_ss_hot
 def point(spec, library, points, budget, mode, folder, root, generations, seeds):
     """One budget in one mode: search, predict at every corner, simulate the noise."""
     held = MODES[mode]
+    ranges = size.scaled_ranges(budget / spec.budget)
     choice, value, count = size.search(spec, library, points, budget=budget, seeds=seeds,
-                                       generations=generations, held=held)
+                                       generations=generations, held=held, ranges=ranges)
     result = size.finish(choice, replace(spec, budget=budget), library, points, value, count)
 
     folder = Path(folder)

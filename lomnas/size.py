@@ -424,16 +424,26 @@ def continuous(name):
     return not name.startswith(("l", "c", "replica"))
 
 
-def decode(vector):
+def scaled_ranges(factor):
+    """The search ranges with the inverter's and M3's currents reaching factor times higher,
+    for budgets above the specification's."""
+    ranges = dict(BOUNDS)
+    for name in ("i_inverter", "i3"):
+        low, high = BOUNDS[name]
+        ranges[name] = (low, high * max(1.0, factor))
+    return ranges
+
+
+def decode(vector, ranges=BOUNDS):
     values = {}
-    for k, (name, bound) in enumerate(BOUNDS.items()):
+    for k, (name, bound) in enumerate(ranges.items()):
         values[name] = float(vector[k]) if continuous(name) else bound[int(round(vector[k]))]
     return Choice(**values)
 
 
-def search_space():
+def search_space(ranges=BOUNDS):
     bounds, integral = [], []
-    for name, bound in BOUNDS.items():
+    for name, bound in ranges.items():
         if continuous(name):
             bounds.append(bound)
             integral.append(False)
@@ -452,9 +462,9 @@ class Tally:
         self.passed_cancellation = 0
 
 
-def objective(vector, spec, library, points, rows, tt, tally):
+def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS):
     try:
-        choice = decode(vector)
+        choice = decode(vector, ranges)
         design, _ = size_design(choice, spec, library, tt)
         tally.passed_cancellation += 1
         figures, _ = evaluate(design, spec, library, points, count=6)
@@ -467,29 +477,30 @@ def objective(vector, spec, library, points, rows, tt, tally):
 
 
 def search(spec, library, points, budget=None, seeds=SEEDS, generations=40, population=8,
-           held=None):
+           held=None, ranges=BOUNDS):
     """The best choice under a current budget (the specification's if None): one search from
     each seed, and the best score of them, the first seed's on a tie."""
     best = None
     count = 0
     for seed in seeds:
         choice, value, evaluations = search_once(spec, library, points, budget, seed,
-                                                 generations, population, held)
+                                                 generations, population, held, ranges)
         count += evaluations
         if best is None or value > best[1]:
             best = (choice, value)
     return best[0], best[1], count
 
 
-def search_once(spec, library, points, budget, seed, generations, population, held):
+def search_once(spec, library, points, budget, seed, generations, population, held,
+                ranges=BOUNDS):
     if budget is not None:
         spec = replace(spec, budget=budget)
     tt = points[0]
     rows = binding(spec, points, [c.name for c in spec.crossings], held)
-    bounds, integral = search_space()
+    bounds, integral = search_space(ranges)
     tally = Tally()
     result = differential_evolution(
-        objective, bounds, args=(spec, library, points, rows, tt, tally), seed=seed,
+        objective, bounds, args=(spec, library, points, rows, tt, tally, ranges), seed=seed,
         maxiter=generations, popsize=population, integrality=integral, polish=False,
         tol=0, mutation=(0.5, 1.0), recombination=0.8, init="sobol", workers=1)
     if result.fun >= 1e3:
@@ -498,21 +509,21 @@ def search_once(spec, library, points, budget, seed, generations, population, he
         raise SizingError("no choice in the search ranges gives a design the model can solve")
 
     # polish the continuous choices with the lengths and capacitor units held
-    free = [k for k, name in enumerate(BOUNDS) if continuous(name)]
+    free = [k for k, name in enumerate(ranges) if continuous(name)]
     low = np.array([bounds[k][0] for k in free])
     high = np.array([bounds[k][1] for k in free])
 
     def polished(values):
         vector = np.array(result.x, dtype=float)
         vector[free] = np.clip(values, low, high)
-        return objective(vector, spec, library, points, rows, tt, tally)
+        return objective(vector, spec, library, points, rows, tt, tally, ranges)
 
     local = minimize(polished, np.array(result.x, dtype=float)[free], method="Nelder-Mead",
                      options={"maxfev": POLISH, "xatol": 1e-4, "fatol": 1e-5})
     best = np.array(result.x, dtype=float)
     if local.fun < result.fun:
         best[free] = np.clip(local.x, low, high)
-    return decode(best), -min(local.fun, result.fun), result.nfev + local.nfev
+    return decode(best, ranges), -min(local.fun, result.fun), result.nfev + local.nfev
 
 
 # the whole sizing

@@ -122,6 +122,17 @@ def test_score_holds_the_follower_share_with_the_current():
     assert size.score(short) < size.score(found(0.5, -0.1, -0.5))
 
 
+def test_scaled_ranges_raise_only_the_upper_currents():
+    assert size.scaled_ranges(1.0) == size.BOUNDS
+    assert size.scaled_ranges(0.6) == size.BOUNDS
+    wider = size.scaled_ranges(2.0)
+    for name, bound in size.BOUNDS.items():
+        if name in ("i_inverter", "i3"):
+            assert wider[name] == (bound[0], 2 * bound[1])
+        else:
+            assert wider[name] == bound
+
+
 @pytest.mark.parametrize("scores", [(-0.3, -0.1, -0.2), (-0.1, -0.3, -0.2), (-0.2, -0.3, -0.1)])
 def test_search_keeps_the_best_seed_in_any_order(monkeypatch, scores):
     results = dict(zip((1, 2, 3), scores))
