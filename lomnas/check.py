@@ -501,43 +501,33 @@ def dut_line(cell):
     return f"Xdut {' '.join(node(port) for port in cell.ports)} {cell.name}"
 
 
-def op_deck(cell, corner, netlist_path, kit_path):
-    lines = [f"* lomnas check: operating point of {cell.name} at corner {corner.name}"]
+def deck(title, cell, corner, netlist_path, kit_path, source):
+    """A deck's title, corner, cell, supply and bench elements up to its control section."""
+    lines = [f"* lomnas check: {title} of {cell.name} at corner {corner.name}"]
     lines += corner_lines(corner, kit_path)
-    lines += [f".include {netlist_path}",
-              f"Vdd vdd 0 {corner.vdd:g}",
-              "* bias tee termination, ideal, bench only",
-              "Rtee in 0 10meg",
-              "Cl out 0 0.2p",
-              dut_line(cell),
-              "",
-              ".control",
-              "set num_threads=1",
-              "set filetype=ascii"]
+    lines += [f".include {netlist_path}", f"Vdd vdd 0 {corner.vdd:g}"] + source
+    lines += ["Rtee in 0 10meg", "Cl out 0 0.2p", dut_line(cell), "", ".control",
+              "set num_threads=1", "set filetype=ascii"]
+    return lines
+
+
+def op_deck(cell, corner, netlist_path, kit_path):
+    lines = deck("operating point", cell, corner, netlist_path, kit_path,
+                 ["* bias tee termination, ideal, bench only"])
     lines += ["save " + " ".join(group) for group in saved_vectors(cell)]
     lines += ["op", "write op.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def noise_deck(cell, corner, netlist_path, kit_path, rs_ohm, frequencies_mhz):
-    lines = [f"* lomnas check: noise of {cell.name} at corner {corner.name}"]
-    lines += corner_lines(corner, kit_path)
-    lines += [f".include {netlist_path}",
-              f"Vdd vdd 0 {corner.vdd:g}",
-              "Vsrc src 0 dc 0 ac 1",
-              "* Keep the source resistor noiseless, because NF is defined against T0 = 290 K"
-              " at every corner.",
-              f"Rs src a {rs_ohm:g} noisy=0",
-              "* off-chip coupling capacitor and bias tee, ideal, bench only",
-              "Cc a in 1u",
-              "Rtee in 0 10meg",
-              "Cl out 0 0.2p",
-              dut_line(cell),
-              "",
-              ".control",
-              "set num_threads=1",
-              "set filetype=ascii",
-              "* One point per summary gives every generator's share at each frequency."]
+    lines = deck("noise", cell, corner, netlist_path, kit_path, [
+        "Vsrc src 0 dc 0 ac 1",
+        "* Keep the source resistor noiseless, because NF is defined against T0 = 290 K at"
+        " every corner.",
+        f"Rs src a {rs_ohm:g} noisy=0",
+        "* off-chip coupling capacitor and bias tee, ideal, bench only",
+        "Cc a in 1u"])
+    lines += ["* One point per summary gives every generator's share at each frequency."]
     for frequency in frequencies_mhz:
         lines += [f"noise v(out) Vsrc lin 1 {frequency:g}meg {frequency:g}meg 1",
                   f"write {noise_file(frequency)}"]
