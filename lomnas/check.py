@@ -20,11 +20,11 @@ from pathlib import Path
 import pandas as pd
 
 from lomnas import kit
-from lomnas.lookup import EDGE, FIRST_LINE
-from lomnas.tables import BOLTZMANN, COLUMNS, table_path
+from lomnas.lookup import EDGE, TableError, read_heading
+from lomnas.model import T0
+from lomnas.tables import BOLTZMANN, table_path
 
 DUT = "xdut"
-T0 = 290.0
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 CAPACITOR_MODELS = ("cap_cmim",)
@@ -372,18 +372,10 @@ def read_grid(path, model, corner, identity=None):
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"cannot read {path}: {error}") from None
 
-    first = FIRST_LINE.match(heading[0])
-    if not first:
-        raise CheckError(f"{path} line 1 is not the generator line of `lomnas tables`")
-    found = {"kit": first["kit"], "device": first["device"], "corner": first["corner"]}
-    for name, asked in (("kit", kit.KIT), ("device", model), ("corner", corner)):
-        if found[name] != asked:
-            raise CheckError(f"{path} is a table of {name} {found[name]}, expected {asked}")
-    if identity is not None and f"{first['kit']} ({first['identity']})" != identity:
-        raise CheckError(f"{path} was built from other models ({first['identity']}) than the"
-                         f" kit's ({identity}); rebuild it with `lomnas tables`")
-    if heading[2].split(",") != list(COLUMNS):
-        raise CheckError(f"{path} line 3 is not the column header {','.join(COLUMNS)}")
+    try:
+        read_heading(path, heading, kit.KIT, model, corner, identity)
+    except TableError as error:
+        raise CheckError(str(error)) from None
 
     try:
         rows = pd.read_csv(path, skiprows=3, header=None, usecols=range(4), dtype=float,

@@ -54,6 +54,30 @@ def parse_row(path, number, line):
     raise TableError(f"{path} line {number}: garbled row {line!r}")
 
 
+def read_heading(path, lines, kit=KIT, device=None, corner=None, identity=None):
+    """The generator line of a table, checked with its units line and column header against the
+    kit, device, corner and model identity asked for."""
+    heading = FIRST_LINE.match(lines[0] if lines else "")
+    if not heading:
+        raise TableError(f"{path} line 1 is not the generator line of `lomnas tables`")
+    if heading["kit"] != kit:
+        raise TableError(f"{path} was generated for kit {heading['kit']}, expected kit {kit}")
+    if identity is not None and f"{heading['kit']} ({heading['identity']})" != identity:
+        raise TableError(f"{path} was built from other models ({heading['identity']}) than"
+                         f" the kit's ({identity}); rebuild it with `lomnas tables`")
+    for name, asked in (("device", device), ("corner", corner)):
+        if asked is not None and heading[name] != asked:
+            raise TableError(f"{path} is a table of {name} {heading[name]}, expected"
+                             f" {name} {asked}")
+    if len(lines) < 2 or not lines[1].startswith("# units:"):
+        raise TableError(f"{path} line 2 is not the units line")
+    header = lines[2] if len(lines) > 2 else ""
+    if header.split(",") != list(COLUMNS):
+        raise TableError(f"{path} line 3 should be the column header {','.join(COLUMNS)},"
+                         f" found {header!r}")
+    return heading
+
+
 def span(axis, unit):
     if len(axis) == 1:
         return f"which holds {axis[0]:g} {unit} only"
@@ -81,25 +105,7 @@ class Table:
         except (OSError, UnicodeDecodeError) as error:
             raise TableError(f"cannot read {path}: {error}") from None
 
-        # heading
-        heading = FIRST_LINE.match(lines[0] if lines else "")
-        if not heading:
-            raise TableError(f"{path} line 1 is not the generator line of `lomnas tables`")
-        if heading["kit"] != kit:
-            raise TableError(f"{path} was generated for kit {heading['kit']}, expected kit {kit}")
-        if identity is not None and f"{heading['kit']} ({heading['identity']})" != identity:
-            raise TableError(f"{path} was built from other models ({heading['identity']}) than"
-                             f" the kit's ({identity}); rebuild it with `lomnas tables`")
-        for name, asked in (("device", device), ("corner", corner)):
-            if asked is not None and heading[name] != asked:
-                raise TableError(f"{path} is a table of {name} {heading[name]}, expected"
-                                 f" {name} {asked}")
-        if len(lines) < 2 or not lines[1].startswith("# units:"):
-            raise TableError(f"{path} line 2 is not the units line")
-        header = lines[2] if len(lines) > 2 else ""
-        if header.split(",") != list(COLUMNS):
-            raise TableError(f"{path} line 3 should be the column header {','.join(COLUMNS)},"
-                             f" found {header!r}")
+        heading = read_heading(path, lines, kit, device, corner, identity)
 
         # rows
         rows = [parse_row(path, number, line) for number, line in enumerate(lines[3:], start=4)]

@@ -19,8 +19,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from lomnas.lookup import LookupRangeError, TableError
+from lomnas.tables import BOLTZMANN
 
-BOLTZMANN = 1.380649e-23
 T0 = 290.0
 KELVIN = 273.15
 EDGE = 1e-9

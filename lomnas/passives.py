@@ -8,12 +8,11 @@ one MIM unit.
 
 import math
 import re
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from lomnas import kit
+from lomnas import check, kit
 
 RESISTOR_WIDTH = 0.5
 STRIP_LENGTHS = (10.0, 20.0)
@@ -76,29 +75,24 @@ def measure(section, cap_section, temp, root=None, ngspice="ngspice", folder=Non
                        short=STRIP_LENGTHS[0], long=STRIP_LENGTHS[1], unit=CAPACITOR_UNIT,
                        frequency=FREQUENCY)
 
+    where = f"the passives at {section}/{cap_section}, {temp} C"
     with tempfile.TemporaryDirectory(dir=folder) as run_folder:
-        kit.write_spiceinit(run_folder, root)
         (Path(run_folder) / "passives.sp").write_text(deck)
         try:
-            run = subprocess.run([ngspice, "-b", "passives.sp"], cwd=run_folder, text=True,
-                                 capture_output=True, stdin=subprocess.DEVNULL, timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise PassiveError(f"ngspice did not run for the passives: {error}") from None
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise PassiveError(f"ngspice failed on the passives at {section}/{cap_section},"
-                           f" {temp} C:\n{output[-2000:]}")
+            check.run_ngspice(Path(run_folder), "passives.sp", where, root, ngspice)
+        except check.CheckError as error:
+            raise PassiveError(str(error)) from None
+        output = (Path(run_folder) / "ngspice.log").read_text(errors="replace")
 
     values = {}
     for name in ("short_a", "long_a", "unit_f"):
-        match = re.search(rf"^{name} = (\S+)$", run.stdout, re.MULTILINE)
+        match = re.search(rf"^{name} = (\S+)$", output, re.MULTILINE)
         try:
             values[name] = float(match.group(1)) if match else math.nan
         except ValueError:
             values[name] = math.nan
         if not math.isfinite(values[name]) or values[name] == 0:
-            raise PassiveError(f"ngspice printed no usable {name} for the passives at"
-                               f" {section}/{cap_section}, {temp} C")
+            raise PassiveError(f"ngspice printed no usable {name} for {where}")
 
     short, long = (1 / abs(values["short_a"]), 1 / abs(values["long_a"]))
     per_um = (long - short) / (STRIP_LENGTHS[1] - STRIP_LENGTHS[0])

@@ -3,10 +3,9 @@ a corner header like signoff's, one run folder and one thread per run."""
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
-from lomnas import check, kit
+from lomnas import check
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -38,21 +37,15 @@ def run_bench(folder, deck, header, cell_netlist, root, names):
     """Runs one bench deck with the header and the cell, and returns the named figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit.write_spiceinit(folder, root)
     lines = deck.splitlines()
     text = "\n".join([lines[0], header, cell_netlist] + lines[1:]) + "\n"
     (folder / "bench.sp").write_text(text)
     try:
-        run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True,
-                             text=True, stdin=subprocess.DEVNULL, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"ngspice did not run in {folder}: {error}") from None
-    output = run.stdout + run.stderr
-    (folder / "bench.out").write_text(output)
-    if run.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+        check.run_ngspice(folder, "bench.sp", f"bench in {folder}", Path(root))
+    except check.CheckError as error:
+        raise SimulationError(str(error)) from None
     figures = {}
-    for name, value in FIGURE.findall(run.stdout):
+    for name, value in FIGURE.findall((folder / "ngspice.log").read_text(errors="replace")):
         try:
             figures[name] = float(value)
         except ValueError:

@@ -183,8 +183,14 @@ def device(model_name, length, width, finger=None):
     return Size(model_name, size.w, length, size.ng)
 
 
-def segmented(length):
-    count = max(1, math.ceil(length / SEGMENT_MAX))
+def segments(name, length):
+    """Straight rppd segments of a resistor in the layout: RF is one strip, the others are split
+    into segments of at most SEGMENT_MAX."""
+    return 1 if name == "RF" else max(1, math.ceil(length / SEGMENT_MAX - 1e-9))
+
+
+def segmented(name, length):
+    count = segments(name, length)
     return count, math.ceil(length / count * 100) / 100
 
 
@@ -262,7 +268,7 @@ def size_design(choice, spec, library, tt):
                                  f" {RF_MIN_LENGTH} um")
             lengths[name] = round(length, 2)
         else:
-            count, segment = segmented(max(length, 1.0))
+            count, segment = segmented(name, max(length, 1.0))
             lengths[name] = round(count * segment, 2)
     design = Design(sizes, lengths, {"C1": choice.c1, "C2": choice.c2, "C3": choice.c3,
                                      "CB": BIAS_CB_UNITS}, rs, spec.load)
@@ -335,7 +341,7 @@ def area_estimate(design):
 
     # Each resistor keeps its segments side by side in one tier of the strip, and the tiers
     # stack beside the grid, so the strip is as wide as its widest tier.
-    resistors = [SEGMENT_PITCH * math.ceil(length / SEGMENT_MAX - 1e-9)
+    resistors = [SEGMENT_PITCH * segments(name, length)
                  for name, length in design.resistors.items() if name != "RF"]
     units = sum(design.capacitors.values())
     best = math.inf

@@ -11,6 +11,7 @@ import jinja2
 import numpy as np
 
 from lomnas import model
+from lomnas.size import segments
 
 TEMPLATES = Path(__file__).parent / "templates"
 SPLIT = {"M1": "m1", "M2": "m2", "M3": "m3", "M3R": "m3r", "M4": "m4", "M5": "m5", "M5R": "m5r",
@@ -125,7 +126,7 @@ def layout_parameters(result, generator):
                                  nf=design.devices[name].ng // 2) for name in order}
     resistors = {}
     for name, length in design.resistors.items():
-        count = 1 if name == "RF" else max(1, math.ceil(length / 25.0 - 1e-9))
+        count = segments(name, length)
         resistors[name.lower()] = dict(length=number(length / count, 3), segments=count)
     capacitors = {name.lower(): units for name, units in design.capacitors.items()}
     return environment().get_template("lna_params.tcl.j2").render(
@@ -164,7 +165,7 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
         entry.update(op[name])
         blocks.append(toml_table(f"device.{name}", entry))
     for name, length in design.resistors.items():
-        count = 1 if name == "RF" else max(1, math.ceil(length / 25.0 - 1e-9))
+        count = segments(name, length)
         blocks.append(toml_table(f"resistor.{name}", {
             "w_um": 0.5, "l_um": length, "b": 0, "m": 1, "segments": count,
             "r_ohm": tt.resistors[name]}))

@@ -148,7 +148,7 @@ def test_grid_of_a_table_excerpt(tmp_path):
                        ("VSB", table.vsb)):
         assert grid[name] == (axis[0], axis[-1])
 
-    with pytest.raises(check.CheckError, match="table of corner tt, expected ss_hot"):
+    with pytest.raises(check.CheckError, match="table of corner tt, expected corner ss_hot"):
         check.read_grid(excerpt, "sg13_lv_nmos", "ss_hot")
     lines = excerpt.read_text().splitlines()
     garbled = tmp_path / "garbled.csv"

@@ -1,0 +1,3 @@
+#!/bin/sh
+# Stands in for ngspice: runs and prints no figure.
+exit 0
