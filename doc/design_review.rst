@@ -37,7 +37,8 @@ First review
        over 700 uA there.
      - high
      - The sizer holds the current at every corner, ff_hot with rppd bcs drawing most, with 2 %
-       of margin ahead of every other row; the sized block draws about 585 uA at tt.
+       of margin ahead of every other row; the sized block is predicted to draw 553 uA at tt
+       and 685 uA at ff_hot (design/lna/sheet.md).
      - The dc bench at all six corners in signoff (supply_current), and ``lomnas check``'s
        current budget at every corner.
    * - 3
