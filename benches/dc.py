@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """DC bench driver for the LNA. It runs benches/dc.sp on the netlist that signoff hands over and adds
-the two figures that need single devices: the follower share I4/I3 and the smallest saturation
-margin VDS - VDSsat. Extraction renumbers the devices, so M3 and M4 are found by the nets on their
-terminals, and every conducting transistor is held to its margin."""
+the figures that need single devices: the follower share I4/I3, the smallest saturation margin
+VDS - VDSsat and the reference current. Extraction renumbers the devices, so they are found by the
+nets on their terminals. Every conducting transistor but the start-up's is held to its margin."""
 
 import math
 import os
@@ -14,6 +14,8 @@ from pathlib import Path
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DUT = "xdut"
 CONDUCTING_A = 1e-6
+# the start-up's node: its switches sit in triode by design and are held by the startup bench
+STARTUP_NET = "st"
 
 
 class BenchError(Exception):
@@ -103,8 +105,20 @@ def between(device, net_a, net_b):
     return device["model"] == "sg13_lv_nmos" and {device["d"], device["s"]} == {net_a, net_b}
 
 
+def reference_current(devices, values):
+    """The reference current in uA: MR2's (nmos from vb to rx) in a threshold reference, else
+    MB's (the pmos diode on vb)."""
+    loop = [d for d in devices if between(d, "vb", "rx")]
+    diode = [d for d in devices if d["model"] == "sg13_lv_pmos" and d["d"] == d["g"] == "vb"]
+    chosen = loop or diode
+    if not chosen:
+        raise BenchError("no reference device (MR2 from vb to rx, or the diode MB on vb)")
+    return sum(abs(values[(d["name"], "ids")]) for d in chosen) * 1e6
+
+
 def figures(devices, values):
-    """I4/I3 and the smallest margin, in mV, over transistors carrying at least 1 uA."""
+    """I4/I3 and the smallest margin, in mV, over transistors carrying at least 1 uA, the
+    start-up's left out."""
     follower = [d for d in devices if between(d, "vdd", "out")]
     auxiliary = [d for d in devices if between(d, "out", "vss")]
     if not follower:
@@ -118,7 +132,8 @@ def figures(devices, values):
 
     margins = []
     for d in devices:
-        if abs(values[(d["name"], "ids")]) < CONDUCTING_A:
+        # extraction may swap a device's drain and source, so any terminal on st counts
+        if abs(values[(d["name"], "ids")]) < CONDUCTING_A or STARTUP_NET in (d["d"], d["g"], d["s"]):
             continue
         margins.append(abs(values[(d["name"], "vds")]) - values[(d["name"], "vdss")])
     if not margins:
@@ -136,15 +151,23 @@ def build_deck(bench_text, header, netlist, devices):
     return "\n".join(lines) + "\n"
 
 
+def signoff_inputs(program):
+    """The header, netlist and run folder that signoff hands a command bench, or None after a
+    message naming the variable that is not set."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        print(f"{program}: {missing.args[0]} is not set", file=sys.stderr)
+        return None
+
+
 def main():
     root = Path(__file__).resolve().parent
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"dc.py: {missing.args[0]} is not set", file=sys.stderr)
+    inputs = signoff_inputs("dc.py")
+    if inputs is None:
         return 2
+    header, netlist, folder = inputs
 
     try:
         devices = read_devices(Path(netlist).read_text())
@@ -157,6 +180,7 @@ def main():
             raise BenchError(f"ngspice exited with {run.returncode}")
         values = read_values(run.stdout, devices)
         share, margin = figures(devices, values)
+        iref = reference_current(devices, values)
         for name in ("idd_ua", "vout_v"):
             match = re.search(rf"^{name} = (\S+)", run.stdout, re.M)
             if not match:
@@ -168,6 +192,7 @@ def main():
 
     print(f"i4_over_i3 = {share:.6g}")
     print(f"sat_margin_mv = {margin:.6g}")
+    print(f"iref_ua = {iref:.6g}")
     return 0
 
 

@@ -36,9 +36,10 @@ First review
      - Iref = (VDD - VSG,B)/RREF rises about 25 % at ff_hot with rppd bcs, so 600 uA at tt is
        over 700 uA there.
      - high
-     - The sizer holds the current at every corner, ff_hot with rppd bcs drawing most, with 2 %
-       of margin ahead of every other row; the sized block is predicted to draw 553 uA at tt
-       and 685 uA at ff_hot (design/lna/sheet.md).
+     - The sizer holds the current at every corner (also under mismatch), with 2 % of margin
+       ahead of every other row, and chooses the kind of reference with the corners in view
+       (doc/reference.rst). The sized block, with the mix, is predicted to draw 536 uA at tt
+       and 639 uA at ff_hot, where rppd at bcs draws most (design/lna/sheet.md).
      - The dc bench at all six corners in signoff (supply_current), and ``lomnas check``'s
        current budget at every corner.
    * - 3
@@ -140,3 +141,60 @@ Second review
        holds I4/I3 less three sigma of the kit's mismatch at tt and ss_hot and chooses the
        replica's fingers for it (doc/sizer.rst).
      - signoff's spec check on those rows; tests/test_size.py (the mismatch sigma by hand).
+
+Review of the bias change
+-------------------------
+
+After the first block, the plan let the sizer choose the kind of bias reference, and a review of
+that change found four cases (the design review, section Review of the bias change). The sized
+block now uses the mix (doc/reference.rst), which has the threshold loop and its start-up, so
+all four apply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - B1
+     - The start-up switch MS2 holds its node near 5 mV, so a saturation row over every
+       conducting transistor fails a healthy block.
+     - high
+     - The dc bench leaves every device with a terminal on st (MS1, MS2, MS3) out of the
+       saturation margin, whichever of its terminals extraction names drain; startup_off holds
+       the injector instead. The first whole run on the extracted mix read -146 mV at ff_hot,
+       from MS2 written with drain and source swapped, which the first form of the rule (st on
+       drain or gate) missed.
+     - tests/test_dc_bench.py (MS2 in triode in both terminal orders holds no margin), the dc
+       bench and the startup bench at every corner in signoff.
+   * - B2
+     - MB of one finger mirrored 1:58 into M2 spread the block's current by 35 uA (one sigma)
+       under mismatch, and no row watched it.
+     - high
+     - MB is 4 to 8 of M2's unit fingers (2 uA each at tt), centred in the PMOS row; the sizer
+       holds the supply current plus three sigma of MB against M2 and of the reference's own
+       mismatch; the row supply_current_mismatch (30 samples at tt and ff_hot) gates it.
+     - signoff's spec check on supply_current_mismatch; the layout script's check that MB's
+       halves sit together on the axis (tests/test_layout_checks.py).
+   * - B3
+     - At the crossings the threshold reference moves by +28 % and -25 %; its flatness at the
+       corners comes from the lock pairing rppd's corner with the process corner.
+     - medium
+     - The sizer sizes all three kinds, prints each one's crossing figures beside its corner
+       margins, and holds the loop's margin at the crossings of 1.14 V. The mix was chosen; its
+       current at the crossings stays within 1 % of tt at 1.2 V.
+     - design/lna/sheet.md (section Bias reference) and doc/reference.rst; the crossings study
+       on the extracted block is not built (signoff/pending, lomnas:crossings).
+   * - B4
+     - CB at vb was said to set the loop's pole; the pole is at MR1's drain, and vb reaches
+       only g2.
+     - medium
+     - No compensation: on the extracted block the loop settles within 1.7 us, with at most
+       3.0 % of overshoot. The
+       overshoot on a 1 us ramp comes from g2's charge through RB1, not from the loop's pole
+       (1 pF at ry moved it by 0.2 to 2.3 points), so RB1 is sized for it. CB stays one unit
+       for supply rejection. The predictor's RB2 term is referred to r.
+     - reference_overshoot in signoff/lna.toml; ``lomnas check`` (f_rb2 with r, term by term).

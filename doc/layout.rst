@@ -20,34 +20,99 @@ Floorplan
 From the top down:
 
 * The PMOS row, in one n-well inside an n+ guard ring, with the 3 um vdd rail above it.
-* A channel of twelve metal3 tracks between the rows. y, out and r have a track on each side,
-  joined by metal4 straps, so that the drains of both rows reach their own track with short
-  wires. The vdd track under the PMOS row is strapped to the vdd rail the same way.
+* A channel of twelve metal3 tracks between the rows, and seven more in its middle for the bias
+  reference of the threshold and mix kinds. y, out and r have a track on each side, joined by
+  metal4 straps, so that the drains of both rows reach their own track with short wires. The
+  vdd track under the PMOS row is strapped to the vdd rail the same way.
 * The NMOS row inside a p+ guard ring, with the 3 um vss rail below it.
 * The grid of MIM units, the largest unit the generator draws, from the block's left edge, with
-  the resistor strip (RB1, RB2, RB3 and RREF as straight 0.5 um rppd segments joined in metal2,
-  bar 0) beside it. RF, a single segment, sits beside the PMOS ring's n-well next to the
-  channel, so that in and y reach it directly.
+  the resistor strip (RB1, RB2, RB3, RREF and in the mix kind RREFV as straight 0.5 um rppd
+  segments joined in metal2, bar 0) beside it. RF, a single segment, sits beside the PMOS ring's
+  n-well next to the channel, so that in and y reach it directly.
 
-With the hand sizes the block is 113.4 um x 136.6 um (15,481 um2, signoff's lna.area_um2),
-with a 3 x 3 grid and the strip in four tiers.
+With the sizes now in layout/lna_params.tcl (the mix kind) the block is 166.9 um x 111.2 um
+(18,581 um2, signoff's lna.area_um2), with a 2 x 4 grid and the strip in two tiers.
 
-Both rows are mirrored about one vertical axis. Each transistor is split into two halves, one
-generated unit each, placed symmetrically about the axis, with a tied-off dummy unit at each end:
+The core of both rows is mirrored about one vertical axis. Each of its transistors is split into
+two halves, one generated unit each, placed symmetrically about the axis, with a tied-off dummy
+unit at each end. The reference's own devices follow at the right end of each row (next section):
 
-=====  =======================================================================
-Row    Units, left to right
-=====  =======================================================================
-NMOS   dummy, M4, M1, M3, M3R, M3R, M3, M1, M4, dummy
-PMOS   dummy, MB, M2, M5, M5R, M5R, M5, M2, MB, dummy
-=====  =======================================================================
+=====  ===============================================  ======================================
+Row    Core, left to right                              Then, threshold and mix kinds
+=====  ===============================================  ======================================
+NMOS   dummy, M4, M1, M3, M3R, M3R, M3, M1, M4, dummy   MS2, MS1, MR1, MR2, dummy
+PMOS   dummy, M2, M5, M5R, MB, MB, M5R, M5, M2, dummy   MS3, MB2, dummy
+=====  ===============================================  ======================================
 
-So every device has its centroid on the axis: the M1/M3 mirror, the M3/M3R replica, M3 and M4,
-MB and M2, M5 and M5R, and M3 against M5 (the common centroid of the auxiliary pair).
+So every device of the core has its centroid on the axis: the M1/M3 mirror, the M3/M3R replica,
+M3 and M4, MB and M2, M5 and M5R, and M3 against M5 (the common centroid of the auxiliary pair).
+MB's two halves sit side by side at the middle of the PMOS row, so MB mirrors into M2 from the
+row's centre rather than from its two ends.
 
 Ports in, out, vdd and vss are labelled on metal3 in the top cell, in that order, and so are the
-inner nets y, g2, g4 and g5. The architecture's node X is the port in itself, so it has no label
-of its own.
+inner nets y, g2, g4, g5 and vb, and in the threshold and mix kinds rx, ry and st. The
+architecture's node X is the port in itself, so it has no label of its own.
+
+The bias reference
+------------------
+
+The parameter file names the reference's kind (``reference``: supply, threshold or mix) and, for
+the threshold and mix kinds, the sizes of the reference's own devices (``reference_devices``,
+finger width, length and fingers of the whole device). The supply kind is the block as before,
+with RREF from vb to vss. In the threshold and mix kinds RREF runs from rx to vss, and in the mix
+kind RREFV joins vb to vss as a fifth chain of the strip.
+
+The reference's devices are drawn whole, one generated unit each, beyond the right end of their
+row's core and inside its ring, with a dummy of the outermost device's size after the last one.
+The right end is the one nearer the resistor strip and farther from RF and the input. Both rows'
+reference devices start together, one unit gap past the longer core, so the shorter row has an
+empty stretch inside its ring.
+
+======  =====  ===================  ===================
+Device  Row    Drain, gate, source  Place, inner first
+======  =====  ===================  ===================
+MS2     NMOS   st, rx, vss          1
+MS1     NMOS   vdd, st, ry          2
+MR1     NMOS   ry, rx, vss          3
+MR2     NMOS   vb, ry, rx           4
+MS3     PMOS   st, vss, vdd         1
+MB2     PMOS   ry, vb, vdd          2
+======  =====  ===================  ===================
+
+At the example lengths MS3, 10 um long, lies over all four NMOS devices and MB2 just beyond them,
+over the NMOS row's last dummy, so st and ry stay within the reference's own 14 um. The channel
+gains seven 0.4 um tracks between in and g2: rx, st_n, ry_n and vb_n, which the NMOS row reaches,
+and vss_p, st_p and ry_p, which the PMOS row reaches. The split tracks are strapped in metal4 by
+the same rule as y, out and r, with MR1 and MB2 placing the straps of ry, MS2 and MS3 those of st,
+and MR2 and MB2 those of vb_n to vb. MS3's gate reaches vss through vss_p, which is strapped down
+to the vss rail along MS3. The template writes these tracks only for the threshold and mix kinds.
+
+The generator cannot draw MS3 cleanly at the kit's smallest width of 0.15 um. Below 0.3 um it
+draws the diffusion as a dogbone, and from 0.15 um to 0.28 um the metal1 pads of the dogbone's
+contacts sit 0.12 um from the gate's metal1 bar (M1.b asks for 0.18 um). At 0.29 um and 0.3 um
+the unit is clean. Below a width of 0.44 um the script also widens each column's metal1 to
+0.46 um, because the generator's 0.21 um pad there is under the Metal1 minimum area (M1.d). MS3
+therefore needs a width of at least 0.29 um at L = 10 um.
+
+We drew the three kinds and checked them with signoff's DRC and LVS
+(``signoff run signoff/lna.toml --only drc,lvs``). The threshold and mix kinds were compared
+with the xschem netlist of the supply block, its RREF line replaced by the reference's devices by
+hand, in a copy of the project, because the generated schematic did not hold them yet. All three
+are clean and match:
+
+=========  ====================================================  =====  ==========
+Kind       Reference                                             Grid   Area (um2)
+=========  ====================================================  =====  ==========
+supply     as in layout/lna_params.tcl                           2 x 4  17,697
+threshold  tests/cases/reference_threshold.tcl, RREF 4 x 20 um   2 x 4  18,293
+mix        as threshold, with RREFV 2 x 60 um                    3 x 3  19,362
+=========  ====================================================  =====  ==========
+
+Four further sets gave no error in the kit's KLayout decks and matched hand-edited netlists in
+netgen with the kit's setup, once the tied-off dummies were dropped as signoff drops them. Three
+reach the ends of the sizer's ranges (MB2 with 1, 3 and 4 fingers, MR1, MR2 and MS2 from 1 to
+8 um wide, MS3 0.29 um and 0.3 um wide, RB1 from 100 to 300 um in 4 to 10 segments), and the
+fourth has an NMOS core longer than the PMOS core (M1 with 70 fingers per half, M2 with 20).
 
 How the layout follows the sizes
 --------------------------------
@@ -75,14 +140,15 @@ the strap goes to the end of the PMOS device nearest the NMOS one. The script re
 metal4 column it draws, so RF and each strap move sideways to the nearest place that keeps the
 metal4 space to all of them.
 
-We checked the hand sizes and two synthetic sets that span the sizer's ranges with signoff's DRC
-and LVS (``signoff run signoff/lna.toml --only drc,lvs``), with the schematic edited to match each
+Before the reference's devices were added and MB moved to the row's middle, we checked the hand
+sizes and two synthetic sets that span the sizer's ranges with signoff's DRC and LVS
+(``signoff run signoff/lna.toml --only drc,lvs``), with the schematic edited to match each
 synthetic set for its run only. All three are clean:
 
 ==========  =====================================================  ==========  =============
 Set         Sizes                                                  Grid        Area (um2)
 ==========  =====================================================  ==========  =============
-hand        as in layout/lna_params.tcl                            3 x 3       15,481
+hand        the first block's hand sizes                            3 x 3       15,481
 A           M1, M2 30 fingers per half at L = 0.13 um, 13 units    5 x 3       23,221
 B           M1, M2 60 fingers per half at L = 0.18 um, 22 units,   6 x 4       38,025
             no CB, RB2 and RB3 as 20 segments of 25 um
@@ -91,10 +157,14 @@ B           M1, M2 60 fingers per half at L = 0.18 um, 22 units,   6 x 4       3
 Self-checks
 -----------
 
-Before it draws, the script checks its parameters. Every device needs a positive finger width and
-length and a whole number of fingers, every resistor a positive segment length and at least one
-segment, and C1 to C3 at least one unit each (CB may have none). Any other entry in the unit
-counts, or a list that does not read as names and counts, stops it as well.
+Before it draws, the script checks its parameters. The reference's kind must be supply,
+threshold or mix. The supply kind takes an empty ``reference_devices``, and the other two a size
+for each of MB2, MR1, MR2, MS1, MS2 and MS3 and for nothing else. Every device needs a positive
+finger width and length and a whole number of fingers, every resistor of the kind a positive
+segment length and at least one segment, and C1 to C3 at least one unit each (CB may have none).
+Every track that a device's terminal reaches must be in ``channel_tracks``. A resistor or a unit
+count that the kind's circuit does not hold, or a list that does not read as names and counts or
+sizes, stops it as well.
 
 Before it writes the GDS, the script reads Magic's database and stops with exit status 1 and no
 GDS when a check fails:
@@ -108,12 +178,23 @@ GDS when a check fails:
 * Every capacitor must have as many units drawn as the parameters give it, and its units must
   form one group, each facing another across a gap too narrow for a further unit.
 * Every resistor must have as many segments drawn as the parameters give it.
+* MB's centroid must lie within one of its own finger pitches of the PMOS row's axis (the middle
+  of the row's two core dummies), and no other unit may lie between MB's halves. The second part
+  stops MB split to the row's ends, whose centroid is still on the axis.
+* In the threshold and mix kinds every reference device must be drawn ("reference device ms1
+  missing"), and its outline must lie inside the diffusion of its row's guard ring ("reference
+  device mb2 outside the pmos ring"). In the supply kind none may be drawn ("reference device mb2
+  drawn in the supply kind").
 
-A Tcl error anywhere also ends the run with status 1, because Magic otherwise carries on and
-exits 0. tests/test_layout_checks.py plants each fault with a patch on a copy (tests/faults),
-among them one unit or segment fewer and one more than the parameters and a capacitor split in
-two. It moves the PMOS row by 0.9 and by 1.1 of M3's finger pitch (tests/cases) to hold the
-centroid limit from both sides, and holds the unit counts at their limits from both sides. A
+A Tcl error anywhere, reading the parameters included, also ends the run with status 1, because
+Magic otherwise carries on and exits 0. tests/test_layout_checks.py plants each fault with a patch
+on a copy (tests/faults), among them one unit or segment fewer and one more than the parameters, a
+capacitor split in two, a reference device left out and reference devices drawn in the supply
+kind. It moves the PMOS row by 0.9 and by 1.1 of M3's finger pitch, MB by 0.9 and 1.1 of its own,
+and MB2 to 0.05 um inside and outside the PMOS ring (tests/cases), to hold these limits from both
+sides, and holds the unit counts at their limits from both sides. It draws the threshold and mix
+kinds from the committed parameters with the lines of tests/cases/reference_threshold.tcl and
+reference_mix.tcl appended, and draws MB at the row's ends in the order of the first block. A
 sweep (tests/cases/capacitor_plans.tcl) plans the grid for every unit count in the sizer's ranges
 at six row counts, 5,744 plans in all, and checks that each capacitor's units touch, that each
 has its own exit and lane, and that the narrowest plan does not depend on the order in which the

@@ -1,7 +1,8 @@
 The sizer and its invariants
 ============================
 
-``lomnas size specs/lna.toml`` turns the specification and the gm/ID tables into a sized LNA, and
+``lomnas size specs/lna.toml`` turns the specification and the gm/ID tables into a sized LNA
+with each of the three kinds of bias reference and keeps the best (doc/reference.rst), and
 ``lomnas check design/lna`` measures the sized schematic with ngspice against the invariants
 that the sizer relies on. ``make`` runs the sizer in place and rebuilds every view from its
 output; ``make test`` runs it again into build/rebuilt, and signoff's rebuilt check compares
@@ -24,6 +25,8 @@ gmid5, l5           M5 (M5R takes M5's length)                           8 to 24
 rf                  RF at tt                                             400 to 3000 ohm
 c1, c2, c3          30 um MIM units of C1, C2 and C3                     1 to 10, 1 to 8, 1 to 4
 replica             M3R's fingers, each as wide as M3's                  2, 4, 6 or 8
+mb_fingers          MB's fingers, each one of M2's unit fingers          4, 6 or 8
+gmid_r1             MR1's gm/ID (threshold and mix kinds)                8 to 22 /V
 ==================  ===================================================  ====================
 
 Lengths are the lengths of the tables' grid, so that every lookup lies on a tabulated length.
@@ -43,18 +46,21 @@ Sizing at tt (``size_design``):
    the split, and a choice that no split satisfies ends with the message "cancellation
    condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be met".
 #. W3, W4 and W5 follow from the currents and the tables' ID/W. M3R is the chosen number of
-   M3's fingers, and M5R carries M3R's current at M5's VSG. MB is four of M2's fingers, and RREF sets its
-   current at M2's VSG.
+   M3's fingers, and M5R carries M3R's current at M5's VSG. M2's finger is as wide as carries
+   2 uA at tt (1 to 4 um), and MB is 4, 6 or 8 of those fingers, centred in the PMOS row. The
+   reference's own devices and resistors follow from its kind (doc/reference.rst).
 #. RB2 and RB3 are sized so that the real part of the gate node's impedance,
    1/(w^2 C^2 RB), stays under 5 ohm at 100 MHz, with C the coupling capacitor plus the gate's
    own capacitance. RB1 keeps C1's high-pass a decade below the band, since its noise is
-   cancelled.
+   cancelled, and with a threshold loop it is also long enough to slow g2's charge on a supply
+   ramp (doc/reference.rst).
 #. Every width becomes an even number of fingers of 1 to 4 um, every resistor a length of
    rppd at w = 0.5 um (segments of at most 25 um in the layout), every capacitor a count of
    30 um units.
 
 Prediction at each corner (lomnas/model.py). The DC operating point is solved from the drawn
-sizes, one node at a time: MB against RREF, X of the inverter, the replica node r and OUT,
+sizes, one node at a time: the reference (MB against RREF, or the threshold loop), X of the
+inverter, the replica node r and OUT,
 where M3 carries M4 and M5. The passives come from a small ngspice run on the kit's rppd and
 cap_cmim at each corner's resistor and capacitor section and temperature. The small-signal
 model then stamps every device's gm, gds, gmb (M4, from the tables' current against VSB) and
@@ -89,20 +95,29 @@ G = G_core/(1 + gm12 RS), and tests/test_model.py holds that.
 The search
 ----------
 
-scipy's differential evolution runs over the choices with one worker, 40 generations of 128
-candidates, and then a Nelder-Mead polish of the continuous choices with the lengths and
-capacitor units held. It runs from three fixed seeds (1, 2 and 3) and keeps the best score,
-because one run alone depends on its seed: from seeds 1, 2 and 3, single runs of this search
-left the match and the bandwidth at -21, -18 and -13 % of margin. Each candidate is predicted at the corners where its rows bind:
+scipy's differential evolution runs over the choices, 40 generations of 8 candidates per
+choice, and then a Nelder-Mead polish of at most 400 evaluations of the continuous choices with
+the lengths and capacitor units held. Each kind of reference is searched from seed 1, on as many
+worker processes as the job may use (``--jobs``). One run depends on its seed: on the first
+sizer, single runs from seeds 1, 2 and 3 left the match and the bandwidth at -21, -18 and
+-13 % of margin, and the best of the three was kept. Three kinds at three seeds each took more
+than CI's time on two cores, so each kind now gets one seed, and ``--seeds`` gives more. Each
+candidate is predicted at the corners where its rows bind:
 
 ==================  ============================================
 Row                 Points
 ==================  ============================================
 supply_current      the six corners (ff_hot draws most)
 saturation_margin   the six corners
-follower_share      the six corners and ss at 0 C, 1.14 V with rppd and MIM at bcs
+follower_share      the six corners and the crossings at 1.14 V (specs/lna.toml)
 follower share      tt and ss_hot, I4/I3 less three sigma of mismatch
 under mismatch
+supply current      the six corners, the current plus three sigma of MB against M2 and of
+under mismatch      the reference current's own mismatch
+loop_margin         the six corners and the crossings at 1.14 V: the least saturation
+                    margin of MB2, MR1 and MR2 (threshold and mix kinds)
+reference_current   tt: MB, MB2 and the start-up draw at most 20 uA, the architecture's
+                    budget
 input_match, gain   ss_hot and ss_cold
 bandwidth           ss_hot and ss_cold
 noise_figure        ss_hot and ss_cold
@@ -119,8 +134,9 @@ of M3's fingers, this gave 0.273 for I4/I3 less three sigma at tt, and signoff's
 samples on the extracted layout gave 0.277 (``signoff run signoff/lna.toml`` at that commit).
 That run is why the sizer now holds the row.
 
-Margins are fractions of each limit. The current, the area, the follower share (also under
-mismatch) and the saturation margin come first, because the block already meets them and ``lomnas check`` or the
+Margins are fractions of each limit. The current (also under mismatch), the reference's own
+current, the area, the follower share (also under mismatch), the saturation margin and the
+loop's margin come first, because the block already meets them and ``lomnas check`` or the
 project's own rows hold them: below 2 % of margin (5 % for the area, whose estimate runs up to
 4 % low) their smallest margin counts a thousand times.
 The other binding rows come next, a hundred times their shortfall below 2 %. Above both, the
@@ -144,15 +160,22 @@ synthetic sizing A                         23,221          23,155         -0.3 %
 synthetic sizing B (no CB)                 38,025          38,615         +1.6 %
 sizer, 9-unit grid, RB2 in 19 segments     17,157          17,207         +0.3 %
 sizer, 11-unit grid                        19,060          18,282         -4.1 %
-the sized block in design/lna              17,697          17,370         -1.8 %
+the sizer's first block, 9c70fe8           17,697          17,370         -1.8 %
+threshold kind, before the loop's tracks   18,371          16,690         -9.2 %
+the same, with them in the estimate        18,371          18,382         +0.1 %
+the mix kind, design/lna                   18,581          18,234         -1.9 %
 =========================================  ==============  =============  =========
 
 The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on
 parameter sets written for the purpose, the others in whole sign-off runs of the sizer's
 results: two earlier ones (the 9-unit grid committed as 91a3ef0, the 11-unit grid before it
-and not committed) and the block as it stands. The 11-unit grid is 4 % low
+and not committed) and the sizer's first block. The 11-unit grid is 4 % low
 because the script widens the grid's column gaps for capacitor exits that the estimate does
-not count, so the sizer keeps 5 % of area margin.
+not count, so the sizer keeps 5 % of area margin. The first sizing with a threshold loop was 9 % larger than
+its estimate, because the loop's seven channel tracks (6.3 um of height) and its group of
+devices at the rows' right end (6.2 um of width) were not counted; the estimate now adds both
+for the threshold and mix kinds. Those three were measured with ``signoff run signoff/lna.toml
+--only drc,lvs`` on the views the sizer wrote.
 
 Outputs
 -------
@@ -197,22 +220,27 @@ analysis per frequency at tt, each in its own folder with one thread:
      - (gm3 + gm5)/gm4 from ngspice's operating point at tt, against 1 + RF/RS
      - within 10 % of 1 + RF/RS
    * - Table range
-     - every transistor's VGS, VDS, VSB and L at every corner, and every lookup range of
+     - every solved transistor's VGS, VDS, VSB and L at every corner (the start-up's MS1 to
+       MS3 are not looked up: MS2 sits in triode by design), and every lookup range of
        sizing.toml
      - inside the tables' grid
    * - Current budget
      - the sum of the branch currents from vdd at every corner, against i(Vdd) within 1 %
      - at most the budget
+   * - Reference current
+     - MR2's current (MB's in the supply kind) at every corner, against the sizer's prediction
+     - within 5 %
    * - Noise prediction
      - each term and NF at 100, 300 and 600 MHz from one noise run per frequency (ngspice's
        onoise of each device), against the sizer's prediction
      - reported; the 0.5 dB agreement is printed
 
-The first three set the exit status (1 on a miss). A missing file, a netlist line that cannot
+The first four set the exit status (1 on a miss). A missing file, a netlist line that cannot
 be read, a failed simulation or a value ngspice did not print ends the check with status 2.
 
 The fault swap_gm3_gm4 (tests/faults/swap_gm3_gm4.patch) swaps gm3 and gm4 in the sizer's
-cancellation step. signoff plants it in a copy and runs ``make size check`` there: the fresh
+cancellation step. signoff plants it in a copy and runs ``make size check REFERENCE=threshold``
+there, which sizes the committed kind of reference alone: the fresh
 sizing then asks (gm4 + gm5)/gm3 = 1 + RF/RS, which no choice in the search ranges meets, and
 ends with the cancellation message before ``lomnas check`` is reached. On a clean copy the same
 command sizes the block again and the check passes.

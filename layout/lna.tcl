@@ -3,7 +3,6 @@ drc off
 units microns
 set here [file dirname [file normalize [info script]]]
 source [file join $here lna_lib.tcl]
-source [file join $here lna_params.tcl]
 
 # connections
 set nets {
@@ -15,24 +14,63 @@ set nets {
     mb  {drain vb  gate vb source vdd}
     m5  {drain out gate g5 source vdd}
     m5r {drain r   gate r  source vdd}
+    mb2 {drain ry  gate vb source vdd}
+    mr1 {drain ry  gate rx source vss}
+    mr2 {drain vb  gate ry source rx}
+    ms1 {drain vdd gate st source ry}
+    ms2 {drain st  gate rx source vss}
+    ms3 {drain st  gate vss source vdd}
 }
-set nmos_tracks {y y_n out out_n r r_n vdd vdd_n}
-set pmos_tracks {y y_p out out_p r r_p}
+set nmos_tracks {y y_n out out_n r r_n vdd vdd_n ry ry_n st st_n vb vb_n}
+set pmos_tracks {y y_p out out_p r r_p ry ry_p st st_p vss vss_p}
 set capacitor_tracks {c1 {g2 in} c2 {g5 in} c3 {g4 y_n} cb {vb vdd_n}}
-set resistor_tracks {rf {y_n in} rb1 {vb g2} rb2 {r_p g5} rb3 {vdd_n g4} rref {vb vss}}
+set resistor_tracks {rf {y_n in} rb1 {vb g2} rb2 {r_p g5} rb3 {vdd_n g4}}
+
+# reference resistors of each kind
+set reference_resistors {
+    supply    {rref {vb vss}}
+    threshold {rref {rx vss}}
+    mix       {rref {rx vss} rrefv {vb vss}}
+}
+
+# reference devices beyond the rows' right ends, inner first
+set reference_rows {nmos {ms2 ms1 mr1 mr2} pmos {ms3 mb2}}
 
 # split tracks, with the devices below and above that their straps serve
 set straps {y {m1 m2} out {m3 m5} r {m3r m5r} vdd {m4 rail}}
 
-# drawing
-proc draw_nmos_row {centre_x} {
-    global nmos_units nmos_y nets nmos_tracks
-    draw_row nmos $nmos_units $centre_x $nmos_y 1 $nets $nmos_tracks vss
+# reference straps: lower and upper track, and the instances whose spans place them
+set reference_straps {
+    ry  {ry_n ry_p xnmos_mr1 xpmos_mb2}
+    st  {st_n st_p xnmos_ms2 xpmos_ms3}
+    vb  {vb_n vb   xnmos_mr2 xpmos_mb2}
+    vss {vss vss_p xpmos_ms3 xpmos_ms3}
 }
 
-proc draw_pmos_row {centre_x} {
-    global pmos_units pmos_y nets pmos_tracks
-    draw_row pmos $pmos_units $centre_x $pmos_y -1 $nets $pmos_tracks vdd
+# drawing
+
+# A row's core is centred on axis_x. The reference devices of both rows start together past the
+# longer core, so that MS3 and MB2 lie over the NMOS devices that st and ry join them to.
+proc draw_mos_row {type axis_x cy side rail} {
+    global nets nmos_core pmos_core unit_gap
+    set core [set ::${type}_core]
+    set tracks [set ::${type}_tracks]
+    set x0 [expr {$axis_x - [row_width $core] / 2.0}]
+    set row [draw_row $type $core $x0 $cy $side $nets $tracks $rail]
+    set units [set ::${type}_reference]
+    if {[llength $units]} {
+        set x0 [expr {$axis_x + max([row_width $nmos_core], [row_width $pmos_core]) / 2.0 + $unit_gap}]
+        lset row 1 [lindex [draw_row $type $units $x0 $cy $side $nets $tracks $rail] 1]
+    }
+    return $row
+}
+
+proc draw_nmos_row {axis_x} {
+    draw_mos_row nmos $axis_x $::nmos_y 1 vss
+}
+
+proc draw_pmos_row {axis_x} {
+    draw_mos_row pmos $axis_x $::pmos_y -1 vdd
 }
 
 proc draw_guard_rings {} {
@@ -123,21 +161,10 @@ proc draw_rf {} {
     track_land $bottom $x $bottom_y $width
 }
 
-# Straps of one half row sit where the two devices' spans overlap, no more than strap_spacing
-# apart, or at the upper span's end nearest the lower device when they do not overlap.
-proc strap_positions {net side} {
-    global straps unit_spans pring strap_spacing
-    lassign [dict get $straps $net] lower upper
-    lassign [dict get $unit_spans xnmos_${lower}_$side] l1 l2
-    if {$upper eq "rail"} {
-        set ring_x1 [lindex $pring 0]
-        set ring_x2 [lindex $pring 2]
-        set middle [expr {($ring_x1 + $ring_x2) / 2.0}]
-        set u1 [expr {$side eq "a" ? $ring_x1 + 1.0 : $middle}]
-        set u2 [expr {$side eq "a" ? $middle : $ring_x2 - 1.0}]
-    } else {
-        lassign [dict get $unit_spans xpmos_${upper}_$side] u1 u2
-    }
+# Straps sit where a lower and an upper span overlap, no more than strap_spacing apart, or at
+# the upper span's end nearest the lower span when they do not overlap.
+proc span_straps {l1 l2 u1 u2} {
+    global strap_spacing
     set x1 [expr {max($l1, $u1)}]
     set x2 [expr {min($l2, $u2)}]
     if {$x2 < $x1} {
@@ -151,8 +178,25 @@ proc strap_positions {net side} {
     return $positions
 }
 
+# straps of one half row, over the rail's half of the PMOS ring for vdd
+proc strap_positions {net side} {
+    global straps unit_spans pring
+    lassign [dict get $straps $net] lower upper
+    lassign [dict get $unit_spans xnmos_${lower}_$side] l1 l2
+    if {$upper eq "rail"} {
+        set ring_x1 [lindex $pring 0]
+        set ring_x2 [lindex $pring 2]
+        set middle [expr {($ring_x1 + $ring_x2) / 2.0}]
+        set u1 [expr {$side eq "a" ? $ring_x1 + 1.0 : $middle}]
+        set u2 [expr {$side eq "a" ? $middle : $ring_x2 - 1.0}]
+    } else {
+        lassign [dict get $unit_spans xpmos_${upper}_$side] u1 u2
+    }
+    span_straps $l1 $l2 $u1 $u2
+}
+
 proc draw_straps {} {
-    global straps strap_width
+    global straps strap_width reference reference_straps unit_spans
     foreach net [dict keys $straps] {
         set lower ${net}_n
         set upper [expr {$net eq "vdd" ? "vdd" : "${net}_p"}]
@@ -161,6 +205,18 @@ proc draw_straps {} {
             foreach x [strap_positions $net $side] {
                 track_strap $lower $upper [m4_free_x $x $strap_width $y1 $y2]
             }
+        }
+    }
+    if {$reference eq "supply"} {
+        return
+    }
+    dict for {net strap} $reference_straps {
+        lassign $strap lower upper lower_instance upper_instance
+        lassign [strap_extent $lower $upper] y1 y2
+        lassign [dict get $unit_spans $lower_instance] l1 l2
+        lassign [dict get $unit_spans $upper_instance] u1 u2
+        foreach x [span_straps $l1 $l2 $u1 $u2] {
+            track_strap $lower $upper [m4_free_x $x $strap_width $y1 $y2]
         }
     }
 }
@@ -177,7 +233,11 @@ proc draw_labels {} {
         port_label $name [track_middle $track] [track_y $track] $index
         incr index
     }
-    foreach {name track} {y y_n g2 g2 g4 g4 g5 g5} {
+    set inner {y y_n g2 g2 g4 g4 g5 g5 vb vb}
+    if {$::reference ne "supply"} {
+        lappend inner rx rx ry ry_n st st_n
+    }
+    foreach {name track} $inner {
         net_label $name [track_middle $track] [track_y $track]
     }
 }
@@ -191,22 +251,101 @@ proc is_length {value} {
     expr {[string is double -strict $value] && $value > 0}
 }
 
+proc size_failures {label size} {
+    set failures {}
+    foreach key {w l nf} {
+        if {![dict exists $size $key]} {
+            lappend failures "$label has no $key"
+        } elseif {$key eq "nf" ? ![is_count [dict get $size nf] 1] : ![is_length [dict get $size $key]]} {
+            lappend failures "$label: $key [dict get $size $key] is not valid"
+        }
+    }
+    return $failures
+}
+
+# the bias reference's kind and devices
+proc check_reference {} {
+    global reference reference_devices reference_rows
+    if {![info exists reference]} {
+        return [list "the parameters name no reference kind"]
+    }
+    if {$reference ni {supply threshold mix}} {
+        return [list "reference kind $reference is not supply, threshold or mix"]
+    }
+    if {![info exists reference_devices] || [catch {dict size $reference_devices}]} {
+        return [list "reference_devices is not a list of names and sizes"]
+    }
+    if {$reference eq "supply"} {
+        if {[dict size $reference_devices]} {
+            return [list "reference_devices must be empty for the supply kind"]
+        }
+        return {}
+    }
+    set names [concat {*}[dict values $reference_rows]]
+    set failures {}
+    foreach name [dict keys $reference_devices] {
+        if {$name ni $names} {
+            lappend failures "reference device $name is not in the circuit"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $reference_devices $name]} {
+            lappend failures "reference device $name has no size"
+        } else {
+            set size [dict get $reference_devices $name]
+            lappend failures {*}[size_failures "reference device $name" $size]
+        }
+    }
+    return $failures
+}
+
+# track that a row reaches for a net
+proc net_track {type net} {
+    set tracks [set ::${type}_tracks]
+    expr {[dict exists $tracks $net] ? [dict get $tracks $net] : $net}
+}
+
+# row devices of the kind
+proc row_devices {type} {
+    global reference reference_rows
+    set names [set ::${type}_half]
+    if {$reference ne "supply"} {
+        lappend names {*}[dict get $reference_rows $type]
+    }
+    return $names
+}
+
 # parameters the drawing relies on
 proc check_parameters {} {
-    global devices nmos_half pmos_half resistors resistor_tracks capacitor_units capacitor_tracks
+    global devices nmos_half pmos_half resistors resistor_tracks capacitor_units capacitor_tracks \
+        channel_tracks nets
     set failures {}
     foreach name [concat $nmos_half $pmos_half] {
         if {![dict exists $devices $name]} {
             lappend failures "device $name has no size"
-            continue
+        } else {
+            lappend failures {*}[size_failures "device $name" [dict get $devices $name]]
         }
-        set size [dict get $devices $name]
-        foreach key {w l nf} {
-            if {![dict exists $size $key]} {
-                lappend failures "device $name has no $key"
-            } elseif {$key eq "nf" ? ![is_count [dict get $size nf] 1] : ![is_length [dict get $size $key]]} {
-                lappend failures "device $name: $key [dict get $size $key] is not valid"
+    }
+    if {[catch {dict size $channel_tracks}]} {
+        return [lappend failures "channel_tracks is not a list of tracks and widths"]
+    }
+    foreach {type rail} {nmos vss pmos vdd} {
+        foreach name [row_devices $type] {
+            dict for {pin net} [dict get $nets $name] {
+                set track [net_track $type $net]
+                if {$track ne $rail && ![dict exists $channel_tracks $track]} {
+                    lappend failures "track $track of $name's $pin is not in channel_tracks"
+                }
             }
+        }
+    }
+    if {[catch {dict size $resistors}]} {
+        return [lappend failures "resistors is not a list of names and sizes"]
+    }
+    foreach name [dict keys $resistors] {
+        if {![dict exists $resistor_tracks $name]} {
+            lappend failures "resistor $name is not in the circuit"
         }
     }
     foreach name [dict keys $resistor_tracks] {
@@ -238,7 +377,7 @@ proc check_parameters {} {
 }
 
 proc check_lna {} {
-    global nring pring devices capacitor_units resistors
+    global nring pring devices capacitor_units resistors reference reference_rows
     set failures {}
     foreach {name contact ring} [list nmos psc $nring pmos nsc $pring] {
         set state [ring_state $contact {*}$ring]
@@ -257,8 +396,46 @@ proc check_lna {} {
             $offset $pitch]
     }
 
-    # drawn passives against the parameters
+    # MB on the PMOS row's axis, with no other unit between its halves
+    set mb_pitch [expr {[dict get $devices mb l] + 0.38}]
+    if {[catch {
+        set axis [centroid_x {xpmos_dummy_a xpmos_dummy_b}]
+        set offset [expr {abs([centroid_x {xpmos_mb_a xpmos_mb_b}] - $axis)}]
+        set mb_x1 [lindex [instance_box xpmos_mb_a] 0]
+        set mb_x2 [lindex [instance_box xpmos_mb_b] 2]
+    } message]} {
+        lappend failures "MB's centroid not computed: $message"
+    } else {
+        if {$offset > $mb_pitch} {
+            lappend failures [format \
+                "MB is %.3f um off the PMOS row's axis, more than one finger pitch (%.2f um)" $offset $mb_pitch]
+        }
+        foreach instance [lsearch -all -inline -regexp [top_instances] {^xpmos_}] {
+            lassign [instance_box $instance] x1 y1 x2 y2
+            if {$instance ni {xpmos_mb_a xpmos_mb_b} && $x2 > $mb_x1 + 0.001 && $x1 < $mb_x2 - 0.001} {
+                lappend failures "MB is not centred: $instance lies between its halves"
+            }
+        }
+    }
+
+    # reference devices of the kind, inside their rows' rings
     set instances [top_instances]
+    foreach {type ring} [list nmos $nring pmos $pring] {
+        foreach name [dict get $reference_rows $type] {
+            set drawn [expr {"x${type}_$name" in $instances}]
+            if {$reference eq "supply"} {
+                if {$drawn} {
+                    lappend failures "reference device $name drawn in the supply kind"
+                }
+            } elseif {!$drawn} {
+                lappend failures "reference device $name missing"
+            } elseif {![inside_ring [instance_box x${type}_$name] $ring]} {
+                lappend failures "reference device $name outside the $type ring"
+            }
+        }
+    }
+
+    # drawn passives against the parameters
     dict for {name count} $capacitor_units {
         set units [lsearch -all -inline -regexp $instances "^xc${name}_r\[0-9\]+c\[0-9\]+\$"]
         if {[llength $units] != $count} {
@@ -289,16 +466,25 @@ proc stop_on {failures} {
 
 # Catch the whole run and exit 1, since Magic carries on after a Tcl error and then exits 0.
 if {[catch {
+    source [file join $here lna_params.tcl]
+    stop_on [check_reference]
+    set resistor_tracks [dict merge $resistor_tracks [dict get $reference_resistors $reference]]
     stop_on [check_parameters]
     cellname create lna
     load lna
 
-    # floorplan from the row axis and the NMOS row centre
+    # floorplan from the row axis and the NMOS row centre, with the reference beyond the right ends
     set axis 0.0
-    set nmos_units [row_units nmos $nmos_half]
-    set pmos_units [row_units pmos $pmos_half]
-    set nmos_half_y [row_half_y $nmos_units]
-    set pmos_half_y [row_half_y $pmos_units]
+    set nmos_core [row_units nmos $nmos_half]
+    set pmos_core [row_units pmos $pmos_half]
+    set nmos_reference {}
+    set pmos_reference {}
+    if {$reference ne "supply"} {
+        set nmos_reference [reference_units nmos [dict get $reference_rows nmos]]
+        set pmos_reference [reference_units pmos [dict get $reference_rows pmos]]
+    }
+    set nmos_half_y [row_half_y [concat $nmos_core $nmos_reference]]
+    set pmos_half_y [row_half_y [concat $pmos_core $pmos_reference]]
 
     set nmos_y 0.0
     set vss_y [expr {$nmos_y - $nmos_half_y - $rail_clearance - $rail_width / 2.0}]

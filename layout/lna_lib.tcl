@@ -222,8 +222,16 @@ proc unit_geometry {params} {
         half_y [expr {$w / 2.0 + 0.37}] bar_y [expr {$w / 2.0 + 0.22}]
 }
 
+# size of a row device or of a reference device
+proc device_size {name} {
+    if {[dict exists $::devices $name]} {
+        return [dict get $::devices $name]
+    }
+    dict get $::reference_devices $name
+}
+
 proc unit_params {name} {
-    dict merge {m 1 conn_gates 1 viagate 0 guard 0} [dict get $::devices $name]
+    dict merge {m 1 conn_gates 1 viagate 0 guard 0} [device_size $name]
 }
 
 proc dummy_params {neighbour} {
@@ -234,7 +242,9 @@ proc dummy_params {neighbour} {
 
 # Extend the gate bar 0.6 beyond the end column for its pad, since a pad 0.5 away gave M2.b
 # against the end column's via. Widen the unused gate pad of a one-finger unit outwards, since
-# below L = 0.18 um it is smaller than the Metal1 minimum area.
+# below L = 0.18 um it is smaller than the Metal1 minimum area. Below W = 0.44 um the generator's
+# 0.21 um Metal1 on each column is under that area too, so it is widened to 0.46 um, which keeps
+# the Metal1 space between columns only at L = 0.26 um or more.
 proc route_unit {params cx cy side gate_sides drain source gate} {
     set geometry [unit_geometry $params]
     set pitch [dict get $geometry pitch]
@@ -242,6 +252,9 @@ proc route_unit {params cx cy side gate_sides drain source gate} {
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$cx + ($k - $nf / 2.0) * $pitch}]
         set track [expr {$k % 2 == 0 ? $drain : $source}]
+        if {[dict get $params w] < 0.44} {
+            rect m1 [expr {$x - 0.23}] [expr {$cy - 0.105}] [expr {$x + 0.23}] [expr {$cy + 0.105}]
+        }
         vwire m2 $x $cy [track_y $track]
         track_tap $track $x
     }
@@ -280,6 +293,15 @@ proc row_units {type half} {
     return $units
 }
 
+# whole units beyond a row's right end, inner first, with a dummy after the last
+proc reference_units {type names} {
+    set units {}
+    foreach name $names {
+        lappend units [list x${type}_$name $name [unit_params $name] 1]
+    }
+    lappend units [list x${type}_dummy_end dummy [dummy_params [lindex $names end]] 1]
+}
+
 proc row_width {units} {
     set width [expr {([llength $units] - 1) * $::unit_gap}]
     foreach unit $units {
@@ -296,10 +318,9 @@ proc row_half_y {units} {
     return $half_y
 }
 
-# mirrored MOS row
-proc draw_row {type units centre_x cy side nets tracks rail} {
-    set x [expr {$centre_x - [row_width $units] / 2.0}]
-    set x0 $x
+# MOS row from its left edge
+proc draw_row {type units x0 cy side nets tracks rail} {
+    set x $x0
     foreach unit $units {
         lassign $unit instance role params outer_side
         set hx [dict get [unit_geometry $params] half_x]
@@ -757,6 +778,14 @@ proc instance_box {instance} {
     set values [box values]
     select clear
     return $values
+}
+
+# whether a box lies inside a guard ring, whose diffusion reaches 0.15 in from its line
+proc inside_ring {box ring} {
+    lassign $box bx1 by1 bx2 by2
+    lassign $ring x1 y1 x2 y2
+    expr {$bx1 >= $x1 + 0.15 - 0.001 && $by1 >= $y1 + 0.15 - 0.001
+        && $bx2 <= $x2 - 0.15 + 0.001 && $by2 <= $y2 - 0.15 + 0.001}
 }
 
 proc centroid_x {instances} {

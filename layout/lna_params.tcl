@@ -3,20 +3,32 @@
 
 # transistor units per half (w per finger)
 set devices {
-    m1  {w 3.99 l 0.25 nf 36}
-    m3  {w 3.8 l 0.3 nf 17}
-    m3r {w 3.8 l 0.3 nf 1}
-    m4  {w 1.44 l 0.15 nf 1}
-    m2  {w 3.94 l 0.25 nf 56}
-    mb  {w 3.94 l 0.25 nf 2}
-    m5  {w 3.99 l 0.13 nf 12}
-    m5r {w 3.75 l 0.13 nf 2}
+    m1  {w 3.94 l 0.18 nf 64}
+    m3  {w 3.79 l 0.25 nf 17}
+    m3r {w 3.79 l 0.25 nf 3}
+    m4  {w 1.35 l 0.15 nf 1}
+    m2  {w 2.85 l 0.15 nf 68}
+    mb  {w 2.85 l 0.15 nf 4}
+    m5  {w 3.91 l 0.18 nf 15}
+    m5r {w 3.6 l 0.18 nf 7}
 }
 set dummy_fingers 2
 
 # half rows, outer end first
 set nmos_half {m4 m1 m3 m3r}
-set pmos_half {mb m2 m5 m5r}
+set pmos_half {m2 m5 m5r mb}
+
+# bias reference: supply, threshold or mix
+set reference mix
+# reference devices, whole (not split), at the outer ends of the rows: w per finger, nf fingers in all
+set reference_devices {
+    mb2 {w 2.85 l 0.15 nf 2}
+    mr1 {w 1.5 l 1 nf 1}
+    mr2 {w 2.37 l 0.5 nf 1}
+    ms1 {w 1 l 0.13 nf 1}
+    ms2 {w 1.5 l 1 nf 1}
+    ms3 {w 0.3 l 10 nf 1}
+}
 
 # rows and guard rings
 set unit_gap 1.6
@@ -30,6 +42,7 @@ set well_margin 0.55
 # channel tracks, bottom up, with their widths
 set channel_tracks {
     y_n 1.6  out_n 1.6  g4 0.6  r_n 0.4  vdd_n 1.2  in 1.2
+    rx 0.4  st_n 0.4  ry_n 0.4  vb_n 0.4  vss_p 0.4  st_p 0.4  ry_p 0.4
     g2 0.6  g5 0.4  vb 0.4  r_p 0.4  out_p 1.6  y_p 1.6
 }
 set track_space 0.5
@@ -58,17 +71,18 @@ set resistor_width 0.5
 set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
-    rf   {length 0.51 segments 1}
-    rb1  {length 3.87 segments 1}
-    rb2  {length 24.67 segments 19}
-    rb3  {length 24.54 segments 22}
-    rref {length 23.09 segments 7}
+    rf    {length 0.51 segments 1}
+    rb1   {length 23.35 segments 10}
+    rb2   {length 23.98 segments 18}
+    rb3   {length 20 segments 3}
+    rref  {length 21.65 segments 7}
+    rrefv {length 23.69 segments 9}
 }
 
 # cap_cmim units of capacitor_size, on the grid's row pitch
 set capacitor_size 30
 set capacitor_pitch 32.0
-set capacitor_units {c1 5 c2 1 c3 1 cb 1}
+set capacitor_units {c1 2 c2 1 c3 3 cb 1}
 
 # block clearances
 set block_gap 2.5

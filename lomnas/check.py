@@ -19,6 +19,7 @@ from pathlib import Path
 
 import pandas as pd
 
+from lomnas.model import KINDS as REFERENCE_KINDS
 from lomnas import kit
 from lomnas.lookup import EDGE, TableError, read_heading
 from lomnas.model import T0
@@ -39,6 +40,7 @@ MOS_QUANTITIES = ("ids", "gm", "gds", "vdss")
 
 CANCELLATION_TOLERANCE = 0.10
 BRANCH_TOLERANCE = 0.01
+REFERENCE_TOLERANCE = 0.05
 NOISE_SUM_TOLERANCE = 0.01
 NF_AGREEMENT_DB = 0.5
 # sizing.toml and the schematic each round a size to six digits
@@ -46,7 +48,7 @@ AGREEMENT = 1e-4
 
 # noise factor terms by device; any other device is reported as rest
 TERMS = {
-    "f1": ("M1", "M2", "RB1", "MB", "MB2", "MR1", "MR2", "MS1", "MS2", "MS3", "RREF"),
+    "f1": ("M1", "M2", "RB1", "MB", "MB2", "MR1", "MR2", "MS1", "MS2", "MS3", "RREF", "RREFV"),
     "f2": ("M3", "M4", "M5"),
     "f_rf": ("RF",),
     "f_rb2": ("RB2", "M3R", "M5R"),
@@ -209,6 +211,21 @@ def read_sizing(path):
     sizing["noise"] = {"frequencies_mhz": frequencies}
     for key in (*TERMS, "nf_db"):
         sizing["noise"][key] = numbers(noise, key, where, len(frequencies))
+
+    reference = table_of(data, "reference", path)
+    where = f"{path} [reference]"
+    if reference.get("kind") not in REFERENCE_KINDS:
+        raise CheckError(f"{where}: kind is not one of {', '.join(REFERENCE_KINDS)}")
+    corners = reference.get("corners")
+    if not isinstance(corners, list) or not corners or not all(
+            isinstance(name, str) for name in corners):
+        raise CheckError(f"{where}: corners is not a list of corner names")
+    unsolved = reference.get("unsolved")
+    if not isinstance(unsolved, list) or any(name not in sizing["devices"] for name in unsolved):
+        raise CheckError(f"{where}: unsolved is not a list of the sizing's devices")
+    sizing["reference"] = {"kind": reference["kind"], "unsolved": unsolved,
+                           "iref_ua": dict(zip(corners, numbers(reference, "iref_ua", where,
+                                                                len(corners))))}
 
     lookups = data.get("lookup", [])
     if not isinstance(lookups, list):
@@ -711,9 +728,29 @@ def cancellation(gm3, gm4, gm5, rf_ohm, rs_ohm, corner="tt"):
     return Verdict("cancellation", corner, met, text)
 
 
-def device_points(operating):
+def device_points(operating, unsolved=()):
+    """Every solved device's bias; the start-up's switches, which the sizer does not look up
+    (MS2 sits in triode by design), are left out."""
     return [Point(device, values["model"], coordinate, values[coordinate])
-            for device, values in operating.devices.items() for coordinate in COORDINATES]
+            for device, values in operating.devices.items() if device not in unsolved
+            for coordinate in COORDINATES]
+
+
+def reference_current(corner, kind, devices, predicted_ua):
+    """The reference current (MB's in the supply kind, MR2's otherwise) within
+    REFERENCE_TOLERANCE of the sizer's prediction."""
+    device = "MB" if kind == "supply" else "MR2"
+    if device not in devices:
+        return Verdict("reference current", corner, False,
+                       f"reference current missed at {corner}: no {device} in the netlist")
+    found = abs(devices[device]["ids"]) * 1e6
+    apart = found / predicted_ua - 1
+    met = abs(apart) <= REFERENCE_TOLERANCE
+    return Verdict("reference current", corner, met,
+                   f"reference current {'met' if met else 'missed'} at {corner}: {device}"
+                   f" {found:.2f} uA against {predicted_ua:.2f} uA predicted,"
+                   f" {round(apart * 100, 2) + 0.0:+.2f} % apart (at most"
+                   f" {REFERENCE_TOLERANCE * 100:g} %)")
 
 
 def lookup_points(lookups, corner):
@@ -900,12 +937,19 @@ def check(root, directory, out, tables, ngspice, xschem):
     typical = operating["tt"].devices
     verdicts = [cancellation(typical["M3"]["gm"], typical["M4"]["gm"], typical["M5"]["gm"],
                              sizing["rf_ohm"], sizing["rs_ohm"])]
-    verdicts += [table_range(name, device_points(operating[name])
+    verdicts += [table_range(name, device_points(operating[name],
+                                                 sizing["reference"]["unsolved"])
                              + lookup_points(sizing["lookups"], name), grids[name])
                  for name in names]
     verdicts += [current_budget(name, operating[name].branches, operating[name].idd_ua,
                                 sizing["budget_ua"])
                  for name in names]
+    predicted_iref = sizing["reference"]["iref_ua"]
+    missing = [name for name in names if name not in predicted_iref]
+    if missing:
+        raise CheckError(f"sizing.toml predicts no reference current at {', '.join(missing)}")
+    verdicts += [reference_current(name, sizing["reference"]["kind"], operating[name].devices,
+                                   predicted_iref[name]) for name in names]
     for verdict in verdicts:
         print(verdict.text)
     sys.stdout.flush()
@@ -925,5 +969,5 @@ def check(root, directory, out, tables, ngspice, xschem):
     if misses:
         print(f"lomnas check: missed {', '.join(misses)}")
         return 1
-    print("lomnas check: cancellation, table range and current budget met")
+    print("lomnas check: cancellation, table range, current budget and reference current met")
     return 0

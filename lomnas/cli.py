@@ -1,9 +1,11 @@
 """The lomnas command."""
 
 import argparse
+import os
 import sys
 
 from lomnas import kit, lookup, tables
+from lomnas.model import KINDS
 
 
 def run_tables(args):
@@ -38,6 +40,10 @@ def seed_list(text):
                                          f" integers") from None
 
 
+def default_jobs():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
 def size_seeds():
     from lomnas import size
 
@@ -45,17 +51,19 @@ def size_seeds():
 
 
 def run_size(args):
-    from lomnas import size, spec, views
+    from lomnas import size, views
 
-    specification = spec.read_spec(args.spec)
-    root = kit.kit_root()
-    identity = kit.identity(root)
-    points = size.read_points(args.limits, specification)
-    library = size.load_library(points, args.tables, identity=identity, root=root)
-    choice, score, evaluations = size.search(specification, library, points, seeds=args.seeds,
-                                             generations=args.generations)
-    result = size.finish(choice, specification, library, points, score, evaluations)
-    for path in views.write(views.render(result, args.spec, args.limits, identity), args.root):
+    identity = kit.identity(kit.kit_root())
+    kinds = KINDS if args.reference == "all" else (args.reference,)
+    results, picked = size.size_kinds(args.spec, args.limits, args.tables, kinds, args.seeds,
+                                      args.generations, args.jobs, identity)
+    for kind in kinds:
+        print(f"lomnas size: {kind} reference: worst margin of"
+              f" {', '.join(size.PICK_ROWS)} {size.pick_margin(results[kind]) * 100:+.1f} %")
+    print(f"lomnas size: picked the {picked} reference")
+    result = results[picked]
+    files = views.render(result, args.spec, args.limits, identity, results)
+    for path in views.write(files, args.root):
         print(f"lomnas size: wrote {path}")
     misses = [row for row, (value, _, _) in result.worst.items() if value < 0]
     print(f"lomnas size: rows predicted to miss: {', '.join(misses) if misses else 'none'}")
@@ -100,6 +108,10 @@ def main(argv=None):
     sizer.add_argument("--tables", default="build/tables", help="folder of the tables")
     sizer.add_argument("--root", default=".", help="folder under which the views are written")
     sizer.add_argument("--generations", type=int, default=40, help="generations of the search")
+    sizer.add_argument("--reference", choices=("all",) + KINDS, default="all",
+                       help="kind of bias reference to size; all sizes each and picks one")
+    sizer.add_argument("--jobs", type=int, default=default_jobs(),
+                       help="searches at a time (default: the cores this process may use)")
     sizer.add_argument("--seeds", type=seed_list, default=size_seeds(),
                        help="seeds of the searches, comma-separated; the best result is kept")
     sizer.set_defaults(run=run_size)

@@ -38,13 +38,27 @@ CONNECTIONS = {
     "M5R": ("sg13_lv_pmos", "r", "r", "vdd"),
     "M4": ("sg13_lv_nmos", "vdd", "g4", "out"),
 }
-RESISTORS = {"RF": ("x", "y"), "RB1": ("vb", "g2"), "RB2": ("r", "g5"), "RB3": ("vdd", "g4"),
-             "RREF": ("vb", "vss")}
+RESISTORS = {"RF": ("x", "y"), "RB1": ("vb", "g2"), "RB2": ("r", "g5"), "RB3": ("vdd", "g4")}
+# The reference's resistors by kind: at vb they enter the network, at rx they do not.
+REFERENCE_RESISTORS = {"supply": {"RREF": ("vb", "vss")},
+                       "threshold": {"RREF": ("rx", "vss")},
+                       "mix": {"RREF": ("rx", "vss"), "RREFV": ("vb", "vss")}}
+KINDS = tuple(REFERENCE_RESISTORS)
+# The threshold reference's loop, solved at DC: model, drain, gate, source. The start-up
+# (MS1, MS2, MS3) is off once the reference runs and is not solved; its MS3 draws a fraction of
+# a microampere, which STARTUP_ALLOWANCE covers in the supply current.
+LOOP = {
+    "MB2": ("sg13_lv_pmos", "ry", "vb", "vdd"),
+    "MR1": ("sg13_lv_nmos", "ry", "rx", "vss"),
+    "MR2": ("sg13_lv_nmos", "vb", "ry", "rx"),
+}
+STARTUP = ("MS1", "MS2", "MS3")
+STARTUP_ALLOWANCE = 1e-6
 CAPACITORS = {"C1": ("g2", "x"), "C2": ("g5", "x"), "C3": ("g4", "y"), "CB": ("vb", "vdd")}
 
 # noise terms of F - 1: the reference's F1, F2 and F_RF, and the uncancelled gate feeds
 TERMS = {
-    "f1": ("M1", "M2", "RB1", "MB", "RREF"),
+    "f1": ("M1", "M2", "RB1", "MB", "RREF", "RREFV"),
     "f2": ("M3", "M4", "M5"),
     "f_rf": ("RF",),
     "f_rb2": ("RB2", "M3R", "M5R"),
@@ -187,6 +201,25 @@ class Curves:
         values = np.tensordot(weights, cube, axes=3)
         return dict(zip(QUANTITIES, (float(v) for v in values)))
 
+    def vgs_at_density(self, density, vds, vsb):
+        """VGS at which ID/W (uA/um) takes a value, on the rising curve at VDS and VSB."""
+        (j, b), (k, c) = self.bracket(self.vds, "VDS", vds), self.bracket(self.vsb, "VSB", vsb)
+        grid = self.density_grid
+        curve = ((1 - b) * (1 - c) * grid[:, j, k] + b * (1 - c) * grid[:, j + 1, k]
+                 + (1 - b) * c * grid[:, j, k + 1] + b * c * grid[:, j + 1, k + 1])
+        if not curve[0] <= density <= curve[-1]:
+            raise LookupRangeError(f"{self.device} ({self.corner}): ID/W = {density:.4g} uA/um is"
+                                   f" outside the grid, {curve[0]:.4g} to {curve[-1]:.4g} uA/um"
+                                   f" (L = {self.length:g} um, VDS {vds:.3g} V, VSB {vsb:.3g} V)")
+        n = int(np.searchsorted(curve, density))
+        vgs = self.vgs[max(n, 0)]
+        if n > 0:
+            t = (density - curve[n - 1]) / (curve[n] - curve[n - 1])
+            vgs = self.vgs[n - 1] + t * (self.vgs[n] - self.vgs[n - 1])
+        if self.recording:
+            self.note(vgs, vds, vsb)
+        return float(vgs)
+
     def vgs_at_gmid(self, gmid, vds, vsb):
         """VGS on the falling branch of gm/ID, past its peak."""
         (j, b), (k, c) = self.bracket(self.vds, "VDS", vds), self.bracket(self.vsb, "VSB", vsb)
@@ -270,6 +303,12 @@ class Design:
     capacitors: dict                    # name -> count of 30 um MIM units
     rs: float
     load: float                         # F
+    reference: str = "supply"           # supply, threshold or mix
+    loop_current: float = 0.0           # A, the loop's current at tt as sized, or 0
+
+    @property
+    def resistor_nodes(self):
+        return {**RESISTORS, **REFERENCE_RESISTORS[self.reference]}
 
     def resistance(self, name, passives):
         return passives.resistance(self.resistors[name])
@@ -306,9 +345,24 @@ class OperatingPoint:
     resistors: dict = field(default_factory=dict)     # ohm
     capacitors: dict = field(default_factory=dict)    # F
 
+    reference: str = "supply"
+
     @property
     def supply_current(self):
-        return sum(self.devices[name].id for name in ("MB", "M2", "M5", "M5R", "M4"))
+        drawn = sum(self.devices[name].id for name in ("MB", "MB2", "M2", "M5", "M5R", "M4")
+                    if name in self.devices)
+        return drawn + (STARTUP_ALLOWANCE if self.reference != "supply" else 0.0)
+
+    @property
+    def reference_draw(self):
+        """What the reference itself draws from VDD: MB, MB2 and the start-up."""
+        drawn = sum(self.devices[name].id for name in ("MB", "MB2") if name in self.devices)
+        return drawn + (STARTUP_ALLOWANCE if self.reference != "supply" else 0.0)
+
+    @property
+    def reference_current(self):
+        """The current that RREF carries: MB's in the supply kind, MR2's otherwise."""
+        return self.devices["MB" if self.reference == "supply" else "MR2"].id
 
     @property
     def follower_share(self):
@@ -326,6 +380,40 @@ class OperatingPoint:
     def saturation_margin(self):
         return min(op.margin for op in self.devices.values())
 
+    @property
+    def loop_margin(self):
+        """The smallest saturation margin in the threshold reference's loop, or nan."""
+        margins = [self.devices[name].margin for name in LOOP if name in self.devices]
+        return min(margins) if margins else math.nan
+
+    def supply_sigma(self, sizes, mismatch):
+        """One sigma of the supply current under mismatch, in A. Everything but the reference's
+        own branches follows M2's current, which is MB's mirrored; MB against M2 and the
+        reference current's own mismatch add. The supply kind's current moves with MB's VT
+        over VDD - VSG + 1/(gm/ID); the threshold kind's with MR1's VT, and with MB2 against MB
+        through MR1's VGS, over rx; the mix weighs both by its split. rppd's mismatch is left
+        out."""
+        d = self.devices
+
+        def relative(name):
+            return current_sigma(sizes[name], d[name].gm / d[name].id, mismatch)
+
+        mirror = math.hypot(relative("MB"), relative("M2"))
+        vt_b = mismatch[sizes["MB"].model][0] / math.sqrt(sizes["MB"].w * sizes["MB"].l)
+        vsg = d["MB"].vgs
+        supply = vt_b / (self.point.vdd - vsg + d["MB"].id / d["MB"].gm)
+        if self.reference == "supply":
+            reference = supply
+        else:
+            rx = self.nodes["rx"]
+            vt_r1 = mismatch[sizes["MR1"].model][0] / math.sqrt(sizes["MR1"].w * sizes["MR1"].l)
+            copy = math.hypot(relative("MB2"), relative("MB"))
+            threshold = math.hypot(vt_r1, copy / (d["MR1"].gm / d["MR1"].id)) / rx
+            share = 1 - d["MR2"].id / d["MB"].id if self.reference == "mix" else 0.0
+            reference = math.hypot(share * supply, (1 - share) * threshold)
+        branches = sum(d[name].id for name in ("MB", "MB2") if name in d)
+        return (self.supply_current - branches) * math.hypot(mirror, reference)
+
 
 def root(function, low, high, what, point):
     try:
@@ -341,22 +429,95 @@ def root(function, low, high, what, point):
         raise ModelError(f"{what} at {point.name}: {error}") from None
 
 
+def solve_loop(design, point, passives, curve, current, vdd, low):
+    """The threshold reference (and the mix) at DC: MB's VSG, and the loop's biases and nodes.
+
+    For a trial loop current I through MR2 and RREF, rx = I RREF; MB's VSG carries I and, in
+    the mix, the supply branch vb/RREFV; MR2's VGS at I sets ry; MB2 mirrors MB at
+    VDS = VDD - ry. The operating point is where MR1, at VGS = rx and VDS = ry, sinks MB2's
+    current. Below it MR1 sinks less than MB2 gives and above it more, so a scan of I up from a
+    nanoampere skips the state with no current, which the start-up leaves."""
+    rref = design.resistance("RREF", passives)
+    rrefv = design.resistance("RREFV", passives) if design.reference == "mix" else math.inf
+    width2 = design.devices["MR2"].w * 1e-6
+    top = curve["MB"].vgs[-1]
+
+    width_b = design.devices["MB"].w * 1e-6
+    last = [0.5]
+
+    def state(loop_current):
+        rx = loop_current * rref
+        # MB's diode VSG by fixed point: VDS = VSG, and the mix's branch moves with vb
+        vsg = last[0]
+        for _ in range(4):
+            density = (loop_current + (vdd - vsg) / rrefv) / width_b
+            vsg = curve["MB"].vgs_at_density(density, min(max(vsg, low), top), 0.0)
+        last[0] = vsg
+        vb = vdd - vsg
+        if rx >= vb - low:
+            return None
+        vgs2 = curve["MR2"].vgs_at_density(loop_current / width2, vb - rx, rx)
+        ry = rx + vgs2
+        if ry >= vdd - low:
+            return None
+        return vsg, vb, rx, ry, vgs2
+
+    def mismatch(log_current):
+        found = state(math.exp(log_current))
+        if found is None:
+            return None
+        vsg, vb, rx, ry, _ = found
+        return current["MR1"](rx, ry, 0.0) - current["MB2"](vsg, vdd - ry, 0.0)
+
+    what = f"the threshold reference ({design.reference} kind)"
+    # A step of 1.6 is finer than the span between the running state and rx reaching vb. The
+    # scan starts an eighth below the current as sized, then from 10 nA if that is too high.
+    grid = np.log(np.logspace(-8, -3, 26))
+    if design.loop_current > 0:
+        start = math.log(design.loop_current / 8)
+        grid = np.concatenate([start + np.log(1.6) * np.arange(12), grid])
+    previous = None
+    restarted = False
+    for log_current in grid:
+        if not restarted and design.loop_current > 0 and log_current < grid[0]:
+            previous, restarted = None, True
+        try:
+            value = mismatch(log_current)
+        except LookupRangeError:
+            value = None
+        if value is not None and previous is not None and previous[1] < 0 <= value:
+            break
+        previous = (log_current, value) if value is not None else None
+    else:
+        raise ModelError(f"{what} at {point.name} has no running state between 1 nA and"
+                         f" 1 mA of loop current")
+    log_current = root(mismatch, previous[0], log_current, what, point)
+    vsg_b, vb, rx, ry, vgs2 = state(math.exp(log_current))
+    biases = {"MB2": (vsg_b, vdd - ry, 0.0), "MR1": (rx, ry, 0.0), "MR2": (vgs2, vb - rx, rx)}
+    return vsg_b, {"biases": biases, "nodes": {"rx": rx, "ry": ry}}
+
+
 def solve(design, point, library):
     """DC operating point of the block at one point, from the tables."""
     vdd = point.vdd
     passives = library.passive(point)
     sizes = design.devices
+    solved = [name for name in sizes if name in CONNECTIONS or name in LOOP]
     curve = {name: library.curves(sizes[name].model, point.tables, sizes[name].l)
-             for name in CONNECTIONS}
+             for name in solved}
     current = {name: (lambda vgs, vds, vsb, name=name:
                       curve[name].density(vgs, vds, vsb) * sizes[name].w * 1e-6)
-               for name in CONNECTIONS}
+               for name in solved}
     rref = design.resistance("RREF", passives)
     low = curve["M1"].vds[0]
 
-    # reference diode against RREF
-    vsg_b = root(lambda v: current["MB"](v, v, 0.0) - (vdd - v) / rref, low, vdd - 0.01,
-                 "the reference MB/RREF", point)
+    loop = {}
+    if design.reference == "supply":
+        # reference diode against RREF
+        vsg_b = root(lambda v: current["MB"](v, v, 0.0) - (vdd - v) / rref, low, vdd - 0.01,
+                     "the reference MB/RREF", point)
+    else:
+        vsg_b, loop = solve_loop(design, point, passives, curve, current, vdd, low)
 
     # inverter, X = Y at DC
     x = root(lambda v: current["M1"](v, v, 0.0) - current["M2"](vsg_b, vdd - v, 0.0),
@@ -374,8 +535,12 @@ def solve(design, point, library):
     biases = {"M1": (x, x, 0.0), "M2": (vsg_b, vdd - x, 0.0), "MB": (vsg_b, vsg_b, 0.0),
               "M3": (x, out, 0.0), "M3R": (x, r, 0.0), "M5": (vdd - r, vdd - out, 0.0),
               "M5R": (vdd - r, vdd - r, 0.0), "M4": (vdd - out, vdd - out, out)}
-    op = OperatingPoint(point, {"vb": vdd - vsg_b, "x": x, "y": x, "r": r, "out": out,
-                                "g2": vdd - vsg_b, "g4": vdd, "g5": r})
+    nodes = {"vb": vdd - vsg_b, "x": x, "y": x, "r": r, "out": out, "g2": vdd - vsg_b,
+             "g4": vdd, "g5": r}
+    if loop:
+        biases.update(loop["biases"])
+        nodes.update(loop["nodes"])
+    op = OperatingPoint(point, nodes, reference=design.reference)
     for name, (vgs, vds, vsb) in biases.items():
         values = curve[name].point(vgs, vds, vsb)
         width = sizes[name].w
@@ -392,7 +557,7 @@ def solve(design, point, library):
                                     values["Cgd/W"] * width * 1e-15,
                                     values["Cdb/W"] * width * 1e-15,
                                     values["VDSsat"], values["gamma"])
-    for name in RESISTORS:
+    for name in design.resistor_nodes:
         op.resistors[name] = design.resistance(name, passives)
     for name in CAPACITORS:
         op.capacitors[name] = design.capacitance(name, passives)
@@ -456,8 +621,9 @@ def stamp(op, design):
             if source not in ("vss", "vdd"):
                 # the source junction, taken equal to the drain's
                 net.capacitance(source, bulk, device.cdb)
-        for name, (a, b) in RESISTORS.items():
-            net.conductance(a, b, 1 / op.resistors[name])
+        for name, (a, b) in design.resistor_nodes.items():
+            if a in NODES or b in NODES:
+                net.conductance(a, b, 1 / op.resistors[name])
         for name, (a, b) in CAPACITORS.items():
             if op.capacitors[name] > 0:
                 net.capacitance(a, b, op.capacitors[name])
@@ -467,15 +633,18 @@ def stamp(op, design):
     return network
 
 
-def noise_sources(op):
-    """Each noise source: name, the nodes it drives a current between, its PSD in A^2/Hz."""
+def noise_sources(op, design):
+    """Each noise source: name, the nodes it drives a current between, its PSD in A^2/Hz. The
+    threshold reference's loop (MB2, MR1, MR2 and RREF at rx) reaches vb only through MB's diode
+    and is left out: vb feeds only g2, whose noise cancels."""
     kt = BOLTZMANN * (op.point.temp + KELVIN)
     sources = []
     for name, (model, drain, gate, source) in CONNECTIONS.items():
         device = op.devices[name]
         sources.append((name, drain, source, 4 * kt * device.gamma * device.gm))
-    for name, (a, b) in RESISTORS.items():
-        sources.append((name, a, b, 4 * kt / op.resistors[name]))
+    for name, (a, b) in design.resistor_nodes.items():
+        if a in NODES or b in NODES:
+            sources.append((name, a, b, 4 * kt / op.resistors[name]))
     return sources
 
 
@@ -496,7 +665,7 @@ class Response:
 def respond(op, design, frequencies):
     net = stamp(op, design)(frequencies)
     size = len(NODES)
-    sources = noise_sources(op)
+    sources = noise_sources(op, design)
     x, out = NODES.index("x"), NODES.index("out")
 
     # right-hand sides: the source's Norton current at X, then each noise source
@@ -515,7 +684,8 @@ def respond(op, design, frequencies):
     parts = {}
     for k, (name, a, b, psd) in enumerate(sources, start=1):
         parts[name] = psd * np.abs(solution[:, out, k]) ** 2 / source
-    terms = {term: sum(parts[name] for name in names) for term, names in TERMS.items()}
+    terms = {term: sum(parts[name] for name in names if name in parts)
+             for term, names in TERMS.items()}
     return Response(np.asarray(frequencies, dtype=float), zin, 2 * vx - 1, vout / vx, terms,
                     parts)
 

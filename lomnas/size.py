@@ -17,7 +17,7 @@ from scipy.optimize import brentq, differential_evolution, minimize
 
 from lomnas import kit, model, passives
 from lomnas.lookup import LookupRangeError, Table
-from lomnas.model import CancellationError, Design, ModelError, Point, Size
+from lomnas.model import KINDS, CancellationError, Design, ModelError, Point, Size
 from lomnas.tables import table_path
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -27,14 +27,30 @@ SEGMENT_MAX = 25.0
 RF_MIN_LENGTH = 0.5
 GATE_FEED_OHM = 5.0
 COUPLING_LOSS = 0.1
-REFERENCE_FINGERS = 4
+# the reference: MB and MB2 from M2's unit fingers, MR1 (and MS2, its copy) long and whole
+MIRROR_FINGERS = 2
+UNIT_CURRENT = 2e-6
+# the reference's own current at tt (MB, MB2 and the start-up), as the architecture budgets it
+REFERENCE_BUDGET = 20e-6
+LOOP_LENGTH = 1.0
+LOOP_GMID = 16.0
+LOOP_FOLLOWER_LENGTH = 0.5
+LOOP_FOLLOWER_GMID = 18.0
+# the start-up: an injector and a long, weak pull-up, at fixed sizes (w, l in um)
+INJECTOR = (1.0, 0.13)
+PULL_UP = (0.3, 10.0)
+# g2's charge on a 1 us ramp to 1.2 V, against the loop's overshoot (startup_feed)
+STARTUP_SLEW = 1.2e6
+STARTUP_TIME = 0.6e-6
+# the mix's split is set where the threshold terms cancel between these corners
+SPLIT_CORNERS = ("ss_hot", "ff_hot")
 BIAS_CB_UNITS = 1
 CANCELLATION_TOLERANCE = 0.05
 HEADROOM = 0.02
 PENALTY = 100.0
 HARD = 1000.0
-HARD_ROWS = ("supply_current", "area", "follower_share", "follower_share_mismatch",
-             "saturation_margin")
+HARD_ROWS = ("supply_current", "supply_current_mismatch", "area", "follower_share",
+             "follower_share_mismatch", "saturation_margin", "loop_margin", "reference_current")
 # The area estimate fell 0 to 4 % below the drawn area on four layouts (doc/sizer.rst).
 HEADROOMS = {"area": 0.05}
 MISMATCH_SIGMAS = 3
@@ -51,8 +67,12 @@ SEGMENT_PITCH = 1.4
 STRIP_EXTRA = 3.0
 TIER_GAP = 4.0
 ROWS_HEIGHT = 33.1
-POLISH = 600
-SEEDS = (1, 2, 3)
+# a threshold loop's seven channel tracks of 0.4 um at 0.5 um spacing, and its group's dummy and
+# gap at the rows' right end
+LOOP_TRACKS_HEIGHT = 6.3
+LOOP_ROW_EXTRA = 6.2
+POLISH = 400
+SEEDS = (1,)
 
 
 @dataclass(frozen=True)
@@ -73,6 +93,9 @@ class Choice:
     c2: int
     c3: int
     replica: int            # M3R's fingers, of M3's width
+    mb_fingers: int = 4     # MB's fingers, of M2's unit
+    gmid_r1: float = LOOP_GMID      # MR1's gm/ID at tt (threshold and mix kinds)
+    reference: str = "supply"
 
 
 # search ranges: continuous (low, high) or a tuple of allowed values
@@ -93,7 +116,17 @@ BOUNDS = {
     "c2": tuple(range(1, 9)),
     "c3": tuple(range(1, 5)),
     "replica": (2, 4, 6, 8),
+    "mb_fingers": (4, 6, 8),
+    "gmid_r1": (8.0, 22.0),
 }
+
+
+def kind_ranges(kind, ranges=None):
+    """The search ranges of one kind of reference: the supply kind has no loop to size."""
+    ranges = dict(BOUNDS if ranges is None else ranges)
+    if kind == "supply":
+        ranges.pop("gmid_r1", None)
+    return ranges
 
 
 class SizingError(Exception):
@@ -178,6 +211,12 @@ def fingers(width, finger=None):
     return Size("", round(count * finger, 4), 0.0, count)
 
 
+def unit_finger(density):
+    """M2's finger width, so that one finger carries UNIT_CURRENT at tt and MB, drawn from 4 to 8
+    of them, keeps the reference within its budget."""
+    return round(min(FINGER_MAX, max(FINGER_MIN, UNIT_CURRENT / (density * 1e-6))), 2)
+
+
 def device(model_name, length, width, finger=None):
     size = fingers(width, finger)
     return Size(model_name, size.w, length, size.ng)
@@ -226,7 +265,8 @@ def size_design(choice, spec, library, tt):
 
     sizes = {
         "M1": device(NMOS, choice.l1, width("M1", x, x, 0.0, choice.i_inverter)),
-        "M2": device(PMOS, choice.l2, width("M2", vsg2, vdd - x, 0.0, choice.i_inverter)),
+        "M2": device(PMOS, choice.l2, width("M2", vsg2, vdd - x, 0.0, choice.i_inverter),
+                     unit_finger(curves["M2"].density(vsg2, vdd - x, 0.0))),
         "M3": device(NMOS, choice.l3, width("M3", x, out, 0.0, choice.i3)),
         "M4": device(NMOS, choice.l4, width("M4", vgs4, vgs4, out, i4)),
         "M5": device(PMOS, choice.l5, width("M5", vsg5, vdd - out, 0.0, i5)),
@@ -240,11 +280,12 @@ def size_design(choice, spec, library, tt):
     m5r = replica / (curves["M5"].density(vsg5, vsg5, 0.0) * 1e-6)
     sizes["M5R"] = device(PMOS, choice.l5, m5r)
 
-    # reference: MB from M2's fingers, RREF sets its current at M2's VSG
+    # reference: MB from M2's fingers at M2's VSG
     finger2 = sizes["M2"].finger
-    sizes["MB"] = device(PMOS, choice.l2, REFERENCE_FINGERS * finger2, finger2)
+    sizes["MB"] = device(PMOS, choice.l2, choice.mb_fingers * finger2, finger2)
     iref = sizes["MB"].w * curves["M2"].density(vsg2, vsg2, 0.0) * 1e-6
-    rref = (vdd - vsg2) / iref
+    references = reference_sizes(choice, sizes, library, tt, vsg2, iref)
+    sizes.update(references.pop("devices"))
 
     # gate feeds: Re(Z) = 1/(w^2 C^2 RB) under 5 ohm at the band's low end, without Miller terms
     w_low = 2 * math.pi * spec.band[0]
@@ -255,12 +296,16 @@ def size_design(choice, spec, library, tt):
     cg5 = curves["M5"].point(vsg5, vdd - out, 0.0)["Cgg/W"] * sizes["M5"].w * 1e-15
     rb2 = 1 / (GATE_FEED_OHM * (w_low * (c2 + cg5)) ** 2)
     rb3 = 1 / (GATE_FEED_OHM * (w_low * (c3 + cg4)) ** 2)
-    # RB1 only has to keep C1's high-pass below the band, since its noise is cancelled
+    # RB1 only has to keep C1's high-pass below the band, since its noise is cancelled. With a
+    # threshold loop it also slows g2's charge on a supply ramp, which MB would otherwise carry
+    # and MB2 copy into the loop as an overshoot.
     rb1 = 1 / (COUPLING_LOSS * w_low * (c1 + cg2))
+    if choice.reference != "supply":
+        rb1 = max(rb1, startup_feed(c1 + cg2, iref))
 
     lengths = {}
     for name, ohms in (("RF", choice.rf), ("RB1", rb1), ("RB2", rb2), ("RB3", rb3),
-                       ("RREF", rref)):
+                       *references["resistors"].items()):
         length = typical.length(ohms)
         if name == "RF":
             if length < RF_MIN_LENGTH:
@@ -271,10 +316,85 @@ def size_design(choice, spec, library, tt):
             count, segment = segmented(name, max(length, 1.0))
             lengths[name] = round(count * segment, 2)
     design = Design(sizes, lengths, {"C1": choice.c1, "C2": choice.c2, "C3": choice.c3,
-                                     "CB": BIAS_CB_UNITS}, rs, spec.load)
+                                     "CB": BIAS_CB_UNITS}, rs, spec.load, choice.reference,
+                    references["loop_current"])
     intent = {"x": x, "out": out, "r": r, "vsg2": vsg2, "gmid3": gmid3, "share": share,
               "i4": i4, "i5": i5, "iref": iref, "replica": replica}
     return design, intent
+
+
+def startup_feed(capacitance, iref):
+    """RB1 for a threshold loop. On a supply ramp MB charges g2 through RB1, and MB2 copies
+    that charge current into the loop, which overshoots by about 20 % of p / (1 + tau/0.6 us),
+    with p = C slew / Iref at 80 % of its tt value and tau = RB1 C (fitted to ngspice ramps of
+    the hand-sized block at ff_hot, doc/sizer.rst). RB1 keeps the overshoot at 5 %."""
+    ratio = capacitance * STARTUP_SLEW / (0.8 * iref)
+    return STARTUP_TIME * max(0.0, 4 * ratio - 1) / capacitance
+
+
+def whole(model_name, length, width):
+    """A device drawn whole: fingers of at most FINGER_MAX, any count."""
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = max(round(width / count, 2), 0.15)
+    return Size(model_name, round(count * finger, 4), length, count)
+
+
+def reference_sizes(choice, sizes, library, tt, vsg2, iref):
+    """The reference's devices and resistors for MB's current iref at M2's VSG.
+
+    supply: RREF from vb carries iref at VSG2. threshold: MB2 copies MB into MR1, whose VGS at
+    gm/ID gmid_r1 sets rx, and RREF = rx/iref. mix: the same loop, and RREFV from vb carries the
+    part of iref that makes MB's VSG and MR1's VGS cancel between the split corners at equal
+    current densities."""
+    vdd = tt.vdd
+    if choice.reference == "supply":
+        return {"devices": {}, "resistors": {"RREF": (vdd - vsg2) / iref}, "loop_current": 0.0}
+    finger2 = sizes["M2"].finger
+    mb2 = device(PMOS, choice.l2, MIRROR_FINGERS * finger2, finger2)
+    mirror = iref * mb2.w / sizes["MB"].w
+    loop = library.curves(NMOS, tt.tables, LOOP_LENGTH)
+    ry = 0.7
+    rx = loop.vgs_at_gmid(choice.gmid_r1, ry, 0.0)
+    r1 = whole(NMOS, LOOP_LENGTH, mirror / (loop.density(rx, ry, 0.0) * 1e-6))
+
+    share = 0.0
+    if choice.reference == "mix":
+        share = supply_share(library, sizes["MB"], r1, vsg2, rx, iref, mirror, tt, ry)
+    loop_current = (1 - share) * iref
+    follower = library.curves(NMOS, tt.tables, LOOP_FOLLOWER_LENGTH)
+    vb = vdd - vsg2
+    vgs2 = follower.vgs_at_gmid(LOOP_FOLLOWER_GMID, vb - rx, rx)
+    r2 = whole(NMOS, LOOP_FOLLOWER_LENGTH,
+               loop_current / (follower.density(vgs2, vb - rx, rx) * 1e-6))
+    devices = {"MB2": mb2, "MR1": r1, "MR2": r2,
+               "MS1": Size(NMOS, INJECTOR[0], INJECTOR[1], 1), "MS2": Size(NMOS, r1.w, r1.l, r1.ng),
+               "MS3": Size(PMOS, PULL_UP[0], PULL_UP[1], 1)}
+    resistors = {"RREF": rx / loop_current}
+    if share > 0:
+        resistors["RREFV"] = vb / (share * iref)
+    return {"devices": devices, "resistors": resistors, "loop_current": loop_current}
+
+
+def supply_share(library, mb, r1, vsg2, rx, iref, mirror, tt, ry):
+    """The mix's part of iref from the supply branch. With RREFV = vb/(s iref) and
+    RREF = rx/((1 - s) iref), iref moves by -dVSG s/(VDD - VSG) + dVGS (1 - s)/rx between the
+    split corners, where dVSG and dVGS are MB's and MR1's changes at fixed current, and s
+    makes it zero."""
+    vdd = tt.vdd
+    changes = []
+    for size, density, vds, model_name in ((mb, iref / mb.w * 1e6, vsg2, PMOS),
+                                           (r1, mirror / r1.w * 1e6, ry, NMOS)):
+        values = [library.curves(model_name, corner, size.l).vgs_at_density(density, vds, 0.0)
+                  for corner in SPLIT_CORNERS]
+        changes.append(values[0] - values[1])
+    d_vsg, d_vgs = changes
+    if d_vsg <= 0 or d_vgs <= 0:
+        raise ModelError(f"the mix cannot cancel the threshold terms: MB's VSG moves by"
+                         f" {d_vsg * 1e3:.0f} mV and MR1's VGS by {d_vgs * 1e3:.0f} mV between"
+                         f" {SPLIT_CORNERS[0]} and {SPLIT_CORNERS[1]}")
+    # s d_vsg/(vdd - vsg2) = (1 - s) d_vgs/rx
+    a, b = d_vsg / (vdd - vsg2), d_vgs / rx
+    return b / (a + b)
 
 
 # evaluation
@@ -285,6 +405,9 @@ class Figures:
     follower_share: float
     follower_share_mismatch: float      # less three sigma
     saturation_margin: float    # mV
+    supply_current_mismatch: float = math.nan     # uA, plus three sigma
+    loop_margin: float = math.nan       # mV, the threshold reference's loop
+    reference_current: float = math.nan     # uA, MB, MB2 and the start-up
     input_match: float = math.nan       # dB
     gain: float = math.nan              # dB
     bandwidth: float = math.nan         # MHz
@@ -293,8 +416,9 @@ class Figures:
 
 ROW_SENSE = {"supply_current": "max", "noise_figure": "max", "input_match": "max", "gain": "min",
              "bandwidth": "min", "area": "max", "follower_share": "min",
-             "follower_share_mismatch": "min",
-             "saturation_margin": "min"}
+             "follower_share_mismatch": "min", "saturation_margin": "min",
+             "supply_current_mismatch": "max", "loop_margin": "min",
+             "reference_current": "max"}
 
 
 def limits(spec):
@@ -303,7 +427,9 @@ def limits(spec):
             "input_match": t.input_match_db, "gain": t.gain_db, "bandwidth": t.bandwidth / 1e6,
             "area": t.area_um2, "follower_share": t.follower_share,
             "follower_share_mismatch": t.follower_share,
-            "saturation_margin": t.saturation_margin * 1e3}
+            "saturation_margin": t.saturation_margin * 1e3,
+            "supply_current_mismatch": spec.budget * 1e6, "loop_margin": t.saturation_margin * 1e3,
+            "reference_current": REFERENCE_BUDGET * 1e6}
 
 
 def margin(row, value, limit):
@@ -338,6 +464,10 @@ def area_estimate(design):
         widths[size.model] = widths.get(size.model, ROW_EXTRA) + size.ng * pitch + 2 * UNIT_GAP
         fingers[size.model] = max(fingers.get(size.model, 0.0), size.finger)
     rows = max(widths.values())
+    height = ROWS_HEIGHT + sum(fingers.values())
+    if design.reference != "supply":
+        rows += LOOP_ROW_EXTRA
+        height += LOOP_TRACKS_HEIGHT
 
     # Each resistor keeps its segments side by side in one tier of the strip, and the tiers
     # stack beside the grid, so the strip is as wide as its widest tier.
@@ -351,7 +481,7 @@ def area_estimate(design):
         tiers = max(1, int(grid_height // (SEGMENT_MAX + TIER_GAP)))
         strip = max(max(resistors), sum(resistors) / tiers)
         width = max(rows, grid_width + strip + STRIP_EXTRA)
-        best = min(best, width * (ROWS_HEIGHT + sum(fingers.values()) + grid_height))
+        best = min(best, width * (height + grid_height))
     return best
 
 
@@ -363,8 +493,11 @@ def evaluate(design, spec, library, points, gm_points=GM_CORNERS, count=SWEEP):
         op = model.solve(design, point, library)
         operating[point.name] = op
         spread = MISMATCH_SIGMAS * op.follower_sigma(design.devices, library.mismatch)
+        current = op.supply_current + MISMATCH_SIGMAS * op.supply_sigma(design.devices,
+                                                                         library.mismatch)
         found = Figures(op.supply_current * 1e6, op.follower_share, op.follower_share - spread,
-                        op.saturation_margin * 1e3)
+                        op.saturation_margin * 1e3, current * 1e6, op.loop_margin * 1e3,
+                        op.reference_draw * 1e6)
         if gm_points is None or point.name in gm_points:
             s11, gain, f3db, nf, _ = small_signal(op, design, spec, count)
             found = replace(found, input_match=s11, gain=gain, bandwidth=f3db, noise_figure=nf)
@@ -382,13 +515,16 @@ def row_worst(row, figures, points):
     return pick(values, key=lambda item: item[0])
 
 
-def binding(spec, points, crossings, held=None):
+def binding(spec, points, crossings, held=None, loop=False):
     """The points at which each row binds in the search; held names the rows the search holds
     beside the noise row (every binding row if None)."""
     corners = [p.name for p in points if p.name not in crossings]
     rows = {"supply_current": corners, "saturation_margin": corners,
             "follower_share": [p.name for p in points], "area": [],
-            "follower_share_mismatch": list(MISMATCH_CORNERS)}
+            "follower_share_mismatch": list(MISMATCH_CORNERS),
+            "supply_current_mismatch": corners, "reference_current": [points[0].name]}
+    if loop:
+        rows["loop_margin"] = [p.name for p in points]
     for row in GM_ROWS:
         rows[row] = list(GM_CORNERS)
     if held is not None:
@@ -427,7 +563,7 @@ def score(found):
 # search
 
 def continuous(name):
-    return not name.startswith(("l", "c", "replica"))
+    return not name.startswith(("l", "c", "replica", "mb_"))
 
 
 def scaled_ranges(factor):
@@ -440,11 +576,11 @@ def scaled_ranges(factor):
     return ranges
 
 
-def decode(vector, ranges=BOUNDS):
+def decode(vector, ranges=BOUNDS, reference="supply"):
     values = {}
     for k, (name, bound) in enumerate(ranges.items()):
         values[name] = float(vector[k]) if continuous(name) else bound[int(round(vector[k]))]
-    return Choice(**values)
+    return Choice(**values, reference=reference)
 
 
 def search_space(ranges=BOUNDS):
@@ -468,9 +604,9 @@ class Tally:
         self.passed_cancellation = 0
 
 
-def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS):
+def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS, reference="supply"):
     try:
-        choice = decode(vector, ranges)
+        choice = decode(vector, ranges, reference)
         design, _ = size_design(choice, spec, library, tt)
         tally.passed_cancellation += 1
         figures, _ = evaluate(design, spec, library, points, count=6)
@@ -483,30 +619,49 @@ def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS):
 
 
 def search(spec, library, points, budget=None, seeds=SEEDS, generations=40, population=8,
-           held=None, ranges=BOUNDS):
-    """The best choice under a current budget (the specification's if None): one search from
-    each seed, and the best score of them, the first seed's on a tie."""
+           held=None, ranges=None, reference="supply"):
+    """The best choice under a current budget (the specification's if None) with one kind of
+    reference: one search from each seed, and the best score of them, the first seed's on a
+    tie."""
     best = None
     count = 0
+    ranges = kind_ranges(reference, ranges)
     for seed in seeds:
         choice, value, evaluations = search_once(spec, library, points, budget, seed,
-                                                 generations, population, held, ranges)
+                                                 generations, population, held, ranges,
+                                                 reference)
         count += evaluations
         if best is None or value > best[1]:
             best = (choice, value)
     return best[0], best[1], count
 
 
+def search_points(spec, points):
+    """The points a search evaluates: the corners, and the crossings at the lowest supply of
+    each, where the follower share and the loop's margin are least. finish() predicts all."""
+    crossings = {c.name: c for c in spec.crossings}
+    lowest = {}
+    for c in spec.crossings:
+        key = (c.process, c.temp_c, c.res, c.cap)
+        lowest[key] = min(lowest.get(key, c.vdd), c.vdd)
+    return [p for p in points if p.name not in crossings
+            or crossings[p.name].vdd == lowest[(crossings[p.name].process, crossings[p.name].temp_c,
+                                                 crossings[p.name].res, crossings[p.name].cap)]]
+
+
 def search_once(spec, library, points, budget, seed, generations, population, held,
-                ranges=BOUNDS):
+                ranges=BOUNDS, reference="supply"):
     if budget is not None:
         spec = replace(spec, budget=budget)
     tt = points[0]
-    rows = binding(spec, points, [c.name for c in spec.crossings], held)
+    points = search_points(spec, points)
+    rows = binding(spec, points, [c.name for c in spec.crossings], held,
+                   loop=reference != "supply")
     bounds, integral = search_space(ranges)
     tally = Tally()
     result = differential_evolution(
-        objective, bounds, args=(spec, library, points, rows, tt, tally, ranges), seed=seed,
+        objective, bounds, args=(spec, library, points, rows, tt, tally, ranges, reference),
+        seed=seed,
         maxiter=generations, popsize=population, integrality=integral, polish=False,
         tol=0, mutation=(0.5, 1.0), recombination=0.8, init="sobol", workers=1)
     if result.fun >= 1e3:
@@ -522,14 +677,14 @@ def search_once(spec, library, points, budget, seed, generations, population, he
     def polished(values):
         vector = np.array(result.x, dtype=float)
         vector[free] = np.clip(values, low, high)
-        return objective(vector, spec, library, points, rows, tt, tally, ranges)
+        return objective(vector, spec, library, points, rows, tt, tally, ranges, reference)
 
     local = minimize(polished, np.array(result.x, dtype=float)[free], method="Nelder-Mead",
                      options={"maxfev": POLISH, "xatol": 1e-4, "fatol": 1e-5})
     best = np.array(result.x, dtype=float)
     if local.fun < result.fun:
         best[free] = np.clip(local.x, low, high)
-    return decode(best, ranges), -min(local.fun, result.fun), result.nfev + local.nfev
+    return decode(best, ranges, reference), -min(local.fun, result.fun), result.nfev + local.nfev
 
 
 # the whole sizing
@@ -582,8 +737,12 @@ def finish(choice, spec, library, points, score_value, evaluations):
             f" tt: {ratio:.3f} against {target:.3f}")
 
     corners = [p.name for p in points if p.name not in [c.name for c in spec.crossings]]
-    rows = {row: corners for row in ("supply_current", "saturation_margin") + GM_ROWS}
+    rows = {row: corners for row in ("supply_current", "supply_current_mismatch",
+                                     "saturation_margin") + GM_ROWS}
     rows["follower_share"] = [p.name for p in points]
+    rows["reference_current"] = [tt.name]
+    if choice.reference != "supply":
+        rows["loop_margin"] = [p.name for p in points]
     rows["follower_share_mismatch"] = list(MISMATCH_CORNERS)
     rows["area"] = []
     found = margins(design, figures, spec, rows)
@@ -598,3 +757,74 @@ def finish(choice, spec, library, points, score_value, evaluations):
     return Result(spec, choice, design, points, figures, operating, limits(spec), ROW_SENSE,
                   found, found["area"][1], score_value, evaluations, noise, closed, lookups,
                   ratio)
+
+
+# the three kinds of reference
+
+# rows whose worst margin at the six corners picks the kind, as in the architecture's study
+PICK_ROWS = ("supply_current", "input_match", "gain", "bandwidth")
+WORKER = {}
+
+
+def start_worker(spec_path, limits_path, tables, identity):
+    from lomnas import spec as specs
+
+    spec = specs.read_spec(spec_path)
+    points = read_points(limits_path, spec)
+    WORKER.update(spec=spec, points=points,
+                  library=load_library(points, tables, identity=identity))
+
+
+def search_task(task):
+    kind, seed, generations = task
+    choice, value, count = search_once(WORKER["spec"], WORKER["library"], WORKER["points"], None,
+                                       seed, generations, 8, None, kind_ranges(kind), kind)
+    return kind, seed, choice, value, count
+
+
+def pick_margin(result):
+    """The worst margin over PICK_ROWS at the specification's corners."""
+    return min(result.worst[row][0] for row in PICK_ROWS)
+
+
+def crossing_figures(result):
+    """Current, S11, gain and bandwidth at each crossing."""
+    return {c.name: result.figures[c.name] for c in result.spec.crossings}
+
+
+def size_kinds(spec_path, limits_path, tables, kinds=KINDS, seeds=SEEDS, generations=40,
+               jobs=1, identity=None):
+    """Sizes the block with each kind of reference, (kind, seed) searches on jobs worker
+    processes, and returns every kind's finished result and the kind picked: the best worst
+    margin of PICK_ROWS at the six corners, the higher score on a tie."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    from lomnas import spec as specs
+
+    spec = specs.read_spec(spec_path)
+    points = read_points(limits_path, spec)
+    library = load_library(points, tables, identity=identity)
+    tasks = [(kind, seed, generations) for kind in kinds for seed in seeds]
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
+                                 initargs=(spec_path, limits_path, tables, identity)) as pool:
+            found = list(pool.map(search_task, tasks))
+    else:
+        WORKER.update(spec=spec, points=points, library=library)
+        found = [search_task(task) for task in tasks]
+
+    results = {}
+    for kind in kinds:
+        runs = [item for item in found if item[0] == kind]
+        best = runs[0]
+        for item in runs[1:]:
+            if item[3] > best[3]:
+                best = item
+        count = sum(item[4] for item in runs)
+        results[kind] = finish(best[2], spec, library, points, best[3], count)
+    return results, pick(results)
+
+
+def pick(results):
+    """The kind with the best worst margin of PICK_ROWS, the higher score on a tie."""
+    return max(results, key=lambda kind: (pick_margin(results[kind]), results[kind].score))

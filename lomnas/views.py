@@ -18,7 +18,8 @@ SPLIT = {"M1": "m1", "M2": "m2", "M3": "m3", "M3R": "m3r", "M4": "m4", "M5": "m5
          "MB": "mb"}
 UNITS = {"supply_current": "uA", "noise_figure": "dB", "input_match": "dB", "gain": "dB",
          "bandwidth": "MHz", "area": "um2", "follower_share": "", "follower_share_mismatch": "",
-         "saturation_margin": "mV"}
+         "saturation_margin": "mV", "supply_current_mismatch": "uA", "loop_margin": "mV",
+         "reference_current": "uA"}
 ROWS = tuple(UNITS)
 
 # schematic places and nets: kind, name, x, y, pins
@@ -40,7 +41,16 @@ PLACES = (
     ("pmos", "MB", 560, 440, {"d": "vb", "g": "vb", "s": "vdd", "b": "vdd"}),
     ("rppd", "RREF", 840, 440, {"p": "vb", "m": "vss"}),
     ("cmim", "CB", 1120, 440, {"c0": "vb", "c1": "vdd"}),
+    ("rppd", "RREFV", 1400, 440, {"p": "vb", "m": "vss"}),
+    ("pmos", "MB2", 0, 660, {"d": "ry", "g": "vb", "s": "vdd", "b": "vdd"}),
+    ("nmos", "MR1", 280, 660, {"d": "ry", "g": "rx", "s": "vss", "b": "vss"}),
+    ("nmos", "MR2", 560, 660, {"d": "vb", "g": "ry", "s": "rx", "b": "vss"}),
+    ("nmos", "MS1", 840, 660, {"d": "vdd", "g": "st", "s": "ry", "b": "vss"}),
+    ("nmos", "MS2", 1120, 660, {"d": "st", "g": "rx", "s": "vss", "b": "vss"}),
+    ("pmos", "MS3", 1400, 660, {"d": "st", "g": "vss", "s": "vdd", "b": "vdd"}),
 )
+# the reference's own devices, drawn whole at the outer ends of the rows
+WHOLE = ("MB2", "MR1", "MR2", "MS1", "MS2", "MS3")
 
 
 def number(value, digits=6):
@@ -89,6 +99,12 @@ def schematic(result, generator):
     design = result.design
     parts = []
     for kind, name, x, y, pins in PLACES:
+        if kind in ("nmos", "pmos") and name not in design.devices:
+            continue
+        if kind == "rppd" and name not in design.resistors:
+            continue
+        if name == "RREF":
+            pins = {"p": model.REFERENCE_RESISTORS[design.reference]["RREF"][0], "m": "vss"}
         if kind in ("nmos", "pmos"):
             size = design.devices[name]
             parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(size.w), l=number(size.l),
@@ -124,13 +140,17 @@ def layout_parameters(result, generator):
     devices = {SPLIT[name]: dict(w=number(design.devices[name].finger, 3),
                                  l=number(design.devices[name].l),
                                  nf=design.devices[name].ng // 2) for name in order}
+    whole = {name.lower(): dict(w=number(design.devices[name].finger, 3),
+                                l=number(design.devices[name].l), nf=design.devices[name].ng)
+             for name in WHOLE if name in design.devices}
     resistors = {}
     for name, length in design.resistors.items():
         count = segments(name, length)
         resistors[name.lower()] = dict(length=number(length / count, 3), segments=count)
     capacitors = {name.lower(): units for name, units in design.capacitors.items()}
     return environment().get_template("lna_params.tcl.j2").render(
-        generator=generator, devices=devices, resistors=resistors, capacitors=capacitors)
+        generator=generator, devices=devices, resistors=resistors, capacitors=capacitors,
+        reference=design.reference, reference_devices=whole)
 
 
 def operating_point_table(op):
@@ -149,7 +169,7 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
     op = operating_point_table(tt)
     blocks = [f"# {generator}", toml_table("design", {
         "cell": "lna", "spec": str(spec_path), "limits": str(limits_path), "kit": identity,
-        "reference": "supply", "g_core_plane": "X", "vdd_v": spec.vdd, "rs_ohm": spec.rs,
+        "reference": design.reference, "g_core_plane": "X", "vdd_v": spec.vdd, "rs_ohm": spec.rs,
         "budget_ua": spec.budget * 1e6, "load_pf": spec.load * 1e12,
         "band_mhz": [spec.band[0] / 1e6, spec.band[1] / 1e6]})]
     blocks.append(toml_table("choice", {
@@ -158,11 +178,13 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
         "i3_ua": result.choice.i3 * 1e6, "l3_um": result.choice.l3, "gmid4": result.choice.gmid4,
         "l4_um": result.choice.l4, "gmid5": result.choice.gmid5, "l5_um": result.choice.l5,
         "rf_ohm": result.choice.rf, "c1_units": result.choice.c1, "c2_units": result.choice.c2,
-        "c3_units": result.choice.c3, "replica_fingers": result.choice.replica}))
+        "c3_units": result.choice.c3, "replica_fingers": result.choice.replica,
+        "mb_fingers": result.choice.mb_fingers,
+        **({"gmid_r1": result.choice.gmid_r1} if design.reference != "supply" else {})}))
     for name, size in design.devices.items():
         entry = {"model": size.model, "w_um": size.w, "l_um": size.l, "ng": size.ng, "m": 1,
                  "finger_um": size.finger}
-        entry.update(op[name])
+        entry.update(op.get(name, {}))
         blocks.append(toml_table(f"device.{name}", entry))
     for name, length in design.resistors.items():
         count = segments(name, length)
@@ -175,10 +197,17 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
                 "w_um": 30.0, "l_um": 30.0, "m": units, "c_pf": tt.capacitors[name] * 1e12}))
     d = tt.devices
     blocks.append(toml_table("bias", {
-        "iref_ua": d["MB"].id * 1e6, "inverter_ua": d["M2"].id * 1e6, "i3_ua": d["M3"].id * 1e6,
+        "iref_ua": tt.reference_current * 1e6, "mb_ua": d["MB"].id * 1e6,
+        "inverter_ua": d["M2"].id * 1e6, "i3_ua": d["M3"].id * 1e6,
         "i4_ua": d["M4"].id * 1e6, "i5_ua": d["M5"].id * 1e6, "replica_ua": d["M5R"].id * 1e6,
         "total_ua": tt.supply_current * 1e6}))
     blocks.append(toml_table("nodes", {f"{name}_v": value for name, value in tt.nodes.items()}))
+    corners = [p.name for p in result.points if p.name not in
+               [c.name for c in spec.crossings]]
+    blocks.append(toml_table("reference", {
+        "kind": design.reference, "corners": corners,
+        "iref_ua": [result.operating[name].reference_current * 1e6 for name in corners],
+        "unsolved": [name for name in design.devices if name not in tt.devices]}))
     blocks.append(toml_table("cancellation", {
         "ratio": result.cancellation, "target": 1 + tt.resistors["RF"] / spec.rs}))
     lookups = []
@@ -203,7 +232,57 @@ def fmt(value, row):
     return f"{value:.2f}"
 
 
-def sheet(result, generator):
+def reference_table(kinds, picked):
+    """The kinds of reference side by side: each row's worst margin at the six corners, then
+    the current, S11, gain and bandwidth at each crossing."""
+    from lomnas.size import PICK_ROWS, pick_margin
+
+    names = list(kinds)
+    first = kinds[names[0]]
+    corners = [p.name for p in first.points if p.name not in
+               [c.name for c in first.spec.crossings]]
+    lines = ["## Bias reference", "",
+             f"Each kind of reference was sized; the {picked} kind has the best worst margin of"
+             f" {', '.join(PICK_ROWS)} at the corners ({', '.join(corners)}), the architecture's"
+             " measure of the kinds. Margins are fractions of each row's limit, worst over the"
+             " corners; the noise row is given for comparison.", "",
+             "| Row | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    rows = [row for row in ROWS if row != "area"]
+    for row in rows:
+        cells = []
+        for name in names:
+            worst = kinds[name].worst.get(row)
+            cells.append(f"{worst[0] * 100:+.1f} % ({fmt(worst[1], row)} at {worst[2]})"
+                         if worst else "-")
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    lines.append("| worst of " + ", ".join(PICK_ROWS) + " | " + " | ".join(
+        f"{pick_margin(kinds[name]) * 100:+.1f} %" for name in names) + " |")
+    lines.append("| area estimate um2 | " + " | ".join(
+        f"{kinds[name].area:.0f}" for name in names) + " |")
+    lines += ["", "At the crossings (not corners of the specification): supply current uA, S11 dB,"
+              " gain dB and bandwidth MHz, with the rows each misses.", "",
+              "| Crossing | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    limits = first.limits
+    for crossing in first.spec.crossings:
+        cells = []
+        for name in names:
+            f = kinds[name].figures[crossing.name]
+            missed = [row for row in ("supply_current", "input_match", "gain", "bandwidth")
+                      if margin_of(kinds[name], row, getattr(f, row)) < 0]
+            cells.append(f"{f.supply_current:.0f}, {f.input_match:.2f}, {f.gain:.2f},"
+                         f" {f.bandwidth:.0f}" + (f" (misses {', '.join(missed)})"
+                                                  if missed else ""))
+        lines.append(f"| {crossing.name} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def margin_of(result, row, value):
+    from lomnas.size import margin
+
+    return margin(row, value, result.limits[row])
+
+
+def sheet(result, generator, kinds):
     spec = result.spec
     points = [p.name for p in result.points]
     limits = result.limits
@@ -211,11 +290,13 @@ def sheet(result, generator):
              "Figures predicted by lomnas's small-signal model from the gm/ID tables, on the"
              " schematic without wiring. G_core is referred to node X (equation (8) of the"
              " reference); every noise term divides by the source-plane G = G_core Zin/(Zin + RS).",
-             "", "## Rows at every corner", "",
+             ""]
+    lines += reference_table(kinds, result.design.reference)
+    lines += ["", "## Rows at every point", "",
              "| Row | Limit | " + " | ".join(points) + " | Worst margin |",
              "|---|---|" + "---|" * len(points) + "---|"]
     for row in ROWS:
-        if row == "area":
+        if row == "area" or (row == "loop_margin" and result.design.reference == "supply"):
             continue
         sense = "<=" if result.sense[row] == "max" else ">="
         unit = f" {UNITS[row]}" if UNITS[row] else ""
@@ -226,7 +307,13 @@ def sheet(result, generator):
                      + f" | {note} |")
     lines += ["", "follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch"
               " (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R,"
-              " at tt and ss_hot as signoff samples it.", "",
+              " at tt and ss_hot as signoff samples it. supply_current_mismatch is the supply"
+              " current plus three sigma of MB against M2 and of the reference current's own"
+              " mismatch. loop_margin is the least saturation margin of MB2, MR1 and MR2, and"
+              " reference_current what MB, MB2 and the start-up draw, held at tt to the"
+              " architecture's budget."
+              " The crossings hold the follower share and, with a threshold loop, its margin.",
+              "",
               f"Area estimate: {result.area:.0f} um2 against {limits['area']:g} um2 (signoff's"
               " lna.area_um2 measures the drawn block).", "",
               f"The search scored {result.score:+.4f} after {result.evaluations} evaluations."
@@ -263,6 +350,10 @@ def sheet(result, generator):
               " | VDS - VDSsat mV |",
               "|---|---|---|---|---|---|---|---|---|---|"]
     for name, size in result.design.devices.items():
+        if name not in tt.devices:
+            lines.append(f"| {name} | {size.w:.2f} | {size.l:g} | {size.ng} | start-up, not"
+                         " solved | | | | | |")
+            continue
         d = tt.devices[name]
         lines.append(f"| {name} | {size.w:.2f} | {size.l:g} | {size.ng} | {d.id * 1e6:.1f} |"
                      f" {d.vgs:.3f} | {d.vds:.3f} | {d.vsb:.3f} | {d.gm / d.id:.1f} |"
@@ -309,13 +400,14 @@ def write(files, root):
     return [target for _, target in staged]
 
 
-def render(result, spec_path, limits_path, identity):
-    """Every view of a sized LNA, by path relative to the project's root."""
+def render(result, spec_path, limits_path, identity, kinds=None):
+    """Every view of a sized LNA, by path relative to the project's root. kinds holds the
+    result of each kind of reference that was sized, for the sheet's comparison."""
     generator = f"generated by lomnas size from {spec_path}; do not edit"
     files = {
         "design/lna/sizing.toml": sizing_toml(result, generator, spec_path, limits_path, identity),
         "design/lna/lna.sch": schematic(result, generator),
-        "design/lna/sheet.md": sheet(result, generator),
+        "design/lna/sheet.md": sheet(result, generator, kinds or {result.design.reference: result}),
         "design/lna/misses.txt": misses(result, generator),
         "layout/lna_params.tcl": layout_parameters(result, generator),
     }

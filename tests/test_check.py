@@ -384,6 +384,15 @@ def test_sizing_that_disagrees_with_the_schematic_fails(design, tmp_path):
     (lambda d: (d / "sizing.toml").write_text(
         (d / "sizing.toml").read_text().replace("vds_v = [0.86, 0.88]", "vds_v = [0.88, 0.86]")),
      "lookup.. 2: vds_v runs from 0.88 down to 0.86"),
+    (lambda d: (d / "sizing.toml").write_text(
+        (d / "sizing.toml").read_text().replace('kind = "supply"', 'kind = "nokind"')),
+     r"\[reference\]: kind is not one of"),
+    (lambda d: (d / "sizing.toml").write_text(
+        (d / "sizing.toml").read_text().replace("iref_ua = [8.779, ", "iref_ua = [")),
+     "iref_ua is .*not a list of 6 numbers"),
+    (lambda d: (d / "sizing.toml").write_text(
+        (d / "sizing.toml").read_text().replace("unsolved = []", 'unsolved = ["MS9"]')),
+     "unsolved is not a list of the sizing's devices"),
 ])
 def test_missing_or_garbled_input_fails(design, tmp_path, damage, message):
     damage(design)
@@ -441,3 +450,25 @@ def test_failing_ngspice_fails_the_check(tmp_path, stand_in, message):
     status, output, errors = run(V0, tmp_path / "run", ngspice=str(stand_in))
     assert status == 2
     assert re.search(message, errors), errors
+
+
+# the reference current against its prediction
+
+@pytest.mark.parametrize("found, met", [(10.49, True), (10.51, False), (9.51, True),
+                                        (9.49, False)])
+def test_reference_current_limit_on_both_sides(found, met):
+    devices = {"MR2": {"ids": found * 1e-6}, "MB": {"ids": -50e-6}}
+    verdict = check.reference_current("tt", "threshold", devices, 10.0)
+    assert verdict.met is met
+    assert "MR2" in verdict.text
+
+
+def test_reference_current_of_the_supply_kind_is_mb():
+    devices = {"MB": {"ids": -10.3e-6}, "MR2": {"ids": 50e-6}}
+    assert check.reference_current("ff_hot", "supply", devices, 10.0).met
+
+
+def test_reference_current_without_its_device_misses():
+    verdict = check.reference_current("tt", "mix", {"MB": {"ids": -10e-6}}, 10.0)
+    assert not verdict.met
+    assert "no MR2" in verdict.text

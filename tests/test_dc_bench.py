@@ -147,3 +147,53 @@ def test_triode_device_gives_the_least_margin_and_a_negative_one(tmp_path):
     assert vds < 0.1
     assert printed(run.stdout, "sat_margin_mv") == pytest.approx((vds - vdss) * 1e3, rel=1e-4)
     assert printed(run.stdout, "sat_margin_mv") < 0
+
+
+REFERENCE = """* extracted, threshold reference
+.subckt lna in out vdd vss
+XA vdd g4 out vss sg13_lv_nmos w=4u l=0.13u
+XB out in vss vss sg13_lv_nmos w=2u l=0.3u
+XD vb vb vdd vdd sg13_lv_pmos w=4u l=0.25u
+XE vb__2 ry rx__label1 vss sg13_lv_nmos w=2u l=0.5u
+XF vb ry rx vss sg13_lv_nmos w=2u l=0.5u
+XG st__1 rx vss vss sg13_lv_nmos w=2u l=1u
+XI vss rx st__2 vss sg13_lv_nmos w=2u l=1u
+XH vdd st ry vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def currents(ids):
+    return values(ids, dict.fromkeys(ids, 0.5), dict.fromkeys(ids, 0.1))
+
+
+def test_start_up_switches_hold_no_margin():
+    devices = dc.read_devices(REFERENCE)
+    # xi is MS2 as extraction may write it, with drain and source swapped
+    names = ("xa", "xb", "xd", "xe", "xf", "xg", "xh", "xi")
+    ids = dict.fromkeys(names, 1e-5)
+    vds = dict.fromkeys(names, 0.5)
+    vdss = dict.fromkeys(names, 0.1)
+    vds["xg"] = vds["xi"] = 0.005
+    assert dc.figures(devices, values(ids, vds, vdss))[1] == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("order", [("xe", "xf"), ("xf", "xe")])
+def test_reference_current_sums_the_loop_device(order):
+    devices = dc.read_devices(REFERENCE)
+    ids = dict.fromkeys(("xa", "xb", "xd", "xg", "xh", "xi"), 1e-3)
+    ids[order[0]], ids[order[1]] = 3e-6, -5e-6
+    assert dc.reference_current(devices, currents(ids)) == pytest.approx(8.0)
+
+
+def test_reference_current_of_the_supply_kind_is_the_diode():
+    devices = [d for d in dc.read_devices(REFERENCE) if d["name"] not in ("xe", "xf")]
+    ids = dict.fromkeys(("xa", "xb", "xd", "xg", "xh", "xi"), 1e-3)
+    ids["xd"] = 12e-6
+    assert dc.reference_current(devices, currents(ids)) == pytest.approx(12.0)
+
+
+def test_no_reference_device_fails():
+    devices = [d for d in dc.read_devices(REFERENCE) if d["name"] not in ("xd", "xe", "xf")]
+    with pytest.raises(dc.BenchError, match="no reference device"):
+        dc.reference_current(devices, currents(dict.fromkeys(("xa", "xb"), 1e-3)))

@@ -162,6 +162,26 @@ def test_area_estimate_against_the_drawn_hand_sized_block():
     assert size.area_estimate(HAND) == pytest.approx(15481, rel=0.03)
 
 
+def test_area_estimate_against_the_drawn_threshold_block():
+    # the sized block with its threshold loop, drawn at 165.55 um x 110.97 um (18,371 um2,
+    # signoff's lna.area_um2 with --only drc,lvs): the loop's tracks and its group at the
+    # rows' end are in the estimate
+    sizes = {"M1": Size(NMOS, 302.48, 0.25, 76), "M2": Size(PMOS, 348.5, 0.25, 170),
+             "M3": Size(NMOS, 160.86, 0.25, 42), "M5": Size(PMOS, 43.32, 0.13, 12),
+             "M3R": Size(NMOS, 7.66, 0.25, 2), "M5R": Size(PMOS, 5.52, 0.13, 2),
+             "M4": Size(NMOS, 2.46, 0.15, 2), "MB": Size(PMOS, 16.4, 0.25, 8),
+             "MB2": Size(PMOS, 4.1, 0.25, 2), "MR1": Size(NMOS, 3.13, 1.0, 1),
+             "MR2": Size(NMOS, 8.04, 0.5, 3), "MS1": Size(NMOS, 1.0, 0.13, 1),
+             "MS2": Size(NMOS, 3.13, 1.0, 1), "MS3": Size(PMOS, 0.3, 10.0, 1)}
+    design = Design(sizes, {"RF": 0.51, "RB1": 143.28, "RB2": 130.86, "RB3": 60.03,
+                            "RREF": 40.02}, {"C1": 2, "C2": 2, "C3": 3, "CB": 1}, 50.0,
+                    0.2e-12, "threshold")
+    assert size.area_estimate(design) == pytest.approx(18371, rel=0.01)
+    supply = Design({k: v for k, v in sizes.items() if k in HAND.devices}, design.resistors,
+                    design.capacitors, 50.0, 0.2e-12)
+    assert size.area_estimate(design) > size.area_estimate(supply) * 1.05
+
+
 def test_area_estimate_grows_with_the_capacitors():
     larger = Design(HAND.devices, HAND.resistors, dict(HAND.capacitors, C1=10), 50.0, 0.2e-12)
     assert size.area_estimate(larger) > size.area_estimate(HAND) + 5 * 900

@@ -88,8 +88,12 @@ def test_committed_spec_reads_in_si_units():
     assert spec.targets == Targets(noise_figure_db=4.0, input_match_db=-10.0, gain_db=16.0,
                                    bandwidth=700e6, area_um2=20000.0, follower_share=0.3,
                                    saturation_margin=50e-3)
-    assert spec.crossings == (Crossing(name="ss_0c_low", process="ss", temp_c=0.0, vdd=1.14,
-                                       res="bcs", cap="bcs"),)
+    assert spec.crossings == tuple(
+        Crossing(name=f"{tag}_{round(vdd * 100)}", process=process, temp_c=temp, vdd=vdd,
+                 res=corner, cap=corner)
+        for tag, process, temp, corner in (("ss_0c_bcs", "ss", 0.0, "bcs"),
+                                           ("ff_70c_wcs", "ff", 70.0, "wcs"))
+        for vdd in (1.14, 1.2, 1.26))
 
 
 def test_committed_file_round_trips_through_the_test_writer(tmp_path):
@@ -339,10 +343,11 @@ def test_extraction_corners_read(tmp_path, res, cap):
 
 def test_second_crossing_is_named_by_its_index(tmp_path):
     data = base()
+    data["crossing"] = data["crossing"][:1]
     data["crossing"].append(dict(data["crossing"][0], name="ff_125c_high", process="ff",
                                  temp="125 C", supply="1.26 V"))
     spec = read_spec(write(tmp_path, data))
-    assert [c.name for c in spec.crossings] == ["ss_0c_low", "ff_125c_high"]
+    assert [c.name for c in spec.crossings] == ["ss_0c_bcs_114", "ff_125c_high"]
     assert spec.crossings[1].vdd == 1.26
 
     data["crossing"][1]["supply"] = "1.26 A"
@@ -352,9 +357,10 @@ def test_second_crossing_is_named_by_its_index(tmp_path):
 
 def test_repeated_crossing_name(tmp_path):
     data = base()
+    data["crossing"] = data["crossing"][:1]
     data["crossing"].append(dict(data["crossing"][0], process="ff"))
     message = refused(write(tmp_path, data))
-    assert 'crossing[1].name is "ss_0c_low", expected a name that no other crossing has' in (
+    assert 'crossing[1].name is "ss_0c_bcs_114", expected a name that no other crossing has' in (
         message)
 
 

@@ -11,7 +11,17 @@ set dummy_fingers 2
 
 # half rows, outer end first
 set nmos_half {m4 m1 m3 m3r}
-set pmos_half {mb m2 m5 m5r}
+set pmos_half {m2 m5 m5r mb}
+
+# bias reference: supply, threshold or mix
+set reference {{ reference }}
+# reference devices, whole (not split), at the outer ends of the rows: w per finger, nf fingers in all
+set reference_devices {
+{%- for name, unit in reference_devices.items() %}
+    {{ "%-4s" | format(name) }}{w {{ unit.w }} l {{ unit.l }} nf {{ unit.nf }}}
+{%- endfor %}
+{%- if reference_devices %}
+{% endif %}}
 
 # rows and guard rings
 set unit_gap 1.6
@@ -25,6 +35,9 @@ set well_margin 0.55
 # channel tracks, bottom up, with their widths
 set channel_tracks {
     y_n 1.6  out_n 1.6  g4 0.6  r_n 0.4  vdd_n 1.2  in 1.2
+{%- if reference != "supply" %}
+    rx 0.4  st_n 0.4  ry_n 0.4  vb_n 0.4  vss_p 0.4  st_p 0.4  ry_p 0.4
+{%- endif %}
     g2 0.6  g5 0.4  vb 0.4  r_p 0.4  out_p 1.6  y_p 1.6
 }
 set track_space 0.5
@@ -54,7 +67,7 @@ set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
 {%- for name, strip in resistors.items() %}
-    {{ "%-5s" | format(name) }}{length {{ strip.length }} segments {{ strip.segments }}}
+    {{ "%-6s" | format(name) }}{length {{ strip.length }} segments {{ strip.segments }}}
 {%- endfor %}
 }
 

@@ -197,6 +197,13 @@ l_um = 30.0
 m = 1
 c_pf = 1.35
 
+# MB's current predicted by lomnas.model.solve on these sizes at each corner
+[reference]
+kind = "supply"
+corners = ["tt", "ss_hot", "ff_hot", "ss_cold", "sf", "fs"]
+iref_ua = [8.779, 7.716, 10.588, 7.379, 9.071, 8.487]
+unsolved = []
+
 [bias]
 iref_ua = 8.8
 inverter_ua = 415.2

@@ -1,0 +1,18 @@
+* lna start-up: reference current through a supply ramp from zero, its settling, the injector's share and the overshoot
+* The transient starts from the operating point at 0 V, with no initial conditions, so the
+* reference has to start by itself.
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* bias tee DC port, ideal, no coupling capacitor
+Rtee in 0 10meg
+Cl out 0 0.2p
+Xdut in out vdd 0 lna
+.tran 10n {stop} 0 10n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.dat all
+.endc
+.end

@@ -7,7 +7,9 @@ for spin-qubit readout, and an SPDT switch behind it steers its output. Everythi
 the kit's own temperatures (0 to 70 C); no cryogenic claim is made.
 
 The LNA is sized by the tool from specs/lna.toml (doc/sizer.rst), on gm/ID tables that it builds
-from the kit's models (doc/tables.rst). Its first, hand-sized version is kept as the baseline in
+from the kit's models (doc/tables.rst). The sizer sizes it with each of three kinds of bias
+reference and keeps the best (doc/reference.rst); doc/attempts.rst records the attempts on the
+rows that still miss. Its first, hand-sized version is kept as the baseline in
 doc/hand_sizing.rst, and the noise figure against supply current is in doc/frontier.rst. The
 switch comes later. signoff/pending lists every part of the specification that is not built or
 not met yet.
@@ -34,8 +36,8 @@ lomnas`):
 |---|---|
 | `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
 | `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ |
-| `lomnas size specs/lna.toml` | sizes the LNA and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`) |
-| `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget) with ngspice and compares the predicted noise term by term (`make check`) |
+| `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference (`--reference` names one) and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
+| `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term (`make check`) |
 | `lomnas frontier specs/lna.toml` | runs the sizer over current budgets and simulates the noise of each result (doc/frontier.rst) |
 
 lomnas.lookup reads a table and interpolates it by (L, gm/ID, VDS, VSB) or (L, VGS, VDS, VSB),
@@ -66,9 +68,9 @@ everything that failed is on signoff/pending, with its reason.
 | design/lna/ | the sizer's result: sizing.toml, the schematic lna.sch, sheet.md, misses.txt; and the symbol lna.sym |
 | layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl (written by the sizer) |
 | lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, views and their templates, check, frontier |
-| benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer) and the dc driver dc.py |
+| benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer), the dc driver dc.py, the start-up bench startup.sp with its driver startup.py, and startup_ramps.py, which runs the start-up bench outside signoff (`make startup-ramps`) |
 | signoff/ | the locked limits, lna.toml and pending |
-| doc/ | the sizer and its frontier, hand sizing, layout, the gm/ID tables with their charts, and the design review |
+| doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, and the design review |
 | tests/ | pytest; tests/cases holds inputs written here (among them the table excerpts and the stand-in ngspice scripts), tests/faults the planted test bugs |
 
 ## Results

@@ -3,24 +3,58 @@
 
 Figures predicted by lomnas's small-signal model from the gm/ID tables, on the schematic without wiring. G_core is referred to node X (equation (8) of the reference); every noise term divides by the source-plane G = G_core Zin/(Zin + RS).
 
-## Rows at every corner
+## Bias reference
 
-| Row | Limit | tt | ss_hot | ff_hot | ss_cold | sf | fs | ss_0c_low | Worst margin |
-|---|---|---|---|---|---|---|---|---|---|
-| supply_current | <= 700 uA | 552.7 | 474.5 | 685.4 | 451.0 | 562.0 | 543.6 | 478.9 | +2.1 % at ff_hot |
-| noise_figure | <= 4 dB | 7.43 | 8.49 | 7.88 | 7.19 | 7.51 | 7.33 | 7.40 | -112.3 % at ss_hot |
-| input_match | <= -10 dB | -10.10 | -8.37 | -10.42 | -9.75 | -10.43 | -9.88 | -10.37 | -16.3 % at ss_hot |
-| gain | >= 16 dB | 16.39 | 15.47 | 16.17 | 16.50 | 16.71 | 16.12 | 16.11 | -3.3 % at ss_hot |
-| bandwidth | >= 700 MHz | 652.4 | 586.0 | 708.6 | 602.7 | 637.8 | 667.8 | 626.1 | -16.3 % at ss_hot |
-| follower_share | >= 0.3 | 0.421 | 0.434 | 0.415 | 0.435 | 0.380 | 0.466 | 0.434 | +26.5 % at sf |
-| follower_share_mismatch | >= 0.3 | 0.314 | 0.334 | 0.322 | 0.313 | 0.265 | 0.365 | 0.313 | +4.6 % at tt |
-| saturation_margin | >= 50 mV | 209.5 | 215.1 | 119.5 | 288.6 | 239.1 | 182.6 | 291.5 | +139.1 % at ff_hot |
+Each kind of reference was sized; the mix kind has the best worst margin of supply_current, input_match, gain, bandwidth at the corners (tt, ss_hot, ff_hot, ss_cold, sf, fs), the architecture's measure of the kinds. Margins are fractions of each row's limit, worst over the corners; the noise row is given for comparison.
 
-follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R, at tt and ss_hot as signoff samples it.
+| Row | supply | threshold | mix |
+|---|---|---|---|
+| supply_current | +7.1 % (650.0 at ff_hot) | +8.0 % (644.1 at sf) | +8.7 % (638.8 at ff_hot) |
+| noise_figure | -108.0 % (8.32 at ss_hot) | -103.8 % (8.15 at ff_hot) | -120.6 % (8.82 at ss_hot) |
+| input_match | -25.7 % (-7.43 at ss_hot) | -24.8 % (-7.52 at ff_hot) | -23.8 % (-7.62 at ss_hot) |
+| gain | -7.0 % (14.88 at ss_hot) | -1.1 % (15.82 at ff_hot) | -4.6 % (15.26 at ss_hot) |
+| bandwidth | -25.7 % (519.8 at ss_hot) | -17.7 % (576.2 at ss_hot) | -23.7 % (533.8 at ss_hot) |
+| follower_share | +25.8 % (0.377 at sf) | +29.7 % (0.389 at sf) | +31.0 % (0.393 at sf) |
+| follower_share_mismatch | +17.9 % (0.354 at tt) | +14.1 % (0.342 at tt) | +18.6 % (0.356 at tt) |
+| saturation_margin | +68.4 % (84.2 at ff_hot) | +103.0 % (101.5 at ff_hot) | +140.0 % (120.0 at ff_hot) |
+| supply_current_mismatch | +3.1 % (678.08 at ff_hot) | +2.0 % (685.83 at sf) | +2.2 % (684.42 at ff_hot) |
+| loop_margin | - | +208.0 % (154.00 at ss_0c_bcs_114) | +218.6 % (159.30 at ss_0c_bcs_114) |
+| reference_current | +44.8 % (11.05 at tt) | +3.0 % (19.40 at tt) | +20.5 % (15.91 at tt) |
+| worst of supply_current, input_match, gain, bandwidth | -25.7 % | -24.8 % | -23.8 % |
+| area estimate um2 | 16991 | 17958 | 18234 |
 
-Area estimate: 17370 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+At the crossings (not corners of the specification): supply current uA, S11 dB, gain dB and bandwidth MHz, with the rows each misses.
 
-The search scored -19.4130 after 16530 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
+| Crossing | supply | threshold | mix |
+|---|---|---|---|
+| ss_0c_bcs_114 | 491, -8.88, 15.84, 566 (misses input_match, gain, bandwidth) | 733, -12.56, 17.74, 668 (misses supply_current, bandwidth) | 483, -9.65, 16.05, 580 (misses input_match, bandwidth) |
+| ss_0c_bcs_120 | 542, -9.26, 16.29, 587 (misses input_match, bandwidth) | 762, -12.71, 17.95, 682 (misses supply_current, bandwidth) | 536, -10.39, 16.50, 604 (misses bandwidth) |
+| ss_0c_bcs_126 | 595, -9.58, 16.67, 609 (misses input_match, bandwidth) | 791, -12.84, 18.17, 694 (misses supply_current, bandwidth) | 592, -11.14, 16.91, 628 (misses bandwidth) |
+| ff_70c_wcs_114 | 508, -7.59, 15.16, 536 (misses input_match, gain, bandwidth) | 410, -6.09, 15.20, 546 (misses input_match, gain, bandwidth) | 493, -7.42, 15.26, 558 (misses input_match, gain, bandwidth) |
+| ff_70c_wcs_120 | 551, -7.88, 15.55, 552 (misses input_match, gain, bandwidth) | 425, -6.17, 15.43, 555 (misses input_match, gain, bandwidth) | 541, -7.89, 15.68, 578 (misses input_match, gain, bandwidth) |
+| ff_70c_wcs_126 | 595, -8.15, 15.91, 568 (misses input_match, gain, bandwidth) | 440, -6.24, 15.66, 563 (misses input_match, gain, bandwidth) | 590, -8.36, 16.08, 598 (misses input_match, bandwidth) |
+
+## Rows at every point
+
+| Row | Limit | tt | ss_hot | ff_hot | ss_cold | sf | fs | ss_0c_bcs_114 | ss_0c_bcs_120 | ss_0c_bcs_126 | ff_70c_wcs_114 | ff_70c_wcs_120 | ff_70c_wcs_126 | Worst margin |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| supply_current | <= 700 uA | 535.8 | 458.0 | 638.8 | 455.3 | 554.0 | 518.9 | 482.9 | 536.1 | 592.3 | 492.9 | 540.9 | 590.2 | +8.7 % at ff_hot |
+| noise_figure | <= 4 dB | 7.76 | 8.82 | 8.29 | 7.41 | 7.77 | 7.72 | 7.62 | 7.38 | 7.16 | 8.61 | 8.36 | 8.12 | -120.6 % at ss_hot |
+| input_match | <= -10 dB | -9.06 | -7.62 | -9.22 | -8.93 | -9.48 | -8.76 | -9.65 | -10.39 | -11.14 | -7.42 | -7.89 | -8.36 | -23.8 % at ss_hot |
+| gain | >= 16 dB | 16.11 | 15.26 | 15.79 | 16.43 | 16.45 | 15.85 | 16.05 | 16.50 | 16.91 | 15.26 | 15.68 | 16.08 | -4.6 % at ss_hot |
+| bandwidth | >= 700 MHz | 591.2 | 533.8 | 625.6 | 560.3 | 586.0 | 598.2 | 580.0 | 603.6 | 627.6 | 558.3 | 578.3 | 597.8 | -23.7 % at ss_hot |
+| follower_share | >= 0.3 | 0.425 | 0.426 | 0.426 | 0.425 | 0.393 | 0.458 | 0.421 | 0.422 | 0.423 | 0.428 | 0.429 | 0.430 | +31.0 % at sf |
+| follower_share_mismatch | >= 0.3 | 0.356 | 0.360 | 0.366 | 0.347 | 0.320 | 0.391 | 0.344 | 0.347 | 0.350 | 0.364 | 0.367 | 0.369 | +18.6 % at tt |
+| saturation_margin | >= 50 mV | 216.3 | 224.7 | 120.0 | 234.9 | 237.8 | 187.8 | 159.3 | 211.7 | 264.1 | 109.3 | 112.7 | 115.6 | +140.0 % at ff_hot |
+| supply_current_mismatch | <= 700 uA | 580.09 | 493.97 | 684.42 | 498.22 | 598.67 | 563.09 | 527.19 | 584.80 | 645.51 | 529.40 | 580.56 | 633.19 | +2.2 % at ff_hot |
+| loop_margin | >= 50 mV | 342.72 | 291.24 | 393.36 | 234.94 | 319.82 | 337.29 | 159.30 | 211.66 | 264.08 | 364.38 | 367.94 | 371.37 | +218.6 % at ss_0c_bcs_114 |
+| reference_current | <= 20 uA | 15.91 | 14.26 | 18.34 | 13.98 | 16.55 | 15.24 | 15.88 | 16.86 | 17.85 | 14.35 | 15.17 | 16.00 | +20.5 % at tt |
+
+follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R, at tt and ss_hot as signoff samples it. supply_current_mismatch is the supply current plus three sigma of MB against M2 and of the reference current's own mismatch. loop_margin is the least saturation margin of MB2, MR1 and MR2, and reference_current what MB, MB2 and the start-up draw, held at tt to the architecture's budget. The crossings hold the follower share and, with a threshold loop, its margin.
+
+Area estimate: 18234 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+
+The search scored -27.0493 after 10896 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
 
 ## Noise terms
 
@@ -28,31 +62,37 @@ Parts of F - 1, each at the corner's temperature against a source at 290 K.
 
 | Corner | MHz | f1 (M1, M2, RB1, reference) | f2 (M3, M4, M5) | f_rf | f_rb2 (with r) | f_rb3 | NF dB |
 |---|---|---|---|---|---|---|---|
-| tt | 100 | 0.0139 | 3.9631 | 0.1352 | 0.0187 | 0.0017 | 7.10 |
-| tt | 300 | 0.0188 | 4.0804 | 0.1342 | 0.0024 | 0.0002 | 7.19 |
-| tt | 600 | 0.0207 | 4.3840 | 0.1288 | 0.0009 | 0.0001 | 7.43 |
-| ss_hot | 100 | 0.0219 | 5.3145 | 0.1698 | 0.0155 | 0.0016 | 8.14 |
-| ss_hot | 300 | 0.0256 | 5.4686 | 0.1675 | 0.0021 | 0.0002 | 8.24 |
-| ss_hot | 600 | 0.0252 | 5.8820 | 0.1588 | 0.0008 | 0.0001 | 8.49 |
+| tt | 100 | 0.0006 | 4.2937 | 0.1338 | 0.0172 | 0.0018 | 7.36 |
+| tt | 300 | 0.0023 | 4.4302 | 0.1306 | 0.0023 | 0.0003 | 7.46 |
+| tt | 600 | 0.0075 | 4.8393 | 0.1215 | 0.0010 | 0.0001 | 7.76 |
+| ss_hot | 100 | 0.0035 | 5.7425 | 0.1616 | 0.0145 | 0.0016 | 8.40 |
+| ss_hot | 300 | 0.0047 | 5.9307 | 0.1568 | 0.0020 | 0.0003 | 8.51 |
+| ss_hot | 600 | 0.0080 | 6.4742 | 0.1432 | 0.0009 | 0.0001 | 8.82 |
 
 ## Closed forms at 300 MHz
 
 | Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 95.9 | 1973 | 3.02 | 12.03 | 0.833 | 0.776 | 0.997 | 1.23 | 0.337 | 582 | 9.42 |
-| ss_hot | 113.6 | 2299 | 2.74 | 9.98 | 0.860 | 0.808 | 0.997 | 1.05 | 0.338 | 496 | 7.37 |
+| tt | 103.6 | 1517 | 3.12 | 11.53 | 0.749 | 0.719 | 0.999 | 1.09 | 0.348 | 500 | 8.47 |
+| ss_hot | 121.0 | 1829 | 2.83 | 9.62 | 0.785 | 0.756 | 0.999 | 0.93 | 0.349 | 423 | 6.67 |
 
 ## Operating point at tt
 
 | Device | W um | L um | ng | ID uA | VGS V | VDS V | VSB V | gm/ID 1/V | VDS - VDSsat mV |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 287.28 | 0.25 | 72 | 304.0 | 0.330 | 0.330 | 0.000 | 22.7 | 210 |
-| M2 | 441.28 | 0.25 | 112 | 304.0 | 0.408 | 0.870 | 0.000 | 20.2 | 742 |
-| M3 | 129.20 | 0.3 | 34 | 223.0 | 0.330 | 0.527 | 0.000 | 20.1 | 404 |
-| M4 | 2.88 | 0.15 | 2 | 94.0 | 0.673 | 0.673 | 0.527 | 8.3 | 464 |
-| M5 | 95.76 | 0.13 | 24 | 129.0 | 0.427 | 0.673 | 0.000 | 19.8 | 533 |
-| M3R | 7.60 | 0.3 | 2 | 16.0 | 0.330 | 0.773 | 0.000 | 19.3 | 650 |
-| M5R | 15.00 | 0.13 | 4 | 16.0 | 0.427 | 0.427 | 0.000 | 20.3 | 289 |
-| MB | 15.76 | 0.25 | 4 | 9.6 | 0.408 | 0.408 | 0.000 | 20.2 | 280 |
+| M1 | 504.32 | 0.18 | 128 | 274.2 | 0.337 | 0.337 | 0.000 | 25.4 | 216 |
+| M2 | 387.60 | 0.15 | 136 | 274.2 | 0.397 | 0.863 | 0.000 | 22.2 | 733 |
+| M3 | 128.86 | 0.25 | 34 | 201.4 | 0.337 | 0.530 | 0.000 | 21.1 | 408 |
+| M4 | 2.70 | 0.15 | 2 | 85.7 | 0.670 | 0.670 | 0.530 | 8.4 | 463 |
+| M5 | 117.30 | 0.18 | 30 | 115.8 | 0.423 | 0.670 | 0.000 | 19.5 | 536 |
+| M3R | 22.74 | 0.25 | 6 | 44.3 | 0.337 | 0.777 | 0.000 | 20.4 | 656 |
+| M5R | 50.40 | 0.18 | 14 | 44.3 | 0.423 | 0.423 | 0.000 | 19.6 | 290 |
+| MB | 22.80 | 0.15 | 8 | 11.7 | 0.397 | 0.397 | 0.000 | 22.6 | 268 |
+| MB2 | 5.70 | 0.15 | 2 | 3.2 | 0.397 | 0.507 | 0.000 | 22.6 | 378 |
+| MR1 | 1.50 | 1 | 1 | 3.2 | 0.333 | 0.693 | 0.000 | 14.1 | 550 |
+| MR2 | 2.37 | 0.5 | 1 | 4.3 | 0.360 | 0.471 | 0.333 | 17.9 | 343 |
+| MS1 | 1.00 | 0.13 | 1 | start-up, not solved | | | | | |
+| MS2 | 1.50 | 1 | 1 | start-up, not solved | | | | | |
+| MS3 | 0.30 | 10 | 1 | start-up, not solved | | | | | |
 
-Cancellation at tt: (gm3 + gm5)/gm4 = 8.988 against 1 + RF/RS = 8.982.
+Cancellation at tt: (gm3 + gm5)/gm4 = 9.043 against 1 + RF/RS = 8.982.
