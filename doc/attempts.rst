@@ -21,9 +21,8 @@ threshold-referenced one (doc/reference.rst): MB from 8 of M2's 2 uA unit finger
 MR2 and RREF from rx, a start-up, RB1 long enough for the start-up's overshoot, and the
 supply current held under mismatch. Each kind was searched from one seed.
 
-Measured by the whole sign-off run of the commit that adds doc/reference.rst (the views of
-design/lna, the mix kind), with ``signoff run signoff/lna.toml``. The first column is attempt 1
-(9c70fe8), the second attempt 2.
+Measured by the whole sign-off run on the views committed as 79fde39 (the mix kind),
+``signoff run signoff/lna.toml``. The first column is attempt 1 (9c70fe8), the second attempt 2.
 
 =========================  ==================  =====================  =====================
 Row                        Limit               Attempt 1, worst       Attempt 2, worst

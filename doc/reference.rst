@@ -39,13 +39,14 @@ through RB1, and g2's noise cancels.
 The start-up
 ------------
 
-The threshold loop also holds with no current, so it has a start-up. MS3, a pmos of 0.3 um by
-10 um with its gate at vss (the narrowest the kit's generator draws clean is 0.29 um), pulls the start node st up while the reference is off. MS1 (1 um by
-0.13 um) then injects current into MR1's drain node ry, which turns MR2 on. Once the reference
-runs, MS2 (a copy of MR1, gate at rx) pulls st down to a few millivolts, and MS1 is off with its
-gate about 0.7 V below its source. MS3 draws about 1 uA for good. MS2 sits in triode by design,
-so the dc bench leaves the start-up's devices out of the saturation margin. The startup bench
-holds them instead (startup_off).
+The threshold loop also holds with no current, so it has a start-up. MS3, a pmos of 0.3 um by 10
+um with its gate at vss (the narrowest the kit's generator draws clean is 0.29 um), pulls the
+start node st up while the reference is off. MS1 (1 um by 0.13 um) then injects current into
+MR1's drain node ry, which turns MR2 on. Once the reference runs, MS2 (a copy of MR1, gate at
+rx) pulls st down to a few millivolts, and MS1 is off with its gate about 0.7 V below its
+source. MS3 draws about 1 uA for good. MS2 sits in triode by design, so the dc bench leaves the
+start-up's devices out of the saturation margin. The startup bench holds them instead
+(startup_off).
 
 On a supply ramp MB charges g2 (C1 and M2's gate) through RB1, and MB2 copies that charge current
 into the loop, which then overshoots. ngspice ramps of 1 us on the hand-sized block with the
@@ -62,11 +63,11 @@ RB1 (rppd length)   RB1 (C1 + Cgg2)       Overshoot at ff_hot
 
 The overshoot follows 20 % of p/(1 + tau/0.6 us) within about 2 points, with p = C slew/Iref the
 charge current over the reference current and tau = RB1 C. A ramp of 10 us instead of 1 us gave
-3.4 %, and with C1 taken out 0.9 % (both at ff_hot). Compensation at ry did not help: 1 pF
-from ry to vss took the overshoot down by 0.2 points at ff_hot, 0.6 at tt and 2.3 at ss_cold,
-so the overshoot comes from the charge current, not from the loop's own pole at ry. So the sizer makes RB1 long enough (``startup_feed``) for 5 %
-at 80 % of the reference current at tt, which leaves RB1 short when C1 is small. CB at vb stays
-one unit, for supply rejection.
+3.4 %, and with C1 taken out 0.9 % (both at ff_hot). Compensation at ry did not help: 1 pF from
+ry to vss took the overshoot down by 0.2 points at ff_hot, 0.6 at tt and 2.3 at ss_cold, so the
+overshoot comes from the charge current, not from the loop's own pole at ry. So the sizer makes
+RB1 long enough (``startup_feed``) for 5 % at 80 % of the reference current at tt, which leaves
+RB1 short when C1 is small. CB at vb stays one unit, for supply rejection.
 
 On the sized block's schematic (the mix kind, below), ``benches/startup_ramps.py`` (the startup
 bench outside signoff) gave, for a 1 us ramp:
@@ -150,9 +151,10 @@ Predicted against simulated
 ---------------------------
 
 ``lomnas check design/lna`` measures MR2's current at every corner with ngspice on the
-schematic: it lies within 2.8 % of the sizer's prediction at each of the six corners (5 % is
-the bound; the threshold kind's sizing before it agreed within 0.4 %). tests/test_reference.py holds the loop's current within 5 % and rx within 10 mV of
-an ngspice operating point at tt, ss_hot, ff_hot and ss_cold on a second sizing.
+schematic: it lies within 2.8 % of the sizer's prediction at each of the six corners (5 % is the
+bound; the threshold kind's sizing before it agreed within 0.4 %). tests/test_reference.py holds
+the loop's current within 5 % and rx within 10 mV of an ngspice operating point at tt, ss_hot,
+ff_hot and ss_cold on a second sizing.
 
 The supply current under mismatch is predicted from the kit's Pelgrom coefficients: MB against
 M2, and the reference current's own mismatch (MR1's VT over rx, and MB2 against MB through
@@ -163,7 +165,7 @@ samples at tt and at ff_hot, the corner that draws most. The predicted sigma is 
 On the extracted block
 ----------------------
 
-From the whole ``signoff run signoff/lna.toml`` of the commit that adds this document (extracted
+From the whole ``signoff run signoff/lna.toml`` on the views committed as 79fde39 (extracted
 "rc"), the dc bench's reference current (MR2's) against the sizer's prediction, and the startup
 bench:
 
@@ -190,6 +192,8 @@ Case                 VDD    Ramp    settle_us   injector_ratio  overshoot_pct
 ===================  =====  ======  ==========  ==============  =============
 ss_cold              1.2    10 ns   0.23        3.1e-21         6.71
 ff_hot               1.2    10 ns   0.91        4.3e-11         10.3
+ss_cold              1.2    100 us  96.6        3.1e-21         0.046
+ff_hot               1.2    100 us  97.7        4.3e-11         0.055
 ss, 0 C, bcs         1.14   1 us    1.07        7.5e-22         1.25
 ss, 0 C, bcs         1.2    1 us    1.11        7.3e-22         1.32
 ss, 0 C, bcs         1.26   1 us    1.14        7.0e-22         1.37
@@ -200,4 +204,6 @@ ff, 70 C, wcs        1.26   1 us    2.09        1.4e-10         3.40
 
 The reference starts in every case. A 10 ns ramp at ff_hot overshoots by 10.3 %, just over the
 10 % that the row sets for the 1 us ramp: a step of the supply charges g2 faster than RB1 was
-sized for. The 100 us ramps at ss_cold and ff_hot RAMPS100.
+sized for. With 100 us ramps (a 150 us record) the reference follows the supply up and settles
+at 96.6 us at ss_cold and 97.7 us at ff_hot, with 0.05 % and 0.06 % of overshoot and the
+injector at 3.1e-21 and 4.3e-11 of Iref.

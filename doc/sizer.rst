@@ -137,10 +137,10 @@ That run is why the sizer now holds the row.
 Margins are fractions of each limit. The current (also under mismatch), the reference's own
 current, the area, the follower share (also under mismatch), the saturation margin and the
 loop's margin come first, because the block already meets them and ``lomnas check`` or the
-project's own rows hold them: below 2 % of margin (5 % for the area, whose estimate runs up to
-4 % low) their smallest margin counts a thousand times.
-The other binding rows come next, a hundred times their shortfall below 2 %. Above both, the
-score is the noise row's margin. The noise row is taken last because the model places it far out of reach at 700 uA
+project's own rows hold them: below 2 % of margin (5 % for the area, whose estimate runs up to 4
+% low) their smallest margin counts a thousand times. The other binding rows come next, a
+hundred times their shortfall below 2 %. Above both, the score is the noise row's margin. The
+noise row is taken last because the model places it far out of reach at 700 uA
 (doc/frontier.rst), and a search led by it would spend the match, the gain and the bandwidth on
 a row it cannot meet. The final design is predicted at every corner, and its own cancellation
 ratio at tt must lie within 5 % of 1 + RF/RS before any view is written.
@@ -166,16 +166,16 @@ the same, with them in the estimate        18,371          18,382         +0.1 %
 the mix kind, design/lna                   18,581          18,234         -1.9 %
 =========================================  ==============  =============  =========
 
-The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on
-parameter sets written for the purpose, the others in whole sign-off runs of the sizer's
-results: two earlier ones (the 9-unit grid committed as 91a3ef0, the 11-unit grid before it
-and not committed) and the sizer's first block. The 11-unit grid is 4 % low
-because the script widens the grid's column gaps for capacitor exits that the estimate does
-not count, so the sizer keeps 5 % of area margin. The first sizing with a threshold loop was 9 % larger than
-its estimate, because the loop's seven channel tracks (6.3 um of height) and its group of
-devices at the rows' right end (6.2 um of width) were not counted; the estimate now adds both
-for the threshold and mix kinds. Those three were measured with ``signoff run signoff/lna.toml
---only drc,lvs`` on the views the sizer wrote.
+The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on parameter
+sets written for the purpose, the others in whole sign-off runs of the sizer's results: two
+earlier ones (the 9-unit grid committed as 91a3ef0, the 11-unit grid before it and not
+committed) and the sizer's first block. The 11-unit grid is 4 % low because the script widens
+the grid's column gaps for capacitor exits that the estimate does not count, so the sizer keeps
+5 % of area margin. The first sizing with a threshold loop was 9 % larger than its estimate,
+because the loop's seven channel tracks (6.3 um of height) and its group of devices at the rows'
+right end (6.2 um of width) were not counted; the estimate now adds both for the threshold and
+mix kinds. Those three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on the
+views the sizer wrote.
 
 Outputs
 -------

@@ -75,8 +75,9 @@ everything that failed is on signoff/pending, with its reason.
 
 ## Results
 
-The sized block, like the hand-sized one before it, meets the supply current, the area, the
-follower share (also under mismatch) and the saturation margin on the extracted layout at every
-corner, and misses the noise figure, S11, gain and bandwidth. design/lna/sheet.md has the
-sizer's predictions, signoff/pending the open rows with their values from the last whole
-`signoff run signoff/lna.toml`, and doc/frontier.rst the noise figure against supply current.
+The sized block, with the mixed bias reference the sizer chose, meets the supply current (also
+under mismatch), the area, the follower share (also under mismatch), the saturation margin and
+the start-up rows on the extracted layout at every corner, and misses the noise figure, S11,
+gain and bandwidth. design/lna/sheet.md has the sizer's predictions, signoff/pending the open
+rows with their values from the last whole `signoff run signoff/lna.toml`, doc/attempts.rst the
+attempts on them, and doc/frontier.rst the noise figure against supply current.
