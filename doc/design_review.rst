@@ -38,8 +38,8 @@ First review
      - high
      - The sizer holds the current at every corner (also under mismatch), with 2 % of margin
        ahead of every other row, and chooses the kind of reference with the corners in view
-       (doc/reference.rst). The sized block, with the mix, is predicted to draw 536 uA at tt
-       and 639 uA at ff_hot, where rppd at bcs draws most (design/lna/sheet.md).
+       (doc/reference.rst). The sized block, with the threshold kind, is predicted to draw
+       592 uA at tt and 624 uA at sf, the corner that draws most (design/lna/sheet.md).
      - The dc bench at all six corners in signoff (supply_current), and ``lomnas check``'s
        current budget at every corner.
    * - 3
@@ -47,7 +47,7 @@ First review
      - high
      - The sizer sets RB2 and RB3 so that 1/(w^2 C^2 RB) is 5 ohm at 100 MHz, with C the
        coupling capacitor plus the gate, and predicts each gate feed as its own noise term
-       (f_rb2 with the replica node r behind RB2, f_rb3). CB decouples the reference node.
+       (f_rb2 with the replica node r behind RB2, f_rb3).
      - tests/test_model.py (the gate-feed term against a hand case), ``lomnas check`` (each
        term against ngspice at 100, 300 and 600 MHz), and the noise bench at six corners.
    * - 4
@@ -147,8 +147,8 @@ Review of the bias change
 
 After the first block, the plan let the sizer choose the kind of bias reference, and a review of
 that change found four cases (the design review, section Review of the bias change). The sized
-block now uses the mix (doc/reference.rst), which has the threshold loop and its start-up, so
-all four apply.
+block now uses the threshold-referenced bias with its start-up (doc/reference.rst), so all four
+apply.
 
 .. list-table::
    :header-rows: 1
@@ -165,9 +165,9 @@ all four apply.
      - high
      - The dc bench leaves every device with a terminal on st (MS1, MS2, MS3) out of the
        saturation margin, whichever of its terminals extraction names drain; startup_off holds
-       the injector instead. The first whole run on the extracted mix read -146 mV at ff_hot,
-       from MS2 written with drain and source swapped, which the first form of the rule (st on
-       drain or gate) missed.
+       the injector instead. The first whole run on an extracted block with the loop read
+       -146 mV at ff_hot, from MS2 written with drain and source swapped, which the first form
+       of the rule (st on drain or gate) missed.
      - tests/test_dc_bench.py (MS2 in triode in both terminal orders holds no margin), the dc
        bench and the startup bench at every corner in signoff.
    * - B2
@@ -184,17 +184,18 @@ all four apply.
        corners comes from the lock pairing rppd's corner with the process corner.
      - medium
      - The sizer sizes all three kinds, prints each one's crossing figures beside its corner
-       margins, and holds the loop's margin at the crossings of 1.14 V. The mix was chosen; its
-       current at the crossings stays within 1 % of tt at 1.2 V.
+       margins, and holds the loop's margin at the crossings of 1.14 V. The threshold kind was
+       chosen by its corners; its crossing misses (738 uA at ss, 0 C, 1.26 V and S11 of
+       -6.6 dB at ff, 70 C, 1.14 V, predicted) are stated beside it.
      - design/lna/sheet.md (section Bias reference) and doc/reference.rst; the crossings study
        on the extracted block is not built (signoff/pending, lomnas:crossings).
    * - B4
      - CB at vb was said to set the loop's pole; the pole is at MR1's drain, and vb reaches
        only g2.
      - medium
-     - No compensation: on the extracted block the loop settles within 1.7 us, with at most
-       3.0 % of overshoot. The
-       overshoot on a 1 us ramp comes from g2's charge through RB1, not from the loop's pole
-       (1 pF at ry moved it by 0.2 to 2.3 points), so RB1 is sized for it. CB stays one unit
-       for supply rejection. The predictor's RB2 term is referred to r.
+     - No compensation: on the extracted block the reference settles within 4.5 us, with at
+       most 5.0 % of overshoot. The overshoot on a 1 us ramp comes from g2's charge through
+       RB1, not from the loop's pole (1 pF at ry moved it by 0.2 to 2.3 points), so RB1 is
+       sized for it. CB is left out: RB1 keeps vb's ripple off g2 in the band, so CB could not
+       act there. The predictor's RB2 term is referred to r.
      - reference_overshoot in signoff/lna.toml; ``lomnas check`` (f_rb2 with r, term by term).

@@ -30,8 +30,8 @@ From the top down:
   segments joined in metal2, bar 0) beside it. RF, a single segment, sits beside the PMOS ring's
   n-well next to the channel, so that in and y reach it directly.
 
-With the sizes now in layout/lna_params.tcl (the mix kind) the block is 166.9 um x 111.2 um
-(18,581 um2, signoff's lna.area_um2), with a 2 x 4 grid and the strip in two tiers.
+With the sizes now in layout/lna_params.tcl (the threshold kind) the block is 165.1 um x
+111.2 um (18,361 um2, signoff's lna.area_um2), with a 2 x 4 grid and the strip in two tiers.
 
 The core of both rows is mirrored about one vertical axis. Each of its transistors is split into
 two halves, one generated unit each, placed symmetrically about the axis, with a tied-off dummy

@@ -49,13 +49,14 @@ start-up's devices out of the saturation margin. The startup bench holds them in
 (startup_off).
 
 On a supply ramp MB charges g2 (C1 and M2's gate) through RB1, and MB2 copies that charge current
-into the loop, which then overshoots. ngspice ramps of 1 us on the hand-sized block with the
-threshold loop (C1 of five units, 7.4 uA of reference current at ff_hot) gave:
+into the loop, which then overshoots. ngspice ramps of 1 us on the sizer's first block (9c70fe8)
+with a threshold loop in place of its RREF (C1 of five units, 7.4 uA of reference current at
+ff_hot) gave:
 
 ==================  ====================  ===============
 RB1 (rppd length)   RB1 (C1 + Cgg2)       Overshoot at ff_hot
 ==================  ====================  ===============
-3.9 um              0                     24.7 %
+3.9 um              0.02 us               24.7 %
 40 um               0.16 us               21.6 %
 120 um              0.47 us               14.5 %
 240 um              0.94 us               9.6 %
@@ -67,21 +68,16 @@ charge current over the reference current and tau = RB1 C. A ramp of 10 us inste
 ry to vss took the overshoot down by 0.2 points at ff_hot, 0.6 at tt and 2.3 at ss_cold, so the
 overshoot comes from the charge current, not from the loop's own pole at ry. So the sizer makes
 RB1 long enough (``startup_feed``) for 5 % at 80 % of the reference current at tt, which leaves
-RB1 short when C1 is small. CB at vb stays one unit, for supply rejection.
+RB1 short when C1 is small.
 
-On the sized block's schematic (the mix kind, below), ``benches/startup_ramps.py`` (the startup
-bench outside signoff) gave, for a 1 us ramp:
-
-=========  ==========  ==============  =============
-Corner     settle_us   injector_ratio  overshoot_pct
-=========  ==========  ==============  =============
-tt         1.56        1.7e-15         2.43
-ss_hot     1.69        5.2e-16         2.47
-ff_hot     1.67        4.0e-11         3.55
-ss_cold    1.32        2.9e-21         1.59
-sf         1.50        2.2e-17         2.23
-fs         1.61        3.6e-14         2.64
-=========  ==========  ==============  =============
+CB, from vb to vdd, is left out. The architecture allows it only for supply rejection at the
+band's low end, and there it cannot act: RB1 is at least ten times the impedance of C1 and M2's
+gate at 100 MHz (the coupling rule, and longer with the start-up's rule), so in the band M2's
+gate g2 follows X through C1, and a ripple held off vb reaches g2 divided by ten or more. On the
+mix of 79fde39, sized with one unit of CB (1.35 pF against MB's 1/gm of 3.8 kOhm at tt), a hand
+calculation gives 31 % of a 100 MHz supply ripple left between vb and vdd with CB, against all
+of it without; either way g2 sees a tenth of vb's share or less. Leaving CB out frees one MIM
+unit (about 1,000 um2) for the sizer.
 
 The rows reference_start, startup_off and reference_overshoot gate the same bench on the
 extracted layout at every corner in signoff (benches/startup.py: a supply ramp from 0 to the
@@ -101,109 +97,119 @@ section Bias reference, predicted on the schematic):
 ==========================  ======================  ======================  ======================
 Row, worst at the corners   supply                  threshold               mix
 ==========================  ======================  ======================  ======================
-supply_current              650.0 uA, ff_hot        644.1 uA, sf            638.8 uA, ff_hot
-input_match                 -7.43 dB, ss_hot        -7.52 dB, ff_hot        -7.62 dB, ss_hot
-gain                        14.88 dB, ss_hot        15.82 dB, ff_hot        15.26 dB, ss_hot
-bandwidth                   520 MHz, ss_hot         576 MHz, ss_hot         534 MHz, ss_hot
-noise_figure                8.32 dB, ss_hot         8.15 dB, ff_hot         8.82 dB, ss_hot
-supply current, mean + 3    678.1 uA, ff_hot        685.8 uA, sf            684.4 uA, ff_hot
+supply_current              653.5 uA, ff_hot        624.3 uA, sf            649.0 uA, ff_hot
+input_match                 -7.77 dB, ss_hot        -8.39 dB, ff_hot        -7.88 dB, ss_hot
+gain                        15.61 dB, ss_hot        15.93 dB, ff_hot        15.99 dB, ss_hot
+bandwidth                   539 MHz, ss_hot         593 MHz, ss_hot         552 MHz, ss_hot
+noise_figure                8.76 dB, ss_hot         7.55 dB, ss_hot         8.77 dB, ss_hot
+supply current, mean + 3    685.9 uA, ff_hot        681.7 uA, sf            685.8 uA, ff_hot
 sigma of mismatch
-worst margin of the four    -25.7 %                 -24.8 %                 -23.8 %
-area estimate               16,991 um2              17,958 um2              18,234 um2
+worst margin of the four    -23.0 %                 -16.1 %                 -21.2 %
+area estimate               18,188 um2              18,925 um2              18,175 um2
 ==========================  ======================  ======================  ======================
 
-The mix is chosen, by one point over the threshold kind. That is within the search's own
-spread: each kind is searched from one seed, and the same search before the area estimate
-counted the loop's channel tracks (6.3 um of height) picked the threshold kind, at -19.5 %
-against -22.7 % for the mix and -25.7 % for the supply kind. What sets the mix apart is the
-crossings, where both other kinds lose more (predicted, schematic):
+The threshold kind is chosen. Its current moves least over the corners (537 to 624 uA), because
+the lock pairs rppd's corner with the process corner and the two cancel, and the sizer spends
+that margin on gm at ss_hot. The supply kind adds its corners, and the mix, which cancels only
+the threshold terms, is left with rppd's spread (458 to 639 uA on the mix of 79fde39).
+
+Each kind is searched from one seed, and the pick has moved with the search: before the area
+estimate counted the loop's channel tracks, the threshold kind won (-19.5 % against -22.7 % for
+the mix); with the tracks counted and CB still in, the mix won by one point (-23.8 % against
+-24.8 %) and was signed off whole (doc/attempts.rst); with CB left out, the threshold kind wins
+by five points. The margins of the three kinds lie within the spread of one search between
+seeds (8 points on the first sizer), so the pick says little more than that the threshold kind
+and the mix are near each other at the corners and both ahead of the supply kind.
+
+The crossings are where the threshold kind loses (predicted, schematic):
 
 ===============  ======================  ======================  ======================
 Crossing         supply                  threshold               mix
 ===============  ======================  ======================  ======================
-ss, 0 C, bcs,    491 to 595 uA; S11      733 to 791 uA, over     483 to 592 uA; S11
-1.14 to 1.26 V   -8.9 to -9.6 dB, gain   the budget; S11 and     -9.7 to -11.1 dB, gain
-                 15.8 to 16.7 dB,        gain met; 668 to        16.1 to 16.9 dB; 580
-                 566 to 609 MHz          694 MHz                 to 628 MHz
-ff, 70 C, wcs,   508 to 595 uA; S11      410 to 440 uA; S11      493 to 590 uA; S11
-1.14 to 1.26 V   -7.6 to -8.2 dB, gain   -6.1 to -6.2 dB, gain   -7.4 to -8.4 dB, gain
-                 15.2 to 15.9 dB,        15.2 to 15.7 dB,        15.3 to 16.1 dB,
-                 536 to 568 MHz          546 to 563 MHz          558 to 598 MHz
+ss, 0 C, bcs,    484 to 591 uA; S11      658 to 738 uA, over     581 to 674 uA; S11
+1.14 to 1.26 V   -9.7 to -10.8 dB, gain  the budget at 1.26 V;   -10.4 to -11.4 dB,
+                 16.6 to 17.4 dB,        S11 and gain met; 673   gain met; 636 to
+                 576 to 622 MHz          to 706 MHz              673 MHz
+ff, 70 C, wcs,   512 to 602 uA; S11      449 to 497 uA; S11      510 to 584 uA; S11
+1.14 to 1.26 V   -8.0 to -8.7 dB, gain   -6.6 to -6.9 dB, gain   -7.6 to -8.3 dB, gain
+                 15.9 to 16.6 dB,        15.2 to 15.8 dB,        16.0 to 16.6 dB,
+                 563 to 599 MHz          577 to 602 MHz          555 to 582 MHz
 ===============  ======================  ======================  ======================
 
 The threshold kind is flat at the corners only because the lock pairs rppd's corner with the
-process corner. At the crossings its current reaches 733 to 791 uA at ss, 0 C, over the budget,
-and its S11 falls to -6.1 dB at ff, 70 C (the review's finding B3 on this sizing). The mix moves
-with rppd's corner instead: from 458 uA at ss_hot (wcs) to 639 uA at ff_hot (bcs). At the
-crossings, where rppd's corner is opposite the process corner, it stays within 1 % of tt at
-1.2 V (536 and 541 uA against 536 uA) and moves only with the supply, from 483 to 592 uA. Its
-misses there are those of the corners: S11 (-7.4 dB at ff, 70 C, 1.14 V), gain (15.3 dB) and
-bandwidth (558 MHz). The crossings are not corners of the specification and
-gate nothing; the crossings study (signoff/pending, lomnas:crossings) will run them on the
-extracted block. The sizer holds the follower share and the loop's margin at the crossings of
-1.14 V, and the loop (MB2, MR1, MR2) keeps 159 mV of margin at ss, 0 C, 1.14 V with rppd at bcs.
+process corner. At the crossings its current reaches 738 uA at ss, 0 C, 1.26 V, over the budget,
+and its S11 falls to -6.6 dB at ff, 70 C, 1.14 V, the review's finding B3 on this sizing. The
+crossings are not corners of the specification and gate nothing; the crossings study
+(signoff/pending, lomnas:crossings) will run them on the extracted block. The sizer holds the
+follower share and the loop's margin at the crossings of 1.14 V, and the loop (MB2, MR1, MR2)
+keeps 114 mV of margin at ss, 0 C, 1.14 V with rppd at bcs.
 
-The mix's split puts 63 % of MB's current at tt (11.7 uA, 8 of M2's fingers) in RREFV
-(108 kOhm from vb) and 37 % in the loop (4.3 uA through MR2 and RREF, 77 kOhm from rx); MB2, two
-fingers, copies 3.2 uA into MR1.
+MB is 6 of M2's unit fingers and carries 9.9 uA at tt; MB2, two fingers, copies 3.3 uA into MR1
+(gm/ID 13.3), and RREF from rx is the loop's only resistor.
 
 Predicted against simulated
 ---------------------------
 
 ``lomnas check design/lna`` measures MR2's current at every corner with ngspice on the
-schematic: it lies within 2.8 % of the sizer's prediction at each of the six corners (5 % is the
-bound; the threshold kind's sizing before it agreed within 0.4 %). tests/test_reference.py holds
-the loop's current within 5 % and rx within 10 mV of an ngspice operating point at tt, ss_hot,
-ff_hot and ss_cold on a second sizing.
+schematic: ngspice reads 2.3 to 3.8 % above the sizer's prediction at the six corners (5 % is
+the bound; the mix signed off before it agreed within 2.8 %, and an earlier threshold sizing
+within 0.4 %). tests/test_reference.py holds the loop's current within 5 % and rx within 10 mV
+of an ngspice operating point at tt, ss_hot, ff_hot and ss_cold on a second sizing.
 
 The supply current under mismatch is predicted from the kit's Pelgrom coefficients: MB against
 M2, and the reference current's own mismatch (MR1's VT over rx, and MB2 against MB through
 MR1's gm/ID). signoff's row supply_current_mismatch measures it on the extracted layout with 30
-samples at tt and at ff_hot, the corner that draws most. The predicted sigma is 14.8 uA at tt and
-15.2 uA at ff_hot; the 30 samples of the whole sign-off run gave 14.8 uA and 15.1 uA.
+samples at tt and at sf, the corner that draws most. The predicted sigma is 18.8 uA at tt and
+19.1 uA at sf; the 30 samples of the whole sign-off run gave 17.2 uA and 17.4 uA, so the
+prediction runs 10 % high. On the mix signed off before (79fde39) it gave 14.8 uA and 15.2 uA
+against 14.8 uA and 15.1 uA measured at tt and ff_hot.
 
 On the extracted block
 ----------------------
 
-From the whole ``signoff run signoff/lna.toml`` on the views committed as 79fde39 (extracted
-"rc"), the dc bench's reference current (MR2's) against the sizer's prediction, and the startup
-bench:
+From the whole ``signoff run signoff/lna.toml`` on the views committed with this document
+(extracted "rc"), the dc bench's reference current (MR2's) against the sizer's prediction, and
+the startup bench:
 
 =========  ================  ==============  =========  ==============  =============
 Corner     Iref uA, bench    predicted       settle_us  injector_ratio  overshoot_pct
 =========  ================  ==============  =========  ==============  =============
-tt         4.343             4.318           1.50       1.8e-15         2.05
-ss_hot     4.106             4.053           1.64       5.6e-16         2.20
-ff_hot     4.172             4.182           1.65       4.3e-11         3.04
-ss_cold    4.461             4.409           1.20       3.1e-21         1.36
-sf         4.663             4.626           1.43       2.3e-17         1.86
-fs         4.034             4.021           1.56       3.8e-14         2.25
+tt         9.998             9.851           2.89       3.8e-16         2.35
+ss_hot     9.652             9.424           3.04       7.7e-17         2.23
+ff_hot     9.138             9.089           4.45       2.4e-11         5.02
+ss_cold    10.486            10.264          1.01       2.4e-22         1.30
+sf         10.780            10.590          2.51       4.0e-18         2.04
+fs         9.240             9.134           3.27       9.5e-15         2.69
 =========  ================  ==============  =========  ==============  =============
 
-The reference current lies within 1.3 % of the prediction at every corner. The start-up rows are
-met at every corner: the reference settles within 1.7 us (20 us is the limit), the injector
-carries at most 4.3e-11 of Iref (0.01), and the overshoot is at most 3.0 % (10 %).
+The reference current lies within 2.4 % of the prediction at every corner, and the dc bench's
+operating point, with no .nodeset and no .ic, lands in the running state at each. The start-up
+rows are met at every corner: the reference settles within 4.5 us (20 us is the limit), the
+injector carries at most 2.4e-11 of Iref (0.01), and the overshoot is at most 5.0 % (10 %).
 
 Outside CI, ``make startup-ramps`` runs the same bench on that extracted netlist with other
-ramps and at the crossings:
+ramps and at the crossings (each case run on its own with benches/startup_ramps.py, the
+command the target runs):
 
 ===================  =====  ======  ==========  ==============  =============
 Case                 VDD    Ramp    settle_us   injector_ratio  overshoot_pct
 ===================  =====  ======  ==========  ==============  =============
-ss_cold              1.2    10 ns   0.23        3.1e-21         6.71
-ff_hot               1.2    10 ns   0.91        4.3e-11         10.3
-ss_cold              1.2    100 us  96.6        3.1e-21         0.046
-ff_hot               1.2    100 us  97.7        4.3e-11         0.055
-ss, 0 C, bcs         1.14   1 us    1.07        7.5e-22         1.25
-ss, 0 C, bcs         1.2    1 us    1.11        7.3e-22         1.32
-ss, 0 C, bcs         1.26   1 us    1.14        7.0e-22         1.37
-ff, 70 C, wcs        1.14   1 us    2.07        1.6e-10         3.44
-ff, 70 C, wcs        1.2    1 us    2.08        1.5e-10         3.43
-ff, 70 C, wcs        1.26   1 us    2.09        1.4e-10         3.40
+ss_cold              1.2    10 ns   0.17        2.4e-22         15.7
+ff_hot               1.2    10 ns   3.70        2.4e-11         47
+ss_cold              1.2    100 us  93.2        2.4e-22         0.12
+ff_hot               1.2    100 us  93.4        2.4e-11         0.23
+ss, 0 C, bcs         1.14   1 us    1.00        4.3e-23         1.13
+ss, 0 C, bcs         1.2    1 us    1.00        4.9e-23         1.12
+ss, 0 C, bcs         1.26   1 us    1.12        5.7e-23         1.26
+ff, 70 C, wcs        1.14   1 us    6.22        9.7e-11         5.29
+ff, 70 C, wcs        1.2    1 us    6.48        1.1e-10         5.69
+ff, 70 C, wcs        1.26   1 us    6.72        1.3e-10         6.09
 ===================  =====  ======  ==========  ==============  =============
 
-The reference starts in every case. A 10 ns ramp at ff_hot overshoots by 10.3 %, just over the
-10 % that the row sets for the 1 us ramp: a step of the supply charges g2 faster than RB1 was
-sized for. With 100 us ramps (a 150 us record) the reference follows the supply up and settles
-at 96.6 us at ss_cold and 97.7 us at ff_hot, with 0.05 % and 0.06 % of overshoot and the
-injector at 3.1e-21 and 4.3e-11 of Iref.
+The reference starts in every case, settles within 6.8 us of a 1 us ramp, and its injector is
+off. A supply step of 10 ns overshoots by 15.7 % at ss_cold and 47 % at ff_hot: it charges g2
+far faster than the ramp RB1 is sized for, and MB2 copies that charge into the loop. The rows
+gate the 1 us ramp, which the architecture names; a faster supply would need RB1 sized for it or
+g2 fed apart from MB. The 100 us ramps (a 150 us record) follow the supply up and settle at
+93 us. The mix signed off before (79fde39) gave 6.7 % and 10.3 % for the 10 ns steps, with half
+this block's C1.

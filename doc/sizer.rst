@@ -163,7 +163,8 @@ sizer, 11-unit grid                        19,060          18,282         -4.1 %
 the sizer's first block, 9c70fe8           17,697          17,370         -1.8 %
 threshold kind, before the loop's tracks   18,371          16,690         -9.2 %
 the same, with them in the estimate        18,371          18,382         +0.1 %
-the mix kind, design/lna                   18,581          18,234         -1.9 %
+the mix kind, with CB, 79fde39              18,581          18,234         -1.9 %
+threshold kind, no CB, design/lna          18,361          18,925         +3.1 %
 =========================================  ==============  =============  =========
 
 The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on parameter

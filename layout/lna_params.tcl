@@ -3,14 +3,14 @@
 
 # transistor units per half (w per finger)
 set devices {
-    m1  {w 3.94 l 0.18 nf 64}
-    m3  {w 3.79 l 0.25 nf 17}
-    m3r {w 3.79 l 0.25 nf 3}
-    m4  {w 1.35 l 0.15 nf 1}
-    m2  {w 2.85 l 0.15 nf 68}
-    mb  {w 2.85 l 0.15 nf 4}
-    m5  {w 3.91 l 0.18 nf 15}
-    m5r {w 3.6 l 0.18 nf 7}
+    m1  {w 3.96 l 0.18 nf 76}
+    m3  {w 3.86 l 0.25 nf 28}
+    m3r {w 3.86 l 0.25 nf 2}
+    m4  {w 1.45 l 0.15 nf 1}
+    m2  {w 2.62 l 0.18 nf 67}
+    mb  {w 2.62 l 0.18 nf 3}
+    m5  {w 3.89 l 0.15 nf 9}
+    m5r {w 3.44 l 0.15 nf 2}
 }
 set dummy_fingers 2
 
@@ -19,14 +19,14 @@ set nmos_half {m4 m1 m3 m3r}
 set pmos_half {m2 m5 m5r mb}
 
 # bias reference: supply, threshold or mix
-set reference mix
+set reference threshold
 # reference devices, whole (not split), at the outer ends of the rows: w per finger, nf fingers in all
 set reference_devices {
-    mb2 {w 2.85 l 0.15 nf 2}
-    mr1 {w 1.5 l 1 nf 1}
-    mr2 {w 2.37 l 0.5 nf 1}
+    mb2 {w 2.62 l 0.18 nf 2}
+    mr1 {w 1.29 l 1 nf 1}
+    mr2 {w 2.73 l 0.5 nf 2}
     ms1 {w 1 l 0.13 nf 1}
-    ms2 {w 1.5 l 1 nf 1}
+    ms2 {w 1.29 l 1 nf 1}
     ms3 {w 0.3 l 10 nf 1}
 }
 
@@ -72,17 +72,16 @@ set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
     rf    {length 0.51 segments 1}
-    rb1   {length 23.35 segments 10}
-    rb2   {length 23.98 segments 18}
-    rb3   {length 20 segments 3}
-    rref  {length 21.65 segments 7}
-    rrefv {length 23.69 segments 9}
+    rb1   {length 23.97 segments 22}
+    rb2   {length 21.19 segments 6}
+    rb3   {length 22.53 segments 6}
+    rref  {length 23.17 segments 3}
 }
 
 # cap_cmim units of capacitor_size, on the grid's row pitch
 set capacitor_size 30
 set capacitor_pitch 32.0
-set capacitor_units {c1 2 c2 1 c3 3 cb 1}
+set capacitor_units {c1 4 c2 2 c3 2 cb 0}
 
 # block clearances
 set block_gap 2.5

@@ -44,7 +44,9 @@ STARTUP_SLEW = 1.2e6
 STARTUP_TIME = 0.6e-6
 # the mix's split is set where the threshold terms cancel between these corners
 SPLIT_CORNERS = ("ss_hot", "ff_hot")
-BIAS_CB_UNITS = 1
+# CB at vb is left out: RB1 is at least ten times the impedance of C1 and M2's gate at 100 MHz,
+# so in the band g2 follows X and not vb, and CB would not reach M2's gate (doc/reference.rst)
+BIAS_CB_UNITS = 0
 CANCELLATION_TOLERANCE = 0.05
 HEADROOM = 0.02
 PENALTY = 100.0

@@ -75,7 +75,7 @@ everything that failed is on signoff/pending, with its reason.
 
 ## Results
 
-The sized block, with the mixed bias reference the sizer chose, meets the supply current (also
+The sized block, with the threshold-referenced bias that the sizer chose, meets the supply current (also
 under mismatch), the area, the follower share (also under mismatch), the saturation margin and
 the start-up rows on the extracted layout at every corner, and misses the noise figure, S11,
 gain and bandwidth. design/lna/sheet.md has the sizer's predictions, signoff/pending the open

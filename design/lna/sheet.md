@@ -5,56 +5,56 @@ Figures predicted by lomnas's small-signal model from the gm/ID tables, on the s
 
 ## Bias reference
 
-Each kind of reference was sized; the mix kind has the best worst margin of supply_current, input_match, gain, bandwidth at the corners (tt, ss_hot, ff_hot, ss_cold, sf, fs), the architecture's measure of the kinds. Margins are fractions of each row's limit, worst over the corners; the noise row is given for comparison.
+Each kind of reference was sized; the threshold kind has the best worst margin of supply_current, input_match, gain, bandwidth at the corners (tt, ss_hot, ff_hot, ss_cold, sf, fs), the architecture's measure of the kinds. Margins are fractions of each row's limit, worst over the corners; the noise row is given for comparison.
 
 | Row | supply | threshold | mix |
 |---|---|---|---|
-| supply_current | +7.1 % (650.0 at ff_hot) | +8.0 % (644.1 at sf) | +8.7 % (638.8 at ff_hot) |
-| noise_figure | -108.0 % (8.32 at ss_hot) | -103.8 % (8.15 at ff_hot) | -120.6 % (8.82 at ss_hot) |
-| input_match | -25.7 % (-7.43 at ss_hot) | -24.8 % (-7.52 at ff_hot) | -23.8 % (-7.62 at ss_hot) |
-| gain | -7.0 % (14.88 at ss_hot) | -1.1 % (15.82 at ff_hot) | -4.6 % (15.26 at ss_hot) |
-| bandwidth | -25.7 % (519.8 at ss_hot) | -17.7 % (576.2 at ss_hot) | -23.7 % (533.8 at ss_hot) |
-| follower_share | +25.8 % (0.377 at sf) | +29.7 % (0.389 at sf) | +31.0 % (0.393 at sf) |
-| follower_share_mismatch | +17.9 % (0.354 at tt) | +14.1 % (0.342 at tt) | +18.6 % (0.356 at tt) |
-| saturation_margin | +68.4 % (84.2 at ff_hot) | +103.0 % (101.5 at ff_hot) | +140.0 % (120.0 at ff_hot) |
-| supply_current_mismatch | +3.1 % (678.08 at ff_hot) | +2.0 % (685.83 at sf) | +2.2 % (684.42 at ff_hot) |
-| loop_margin | - | +208.0 % (154.00 at ss_0c_bcs_114) | +218.6 % (159.30 at ss_0c_bcs_114) |
-| reference_current | +44.8 % (11.05 at tt) | +3.0 % (19.40 at tt) | +20.5 % (15.91 at tt) |
-| worst of supply_current, input_match, gain, bandwidth | -25.7 % | -24.8 % | -23.8 % |
-| area estimate um2 | 16991 | 17958 | 18234 |
+| supply_current | +6.6 % (653.5 at ff_hot) | +10.8 % (624.3 at sf) | +7.3 % (649.0 at ff_hot) |
+| noise_figure | -118.9 % (8.76 at ss_hot) | -88.7 % (7.55 at ss_hot) | -119.2 % (8.77 at ss_hot) |
+| input_match | -22.3 % (-7.77 at ss_hot) | -16.1 % (-8.39 at ff_hot) | -21.2 % (-7.88 at ss_hot) |
+| gain | -2.5 % (15.61 at ss_hot) | -0.5 % (15.93 at ff_hot) | -0.0 % (15.99 at ss_hot) |
+| bandwidth | -23.0 % (539.2 at ss_hot) | -15.2 % (593.4 at ss_hot) | -21.2 % (551.5 at ss_hot) |
+| follower_share | +17.9 % (0.354 at sf) | +42.6 % (0.428 at sf) | +16.4 % (0.349 at sf) |
+| follower_share_mismatch | +8.8 % (0.326 at tt) | +26.4 % (0.379 at tt) | +4.0 % (0.312 at tt) |
+| saturation_margin | +100.7 % (100.4 at ff_hot) | +109.3 % (104.6 at ff_hot) | +114.8 % (107.4 at ff_hot) |
+| supply_current_mismatch | +2.0 % (685.93 at ff_hot) | +2.6 % (681.68 at sf) | +2.0 % (685.81 at ff_hot) |
+| loop_margin | - | +128.9 % (114.43 at ss_0c_bcs_114) | +133.0 % (116.51 at ss_0c_bcs_114) |
+| reference_current | +45.4 % (10.92 at tt) | +28.6 % (14.28 at tt) | +5.0 % (19.00 at tt) |
+| worst of supply_current, input_match, gain, bandwidth | -23.0 % | -16.1 % | -21.2 % |
+| area estimate um2 | 18188 | 18925 | 18175 |
 
 At the crossings (not corners of the specification): supply current uA, S11 dB, gain dB and bandwidth MHz, with the rows each misses.
 
 | Crossing | supply | threshold | mix |
 |---|---|---|---|
-| ss_0c_bcs_114 | 491, -8.88, 15.84, 566 (misses input_match, gain, bandwidth) | 733, -12.56, 17.74, 668 (misses supply_current, bandwidth) | 483, -9.65, 16.05, 580 (misses input_match, bandwidth) |
-| ss_0c_bcs_120 | 542, -9.26, 16.29, 587 (misses input_match, bandwidth) | 762, -12.71, 17.95, 682 (misses supply_current, bandwidth) | 536, -10.39, 16.50, 604 (misses bandwidth) |
-| ss_0c_bcs_126 | 595, -9.58, 16.67, 609 (misses input_match, bandwidth) | 791, -12.84, 18.17, 694 (misses supply_current, bandwidth) | 592, -11.14, 16.91, 628 (misses bandwidth) |
-| ff_70c_wcs_114 | 508, -7.59, 15.16, 536 (misses input_match, gain, bandwidth) | 410, -6.09, 15.20, 546 (misses input_match, gain, bandwidth) | 493, -7.42, 15.26, 558 (misses input_match, gain, bandwidth) |
-| ff_70c_wcs_120 | 551, -7.88, 15.55, 552 (misses input_match, gain, bandwidth) | 425, -6.17, 15.43, 555 (misses input_match, gain, bandwidth) | 541, -7.89, 15.68, 578 (misses input_match, gain, bandwidth) |
-| ff_70c_wcs_126 | 595, -8.15, 15.91, 568 (misses input_match, gain, bandwidth) | 440, -6.24, 15.66, 563 (misses input_match, gain, bandwidth) | 590, -8.36, 16.08, 598 (misses input_match, bandwidth) |
+| ss_0c_bcs_114 | 484, -9.65, 16.56, 576 (misses input_match, bandwidth) | 658, -12.45, 17.35, 673 (misses bandwidth) | 581, -10.38, 16.94, 636 (misses bandwidth) |
+| ss_0c_bcs_120 | 537, -10.24, 16.98, 599 (misses bandwidth) | 698, -12.70, 17.63, 690 (misses bandwidth) | 627, -10.94, 17.25, 655 (misses bandwidth) |
+| ss_0c_bcs_126 | 591, -10.80, 17.37, 622 (misses bandwidth) | 738, -12.93, 17.91, 706 (misses supply_current) | 674, -11.40, 17.55, 673 (misses bandwidth) |
+| ff_70c_wcs_114 | 512, -7.96, 15.88, 563 (misses input_match, gain, bandwidth) | 449, -6.60, 15.22, 577 (misses input_match, gain, bandwidth) | 510, -7.61, 15.97, 555 (misses input_match, gain, bandwidth) |
+| ff_70c_wcs_120 | 557, -8.36, 16.24, 582 (misses input_match, bandwidth) | 473, -6.76, 15.51, 590 (misses input_match, gain, bandwidth) | 547, -7.96, 16.30, 568 (misses input_match, bandwidth) |
+| ff_70c_wcs_126 | 602, -8.74, 16.59, 599 (misses input_match, bandwidth) | 497, -6.93, 15.80, 602 (misses input_match, gain, bandwidth) | 584, -8.31, 16.60, 582 (misses input_match, bandwidth) |
 
 ## Rows at every point
 
 | Row | Limit | tt | ss_hot | ff_hot | ss_cold | sf | fs | ss_0c_bcs_114 | ss_0c_bcs_120 | ss_0c_bcs_126 | ff_70c_wcs_114 | ff_70c_wcs_120 | ff_70c_wcs_126 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | <= 700 uA | 535.8 | 458.0 | 638.8 | 455.3 | 554.0 | 518.9 | 482.9 | 536.1 | 592.3 | 492.9 | 540.9 | 590.2 | +8.7 % at ff_hot |
-| noise_figure | <= 4 dB | 7.76 | 8.82 | 8.29 | 7.41 | 7.77 | 7.72 | 7.62 | 7.38 | 7.16 | 8.61 | 8.36 | 8.12 | -120.6 % at ss_hot |
-| input_match | <= -10 dB | -9.06 | -7.62 | -9.22 | -8.93 | -9.48 | -8.76 | -9.65 | -10.39 | -11.14 | -7.42 | -7.89 | -8.36 | -23.8 % at ss_hot |
-| gain | >= 16 dB | 16.11 | 15.26 | 15.79 | 16.43 | 16.45 | 15.85 | 16.05 | 16.50 | 16.91 | 15.26 | 15.68 | 16.08 | -4.6 % at ss_hot |
-| bandwidth | >= 700 MHz | 591.2 | 533.8 | 625.6 | 560.3 | 586.0 | 598.2 | 580.0 | 603.6 | 627.6 | 558.3 | 578.3 | 597.8 | -23.7 % at ss_hot |
-| follower_share | >= 0.3 | 0.425 | 0.426 | 0.426 | 0.425 | 0.393 | 0.458 | 0.421 | 0.422 | 0.423 | 0.428 | 0.429 | 0.430 | +31.0 % at sf |
-| follower_share_mismatch | >= 0.3 | 0.356 | 0.360 | 0.366 | 0.347 | 0.320 | 0.391 | 0.344 | 0.347 | 0.350 | 0.364 | 0.367 | 0.369 | +18.6 % at tt |
-| saturation_margin | >= 50 mV | 216.3 | 224.7 | 120.0 | 234.9 | 237.8 | 187.8 | 159.3 | 211.7 | 264.1 | 109.3 | 112.7 | 115.6 | +140.0 % at ff_hot |
-| supply_current_mismatch | <= 700 uA | 580.09 | 493.97 | 684.42 | 498.22 | 598.67 | 563.09 | 527.19 | 584.80 | 645.51 | 529.40 | 580.56 | 633.19 | +2.2 % at ff_hot |
-| loop_margin | >= 50 mV | 342.72 | 291.24 | 393.36 | 234.94 | 319.82 | 337.29 | 159.30 | 211.66 | 264.08 | 364.38 | 367.94 | 371.37 | +218.6 % at ss_0c_bcs_114 |
-| reference_current | <= 20 uA | 15.91 | 14.26 | 18.34 | 13.98 | 16.55 | 15.24 | 15.88 | 16.86 | 17.85 | 14.35 | 15.17 | 16.00 | +20.5 % at tt |
+| supply_current | <= 700 uA | 591.5 | 537.3 | 588.7 | 578.6 | 624.3 | 561.6 | 658.1 | 697.7 | 737.6 | 449.3 | 473.1 | 497.4 | +10.8 % at sf |
+| noise_figure | <= 4 dB | 6.64 | 7.55 | 7.40 | 6.15 | 6.62 | 6.65 | 6.23 | 6.09 | 5.96 | 7.81 | 7.63 | 7.46 | -88.7 % at ss_hot |
+| input_match | <= -10 dB | -9.70 | -8.47 | -8.39 | -10.85 | -10.43 | -9.14 | -12.45 | -12.70 | -12.93 | -6.60 | -6.76 | -6.93 | -16.1 % at ff_hot |
+| gain | >= 16 dB | 16.73 | 16.05 | 15.93 | 17.42 | 17.15 | 16.37 | 17.35 | 17.63 | 17.91 | 15.22 | 15.51 | 15.80 | -0.5 % at ff_hot |
+| bandwidth | >= 700 MHz | 645.3 | 593.4 | 647.4 | 633.5 | 644.0 | 648.2 | 672.6 | 690.0 | 705.7 | 576.6 | 589.7 | 601.7 | -15.2 % at ss_hot |
+| follower_share | >= 0.3 | 0.463 | 0.466 | 0.465 | 0.464 | 0.428 | 0.500 | 0.459 | 0.461 | 0.462 | 0.467 | 0.469 | 0.470 | +42.6 % at sf |
+| follower_share_mismatch | >= 0.3 | 0.379 | 0.388 | 0.389 | 0.373 | 0.340 | 0.419 | 0.370 | 0.374 | 0.376 | 0.387 | 0.390 | 0.392 | +26.4 % at tt |
+| saturation_margin | >= 50 mV | 210.1 | 220.7 | 104.6 | 201.7 | 243.8 | 180.4 | 114.4 | 171.5 | 228.8 | 93.9 | 94.9 | 96.0 | +109.3 % at ff_hot |
+| supply_current_mismatch | <= 700 uA | 647.90 | 585.34 | 643.72 | 636.12 | 681.68 | 617.39 | 720.11 | 763.34 | 807.01 | 493.23 | 519.33 | 545.93 | +2.6 % at sf |
+| loop_margin | >= 50 mV | 316.41 | 259.66 | 390.08 | 201.67 | 298.35 | 318.82 | 114.43 | 171.50 | 228.78 | 360.21 | 359.99 | 359.88 | +128.9 % at ss_0c_bcs_114 |
+| reference_current | <= 20 uA | 14.28 | 13.58 | 13.58 | 14.45 | 15.21 | 13.36 | 17.62 | 17.93 | 18.21 | 10.53 | 10.68 | 10.82 | +28.6 % at tt |
 
 follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R, at tt and ss_hot as signoff samples it. supply_current_mismatch is the supply current plus three sigma of MB against M2 and of the reference current's own mismatch. loop_margin is the least saturation margin of MB2, MR1 and MR2, and reference_current what MB, MB2 and the start-up draw, held at tt to the architecture's budget. The crossings hold the follower share and, with a threshold loop, its margin.
 
-Area estimate: 18234 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+Area estimate: 18925 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
 
-The search scored -27.0493 after 10896 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
+The search scored -18.1606 after 10776 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
 
 ## Noise terms
 
@@ -62,37 +62,37 @@ Parts of F - 1, each at the corner's temperature against a source at 290 K.
 
 | Corner | MHz | f1 (M1, M2, RB1, reference) | f2 (M3, M4, M5) | f_rf | f_rb2 (with r) | f_rb3 | NF dB |
 |---|---|---|---|---|---|---|---|
-| tt | 100 | 0.0006 | 4.2937 | 0.1338 | 0.0172 | 0.0018 | 7.36 |
-| tt | 300 | 0.0023 | 4.4302 | 0.1306 | 0.0023 | 0.0003 | 7.46 |
-| tt | 600 | 0.0075 | 4.8393 | 0.1215 | 0.0010 | 0.0001 | 7.76 |
-| ss_hot | 100 | 0.0035 | 5.7425 | 0.1616 | 0.0145 | 0.0016 | 8.40 |
-| ss_hot | 300 | 0.0047 | 5.9307 | 0.1568 | 0.0020 | 0.0003 | 8.51 |
-| ss_hot | 600 | 0.0080 | 6.4742 | 0.1432 | 0.0009 | 0.0001 | 8.82 |
+| tt | 100 | 0.0005 | 2.9999 | 0.1300 | 0.0121 | 0.0017 | 6.17 |
+| tt | 300 | 0.0032 | 3.1254 | 0.1260 | 0.0023 | 0.0002 | 6.29 |
+| tt | 600 | 0.0109 | 3.4905 | 0.1151 | 0.0015 | 0.0001 | 6.64 |
+| ss_hot | 100 | 0.0021 | 3.8916 | 0.1552 | 0.0104 | 0.0015 | 7.04 |
+| ss_hot | 300 | 0.0044 | 4.0610 | 0.1495 | 0.0021 | 0.0002 | 7.17 |
+| ss_hot | 600 | 0.0107 | 4.5384 | 0.1345 | 0.0015 | 0.0001 | 7.55 |
 
 ## Closed forms at 300 MHz
 
 | Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 103.6 | 1517 | 3.12 | 11.53 | 0.749 | 0.719 | 0.999 | 1.09 | 0.348 | 500 | 8.47 |
-| ss_hot | 121.0 | 1829 | 2.83 | 9.62 | 0.785 | 0.756 | 0.999 | 0.93 | 0.349 | 423 | 6.67 |
+| tt | 98.8 | 1663 | 3.74 | 11.95 | 0.859 | 0.901 | 0.998 | 1.51 | 0.378 | 635 | 12.01 |
+| ss_hot | 111.1 | 1875 | 3.45 | 10.50 | 0.878 | 0.916 | 0.999 | 1.33 | 0.380 | 557 | 9.94 |
 
 ## Operating point at tt
 
 | Device | W um | L um | ng | ID uA | VGS V | VDS V | VSB V | gm/ID 1/V | VDS - VDSsat mV |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 504.32 | 0.18 | 128 | 274.2 | 0.337 | 0.337 | 0.000 | 25.4 | 216 |
-| M2 | 387.60 | 0.15 | 136 | 274.2 | 0.397 | 0.863 | 0.000 | 22.2 | 733 |
-| M3 | 128.86 | 0.25 | 34 | 201.4 | 0.337 | 0.530 | 0.000 | 21.1 | 408 |
-| M4 | 2.70 | 0.15 | 2 | 85.7 | 0.670 | 0.670 | 0.530 | 8.4 | 463 |
-| M5 | 117.30 | 0.18 | 30 | 115.8 | 0.423 | 0.670 | 0.000 | 19.5 | 536 |
-| M3R | 22.74 | 0.25 | 6 | 44.3 | 0.337 | 0.777 | 0.000 | 20.4 | 656 |
-| M5R | 50.40 | 0.18 | 14 | 44.3 | 0.423 | 0.423 | 0.000 | 19.6 | 290 |
-| MB | 22.80 | 0.15 | 8 | 11.7 | 0.397 | 0.397 | 0.000 | 22.6 | 268 |
-| MB2 | 5.70 | 0.15 | 2 | 3.2 | 0.397 | 0.507 | 0.000 | 22.6 | 378 |
-| MR1 | 1.50 | 1 | 1 | 3.2 | 0.333 | 0.693 | 0.000 | 14.1 | 550 |
-| MR2 | 2.37 | 0.5 | 1 | 4.3 | 0.360 | 0.471 | 0.333 | 17.9 | 343 |
+| M1 | 601.92 | 0.18 | 152 | 271.4 | 0.330 | 0.330 | 0.000 | 26.0 | 210 |
+| M2 | 351.08 | 0.18 | 134 | 271.4 | 0.406 | 0.870 | 0.000 | 21.0 | 740 |
+| M3 | 216.16 | 0.25 | 56 | 280.4 | 0.330 | 0.492 | 0.000 | 22.0 | 372 |
+| M4 | 2.90 | 0.15 | 2 | 129.9 | 0.708 | 0.708 | 0.492 | 7.4 | 477 |
+| M5 | 70.02 | 0.15 | 18 | 150.5 | 0.459 | 0.708 | 0.000 | 16.5 | 560 |
+| M3R | 15.44 | 0.25 | 4 | 25.4 | 0.330 | 0.741 | 0.000 | 21.2 | 620 |
+| M5R | 13.76 | 0.15 | 4 | 25.4 | 0.459 | 0.459 | 0.000 | 16.9 | 314 |
+| MB | 15.72 | 0.18 | 6 | 9.9 | 0.406 | 0.406 | 0.000 | 21.2 | 278 |
+| MB2 | 5.24 | 0.18 | 2 | 3.4 | 0.406 | 0.488 | 0.000 | 21.2 | 359 |
+| MR1 | 1.29 | 1 | 1 | 3.4 | 0.349 | 0.712 | 0.000 | 13.0 | 561 |
+| MR2 | 5.46 | 0.5 | 2 | 9.9 | 0.363 | 0.444 | 0.349 | 18.0 | 316 |
 | MS1 | 1.00 | 0.13 | 1 | start-up, not solved | | | | | |
-| MS2 | 1.50 | 1 | 1 | start-up, not solved | | | | | |
+| MS2 | 1.29 | 1 | 1 | start-up, not solved | | | | | |
 | MS3 | 0.30 | 10 | 1 | start-up, not solved | | | | | |
 
-Cancellation at tt: (gm3 + gm5)/gm4 = 9.043 against 1 + RF/RS = 8.982.
+Cancellation at tt: (gm3 + gm5)/gm4 = 9.012 against 1 + RF/RS = 8.982.
