@@ -6,7 +6,7 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Rtee in 0 10meg
 Cl out 0 0.2p
 Xdut in out vdd 0 lna
-.tran 10n {stop} 0 10n
+.tran 50n {stop} 0 50n
 
 .control
 set num_threads=1

@@ -81,10 +81,14 @@ unit (about 1,000 um2) for the sizer.
 
 The rows reference_start, startup_off and reference_overshoot gate the same bench on the
 extracted layout at every corner in signoff (benches/startup.py: a supply ramp from 0 to the
-corner's VDD in 1 us and 50 us of transient with a 10 ns step, no .ic and no .nodeset). The
-reference current there is MR2's drain current, found by its nets; settle_us is the time after
-which it stays within 1 % of its final value (the mean of the last 10 % of the record), and the
-bench fails if it does not settle within the record or does not start.
+corner's VDD in 1 us and 50 us of transient with a time step of at most 50 ns, no .ic and no
+.nodeset). The reference current there is MR2's drain current, found by its nets; settle_us is
+the time after which it stays within 1 % of its final value (the mean of the last 10 % of the
+record), and the bench fails if it does not settle within the record or does not start. The
+figures below were run with a step of at most 10 ns. The bench now takes 50 ns, which cuts its
+run on the extracted block from about 3 minutes to 44 s per corner; at ff_hot it reads 4.449 us
+and 5.00 % against 4.448 us and 5.02 % with 10 ns (benches/startup_ramps.py on the same
+extracted netlist). The outside-CI ramps below were run with 10 ns.
 
 The choice
 ----------

@@ -16,7 +16,7 @@ import startup  # noqa: E402
 import startup_ramps  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-STEP = 10e-9
+STEP = 50e-9
 STOP = 50e-6
 I0 = 8e-6
 
@@ -291,7 +291,7 @@ def test_the_bench_on_the_reference_at_tt(reference):
     assert printed(run.stdout, "injector_ratio") == pytest.approx(
         abs(injector[-1]) / final, rel=1e-5)
     outside = time[np.abs(iref - final) > 0.01 * final]
-    assert outside[-1] * 1e6 <= printed(run.stdout, "settle_us") <= outside[-1] * 1e6 + 0.01
+    assert outside[-1] * 1e6 <= printed(run.stdout, "settle_us") <= (outside[-1] + STEP) * 1e6
 
 
 def test_a_split_and_turned_mr2_reads_the_same(tmp_path, reference):
