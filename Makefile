@@ -7,7 +7,7 @@ BUILD = build/lna
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all install tables plots size check rebuilt views netlist layout test pytest signoff clean kit \
-	startup-ramps
+	startup-ramps bench-size
 
 SPEC = specs/lna.toml
 
@@ -33,6 +33,12 @@ size: | kit
 
 check: | kit
 	$(PYTHON) -m lomnas check design/lna
+
+# The sizer's speed on one core: the model on a fixed sample of choices, then one kind's search
+# from one seed (a benchmark, not a test; it needs the tables)
+BENCH_CORE ?= 0
+bench-size: | kit
+	OMP_NUM_THREADS=1 taskset -c $(BENCH_CORE) $(PYTHON) -m lomnas.benchmark --reference threshold
 
 # the sizer's views written afresh beside the committed ones, for signoff's rebuilt check
 rebuilt: | kit

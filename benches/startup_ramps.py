@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Take the package from this folder, not an installed copy, as the sizer and the check do.
 sys.path.insert(0, str(ROOT))
 from lomnas import kit  # noqa: E402
-from lomnas.check import PASSIVE_CORNERS, CornerSetting, corner_lines, fresh  # noqa: E402
+from lomnas.ngspice import PASSIVE_CORNERS, CornerSetting, corner_lines, fresh  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 FIGURES = ("settle_us", "injector_ratio", "overshoot_pct")

@@ -13,24 +13,42 @@ Overview
 
 The designer's choices are the variables of a search:
 
-==================  ===================================================  ====================
+==================  ===================================================  ==========================
 Choice              Meaning                                              Range
-==================  ===================================================  ====================
+==================  ===================================================  ==========================
 i_inverter          inverter current at tt                               80 to 450 uA
-gmid1, l1           M1's gm/ID and length; they set X = Y                8 to 26 /V, 0.13 to 0.5 um
-gmid2, l2           M2's gm/ID and length (MB takes M2's length)         8 to 24 /V, 0.13 to 0.5 um
+gmid1, l1           M1's gm/ID and length; they set X = Y                8 to 34 /V, 0.13 to 1 um
+gmid2, l2           M2's gm/ID and length (MB takes M2's length)         8 to 34 /V, 0.13 to 1 um
 i3, l3              M3's current and length (M3R takes M3's length)      80 to 450 uA, 0.13 to 1 um
-gmid4, l4           the follower M4                                      5 to 18 /V, 0.13 to 0.25 um
-gmid5, l5           M5 (M5R takes M5's length)                           8 to 24 /V, 0.13 to 1 um
-rf                  RF at tt                                             400 to 3000 ohm
-c1, c2, c3          30 um MIM units of C1, C2 and C3                     1 to 10, 1 to 8, 1 to 4
+gmid4, l4           the follower M4                                      4 to 18 /V, 0.13 to 1 um
+gmid5, l5           M5 (M5R takes M5's length)                           8 to 34 /V, 0.13 to 1 um
+rf                  RF at tt                                             100 to 3000 ohm
+c1, c2, c3          30 um MIM units of C1, C2 and C3                     1 to 12, 1 to 12, 1 to 8
 replica             M3R's fingers, each as wide as M3's                  2, 4, 6 or 8
 mb_fingers          MB's fingers, each one of M2's unit fingers          4, 6 or 8
-gmid_r1             MR1's gm/ID (threshold and mix kinds)                8 to 22 /V
-==================  ===================================================  ====================
+gmid_r1             MR1's gm/ID (threshold and mix kinds)                8 to 34 /V
+==================  ===================================================  ==========================
 
 Lengths are the lengths of the tables' grid, so that every lookup lies on a tabulated length.
-The lower end of RF is Rppd.e, the shortest rppd strip of 0.5 um (394 ohm at w = 0.5 um).
+RF is the narrowest rppd strip of 0.5, 1 or 2 um width that is at least 0.5 um long, and the
+other resistors are 0.5 um wide.
+
+The ranges are wide enough that the kit or the layout, not the search, sets every end that a
+result can reach:
+
+* L runs from 0.13 um, the kit's shortest low-voltage device, to 1 um, the longest tabulated
+  length.
+* gm/ID ends at 34 /V, above the highest gm/ID in the tables (33.4 /V, the pmos at L = 1 um and
+  tt), so a choice past a device's peak ends in a lookup error and the kit sets the top.
+* RF starts at 100 ohm. The shortest strip, 0.5 um, at the widest width the layout draws,
+  2 um, is 99.6 ohm at tt.
+* A coupling capacitor is at least one 30 um MIM unit (1.35 pF), because the layout's grid
+  draws whole units.
+* MB is 4 to 8 of M2's unit fingers, the architecture's rule against the mirror's mismatch.
+
+``lomnas size`` writes the choices that sit on an end of their range into design/lna/sheet.md.
+For the block of record these are l5 = 0.13 um (the kit's shortest device) and C2 and C3 at one
+unit each (the layout's smallest capacitor).
 
 Operation
 ---------
@@ -55,14 +73,17 @@ Sizing at tt (``size_design``):
    cancelled, and with a threshold loop it is also long enough to slow g2's charge on a supply
    ramp (doc/reference.rst).
 #. Every width becomes an even number of fingers of 1 to 4 um, every resistor a length of
-   rppd at w = 0.5 um (segments of at most 25 um in the layout), every capacitor a count of
-   30 um units.
+   rppd (RF one strip of 0.5, 1 or 2 um width, the others at 0.5 um in segments of at most
+   25 um in the layout), every capacitor a count of 30 um units.
 
 Prediction at each corner (lomnas/model.py). The DC operating point is solved from the drawn
 sizes, one node at a time: the reference (MB against RREF, or the threshold loop), X of the
-inverter, the replica node r and OUT,
-where M3 carries M4 and M5. The passives come from a small ngspice run on the kit's rppd and
-cap_cmim at each corner's resistor and capacitor section and temperature. The small-signal
+inverter, the replica node r and OUT, where M3 carries M4 and M5. The threshold loop is solved
+in MB's VSG, which gives the loop current directly; a first look between an eighth of the
+current as sized and 1.6 times it, and then a scan of the current in steps of 1.6 from that
+eighth and from 10 nA, find the step that holds the running state, and Brent's method solves it
+to 10 nV. The passives come from a small ngspice run on the kit's rppd (at each of RF's widths)
+and cap_cmim at each corner's resistor and capacitor section and temperature. The small-signal
 model then stamps every device's gm, gds, gmb (M4, from the tables' current against VSB) and
 capacitances, and every resistor and capacitor, into the node equations of X, Y, g2, g4, g5,
 r, vb and OUT, and solves them at each frequency. From the same operating point the sheet
@@ -97,12 +118,11 @@ The search
 
 scipy's differential evolution runs over the choices, 40 generations of 8 candidates per
 choice, and then a Nelder-Mead polish of at most 400 evaluations of the continuous choices with
-the lengths and capacitor units held. Each kind of reference is searched from seed 1, on as many
-worker processes as the job may use (``--jobs``). One run depends on its seed: on the first
-sizer, single runs from seeds 1, 2 and 3 left the match and the bandwidth at -21, -18 and
--13 % of margin, and the best of the three was kept. Three kinds at three seeds each took more
-than CI's time on two cores, so each kind now gets one seed, and ``--seeds`` gives more. Each
-candidate is predicted at the corners where its rows bind:
+the lengths and capacitor units held. Each kind of reference is searched from seeds 1, 2 and 3
+(``--seeds`` sets others), nine searches on as many worker processes as the job may use
+(``--jobs``), and each kind keeps its best. One run depends on its seed: on the first sizer,
+single runs from seeds 1, 2 and 3 left the match and the bandwidth at -21, -18 and -13 % of
+margin. Each candidate is predicted at the corners where its rows bind:
 
 ==================  ============================================
 Row                 Points

@@ -121,30 +121,82 @@ proc plan_passives {grid_x0 grid_top block} {
     lrange $best 1 end
 }
 
-# RF x beside the PMOS ring's n-well
-proc rf_x {} {
-    global pring well_margin rf_clearance resistor_width
-    expr {[lindex $pring 0] - $well_margin - $rf_clearance - $resistor_width / 2.0}
+# a resistor's drawn width, resistor_width unless its entry gives one
+proc drawn_width {name} {
+    global resistors resistor_width
+    if {[dict exists $resistors $name width]} {
+        return [dict get $resistors $name width]
+    }
+    return $resistor_width
 }
 
-# RF over the channel, moved out from the n-well until both its metal4 drops are free, with its
-# end wires narrowed on a short RF to keep them apart
+# RF x beside the PMOS ring's n-well
+proc rf_x {} {
+    global pring well_margin rf_clearance
+    expr {[lindex $pring 0] - $well_margin - $rf_clearance - [drawn_width rf] / 2.0}
+}
+
+# RF's ends: metal3 wires narrowed on a short RF to keep them apart, metal4 drops across the
+# strip's metal2 pads (0.07 in from its sides), and a top lane whose drop clears the bottom one
+proc rf_ends {} {
+    global resistors rf_wire_width rf_lane metal_space
+    set pad [pad_offset [dict get $resistors rf length]]
+    set wire [expr {min($rf_wire_width, 2 * $pad - $metal_space)}]
+    set drop [expr {max($wire, [drawn_width rf] - 0.14)}]
+    dict create wire $wire drop $drop lane [expr {max($rf_lane, $drop + $metal_space)}]
+}
+
+# Vias at RF's ends sit 0.45 apart, closer than via_pitch, so that a 1 um strip gets two: each
+# via2 and via3 adds about 9 ohm to an RF of 100 to 400 ohm.
+proc rf_via_offsets {span} {
+    set count [expr {max(1, int(floor(($span - 0.3) / 0.45 + 1e-6)) + 1)}]
+    set offsets {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend offsets [expr {($i - ($count - 1) / 2.0) * 0.45}]
+    }
+    return $offsets
+}
+
+# RF end: a via2 row across the strip's metal2 pad, metal3 over to x and a via3 patch there
+proc rf_end {pad_x y x wire drop} {
+    set span [expr {[drawn_width rf] - 0.14}]
+    set h [expr {max($span, 0.4) / 2.0}]
+    rect m2 [expr {$pad_x - $h}] [expr {$y - 0.2}] [expr {$pad_x + $h}] [expr {$y + 0.2}]
+    foreach dx [rf_via_offsets $span] {
+        via23 [expr {$pad_x + $dx}] $y
+    }
+    rect m3 [expr {min($pad_x - $h, $x - $drop / 2.0)}] [expr {$y - $wire / 2.0}] \
+        [expr {max($pad_x + $h, $x + $drop / 2.0)}] [expr {$y + $wire / 2.0}]
+
+    rect m4 [expr {$x - $drop / 2.0}] [expr {$y - $wire / 2.0}] \
+        [expr {$x + $drop / 2.0}] [expr {$y + $wire / 2.0}]
+    foreach dx [rf_via_offsets $drop] {
+        foreach dy [rf_via_offsets $wire] {
+            via34 [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+}
+
+# RF over the channel, moved out from the n-well until both its metal4 drops are free
 proc draw_rf {} {
-    global resistors resistor_width resistor_tracks rf_lane rf_wire_width channel_top track_margin metal_space
+    global resistors resistor_tracks channel_top track_margin
     set length [dict get $resistors rf length]
     set y [expr {$channel_top + $track_margin + 0.5 + [pad_offset $length]}]
     set top_y [expr {$y + [pad_offset $length]}]
     set bottom_y [expr {$y - [pad_offset $length]}]
     lassign [dict get $resistor_tracks rf] top bottom
-    set width [expr {min($rf_wire_width, $top_y - $bottom_y - $metal_space)}]
-    lassign [drop_extent $top $top_y $width] top_y1 top_y2
-    lassign [drop_extent $bottom $bottom_y $width] bottom_y1 bottom_y2
-    set h [expr {$width / 2.0}]
+    set ends [rf_ends]
+    set wire [dict get $ends wire]
+    set drop [dict get $ends drop]
+    set offset [dict get $ends lane]
+    lassign [drop_extent $top $top_y $drop] top_y1 top_y2
+    lassign [drop_extent $bottom $bottom_y $drop] bottom_y1 bottom_y2
+    set h [expr {$drop / 2.0}]
 
     set start [snap [rf_x]]
     for {set step 0} {$step <= 1000} {incr step} {
         set x [snap [expr {$start - 0.1 * $step}]]
-        if {[m4_clear [expr {$x - $rf_lane - $h}] $top_y1 [expr {$x - $rf_lane + $h}] $top_y2]
+        if {[m4_clear [expr {$x - $offset - $h}] $top_y1 [expr {$x - $offset + $h}] $top_y2]
                 && [m4_clear [expr {$x - $h}] $bottom_y1 [expr {$x + $h}] $bottom_y2]} {
             break
         }
@@ -153,12 +205,12 @@ proc draw_rf {} {
         error "no free metal4 columns for RF within 100 um of the n-well"
     }
 
-    place_cell rppd xrf [list w $resistor_width l $length bar 0 guard 0 m 1 nx 1] $x $y
-    set lane [expr {$x - $rf_lane}]
-    resistor_end $x $top_y $lane $width
-    track_land $top $lane $top_y $width
-    resistor_end $x $bottom_y $x $width
-    track_land $bottom $x $bottom_y $width
+    place_cell rppd xrf [list w [drawn_width rf] l $length bar 0 guard 0 m 1 nx 1] $x $y
+    set lane [expr {$x - $offset}]
+    rf_end $x $top_y $lane $wire $drop
+    track_land $top $lane $top_y $drop
+    rf_end $x $bottom_y $x $wire $drop
+    track_land $bottom $x $bottom_y $drop
 }
 
 # Straps sit where a lower and an upper span overlap, no more than strap_spacing apart, or at
@@ -315,6 +367,34 @@ proc row_devices {type} {
     return $names
 }
 
+# Resistor widths: RF's from the kit's narrowest strip to the widest that the sizer picks, on the
+# layout grid; the strip draws every other resistor at resistor_width.
+proc check_widths {} {
+    global resistors resistor_width
+    set failures {}
+    dict for {name size} $resistors {
+        if {![dict exists $size width]} {
+            continue
+        }
+        set width [dict get $size width]
+        if {![is_length $width]} {
+            lappend failures "resistor $name: width $width is not valid"
+        } elseif {$name ne "rf" && abs($width - $resistor_width) > 0.0001} {
+            lappend failures "resistor $name: width $width um, but the strip draws at resistor_width"
+        }
+    }
+    if {[llength $failures]} {
+        return $failures
+    }
+    set width [drawn_width rf]
+    if {$width < 0.5 - 0.0001 || $width > 2.0 + 0.0001} {
+        lappend failures "resistor rf: width $width um is outside 0.5 to 2.0 um"
+    } elseif {abs($width * 200 - round($width * 200)) > 0.0001} {
+        lappend failures "resistor rf: width $width um is off the 0.005 um grid"
+    }
+    return $failures
+}
+
 # parameters the drawing relies on
 proc check_parameters {} {
     global devices nmos_half pmos_half resistors resistor_tracks capacitor_units capacitor_tracks \
@@ -358,6 +438,7 @@ proc check_parameters {} {
             }
         }
     }
+    lappend failures {*}[check_widths]
     if {[catch {dict size $capacitor_units}]} {
         return [lappend failures "capacitor_units is not a list of names and counts"]
     }
@@ -452,6 +533,13 @@ proc check_lna {} {
             lappend failures "resistor $name: $drawn segments drawn, $count in the parameters"
         }
     }
+    if {"xrf" in $instances} {
+        lassign [instance_box xrf] x1 y1 x2 y2
+        if {abs($x2 - $x1 - [drawn_width rf]) > 0.001} {
+            lappend failures [format "resistor rf: drawn %.3f um wide, %s um in the parameters" \
+                [expr {$x2 - $x1}] [drawn_width rf]]
+        }
+    }
     return $failures
 }
 
@@ -524,7 +612,8 @@ if {[catch {
 
     # capacitor grid and resistor strip below the NMOS ring from the rows' left edge, sized for
     # the smallest block
-    set grid_x0 [expr {min([lindex $nring 0] - 0.15, [rf_x] - $rf_lane - $rf_wire_width)}]
+    set grid_x0 [expr {min([lindex $nring 0] - 0.15,
+        [rf_x] - [dict get [rf_ends] lane] - max($rf_wire_width, [dict get [rf_ends] drop]))}]
     set grid_top [expr {$nring_bottom - 0.15 - $block_gap}]
     set rf_top [expr {$channel_top + $track_margin + 1.0 + 2 * [pad_offset [dict get $resistors rf length]]}]
     set block [list $grid_x0 [expr {max($pring_top + $well_margin, $rf_top)}] \

@@ -3,14 +3,14 @@
 
 # transistor units per half (w per finger)
 set devices {
-    m1  {w 3.96 l 0.18 nf 76}
-    m3  {w 3.86 l 0.25 nf 28}
-    m3r {w 3.86 l 0.25 nf 2}
-    m4  {w 1.45 l 0.15 nf 1}
-    m2  {w 2.62 l 0.18 nf 67}
-    mb  {w 2.62 l 0.18 nf 3}
-    m5  {w 3.89 l 0.15 nf 9}
-    m5r {w 3.44 l 0.15 nf 2}
+    m1  {w 3.98 l 0.35 nf 43}
+    m3  {w 3.85 l 0.42 nf 20}
+    m3r {w 3.85 l 0.42 nf 3}
+    m4  {w 3.13 l 0.25 nf 1}
+    m2  {w 2.49 l 0.18 nf 79}
+    mb  {w 2.49 l 0.18 nf 3}
+    m5  {w 3.86 l 0.13 nf 9}
+    m5r {w 3.78 l 0.13 nf 3}
 }
 set dummy_fingers 2
 
@@ -22,11 +22,11 @@ set pmos_half {m2 m5 m5r mb}
 set reference threshold
 # reference devices, whole (not split), at the outer ends of the rows: w per finger, nf fingers in all
 set reference_devices {
-    mb2 {w 2.62 l 0.18 nf 2}
-    mr1 {w 1.29 l 1 nf 1}
-    mr2 {w 2.73 l 0.5 nf 2}
+    mb2 {w 2.49 l 0.18 nf 2}
+    mr1 {w 1.04 l 1 nf 1}
+    mr2 {w 2.69 l 0.5 nf 2}
     ms1 {w 1 l 0.13 nf 1}
-    ms2 {w 1.29 l 1 nf 1}
+    ms2 {w 1.04 l 1 nf 1}
     ms3 {w 0.3 l 10 nf 1}
 }
 
@@ -71,17 +71,17 @@ set resistor_width 0.5
 set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
-    rf    {length 0.51 segments 1}
-    rb1   {length 23.97 segments 22}
-    rb2   {length 21.19 segments 6}
-    rb3   {length 22.53 segments 6}
-    rref  {length 23.17 segments 3}
+    rf    {length 0.87 segments 1 width 1}
+    rb1   {length 24.64 segments 15}
+    rb2   {length 16.38 segments 2}
+    rb3   {length 22.38 segments 6}
+    rref  {length 24.48 segments 3}
 }
 
 # cap_cmim units of capacitor_size, on the grid's row pitch
 set capacitor_size 30
 set capacitor_pitch 32.0
-set capacitor_units {c1 4 c2 2 c3 2 cb 0}
+set capacitor_units {c1 2 c2 4 c3 2 cb 0}
 
 # block clearances
 set block_gap 2.5

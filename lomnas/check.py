@@ -8,10 +8,7 @@ cannot run.
 """
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -23,13 +20,14 @@ from lomnas.model import KINDS as REFERENCE_KINDS
 from lomnas import kit
 from lomnas.lookup import EDGE, TableError, read_heading
 from lomnas.model import T0
+from lomnas.ngspice import (PASSIVE_CORNERS, CornerSetting, NgspiceError, corner_lines, fresh,
+                            netlist, read_raw, run_ngspice, scalar)
 from lomnas.tables import BOLTZMANN, table_path
 
 DUT = "xdut"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
 CAPACITOR_MODELS = ("cap_cmim",)
-PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 PORTS = {"in": "in", "out": "out", "vdd": "vdd", "vss": "0"}
 COORDINATES = ("L", "VGS", "VDS", "VSB")
 UNITS = {"L": "um", "VGS": "V", "VDS": "V", "VSB": "V"}
@@ -67,16 +65,6 @@ class Verdict:
     corner: str
     met: bool
     text: str
-
-
-@dataclass(frozen=True)
-class CornerSetting:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str
-    cap: str
 
 
 @dataclass
@@ -442,26 +430,6 @@ def agreement(cell, sizing):
 
 # netlist and simulation
 
-def netlist(schematic, folder, kit_path, xschem="xschem"):
-    """The cell's netlist, written by xschem into folder."""
-    target = folder / f"{schematic.stem}.spice"
-    target.unlink(missing_ok=True)
-    command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile",
-               str(kit_path / "libs.tech" / "xschem" / "xschemrc"), "--tcl", "set top_is_subckt 1",
-               "-o", str(folder), str(schematic)]
-    with open(folder / "xschem.log", "w") as log:
-        try:
-            run = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=log,
-                                 stderr=subprocess.STDOUT, env=dict(os.environ, PDK=kit.KIT))
-        except OSError as error:
-            raise CheckError(f"cannot start {xschem} ({error})") from None
-    if run.returncode != 0 or not target.is_file():
-        tail = (folder / "xschem.log").read_text(errors="replace").strip().splitlines()[-1:]
-        raise CheckError(f"xschem did not netlist {schematic} (exit code {run.returncode}"
-                         f"{': ' + tail[0] if tail else ''})")
-    return target
-
-
 def node(net):
     return PORTS.get(net, f"{DUT}.{net}")
 
@@ -496,14 +464,6 @@ def saved_vectors(cell):
             else:
                 groups.append([f"{instance(element)}[i]"])
     return groups
-
-
-def corner_lines(corner, kit_path):
-    models = kit.ngspice_dir(kit_path) / "models"
-    return [f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
-            f".lib {models / 'cornerRES.lib'} res_{corner.res}",
-            f".lib {models / 'cornerCAP.lib'} cap_{corner.cap}",
-            f".temp {corner.temp:g}"]
 
 
 def dut_line(cell):
@@ -546,103 +506,6 @@ def noise_deck(cell, corner, netlist_path, kit_path, rs_ohm, frequencies_mhz):
 
 def noise_file(frequency_mhz):
     return f"noise_{frequency_mhz:g}mhz.raw"
-
-
-def fresh(folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    return folder
-
-
-def run_ngspice(folder, deck, what, kit_path, ngspice="ngspice"):
-    kit.write_spiceinit(folder, kit_path)
-    environment = dict(os.environ, PDK=kit.KIT, SPICE_USERINIT_DIR=str(folder),
-                       OMP_NUM_THREADS="1")
-    log_path = folder / "ngspice.log"
-    with open(log_path, "w") as log:
-        try:
-            code = subprocess.run([ngspice, "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                                  stdout=log, stderr=subprocess.STDOUT,
-                                  env=environment).returncode
-        except OSError as error:
-            raise CheckError(f"{what}: cannot start {ngspice} ({error})") from None
-    if code < 0:
-        raise CheckError(f"{what}: ngspice died on signal {-code}")
-    errors = [line.strip() for line in log_path.read_text(errors="replace").splitlines()
-              if "error" in line.lower()]
-    if code != 0 or errors:
-        raise CheckError(f"{what}: {errors[0] if errors else f'ngspice exited with code {code}'}"
-                         f" (log in {log_path})")
-
-
-def read_raw(path, plot):
-    """An ASCII raw file of one plot as {name: [values]}; vectors without data are left out."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CheckError(f"ngspice wrote no {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"cannot read {path}: {error}") from None
-
-    def unparsed(index):
-        text = lines[index] if index < len(lines) else "the end of the file"
-        return CheckError(f"{path} line {index + 1}: unparsed line {text!r}")
-
-    header = {}
-    index = 0
-    while index < len(lines) and lines[index] != "Variables:":
-        key, sep, value = lines[index].partition(":")
-        if not sep:
-            raise unparsed(index)
-        header[key.strip()] = value.strip()
-        index += 1
-    try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise CheckError(f"{path}: no count of variables and points in the heading") from None
-    if header.get("Plotname") != plot or header.get("Flags") != "real":
-        raise CheckError(f"{path} holds plot {header.get('Plotname')!r} with flags"
-                         f" {header.get('Flags')!r}, not the real plot {plot!r}")
-
-    names = []
-    for k in range(count):
-        index += 1
-        fields = lines[index].split("\t") if index < len(lines) else []
-        if len(fields) != 4 or fields[0] or fields[1] != str(k):
-            raise unparsed(index)
-        names.append((fields[2].lower(), "dims=0" in fields[3]))
-    index += 1
-    if index >= len(lines) or lines[index] != "Values:":
-        raise unparsed(index)
-
-    values = [[] for _ in names]
-    for p in range(points):
-        for k in range(count):
-            index += 1
-            fields = lines[index].split("\t") if index < len(lines) else []
-            if len(fields) != 2 or fields[0].strip() != (str(p) if k == 0 else ""):
-                raise unparsed(index)
-            try:
-                value = float(fields[1])
-            except ValueError:
-                raise unparsed(index) from None
-            if not math.isfinite(value):
-                raise CheckError(f"{path} line {index + 1}: {names[k][0]} is {fields[1]}")
-            values[k].append(value)
-    for rest in range(index + 1, len(lines)):
-        if lines[rest].strip():
-            raise unparsed(rest)
-    return {name: data for (name, empty), data in zip(names, values) if not empty}
-
-
-def scalar(data, name, where):
-    for key in (name, f"i({name})", f"v({name})"):
-        if key in data:
-            return data[key][0]
-    raise CheckError(f"{where}: no value for {name}")
 
 
 def operating_point(cell, corner, netlist_path, folder, kit_path, ngspice="ngspice"):
@@ -880,7 +743,7 @@ def run_check(directory, root=".", out=None, tables=None, ngspice="ngspice", xsc
     misses, 2 when the check cannot run."""
     try:
         return check(Path(root), Path(directory), out, tables, ngspice, xschem)
-    except (CheckError, kit.KitError, OSError) as error:
+    except (CheckError, NgspiceError, kit.KitError, OSError) as error:
         print(f"lomnas check: {error}", file=sys.stderr)
         return 2
 

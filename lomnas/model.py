@@ -19,6 +19,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from lomnas.lookup import LookupRangeError, TableError
+from lomnas.passives import RESISTOR_WIDTH
 from lomnas.tables import BOLTZMANN
 
 T0 = 290.0
@@ -45,15 +46,22 @@ REFERENCE_RESISTORS = {"supply": {"RREF": ("vb", "vss")},
                        "mix": {"RREF": ("rx", "vss"), "RREFV": ("vb", "vss")}}
 KINDS = tuple(REFERENCE_RESISTORS)
 # The threshold reference's loop, solved at DC: model, drain, gate, source. The start-up
-# (MS1, MS2, MS3) is off once the reference runs and is not solved; its MS3 draws a fraction of
-# a microampere, which STARTUP_ALLOWANCE covers in the supply current.
+# (MS1, MS2, MS3) is off once the reference runs and is not solved; its pull-up MS3 draws about a
+# microampere, which STARTUP_ALLOWANCE stands for in the supply current.
 LOOP = {
     "MB2": ("sg13_lv_pmos", "ry", "vb", "vdd"),
     "MR1": ("sg13_lv_nmos", "ry", "rx", "vss"),
     "MR2": ("sg13_lv_nmos", "vb", "ry", "rx"),
 }
-STARTUP = ("MS1", "MS2", "MS3")
 STARTUP_ALLOWANCE = 1e-6
+# frequencies solved at a time in the search for the upper -3 dB frequency
+CORNER_BLOCK = 32
+# the loop currents that the threshold reference's solve scans, 10 nA to 1 mA
+LOOP_SCAN = np.logspace(-8, -3, 26).tolist()
+# the first step of the node solves from a guess, and the factor around the loop current at tt
+# within which the threshold loop's running state is looked for first
+NODE_STEP = 0.04
+LOOP_NEAR = 1.4
 CAPACITORS = {"C1": ("g2", "x"), "C2": ("g5", "x"), "C3": ("g4", "y"), "CB": ("vb", "vdd")}
 
 # noise terms of F - 1: the reference's F1, F2 and F_RF, and the uncancelled gate feeds
@@ -122,9 +130,57 @@ def uniform(axis):
     return None
 
 
+def even_steps(table, name, axis):
+    """An evenly spaced axis as (first, step, lowest, highest, top cell) for inline lookups."""
+    step = uniform(axis)
+    if len(axis) < 2 or not step:
+        raise TableError(f"{table.device} ({table.corner}): the {name} axis is not evenly"
+                         f" spaced ({', '.join(f'{value:g}' for value in axis)})")
+    return axis[0], step, axis[0] - EDGE, axis[-1] + EDGE, len(axis) - 2
+
+
+def bracketer(axis, outside):
+    """A function from a coordinate to its grid cell and the weight of the cell's upper end on
+    one axis: by arithmetic on an evenly spaced axis, by bisection otherwise. outside(value)
+    makes the error for a coordinate off the grid."""
+    first, last = axis[0], axis[-1]
+    low, high = first - EDGE, last + EDGE
+    top = len(axis) - 2
+    step = uniform(axis)
+    if step:
+        def bracket(value):
+            if not low <= value <= high:
+                raise outside(value)
+            position = (value - first) / step
+            i = int(position)
+            if i < 0:
+                i = 0
+            elif i > top:
+                i = top
+            t = position - i
+            if t < 0.0:
+                t = 0.0
+            elif t > 1.0:
+                t = 1.0
+            return i, t
+    else:
+        def bracket(value):
+            if not low <= value <= high:
+                raise outside(value)
+            if value <= first:
+                return 0, 0.0
+            if value >= last:
+                return top, 1.0
+            i = bisect.bisect_right(axis, value) - 1
+            return i, (value - axis[i]) / (axis[i + 1] - axis[i])
+    return bracket
+
+
 class Curves:
     """One device model at one corner and one length of the grid, with fast trilinear lookups
-    in VGS, VDS and VSB. Every lookup widens the recorded range of its coordinates."""
+    in VGS, VDS and VSB. The grids are kept as Python lists too, because the sizer asks for one
+    point at a time and plain floats are several times quicker there than numpy's scalars.
+    Every lookup widens the recorded range of its coordinates."""
 
     def __init__(self, table, length):
         matches = [i for i, value in enumerate(table.lengths) if abs(value - length) < EDGE]
@@ -139,34 +195,37 @@ class Curves:
         self.vgs = [float(v) for v in table.vgs]
         self.vds = [float(v) for v in table.vds]
         self.vsb = [float(v) for v in table.vsb]
-        self.stack = np.stack([table.data[name][index] for name in QUANTITIES], axis=-1)
+        self.stack = np.ascontiguousarray(
+            np.stack([table.data[name][index] for name in QUANTITIES], axis=-1))
         self.density_grid = table.data["ID/W"][index]
         self.gmid_grid = table.data["gm/ID"][index]
         self.ranges = None
         self.recording = False
-        # uniform axes are indexed by arithmetic, the others by bisection
-        self.steps = {name: uniform(axis) for name, axis in
-                      (("VGS", self.vgs), ("VDS", self.vds), ("VSB", self.vsb))}
+
+        # ID/W flat in [VGS, VDS, VSB] order, and as one VGS line for each VDS and VSB
+        self.density_flat = self.density_grid.ravel().tolist()
+        self.strides = (len(self.vds) * len(self.vsb), len(self.vsb))
+        self.density_lines = [[self.density_grid[:, j, k].tolist() for k in range(len(self.vsb))]
+                              for j in range(len(self.vds))]
+        falls = np.argwhere(np.diff(self.density_grid, axis=0) <= 0)
+        if len(falls):
+            j, k = falls[0][1:]
+            raise TableError(f"{self.device} ({self.corner}): ID/W does not rise with VGS at"
+                             f" L = {self.length:g} um, VDS {self.vds[j]:g} V, VSB"
+                             f" {self.vsb[k]:g} V, so VGS at a current density is not unique")
+        self.vgs_steps = even_steps(table, "VGS", self.vgs)
+        self.vsb_steps = even_steps(table, "VSB", self.vsb)
+        self.at_vgs = bracketer(self.vgs, lambda value: self.outside("VGS", self.vgs, value))
+        self.at_vds = bracketer(self.vds, lambda value: self.outside("VDS", self.vds, value))
+        self.at_vsb = bracketer(self.vsb, lambda value: self.outside("VSB", self.vsb, value))
+
+    def outside(self, name, axis, value):
+        return LookupRangeError(f"{self.device} ({self.corner}): {name} = {value:.4g} V is"
+                                f" outside the grid, {axis[0]:g} to {axis[-1]:g} V"
+                                f" (L = {self.length:g} um)")
 
     def reset(self):
         self.ranges = None
-
-    def bracket(self, axis, name, value):
-        if not axis[0] - EDGE <= value <= axis[-1] + EDGE:
-            raise LookupRangeError(f"{self.device} ({self.corner}): {name} = {value:.4g} V is"
-                                   f" outside the grid, {axis[0]:g} to {axis[-1]:g} V"
-                                   f" (L = {self.length:g} um)")
-        step = self.steps[name]
-        if step:
-            position = (value - axis[0]) / step
-            i = min(max(int(position), 0), len(axis) - 2)
-            return i, min(max(position - i, 0.0), 1.0)
-        if value <= axis[0]:
-            return 0, 0.0
-        if value >= axis[-1]:
-            return len(axis) - 2, 1.0
-        i = bisect.bisect_right(axis, value) - 1
-        return i, (value - axis[i]) / (axis[i + 1] - axis[i])
 
     def note(self, vgs, vds, vsb):
         if self.ranges is None:
@@ -181,40 +240,97 @@ class Curves:
     def locate(self, vgs, vds, vsb):
         if self.recording:
             self.note(vgs, vds, vsb)
-        return (self.bracket(self.vgs, "VGS", vgs), self.bracket(self.vds, "VDS", vds),
-                self.bracket(self.vsb, "VSB", vsb))
+        return self.at_vgs(vgs), self.at_vds(vds), self.at_vsb(vsb)
 
     def density(self, vgs, vds, vsb):
-        """ID/W in uA/um."""
-        (i, a), (j, b), (k, c) = self.locate(vgs, vds, vsb)
-        item = self.density_grid.item
-        low = ((1 - b) * ((1 - c) * item(i, j, k) + c * item(i, j, k + 1))
-               + b * ((1 - c) * item(i, j + 1, k) + c * item(i, j + 1, k + 1)))
-        high = ((1 - b) * ((1 - c) * item(i + 1, j, k) + c * item(i + 1, j, k + 1))
-                + b * ((1 - c) * item(i + 1, j + 1, k) + c * item(i + 1, j + 1, k + 1)))
+        """ID/W in uA/um. The most frequent lookup of the sizer, so its cells are found inline:
+        VGS and VSB on their even steps, VDS by bisection."""
+        if self.recording:
+            self.note(vgs, vds, vsb)
+        first, step, low, high, top = self.vgs_steps
+        if not low <= vgs <= high:
+            raise self.outside("VGS", self.vgs, vgs)
+        position = (vgs - first) / step
+        i = int(position)
+        i = 0 if i < 0 else top if i > top else i
+        a = position - i
+        a = 0.0 if a < 0.0 else 1.0 if a > 1.0 else a
+        j, b = self.at_vds(vds)
+        first, step, low, high, top = self.vsb_steps
+        if not low <= vsb <= high:
+            raise self.outside("VSB", self.vsb, vsb)
+        position = (vsb - first) / step
+        k = int(position)
+        k = 0 if k < 0 else top if k > top else k
+        c = position - k
+        c = 0.0 if c < 0.0 else 1.0 if c > 1.0 else c
+
+        g = self.density_flat
+        across, along = self.strides
+        n = i * across + j * along + k
+        m = n + across
+        if c == 0.0:
+            # on a VSB line of the grid, as every device but the follower and MR2 is
+            low = (1 - b) * g[n] + b * g[n + along]
+            high = (1 - b) * g[m] + b * g[m + along]
+        else:
+            low = ((1 - b) * ((1 - c) * g[n] + c * g[n + 1])
+                   + b * ((1 - c) * g[n + along] + c * g[n + along + 1]))
+            high = ((1 - b) * ((1 - c) * g[m] + c * g[m + 1])
+                    + b * ((1 - c) * g[m + along] + c * g[m + along + 1]))
         return (1 - a) * low + a * high
 
     def point(self, vgs, vds, vsb):
         (i, a), (j, b), (k, c) = self.locate(vgs, vds, vsb)
-        cube = self.stack[i:i + 2, j:j + 2, k:k + 2]
-        weights = np.einsum("i,j,k->ijk", [1 - a, a], [1 - b, b], [1 - c, c])
-        values = np.tensordot(weights, cube, axes=3)
-        return dict(zip(QUANTITIES, (float(v) for v in values)))
+        cube = self.stack[i:i + 2, j:j + 2, k:k + 2].reshape(8, len(QUANTITIES))
+        x0, x1, y0, y1, z0, z1 = 1 - a, a, 1 - b, b, 1 - c, c
+        weights = np.array([x0 * y0 * z0, x0 * y0 * z1, x0 * y1 * z0, x0 * y1 * z1,
+                            x1 * y0 * z0, x1 * y0 * z1, x1 * y1 * z0, x1 * y1 * z1])
+        return dict(zip(QUANTITIES, (weights @ cube).tolist()))
 
     def vgs_at_density(self, density, vds, vsb):
         """VGS at which ID/W (uA/um) takes a value, on the rising curve at VDS and VSB."""
-        (j, b), (k, c) = self.bracket(self.vds, "VDS", vds), self.bracket(self.vsb, "VSB", vsb)
-        grid = self.density_grid
-        curve = ((1 - b) * (1 - c) * grid[:, j, k] + b * (1 - c) * grid[:, j + 1, k]
-                 + (1 - b) * c * grid[:, j, k + 1] + b * c * grid[:, j + 1, k + 1])
-        if not curve[0] <= density <= curve[-1]:
+        j, b = self.at_vds(vds)
+        k, c = self.at_vsb(vsb)
+        lines = self.density_lines
+        first, second = lines[j][k], lines[j + 1][k]
+        w1, w2 = (1 - b) * (1 - c), b * (1 - c)
+        if c == 0.0:
+            def curve(n):
+                return w1 * first[n] + w2 * second[n]
+
+            starts = (bisect.bisect_left(first, density), bisect.bisect_left(second, density))
+        else:
+            third, fourth = lines[j][k + 1], lines[j + 1][k + 1]
+            w3, w4 = (1 - b) * c, b * c
+
+            def curve(n):
+                return w1 * first[n] + w2 * second[n] + w3 * third[n] + w4 * fourth[n]
+
+            starts = (bisect.bisect_left(first, density), bisect.bisect_left(second, density),
+                      bisect.bisect_left(third, density), bisect.bisect_left(fourth, density))
+
+        count = len(first)
+        bottom, top = curve(0), curve(count - 1)
+        if not bottom <= density <= top:
             raise LookupRangeError(f"{self.device} ({self.corner}): ID/W = {density:.4g} uA/um is"
-                                   f" outside the grid, {curve[0]:.4g} to {curve[-1]:.4g} uA/um"
+                                   f" outside the grid, {bottom:.4g} to {top:.4g} uA/um"
                                    f" (L = {self.length:g} um, VDS {vds:.3g} V, VSB {vsb:.3g} V)")
-        n = int(np.searchsorted(curve, density))
-        vgs = self.vgs[max(n, 0)]
+
+        # The first point at or above density lies between the blended lines' own, since every
+        # line rises with VGS; bisection of the blended curve between them.
+        low, high = min(starts), min(count - 1, max(starts)) + 1
+        while low < high:
+            middle = (low + high) >> 1
+            if curve(middle) < density:
+                low = middle + 1
+            else:
+                high = middle
+        n = low
+        vgs = self.vgs[n]
         if n > 0:
-            t = (density - curve[n - 1]) / (curve[n] - curve[n - 1])
+            before, after = curve(n - 1), curve(n)
+            t = (density - before) / (after - before)
             vgs = self.vgs[n - 1] + t * (self.vgs[n] - self.vgs[n - 1])
         if self.recording:
             self.note(vgs, vds, vsb)
@@ -222,7 +338,8 @@ class Curves:
 
     def vgs_at_gmid(self, gmid, vds, vsb):
         """VGS on the falling branch of gm/ID, past its peak."""
-        (j, b), (k, c) = self.bracket(self.vds, "VDS", vds), self.bracket(self.vsb, "VSB", vsb)
+        j, b = self.at_vds(vds)
+        k, c = self.at_vsb(vsb)
         grid = self.gmid_grid
         curve = ((1 - b) * (1 - c) * grid[:, j, k] + b * (1 - c) * grid[:, j + 1, k]
                  + (1 - b) * c * grid[:, j, k + 1] + b * c * grid[:, j + 1, k + 1])
@@ -299,19 +416,23 @@ class Size:
 @dataclass
 class Design:
     devices: dict                       # name -> Size
-    resistors: dict                     # name -> rppd length in um (w 0.5 um, b 0)
+    resistors: dict                     # name -> rppd length in um (b 0)
     capacitors: dict                    # name -> count of 30 um MIM units
     rs: float
     load: float                         # F
     reference: str = "supply"           # supply, threshold or mix
     loop_current: float = 0.0           # A, the loop's current at tt as sized, or 0
+    widths: dict = field(default_factory=dict)      # name -> rppd width in um, if not 0.5
 
     @property
     def resistor_nodes(self):
         return {**RESISTORS, **REFERENCE_RESISTORS[self.reference]}
 
+    def width(self, name):
+        return self.widths.get(name, RESISTOR_WIDTH)
+
     def resistance(self, name, passives):
-        return passives.resistance(self.resistors[name])
+        return passives.resistance(self.resistors[name], self.width(name))
 
     def capacitance(self, name, passives):
         return self.capacitors.get(name, 0) * passives.unit_farad
@@ -349,9 +470,8 @@ class OperatingPoint:
 
     @property
     def supply_current(self):
-        drawn = sum(self.devices[name].id for name in ("MB", "MB2", "M2", "M5", "M5R", "M4")
-                    if name in self.devices)
-        return drawn + (STARTUP_ALLOWANCE if self.reference != "supply" else 0.0)
+        return self.reference_draw + sum(self.devices[name].id
+                                         for name in ("M2", "M5", "M5R", "M4"))
 
     @property
     def reference_draw(self):
@@ -415,98 +535,152 @@ class OperatingPoint:
         return (self.supply_current - branches) * math.hypot(mirror, reference)
 
 
-def root(function, low, high, what, point):
+def root(function, low, high, what, point, ends=None, xtol=1e-9):
+    """The root of function between low and high by Brent's method, to xtol in volts, so that
+    the solution does not depend on where its bracket came from. ends holds the function's
+    values at low and high when the caller has them already, so that neither end is solved
+    again."""
     try:
-        f_low, f_high = function(low), function(high)
+        f_low, f_high = ends if ends else (function(low), function(high))
     except LookupRangeError as error:
         raise ModelError(f"{what} at {point.name}: {error}") from None
     if f_low * f_high > 0:
         raise ModelError(f"{what} at {point.name} has no solution between {low:.3g} and"
                          f" {high:.3g} V")
+    known = {low: f_low, high: f_high}
+
+    def value(x):
+        found = known.pop(x) if x in known else function(x)
+        if found is None:
+            raise ModelError(f"{what} at {point.name} leaves its solvable range between"
+                             f" {low:.4g} and {high:.4g}")
+        return found
+
     try:
-        return brentq(function, low, high, xtol=1e-6, maxiter=200)
+        return brentq(value, low, high, xtol=xtol, maxiter=200)
     except LookupRangeError as error:
         raise ModelError(f"{what} at {point.name}: {error}") from None
 
 
-def solve_loop(design, point, passives, curve, current, vdd, low):
+def near_root(function, guess, low, high, what, point):
+    """The root of a function that rises through zero once between low and high, bracketed
+    from a guess (the same node at tt) in steps that double from NODE_STEP."""
+    if guess is None or not low < guess < high:
+        return root(function, low, high, what, point)
+    try:
+        start = function(guess)
+    except LookupRangeError:
+        return root(function, low, high, what, point)
+    if start == 0:
+        return guess
+    direction = -1.0 if start > 0 else 1.0
+    step = NODE_STEP
+    while True:
+        end = min(max(guess + direction * step, low), high)
+        try:
+            value = function(end)
+        except LookupRangeError:
+            return root(function, low, high, what, point)
+        if (value > 0) != (start > 0) or value == 0:
+            if direction > 0:
+                return root(function, guess, end, what, point, (start, value))
+            return root(function, end, guess, what, point, (value, start))
+        if end in (low, high):
+            raise ModelError(f"{what} at {point.name} has no solution between {low:.3g} and"
+                             f" {high:.3g} V")
+        guess, start, step = end, value, 2 * step
+
+
+def solve_loop(design, point, passives, curve, current, vdd, low, near=None):
     """The threshold reference (and the mix) at DC: MB's VSG, and the loop's biases and nodes.
 
-    For a trial loop current I through MR2 and RREF, rx = I RREF; MB's VSG carries I and, in
-    the mix, the supply branch vb/RREFV; MR2's VGS at I sets ry; MB2 mirrors MB at
+    MB's VSG sets the loop current I through MR2 and RREF: MB carries I and, in the mix, the
+    supply branch vb/RREFV. Then rx = I RREF, MR2's VGS at I sets ry, and MB2 mirrors MB at
     VDS = VDD - ry. The operating point is where MR1, at VGS = rx and VDS = ry, sinks MB2's
     current. Below it MR1 sinks less than MB2 gives and above it more, so a scan of I up from a
-    nanoampere skips the state with no current, which the start-up leaves."""
+    nanoampere skips the state with no current, which the start-up leaves. The scan finds the
+    step that holds the running state, and MB's VSG is then solved within it. near is the loop
+    current at tt, around which the running state is looked for first."""
     rref = design.resistance("RREF", passives)
     rrefv = design.resistance("RREFV", passives) if design.reference == "mix" else math.inf
     width2 = design.devices["MR2"].w * 1e-6
+    width_b = design.devices["MB"].w * 1e-6
     top = curve["MB"].vgs[-1]
 
-    width_b = design.devices["MB"].w * 1e-6
-    last = [0.5]
-
-    def state(loop_current):
+    def state(vsg):
+        loop_current = current["MB"](vsg, vsg, 0.0) - (vdd - vsg) / rrefv
         rx = loop_current * rref
-        # MB's diode VSG by fixed point: VDS = VSG, and the mix's branch moves with vb
-        vsg = last[0]
-        for _ in range(4):
-            density = (loop_current + (vdd - vsg) / rrefv) / width_b
-            vsg = curve["MB"].vgs_at_density(density, min(max(vsg, low), top), 0.0)
-        last[0] = vsg
         vb = vdd - vsg
-        if rx >= vb - low:
+        if loop_current <= 0 or rx >= vb - low:
             return None
         vgs2 = curve["MR2"].vgs_at_density(loop_current / width2, vb - rx, rx)
         ry = rx + vgs2
         if ry >= vdd - low:
             return None
-        return vsg, vb, rx, ry, vgs2
+        return vb, rx, ry, vgs2
 
-    def mismatch(log_current):
-        found = state(math.exp(log_current))
+    def mismatch(vsg):
+        found = state(vsg)
         if found is None:
             return None
-        vsg, vb, rx, ry, _ = found
+        vb, rx, ry, _ = found
         return current["MR1"](rx, ry, 0.0) - current["MB2"](vsg, vdd - ry, 0.0)
 
+    def diode(loop_current, vsg):
+        """MB's VSG near a loop current, as a place to sample the scan: a few steps of fixed
+        point on VDS = VSG from the last step's VSG."""
+        for _ in range(2):
+            density = (loop_current + (vdd - vsg) / rrefv) / width_b
+            vsg = curve["MB"].vgs_at_density(density, min(max(vsg, low), top), 0.0)
+        return vsg
+
     what = f"the threshold reference ({design.reference} kind)"
-    # A step of 1.6 is finer than the span between the running state and rx reaching vb. The
-    # scan starts an eighth below the current as sized, then from 10 nA if that is too high.
-    grid = np.log(np.logspace(-8, -3, 26))
+    # The running state lies between an eighth of the current as sized and 1.6 times it at
+    # every corner that the reference is drawn for. Where it does not, a scan in steps of 1.6,
+    # finer than the span between the running state and rx reaching vb, starts at that eighth
+    # and then from 10 nA.
+    grids = [LOOP_SCAN]
     if design.loop_current > 0:
-        start = math.log(design.loop_current / 8)
-        grid = np.concatenate([start + np.log(1.6) * np.arange(12), grid])
-    previous = None
-    restarted = False
-    for log_current in grid:
-        if not restarted and design.loop_current > 0 and log_current < grid[0]:
-            previous, restarted = None, True
-        try:
-            value = mismatch(log_current)
-        except LookupRangeError:
-            value = None
-        if value is not None and previous is not None and previous[1] < 0 <= value:
-            break
-        previous = (log_current, value) if value is not None else None
+        grids.insert(0, [design.loop_current / 8 * 1.6 ** k for k in range(12)])
+        grids.insert(0, [design.loop_current / 8, design.loop_current * 1.6])
+    if near:
+        grids.insert(0, [near / LOOP_NEAR, near * LOOP_NEAR])
+    for grid in grids:
+        previous = None
+        vsg = 0.5
+        for loop_current in grid:
+            try:
+                vsg = diode(loop_current, vsg)
+                value = mismatch(vsg)
+            except LookupRangeError:
+                value = None
+            if value is not None and previous is not None and previous[1] < 0 <= value:
+                break
+            previous = (vsg, value) if value is not None else None
+        else:
+            continue
+        break
     else:
         raise ModelError(f"{what} at {point.name} has no running state between 1 nA and"
                          f" 1 mA of loop current")
-    log_current = root(mismatch, previous[0], log_current, what, point)
-    vsg_b, vb, rx, ry, vgs2 = state(math.exp(log_current))
+    vsg_b = root(mismatch, previous[0], vsg, what, point, (previous[1], value), xtol=1e-10)
+    vb, rx, ry, vgs2 = state(vsg_b)
     biases = {"MB2": (vsg_b, vdd - ry, 0.0), "MR1": (rx, ry, 0.0), "MR2": (vgs2, vb - rx, rx)}
     return vsg_b, {"biases": biases, "nodes": {"rx": rx, "ry": ry}}
 
 
-def solve(design, point, library):
-    """DC operating point of the block at one point, from the tables."""
+def solve(design, point, library, guess=None):
+    """DC operating point of the block at one point, from the tables. guess is the operating
+    point of the same design at tt, from which the solves start."""
+    nodes = guess.nodes if guess else {}
     vdd = point.vdd
     passives = library.passive(point)
     sizes = design.devices
     solved = [name for name in sizes if name in CONNECTIONS or name in LOOP]
     curve = {name: library.curves(sizes[name].model, point.tables, sizes[name].l)
              for name in solved}
-    current = {name: (lambda vgs, vds, vsb, name=name:
-                      curve[name].density(vgs, vds, vsb) * sizes[name].w * 1e-6)
+    current = {name: (lambda vgs, vds, vsb, density=curve[name].density, width=sizes[name].w:
+                      density(vgs, vds, vsb) * width * 1e-6)
                for name in solved}
     rref = design.resistance("RREF", passives)
     low = curve["M1"].vds[0]
@@ -517,20 +691,22 @@ def solve(design, point, library):
         vsg_b = root(lambda v: current["MB"](v, v, 0.0) - (vdd - v) / rref, low, vdd - 0.01,
                      "the reference MB/RREF", point)
     else:
-        vsg_b, loop = solve_loop(design, point, passives, curve, current, vdd, low)
+        near = guess.devices["MR2"].id if guess else None
+        vsg_b, loop = solve_loop(design, point, passives, curve, current, vdd, low, near)
 
     # inverter, X = Y at DC
-    x = root(lambda v: current["M1"](v, v, 0.0) - current["M2"](vsg_b, vdd - v, 0.0),
-             low, vdd - low, "the inverter M1/M2", point)
+    x = near_root(lambda v: current["M1"](v, v, 0.0) - current["M2"](vsg_b, vdd - v, 0.0),
+                  nodes.get("x"), low, vdd - low, "the inverter M1/M2", point)
 
     # replica node r
-    r = root(lambda v: current["M3R"](x, v, 0.0) - current["M5R"](vdd - v, vdd - v, 0.0),
-             low, vdd - low, "the replica M3R/M5R", point)
+    r = near_root(lambda v: current["M3R"](x, v, 0.0) - current["M5R"](vdd - v, vdd - v, 0.0),
+                  nodes.get("r"), low, vdd - low, "the replica M3R/M5R", point)
 
     # output node, where M3 carries M4 and M5
     top = min(vdd - low, curve["M4"].vsb[-1])
-    out = root(lambda v: current["M3"](x, v, 0.0) - current["M5"](vdd - r, vdd - v, 0.0)
-               - current["M4"](vdd - v, vdd - v, v), low, top, "the output node", point)
+    out = near_root(lambda v: current["M3"](x, v, 0.0) - current["M5"](vdd - r, vdd - v, 0.0)
+                    - current["M4"](vdd - v, vdd - v, v), nodes.get("out"), low, top,
+                    "the output node", point)
 
     biases = {"M1": (x, x, 0.0), "M2": (vsg_b, vdd - x, 0.0), "MB": (vsg_b, vsg_b, 0.0),
               "M3": (x, out, 0.0), "M3R": (x, r, 0.0), "M5": (vdd - r, vdd - out, 0.0),
@@ -567,30 +743,33 @@ def solve(design, point, library):
 # small-signal network
 
 class Network:
-    def __init__(self, frequencies):
-        self.s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-        size = len(NODES)
-        self.matrix = np.zeros((len(self.s), size, size), dtype=complex)
+    """The node equations Y(s) = G + s C, stamped once and then solved at any set of frequencies
+    as one stacked matrix."""
 
-    def index(self, node):
+    def __init__(self):
+        size = len(NODES)
+        self.g = np.zeros((size, size))
+        self.c = np.zeros((size, size))
+
+    @staticmethod
+    def index(node):
         return NODES.index(node) if node in NODES else None
 
-    def admittance(self, a, b, value):
-        value = np.broadcast_to(value, self.s.shape)
+    def admittance(self, matrix, a, b, value):
         i, j = self.index(a), self.index(b)
         if i is not None:
-            self.matrix[:, i, i] += value
+            matrix[i, i] += value
         if j is not None:
-            self.matrix[:, j, j] += value
+            matrix[j, j] += value
         if i is not None and j is not None:
-            self.matrix[:, i, j] -= value
-            self.matrix[:, j, i] -= value
+            matrix[i, j] -= value
+            matrix[j, i] -= value
 
     def conductance(self, a, b, g):
-        self.admittance(a, b, g)
+        self.admittance(self.g, a, b, g)
 
     def capacitance(self, a, b, c):
-        self.admittance(a, b, self.s * c)
+        self.admittance(self.c, a, b, c)
 
     def transconductance(self, a, b, c, d, g):
         """Current g (v(c) - v(d)) flowing from node a to node b through the element."""
@@ -601,36 +780,38 @@ class Network:
             for control, polarity in ((c, 1), (d, -1)):
                 j = self.index(control)
                 if j is not None:
-                    self.matrix[:, i, j] += sign * polarity * g
+                    self.g[i, j] += sign * polarity * g
+
+    def matrix(self, frequencies):
+        s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+        return self.g + s[:, None, None] * self.c
 
 
 def stamp(op, design):
     """The network of the block at op, with the source resistor at X."""
-    def network(frequencies):
-        net = Network(frequencies)
-        for name, (model, drain, gate, source) in CONNECTIONS.items():
-            device = op.devices[name]
-            net.transconductance(drain, source, gate, source, device.gm)
-            net.conductance(drain, source, device.gds)
-            if device.gmb:
-                net.transconductance(drain, source, "vss", source, device.gmb)
-            bulk = "vss" if model == "sg13_lv_nmos" else "vdd"
-            net.capacitance(gate, drain, device.cgd)
-            net.capacitance(gate, source, device.cgg - device.cgd)
-            net.capacitance(drain, bulk, device.cdb)
-            if source not in ("vss", "vdd"):
-                # the source junction, taken equal to the drain's
-                net.capacitance(source, bulk, device.cdb)
-        for name, (a, b) in design.resistor_nodes.items():
-            if a in NODES or b in NODES:
-                net.conductance(a, b, 1 / op.resistors[name])
-        for name, (a, b) in CAPACITORS.items():
-            if op.capacitors[name] > 0:
-                net.capacitance(a, b, op.capacitors[name])
-        net.conductance("x", "vss", 1 / design.rs)
-        net.capacitance("out", "vss", design.load)
-        return net
-    return network
+    net = Network()
+    for name, (model, drain, gate, source) in CONNECTIONS.items():
+        device = op.devices[name]
+        net.transconductance(drain, source, gate, source, device.gm)
+        net.conductance(drain, source, device.gds)
+        if device.gmb:
+            net.transconductance(drain, source, "vss", source, device.gmb)
+        bulk = "vss" if model == "sg13_lv_nmos" else "vdd"
+        net.capacitance(gate, drain, device.cgd)
+        net.capacitance(gate, source, device.cgg - device.cgd)
+        net.capacitance(drain, bulk, device.cdb)
+        if source not in ("vss", "vdd"):
+            # the source junction, taken equal to the drain's
+            net.capacitance(source, bulk, device.cdb)
+    for name, (a, b) in design.resistor_nodes.items():
+        if a in NODES or b in NODES:
+            net.conductance(a, b, 1 / op.resistors[name])
+    for name, (a, b) in CAPACITORS.items():
+        if op.capacitors[name] > 0:
+            net.capacitance(a, b, op.capacitors[name])
+    net.conductance("x", "vss", 1 / design.rs)
+    net.capacitance("out", "vss", design.load)
+    return net
 
 
 def noise_sources(op, design):
@@ -662,20 +843,20 @@ class Response:
         return 1 + sum(self.terms.values())
 
 
-def respond(op, design, frequencies):
-    net = stamp(op, design)(frequencies)
+def respond(op, design, frequencies, net=None):
+    matrix = (net or stamp(op, design)).matrix(frequencies)
     size = len(NODES)
     sources = noise_sources(op, design)
     x, out = NODES.index("x"), NODES.index("out")
 
     # right-hand sides: the source's Norton current at X, then each noise source
-    rhs = np.zeros((len(net.s), size, 1 + len(sources)), dtype=complex)
+    rhs = np.zeros((len(matrix), size, 1 + len(sources)), dtype=complex)
     rhs[:, x, 0] = 1 / design.rs
     for k, (name, a, b, psd) in enumerate(sources, start=1):
         for node, sign in ((a, -1), (b, 1)):
             if node in NODES:
                 rhs[:, NODES.index(node), k] = sign
-    solution = np.linalg.solve(net.matrix, rhs)
+    solution = np.linalg.solve(matrix, rhs)
 
     vx, vout = solution[:, x, 0], solution[:, out, 0]
     zin = design.rs * vx / (1 - vx)
@@ -690,26 +871,36 @@ def respond(op, design, frequencies):
                     parts)
 
 
-def upper_corner(op, design, reference_frequency, stop=5e9, per_decade=200):
-    """First frequency above the reference where the gain falls 3 dB below it."""
+def upper_corner(op, design, reference_frequency, stop=5e9, per_decade=200, net=None):
+    """First frequency above the reference where the gain falls 3 dB below it, on a sweep of
+    per_decade points a decade, interpolated linearly. The sweep is solved a block of
+    CORNER_BLOCK frequencies at a time up to the block that holds the crossing."""
+    net = net or stamp(op, design)
     decades = math.log10(stop / reference_frequency)
     frequencies = reference_frequency * 10 ** (np.arange(int(decades * per_decade) + 1)
                                                 / per_decade)
-    gain = np.abs(respond_gain(op, design, frequencies))
-    limit = gain[0] / math.sqrt(2)
-    below = np.nonzero(gain < limit)[0]
-    if len(below) == 0:
-        return stop
-    n = below[0]
-    t = (gain[n - 1] - limit) / (gain[n - 1] - gain[n])
-    return frequencies[n - 1] + t * (frequencies[n] - frequencies[n - 1])
+    limit = None
+    last = None
+    for start in range(0, len(frequencies), CORNER_BLOCK):
+        block = frequencies[start:start + CORNER_BLOCK]
+        gain = np.abs(respond_gain(op, design, block, net))
+        if limit is None:
+            limit = gain[0] / math.sqrt(2)
+        below = np.nonzero(gain < limit)[0]
+        if len(below):
+            n = below[0]
+            before = (block[n - 1], gain[n - 1]) if n > 0 else last
+            t = (before[1] - limit) / (before[1] - gain[n])
+            return before[0] + t * (block[n] - before[0])
+        last = (block[-1], gain[-1])
+    return stop
 
 
-def respond_gain(op, design, frequencies):
-    net = stamp(op, design)(frequencies)
-    rhs = np.zeros((len(net.s), len(NODES)), dtype=complex)
+def respond_gain(op, design, frequencies, net=None):
+    matrix = (net or stamp(op, design)).matrix(frequencies)
+    rhs = np.zeros((len(matrix), len(NODES)), dtype=complex)
     rhs[:, NODES.index("x")] = 1 / design.rs
-    solution = np.linalg.solve(net.matrix, rhs[..., None])[..., 0]
+    solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
     return solution[:, NODES.index("out")] / solution[:, NODES.index("x")]
 
 

@@ -5,7 +5,7 @@ import math
 import re
 from pathlib import Path
 
-from lomnas import check
+from lomnas import ngspice
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
@@ -15,7 +15,7 @@ class SimulationError(Exception):
 
 
 def corner_header(point, root):
-    lines = [f"* {point.name}"] + check.corner_lines(point, root) + [f".param vdd={point.vdd:g}"]
+    lines = [f"* {point.name}"] + ngspice.corner_lines(point, root) + [f".param vdd={point.vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -24,8 +24,8 @@ def netlist(schematic, folder, root):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        path = check.netlist(Path(schematic).resolve(), folder, Path(root))
-    except check.CheckError as error:
+        path = ngspice.netlist(Path(schematic).resolve(), folder, Path(root))
+    except ngspice.NgspiceError as error:
         raise SimulationError(str(error)) from None
     text = path.read_text()
     if re.search(r"\bnet\d+\b", text):
@@ -41,8 +41,8 @@ def run_bench(folder, deck, header, cell_netlist, root, names):
     text = "\n".join([lines[0], header, cell_netlist] + lines[1:]) + "\n"
     (folder / "bench.sp").write_text(text)
     try:
-        check.run_ngspice(folder, "bench.sp", f"bench in {folder}", Path(root))
-    except check.CheckError as error:
+        ngspice.run_ngspice(folder, "bench.sp", f"bench in {folder}", Path(root))
+    except ngspice.NgspiceError as error:
         raise SimulationError(str(error)) from None
     figures = {}
     for name, value in FIGURE.findall((folder / "ngspice.log").read_text(errors="replace")):

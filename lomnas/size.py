@@ -74,7 +74,10 @@ ROWS_HEIGHT = 33.1
 LOOP_TRACKS_HEIGHT = 6.3
 LOOP_ROW_EXTRA = 6.2
 POLISH = 400
-SEEDS = (1,)
+SEEDS = (1, 2, 3)
+# above the highest gm/ID of either device in the tables (33.4 /V, the pmos at L = 1 um), so
+# that the kit sets the top
+GMID_TOP = 34.0
 
 
 @dataclass(frozen=True)
@@ -103,23 +106,23 @@ class Choice:
 # search ranges: continuous (low, high) or a tuple of allowed values
 BOUNDS = {
     "i_inverter": (80e-6, 450e-6),
-    "gmid1": (8.0, 26.0),
-    "l1": LENGTHS[:8],
-    "gmid2": (8.0, 24.0),
-    "l2": LENGTHS[:8],
+    "gmid1": (8.0, GMID_TOP),
+    "l1": LENGTHS,
+    "gmid2": (8.0, GMID_TOP),
+    "l2": LENGTHS,
     "i3": (80e-6, 450e-6),
     "l3": LENGTHS,
-    "gmid4": (5.0, 18.0),
-    "l4": LENGTHS[:4],
-    "gmid5": (8.0, 24.0),
+    "gmid4": (4.0, 18.0),
+    "l4": LENGTHS,
+    "gmid5": (8.0, GMID_TOP),
     "l5": LENGTHS,
-    "rf": (400.0, 3000.0),
-    "c1": tuple(range(1, 11)),
-    "c2": tuple(range(1, 9)),
-    "c3": tuple(range(1, 5)),
+    "rf": (100.0, 3000.0),
+    "c1": tuple(range(1, 13)),
+    "c2": tuple(range(1, 13)),
+    "c3": tuple(range(1, 9)),
     "replica": (2, 4, 6, 8),
     "mb_fingers": (4, 6, 8),
-    "gmid_r1": (8.0, 22.0),
+    "gmid_r1": (8.0, GMID_TOP),
 }
 
 
@@ -305,21 +308,21 @@ def size_design(choice, spec, library, tt):
     if choice.reference != "supply":
         rb1 = max(rb1, startup_feed(c1 + cg2, iref))
 
+    # RF is the narrowest strip that is at least RF_MIN_LENGTH long; the rest are 0.5 um wide
     lengths = {}
-    for name, ohms in (("RF", choice.rf), ("RB1", rb1), ("RB2", rb2), ("RB3", rb3),
+    rf_width = next((width for width in passives.WIDTHS
+                     if typical.length(choice.rf, width) >= RF_MIN_LENGTH), None)
+    if rf_width is None:
+        raise ModelError(f"RF = {choice.rf:.0f} ohm needs less than {RF_MIN_LENGTH} um of rppd"
+                         f" even at {passives.WIDTHS[-1]:g} um wide")
+    lengths["RF"] = round(typical.length(choice.rf, rf_width), 2)
+    for name, ohms in (("RB1", rb1), ("RB2", rb2), ("RB3", rb3),
                        *references["resistors"].items()):
-        length = typical.length(ohms)
-        if name == "RF":
-            if length < RF_MIN_LENGTH:
-                raise ModelError(f"RF = {ohms:.0f} ohm needs {length:.2f} um of rppd, below"
-                                 f" {RF_MIN_LENGTH} um")
-            lengths[name] = round(length, 2)
-        else:
-            count, segment = segmented(name, max(length, 1.0))
-            lengths[name] = round(count * segment, 2)
+        count, segment = segmented(name, max(typical.length(ohms), 1.0))
+        lengths[name] = round(count * segment, 2)
     design = Design(sizes, lengths, {"C1": choice.c1, "C2": choice.c2, "C3": choice.c3,
                                      "CB": BIAS_CB_UNITS}, rs, spec.load, choice.reference,
-                    references["loop_current"])
+                    references["loop_current"], {"RF": rf_width})
     intent = {"x": x, "out": out, "r": r, "vsg2": vsg2, "gmid3": gmid3, "share": share,
               "i4": i4, "i5": i5, "iref": iref, "replica": replica}
     return design, intent
@@ -448,10 +451,11 @@ def band_frequencies(spec, count=SWEEP):
 
 
 def small_signal(op, design, spec, count=SWEEP):
-    response = model.respond(op, design, band_frequencies(spec, count))
-    gain = model.respond_gain(op, design, [spec.gain_frequency])[0]
+    net = model.stamp(op, design)
+    response = model.respond(op, design, band_frequencies(spec, count), net)
+    gain = model.respond_gain(op, design, [spec.gain_frequency], net)[0]
     return (float(20 * np.log10(np.max(np.abs(response.s11)))), float(20 * np.log10(abs(gain))),
-            model.upper_corner(op, design, spec.gain_frequency) / 1e6,
+            model.upper_corner(op, design, spec.gain_frequency, net=net) / 1e6,
             float(10 * np.log10(np.max(response.noise_factor))), response)
 
 
@@ -492,7 +496,8 @@ def evaluate(design, spec, library, points, gm_points=GM_CORNERS, count=SWEEP):
     figures = {}
     operating = {}
     for point in points:
-        op = model.solve(design, point, library)
+        tt = operating.get(points[0].name)
+        op = model.solve(design, point, library, tt)
         operating[point.name] = op
         spread = MISMATCH_SIGMAS * op.follower_sigma(design.devices, library.mismatch)
         current = op.supply_current + MISMATCH_SIGMAS * op.supply_sigma(design.devices,
@@ -566,6 +571,18 @@ def score(found):
 
 def continuous(name):
     return not name.startswith(("l", "c", "replica", "mb_"))
+
+
+def on_bounds(choice, ranges=BOUNDS):
+    """The choices that sit on an end of their search range, as (name, value, end)."""
+    found = []
+    for name, bound in kind_ranges(choice.reference, ranges).items():
+        value = getattr(choice, name)
+        low, high = (bound[0], bound[1]) if continuous(name) else (bound[0], bound[-1])
+        for end, limit in (("lower", low), ("upper", high)):
+            if math.isclose(value, limit, rel_tol=1e-6):
+                found.append((name, value, end))
+    return found
 
 
 def scaled_ranges(factor):
@@ -709,6 +726,7 @@ class Result:
     closed: dict
     lookups: list
     cancellation: float
+    bounds: list
 
 
 NOISE_FREQUENCIES = (100e6, 300e6, 600e6)
@@ -758,7 +776,7 @@ def finish(choice, spec, library, points, score_value, evaluations):
         closed[name] = model.closed_forms(operating[name], design, 300e6)
     return Result(spec, choice, design, points, figures, operating, limits(spec), ROW_SENSE,
                   found, found["area"][1], score_value, evaluations, noise, closed, lookups,
-                  ratio)
+                  ratio, on_bounds(choice))
 
 
 # the three kinds of reference
@@ -787,11 +805,6 @@ def search_task(task):
 def pick_margin(result):
     """The worst margin over PICK_ROWS at the specification's corners."""
     return min(result.worst[row][0] for row in PICK_ROWS)
-
-
-def crossing_figures(result):
-    """Current, S11, gain and bandwidth at each crossing."""
-    return {c.name: result.figures[c.name] for c in result.spec.crossings}
 
 
 def size_kinds(spec_path, limits_path, tables, kinds=KINDS, seeds=SEEDS, generations=40,

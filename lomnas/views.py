@@ -95,6 +95,11 @@ def environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
+def resistor_width(design, name):
+    """A resistor's width in um: the sizer's choice, or the narrowest strip of 0.5 um."""
+    return getattr(design, "widths", {}).get(name, 0.5)
+
+
 def schematic(result, generator):
     design = result.design
     parts = []
@@ -110,7 +115,8 @@ def schematic(result, generator):
             parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(size.w), l=number(size.l),
                               ng=size.ng, **pins))
         elif kind == "rppd":
-            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(0.5),
+            width = resistor_width(design, name)
+            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(width),
                               l=number(design.resistors[name]), **pins))
         elif design.capacitors.get(name, 0) > 0:
             parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(30.0), l=number(30.0),
@@ -147,6 +153,7 @@ def layout_parameters(result, generator):
     for name, length in design.resistors.items():
         count = segments(name, length)
         resistors[name.lower()] = dict(length=number(length / count, 3), segments=count)
+    resistors["rf"]["width"] = number(resistor_width(design, "RF"), 3)
     capacitors = {name.lower(): units for name, units in design.capacitors.items()}
     return environment().get_template("lna_params.tcl.j2").render(
         generator=generator, devices=devices, resistors=resistors, capacitors=capacitors,
@@ -189,7 +196,7 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
     for name, length in design.resistors.items():
         count = segments(name, length)
         blocks.append(toml_table(f"resistor.{name}", {
-            "w_um": 0.5, "l_um": length, "b": 0, "m": 1, "segments": count,
+            "w_um": resistor_width(design, name), "l_um": length, "b": 0, "m": 1, "segments": count,
             "r_ohm": tt.resistors[name]}))
     for name, units in design.capacitors.items():
         if units:
@@ -316,6 +323,9 @@ def sheet(result, generator, kinds):
               "",
               f"Area estimate: {result.area:.0f} um2 against {limits['area']:g} um2 (signoff's"
               " lna.area_um2 measures the drawn block).", "",
+              "Choices on an end of their search range: " + (", ".join(
+                  f"{name} = {value:g} ({end})" for name, value, end in result.bounds)
+                  or "none") + ".", "",
               f"The search scored {result.score:+.4f} after {result.evaluations} evaluations."
               " Margins are fractions of the limit. The score is the noise row's margin while"
               " every other row keeps 2 % of margin (the area 5 %). Below that, the smallest"

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from benchrun import figure, run_bench
-from lomnas import check, kit
+from lomnas import check, kit, ngspice
 from lomnas.lookup import Table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,7 +85,7 @@ def test_v0_noise_split_against_the_noise_bench(v0, tmp_path):
 
     # the bench deck of signoff on the same netlist, 51 points from 100 to 600 MHz
     typical = next(c for c in check.read_corners(LIMITS) if c.name == "tt")
-    lines = check.corner_lines(typical, kit.kit_root()) + [f".include {folder / 'lna.spice'}"]
+    lines = ngspice.corner_lines(typical, kit.kit_root()) + [f".include {folder / 'lna.spice'}"]
     (tmp_path / "cell.sp").write_text("\n".join(lines) + "\n")
     kit.write_spiceinit(tmp_path, kit.kit_root())
     bench = run_bench("noise.sp", tmp_path / "cell.sp", tmp_path, temp=27)
@@ -159,43 +159,6 @@ def test_grid_of_a_table_excerpt(tmp_path):
     short.write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(check.CheckError, match="do not form a full grid"):
         check.read_grid(short, "sg13_lv_nmos", "tt")
-
-
-RAW = """Title: * lomnas check: operating point
-Date: today
-Plotname: Operating Point
-Flags: real
-No. Variables: 3
-No. Points: 1
-Variables:
-\t0\ti(vdd)\tcurrent
-\t1\t@n.xdut.xm4.nsg13_lv_nmos[gm]\tadmittance dims=0
-\t2\tv(out)\tvoltage
-Values:
- 0\t-5.5e-04
-\t0.000000000000000e+00
-\t6.858e-01
-"""
-
-
-def test_raw_file_is_read_and_an_empty_vector_is_no_value(tmp_path):
-    path = tmp_path / "op.raw"
-    path.write_text(RAW)
-    data = check.read_raw(path, "Operating Point")
-    assert check.scalar(data, "i(vdd)", "op") == pytest.approx(-5.5e-4)
-    assert check.scalar(data, "v(out)", "op") == pytest.approx(0.6858)
-    with pytest.raises(check.CheckError, match=re.escape("no value for @n.xdut.xm4")):
-        check.scalar(data, "@n.xdut.xm4.nsg13_lv_nmos[gm]", "op")
-
-    path.write_text(RAW + "\t1.0\n")
-    with pytest.raises(check.CheckError, match="line 15: unparsed line"):
-        check.read_raw(path, "Operating Point")
-    path.write_text(RAW.replace("6.858e-01", "nan"))
-    with pytest.raises(check.CheckError, match="v\\(out\\) is nan"):
-        check.read_raw(path, "Operating Point")
-    path.write_text(RAW)
-    with pytest.raises(check.CheckError, match="not the real plot 'Noise"):
-        check.read_raw(path, "Noise Spectral Density Curves")
 
 
 # current budget

@@ -99,6 +99,8 @@ def test_reference_kinds_write_the_gds(tmp_path, kind):
     ("reference_device_missing.patch", None, "mix", "", "reference device ms1 missing"),
     ("reference_in_supply.patch", None, "threshold", "set reference supply",
      "reference device mb2 drawn in the supply kind"),
+    ("rf_drawn_narrow.patch", None, "supply", "dict set resistors rf width 1.0",
+     "resistor rf: drawn 0.500 um wide, 1.0 um in the parameters"),
 ])
 def test_planted_fault_stops_the_script(tmp_path, patch, units, kind, extra, message):
     run = draw(tmp_path, FAULTS / patch, units, kind, extra)
@@ -192,6 +194,25 @@ def test_garbled_reference_stops_the_script(tmp_path, kind, extra, message):
     assert run.returncode != 0
     assert message in run.stderr
     assert not (tmp_path / "build/lna/lna.gds").exists()
+
+
+# RF from the kit's narrowest strip to the widest that the sizer picks, on the layout grid, and
+# resistor_width for RF without a width of its own
+@pytest.mark.parametrize("extra, message", [
+    ("dict set resistors rf width 0.5", None),
+    ("dict set resistors rf width 1.0", None),
+    ("dict set resistors rf width 2.0", None),
+    ("dict unset resistors rf width", None),
+    ("dict set resistors rf width 0.495", "resistor rf: width 0.495 um is outside 0.5 to 2.0 um"),
+    ("dict set resistors rf width 2.005", "resistor rf: width 2.005 um is outside 0.5 to 2.0 um"),
+    ("dict set resistors rf width 1.002", "resistor rf: width 1.002 um is off the 0.005 um grid"),
+    ("dict set resistors rf width 1.0x", "resistor rf: width 1.0x is not valid"),
+    ("dict set resistors rb2 width 1.0",
+     "resistor rb2: width 1.0 um, but the strip draws at resistor_width"),
+])
+def test_rf_width_limits(tmp_path, extra, message):
+    run = draw(tmp_path, kind="threshold", extra=extra)
+    drawn_or_stopped(run, tmp_path, message)
 
 
 # Magic exits 0 after a Tcl error, so the sweep must reach its last line.

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lomnas import lookup
 from lomnas.lookup import AXES, QUANTITIES, LookupRangeError, Table, TableError
 from lomnas.tables import COLUMNS, UNITS
 
@@ -218,6 +219,108 @@ def test_garbled_row_fails(tmp_path, row, message):
     path = edited(tmp_path, garble)
     with pytest.raises(TableError, match=f"{path.name} {message}"):
         Table.read(path)
+
+
+def outcome(path):
+    try:
+        table = Table.read(path)
+    except TableError as error:
+        return str(error)
+    return ((table.device, table.corner, table.kit, table.identity),
+            [(name, values.dtype, values.shape, values.tobytes())
+             for name, values in [*table.axes.items(), *table.data.items()]])
+
+
+def both_readings(path, monkeypatch):
+    """What Table.read gives for path, bitwise, as it reads and with the rows parsed line by line
+    only."""
+    usual = outcome(path)
+    with monkeypatch.context() as patch:
+        patch.setattr(lookup, "parse_block", lambda block: None)
+        strict = outcome(path)
+    return usual, strict
+
+
+def set_field(value, index=7):
+    def change(lines):
+        fields = lines[300].split(",")
+        fields[index] = value
+        lines[300] = ",".join(fields)
+    return change
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_rows_read_at_once_match_the_strict_parser(monkeypatch, model):
+    path = CASES / f"{model}_tt_excerpt.csv"
+    assert lookup.parse_block(path.read_text().split("\n", 3)[3]) is not None
+    usual, strict = both_readings(path, monkeypatch)
+    assert not isinstance(usual, str)
+    assert usual == strict
+
+
+# The last is an Arabic-Indic three, which the row pattern and float() accept as 3; the block
+# parser leaves it to the line by line reading.
+@pytest.mark.parametrize("value", ["+0.5", ".5", "5.", "1E-3", "2e+3", "-0", "007", "1e-999",
+                                   "\u0663"])
+def test_plain_numbers_read_alike_both_ways(tmp_path, monkeypatch, value):
+    path = edited(tmp_path, set_field(value))
+    block = path.read_text().split("\n", 3)[3]
+    assert (lookup.parse_block(block) is not None) == value.isascii()
+    usual, strict = both_readings(path, monkeypatch)
+    assert not isinstance(usual, str)
+    assert usual == strict
+
+
+@pytest.mark.parametrize("value", ["x", "", "nan", "NaN", "inf", "-inf", "infinity", "1e999",
+                                   "-1e999", "1e5e3", "1e", "1.2.3", "+-1", ".", " 1.0", "1.0 ",
+                                   "1_0", "0x1p3", "1,5"])
+def test_garbled_value_fails_alike_both_ways(tmp_path, monkeypatch, value):
+    path = edited(tmp_path, set_field(value))
+    usual, strict = both_readings(path, monkeypatch)
+    assert usual == strict
+    if value == "1,5":
+        assert f"{path.name} line 301: 14 fields, the header has 13" in usual
+    else:
+        assert f"{path.name} line 301: fT is {value!r}, not a finite number" in usual
+
+
+def drop_field(lines):
+    lines[300] = lines[300].rsplit(",", 1)[0]
+
+
+def blank_line(lines):
+    lines.insert(300, "")
+
+
+def blank_last_line(lines):
+    lines.append("")
+
+
+def form_feed_in_row(lines):
+    lines[300] = lines[300].replace(",", "\f", 6).replace("\f", ",", 5)
+
+
+def form_feed_in_heading(lines):
+    lines[0] += "\f"
+
+
+def no_rows(lines):
+    del lines[3:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_field, "line 301: 12 fields, the header has 13"),
+    (blank_line, "line 301: 1 fields, the header has 13"),
+    (blank_last_line, f"line {3 + 602 + 1}: 1 fields, the header has 13"),
+    (form_feed_in_row, "line 301: 6 fields, the header has 13"),
+    (form_feed_in_heading, "line 2 is not the units line"),
+    (no_rows, "has no rows"),
+], ids=["short", "blank", "blank at end", "form feed in row", "form feed in heading", "no rows"])
+def test_garbled_lines_fail_alike_both_ways(tmp_path, monkeypatch, change, message):
+    path = edited(tmp_path, change)
+    usual, strict = both_readings(path, monkeypatch)
+    assert usual == strict
+    assert f"{path.name} {message}" in usual
 
 
 def delete_row(lines):

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -291,3 +292,26 @@ def test_predicted_ac_figures_against_the_bench(typical, tmp_path):
     assert gain == pytest.approx(bench["gain_db"], abs=1.0)
     assert f3db == pytest.approx(bench["f3db_mhz"], rel=0.10)
     assert s11 == pytest.approx(bench["s11_max_db"], abs=1.5)
+
+
+# choices on an end of the search ranges
+
+def test_choices_on_an_end_are_named_and_those_inside_are_not():
+    base = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 8.0, 0.13, 16.0, 0.3,
+                       500.0, 4, 2, 2, 4, mb_fingers=6, reference="threshold")
+    assert size.on_bounds(base) == [("l4", 0.13, "lower")]
+    low_rf, high_gmid = size.BOUNDS["rf"][0], size.BOUNDS["gmid1"][1]
+    ends = replace(base, rf=low_rf, gmid1=high_gmid, l4=0.15, replica=8, mb_fingers=4)
+    assert sorted(size.on_bounds(ends)) == sorted([
+        ("gmid1", high_gmid, "upper"), ("rf", low_rf, "lower"), ("replica", 8, "upper"),
+        ("mb_fingers", 4, "lower")])
+    inside = replace(ends, rf=low_rf * 1.001, gmid1=high_gmid * 0.999, replica=6, mb_fingers=6)
+    assert size.on_bounds(inside) == []
+
+
+def test_the_supply_kind_has_no_loop_choice_on_a_bound():
+    choice = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 8.0, 0.15, 16.0, 0.3,
+                         500.0, 4, 2, 2, 4, mb_fingers=6, gmid_r1=size.BOUNDS["gmid_r1"][0])
+    assert size.on_bounds(choice) == []
+    assert size.on_bounds(replace(choice, reference="mix")) == [
+        ("gmid_r1", size.BOUNDS["gmid_r1"][0], "lower")]

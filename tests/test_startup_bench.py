@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from lomnas import kit
-from lomnas.check import CornerSetting, corner_lines
+from lomnas.ngspice import CornerSetting, corner_lines
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import startup  # noqa: E402

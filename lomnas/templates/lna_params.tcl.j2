@@ -67,7 +67,8 @@ set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
 {%- for name, strip in resistors.items() %}
-    {{ "%-6s" | format(name) }}{length {{ strip.length }} segments {{ strip.segments }}}
+    {{ "%-6s" | format(name) }}{length {{ strip.length }} segments {{ strip.segments }}
+    {%- if strip.width is defined %} width {{ strip.width }}{% endif %}}
 {%- endfor %}
 }
 

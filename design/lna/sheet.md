@@ -9,52 +9,54 @@ Each kind of reference was sized; the threshold kind has the best worst margin o
 
 | Row | supply | threshold | mix |
 |---|---|---|---|
-| supply_current | +6.6 % (653.5 at ff_hot) | +10.8 % (624.3 at sf) | +7.3 % (649.0 at ff_hot) |
-| noise_figure | -118.9 % (8.76 at ss_hot) | -88.7 % (7.55 at ss_hot) | -119.2 % (8.77 at ss_hot) |
-| input_match | -22.3 % (-7.77 at ss_hot) | -16.1 % (-8.39 at ff_hot) | -21.2 % (-7.88 at ss_hot) |
-| gain | -2.5 % (15.61 at ss_hot) | -0.5 % (15.93 at ff_hot) | -0.0 % (15.99 at ss_hot) |
-| bandwidth | -23.0 % (539.2 at ss_hot) | -15.2 % (593.4 at ss_hot) | -21.2 % (551.5 at ss_hot) |
-| follower_share | +17.9 % (0.354 at sf) | +42.6 % (0.428 at sf) | +16.4 % (0.349 at sf) |
-| follower_share_mismatch | +8.8 % (0.326 at tt) | +26.4 % (0.379 at tt) | +4.0 % (0.312 at tt) |
-| saturation_margin | +100.7 % (100.4 at ff_hot) | +109.3 % (104.6 at ff_hot) | +114.8 % (107.4 at ff_hot) |
-| supply_current_mismatch | +2.0 % (685.93 at ff_hot) | +2.6 % (681.68 at sf) | +2.0 % (685.81 at ff_hot) |
-| loop_margin | - | +128.9 % (114.43 at ss_0c_bcs_114) | +133.0 % (116.51 at ss_0c_bcs_114) |
-| reference_current | +45.4 % (10.92 at tt) | +28.6 % (14.28 at tt) | +5.0 % (19.00 at tt) |
-| worst of supply_current, input_match, gain, bandwidth | -23.0 % | -16.1 % | -21.2 % |
-| area estimate um2 | 18188 | 18925 | 18175 |
+| supply_current | +7.1 % (650.4 at ff_hot) | +10.5 % (626.8 at sf) | +7.9 % (644.5 at ff_hot) |
+| noise_figure | -141.4 % (9.65 at ss_hot) | -116.5 % (8.66 at ss_hot) | -143.7 % (9.75 at ss_hot) |
+| input_match | -10.2 % (-8.98 at ss_hot) | -8.6 % (-9.14 at ss_hot) | -9.7 % (-9.03 at ss_hot) |
+| gain | -11.0 % (14.24 at ss_hot) | -8.8 % (14.60 at ss_hot) | -11.0 % (14.24 at ss_hot) |
+| bandwidth | -10.9 % (623.9 at ss_hot) | -8.7 % (638.9 at ss_hot) | -11.0 % (623.3 at ss_hot) |
+| follower_share | +57.2 % (0.472 at sf) | +34.2 % (0.403 at sf) | +20.8 % (0.362 at sf) |
+| follower_share_mismatch | +37.3 % (0.412 at tt) | +26.6 % (0.380 at tt) | +2.8 % (0.308 at tt) |
+| saturation_margin | +178.5 % (139.3 at ff_hot) | +79.1 % (89.5 at ff_hot) | +168.0 % (134.0 at ff_hot) |
+| supply_current_mismatch | +2.1 % (685.52 at ff_hot) | +2.0 % (685.88 at sf) | +2.0 % (685.96 at ff_hot) |
+| loop_margin | - | +99.2 % (99.62 at ss_0c_bcs_114) | +174.9 % (137.43 at ss_0c_bcs_114) |
+| reference_current | +46.4 % (10.72 at tt) | +29.6 % (14.07 at tt) | +12.0 % (17.59 at tt) |
+| worst of supply_current, input_match, gain, bandwidth | -11.0 % | -8.8 % | -11.0 % |
+| area estimate um2 | 18033 | 16908 | 16808 |
 
 At the crossings (not corners of the specification): supply current uA, S11 dB, gain dB and bandwidth MHz, with the rows each misses.
 
 | Crossing | supply | threshold | mix |
 |---|---|---|---|
-| ss_0c_bcs_114 | 484, -9.65, 16.56, 576 (misses input_match, bandwidth) | 658, -12.45, 17.35, 673 (misses bandwidth) | 581, -10.38, 16.94, 636 (misses bandwidth) |
-| ss_0c_bcs_120 | 537, -10.24, 16.98, 599 (misses bandwidth) | 698, -12.70, 17.63, 690 (misses bandwidth) | 627, -10.94, 17.25, 655 (misses bandwidth) |
-| ss_0c_bcs_126 | 591, -10.80, 17.37, 622 (misses bandwidth) | 738, -12.93, 17.91, 706 (misses supply_current) | 674, -11.40, 17.55, 673 (misses bandwidth) |
-| ff_70c_wcs_114 | 512, -7.96, 15.88, 563 (misses input_match, gain, bandwidth) | 449, -6.60, 15.22, 577 (misses input_match, gain, bandwidth) | 510, -7.61, 15.97, 555 (misses input_match, gain, bandwidth) |
-| ff_70c_wcs_120 | 557, -8.36, 16.24, 582 (misses input_match, bandwidth) | 473, -6.76, 15.51, 590 (misses input_match, gain, bandwidth) | 547, -7.96, 16.30, 568 (misses input_match, bandwidth) |
-| ff_70c_wcs_126 | 602, -8.74, 16.59, 599 (misses input_match, bandwidth) | 497, -6.93, 15.80, 602 (misses input_match, gain, bandwidth) | 584, -8.31, 16.60, 582 (misses input_match, bandwidth) |
+| ss_0c_bcs_114 | 501, -11.24, 14.89, 695 (misses gain, bandwidth) | 666, -12.44, 15.62, 760 (misses gain) | 551, -11.75, 14.76, 723 (misses gain) |
+| ss_0c_bcs_120 | 554, -12.12, 15.31, 719 (misses gain) | 700, -12.69, 15.85, 781 (misses gain) | 600, -12.57, 15.12, 746 (misses gain) |
+| ss_0c_bcs_126 | 608, -12.98, 15.67, 742 (misses gain) | 734, -12.93, 16.10, 799 (misses supply_current) | 651, -13.38, 15.45, 767 (misses gain) |
+| ff_70c_wcs_114 | 511, -9.01, 14.25, 641 (misses input_match, gain, bandwidth) | 456, -7.50, 14.07, 612 (misses input_match, gain, bandwidth) | 504, -8.63, 14.06, 630 (misses input_match, gain, bandwidth) |
+| ff_70c_wcs_120 | 555, -9.56, 14.63, 660 (misses input_match, gain, bandwidth) | 476, -7.69, 14.30, 626 (misses input_match, gain, bandwidth) | 545, -9.15, 14.41, 648 (misses input_match, gain, bandwidth) |
+| ff_70c_wcs_126 | 600, -10.09, 14.98, 678 (misses gain, bandwidth) | 497, -7.88, 14.55, 637 (misses input_match, gain, bandwidth) | 587, -9.66, 14.73, 666 (misses input_match, gain, bandwidth) |
 
 ## Rows at every point
 
 | Row | Limit | tt | ss_hot | ff_hot | ss_cold | sf | fs | ss_0c_bcs_114 | ss_0c_bcs_120 | ss_0c_bcs_126 | ff_70c_wcs_114 | ff_70c_wcs_120 | ff_70c_wcs_126 | Worst margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| supply_current | <= 700 uA | 591.5 | 537.3 | 588.7 | 578.6 | 624.3 | 561.6 | 658.1 | 697.7 | 737.6 | 449.3 | 473.1 | 497.4 | +10.8 % at sf |
-| noise_figure | <= 4 dB | 6.64 | 7.55 | 7.40 | 6.15 | 6.62 | 6.65 | 6.23 | 6.09 | 5.96 | 7.81 | 7.63 | 7.46 | -88.7 % at ss_hot |
-| input_match | <= -10 dB | -9.70 | -8.47 | -8.39 | -10.85 | -10.43 | -9.14 | -12.45 | -12.70 | -12.93 | -6.60 | -6.76 | -6.93 | -16.1 % at ff_hot |
-| gain | >= 16 dB | 16.73 | 16.05 | 15.93 | 17.42 | 17.15 | 16.37 | 17.35 | 17.63 | 17.91 | 15.22 | 15.51 | 15.80 | -0.5 % at ff_hot |
-| bandwidth | >= 700 MHz | 645.3 | 593.4 | 647.4 | 633.5 | 644.0 | 648.2 | 672.6 | 690.0 | 705.7 | 576.6 | 589.7 | 601.7 | -15.2 % at ss_hot |
-| follower_share | >= 0.3 | 0.463 | 0.466 | 0.465 | 0.464 | 0.428 | 0.500 | 0.459 | 0.461 | 0.462 | 0.467 | 0.469 | 0.470 | +42.6 % at sf |
-| follower_share_mismatch | >= 0.3 | 0.379 | 0.388 | 0.389 | 0.373 | 0.340 | 0.419 | 0.370 | 0.374 | 0.376 | 0.387 | 0.390 | 0.392 | +26.4 % at tt |
-| saturation_margin | >= 50 mV | 210.1 | 220.7 | 104.6 | 201.7 | 243.8 | 180.4 | 114.4 | 171.5 | 228.8 | 93.9 | 94.9 | 96.0 | +109.3 % at ff_hot |
-| supply_current_mismatch | <= 700 uA | 647.90 | 585.34 | 643.72 | 636.12 | 681.68 | 617.39 | 720.11 | 763.34 | 807.01 | 493.23 | 519.33 | 545.93 | +2.6 % at sf |
-| loop_margin | >= 50 mV | 316.41 | 259.66 | 390.08 | 201.67 | 298.35 | 318.82 | 114.43 | 171.50 | 228.78 | 360.21 | 359.99 | 359.88 | +128.9 % at ss_0c_bcs_114 |
-| reference_current | <= 20 uA | 14.28 | 13.58 | 13.58 | 14.45 | 15.21 | 13.36 | 17.62 | 17.93 | 18.21 | 10.53 | 10.68 | 10.82 | +28.6 % at tt |
+| supply_current | <= 700 uA | 594.0 | 541.8 | 600.1 | 570.3 | 626.8 | 561.9 | 665.6 | 699.7 | 733.9 | 456.0 | 476.3 | 496.6 | +10.5 % at sf |
+| noise_figure | <= 4 dB | 7.67 | 8.66 | 8.59 | 7.07 | 7.66 | 7.68 | 7.19 | 7.07 | 6.95 | 8.89 | 8.75 | 8.61 | -116.5 % at ss_hot |
+| input_match | <= -10 dB | -10.44 | -9.14 | -9.36 | -11.19 | -10.94 | -10.00 | -12.44 | -12.69 | -12.93 | -7.50 | -7.69 | -7.88 | -8.6 % at ss_hot |
+| gain | >= 16 dB | 15.29 | 14.60 | 14.64 | 15.74 | 15.74 | 14.85 | 15.62 | 15.85 | 16.10 | 14.07 | 14.30 | 14.55 | -8.8 % at ss_hot |
+| bandwidth | >= 700 MHz | 709.2 | 638.9 | 692.0 | 706.7 | 698.9 | 719.3 | 759.7 | 780.6 | 798.7 | 612.0 | 625.6 | 637.3 | -8.7 % at ss_hot |
+| follower_share | >= 0.3 | 0.443 | 0.453 | 0.427 | 0.462 | 0.403 | 0.486 | 0.462 | 0.459 | 0.455 | 0.431 | 0.429 | 0.428 | +34.2 % at sf |
+| follower_share_mismatch | >= 0.3 | 0.380 | 0.394 | 0.369 | 0.394 | 0.336 | 0.426 | 0.396 | 0.393 | 0.391 | 0.370 | 0.369 | 0.368 | +26.6 % at tt |
+| saturation_margin | >= 50 mV | 185.4 | 190.5 | 89.5 | 187.6 | 214.7 | 158.6 | 99.6 | 156.1 | 213.0 | 78.6 | 79.7 | 80.8 | +79.1 % at ff_hot |
+| supply_current_mismatch | <= 700 uA | 652.04 | 591.38 | 657.32 | 628.41 | 685.88 | 619.00 | 729.81 | 767.19 | 804.56 | 501.58 | 523.83 | 546.08 | +2.0 % at sf |
+| loop_margin | >= 50 mV | 299.50 | 240.51 | 403.78 | 187.59 | 280.25 | 302.09 | 99.62 | 156.12 | 213.01 | 373.34 | 373.23 | 373.12 | +99.2 % at ss_0c_bcs_114 |
+| reference_current | <= 20 uA | 14.07 | 13.42 | 13.62 | 14.11 | 14.96 | 13.20 | 17.20 | 17.52 | 17.81 | 10.54 | 10.70 | 10.85 | +29.6 % at tt |
 
 follower_share_mismatch is I4/I3 less three sigma of the kit's mismatch (Pelgrom coefficients of VT and mobility over sqrt(W L)) in M3, M3R, M5 and M5R, at tt and ss_hot as signoff samples it. supply_current_mismatch is the supply current plus three sigma of MB against M2 and of the reference current's own mismatch. loop_margin is the least saturation margin of MB2, MR1 and MR2, and reference_current what MB, MB2 and the start-up draw, held at tt to the architecture's budget. The crossings hold the follower share and, with a threshold loop, its margin.
 
-Area estimate: 18925 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
+Area estimate: 16908 um2 against 20000 um2 (signoff's lna.area_um2 measures the drawn block).
 
-The search scored -18.1606 after 10776 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
+Choices on an end of their search range: l5 = 0.13 (lower).
+
+The search scored -11.9226 after 32317 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
 
 ## Noise terms
 
@@ -62,37 +64,37 @@ Parts of F - 1, each at the corner's temperature against a source at 290 K.
 
 | Corner | MHz | f1 (M1, M2, RB1, reference) | f2 (M3, M4, M5) | f_rf | f_rb2 (with r) | f_rb3 | NF dB |
 |---|---|---|---|---|---|---|---|
-| tt | 100 | 0.0005 | 2.9999 | 0.1300 | 0.0121 | 0.0017 | 6.17 |
-| tt | 300 | 0.0032 | 3.1254 | 0.1260 | 0.0023 | 0.0002 | 6.29 |
-| tt | 600 | 0.0109 | 3.4905 | 0.1151 | 0.0015 | 0.0001 | 6.64 |
-| ss_hot | 100 | 0.0021 | 3.8916 | 0.1552 | 0.0104 | 0.0015 | 7.04 |
-| ss_hot | 300 | 0.0044 | 4.0610 | 0.1495 | 0.0021 | 0.0002 | 7.17 |
-| ss_hot | 600 | 0.0107 | 4.5384 | 0.1345 | 0.0015 | 0.0001 | 7.55 |
+| tt | 100 | 0.0002 | 4.4057 | 0.1774 | 0.0194 | 0.0031 | 7.49 |
+| tt | 300 | 0.0003 | 4.4658 | 0.1767 | 0.0053 | 0.0003 | 7.52 |
+| tt | 600 | 0.0007 | 4.6671 | 0.1744 | 0.0040 | 0.0001 | 7.67 |
+| ss_hot | 100 | 0.0030 | 5.7722 | 0.2130 | 0.0171 | 0.0026 | 8.46 |
+| ss_hot | 300 | 0.0028 | 5.8550 | 0.2117 | 0.0051 | 0.0003 | 8.50 |
+| ss_hot | 600 | 0.0023 | 6.1278 | 0.2076 | 0.0040 | 0.0001 | 8.66 |
 
 ## Closed forms at 300 MHz
 
 | Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 98.8 | 1663 | 3.74 | 11.95 | 0.859 | 0.901 | 0.998 | 1.51 | 0.378 | 635 | 12.01 |
-| ss_hot | 111.1 | 1875 | 3.45 | 10.50 | 0.878 | 0.916 | 0.999 | 1.33 | 0.380 | 557 | 9.94 |
+| tt | 91.3 | 1837 | 2.84 | 12.16 | 0.750 | 0.955 | 0.995 | 1.42 | 0.345 | 652 | 9.18 |
+| ss_hot | 104.4 | 2039 | 2.64 | 10.57 | 0.781 | 0.962 | 0.996 | 1.22 | 0.346 | 563 | 7.48 |
 
 ## Operating point at tt
 
 | Device | W um | L um | ng | ID uA | VGS V | VDS V | VSB V | gm/ID 1/V | VDS - VDSsat mV |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 601.92 | 0.18 | 152 | 271.4 | 0.330 | 0.330 | 0.000 | 26.0 | 210 |
-| M2 | 351.08 | 0.18 | 134 | 271.4 | 0.406 | 0.870 | 0.000 | 21.0 | 740 |
-| M3 | 216.16 | 0.25 | 56 | 280.4 | 0.330 | 0.492 | 0.000 | 22.0 | 372 |
-| M4 | 2.90 | 0.15 | 2 | 129.9 | 0.708 | 0.708 | 0.492 | 7.4 | 477 |
-| M5 | 70.02 | 0.15 | 18 | 150.5 | 0.459 | 0.708 | 0.000 | 16.5 | 560 |
-| M3R | 15.44 | 0.25 | 4 | 25.4 | 0.330 | 0.741 | 0.000 | 21.2 | 620 |
-| M5R | 13.76 | 0.15 | 4 | 25.4 | 0.459 | 0.459 | 0.000 | 16.9 | 314 |
-| MB | 15.72 | 0.18 | 6 | 9.9 | 0.406 | 0.406 | 0.000 | 21.2 | 278 |
-| MB2 | 5.24 | 0.18 | 2 | 3.4 | 0.406 | 0.488 | 0.000 | 21.2 | 359 |
-| MR1 | 1.29 | 1 | 1 | 3.4 | 0.349 | 0.712 | 0.000 | 13.0 | 561 |
-| MR2 | 5.46 | 0.5 | 2 | 9.9 | 0.363 | 0.444 | 0.349 | 18.0 | 316 |
+| M1 | 342.28 | 0.35 | 86 | 318.5 | 0.305 | 0.305 | 0.000 | 22.6 | 185 |
+| M2 | 393.42 | 0.18 | 158 | 318.5 | 0.408 | 0.895 | 0.000 | 20.8 | 764 |
+| M3 | 154.00 | 0.42 | 40 | 224.8 | 0.305 | 0.634 | 0.000 | 20.0 | 512 |
+| M4 | 6.26 | 0.25 | 2 | 99.6 | 0.566 | 0.566 | 0.634 | 9.9 | 385 |
+| M5 | 69.48 | 0.13 | 18 | 125.2 | 0.447 | 0.566 | 0.000 | 18.2 | 422 |
+| M3R | 23.10 | 0.42 | 6 | 36.6 | 0.305 | 0.753 | 0.000 | 19.6 | 631 |
+| M5R | 22.68 | 0.13 | 6 | 36.6 | 0.447 | 0.447 | 0.000 | 18.5 | 304 |
+| MB | 14.94 | 0.18 | 6 | 9.7 | 0.408 | 0.408 | 0.000 | 21.1 | 279 |
+| MB2 | 4.98 | 0.18 | 2 | 3.3 | 0.408 | 0.471 | 0.000 | 21.1 | 342 |
+| MR1 | 1.04 | 1 | 1 | 3.3 | 0.364 | 0.729 | 0.000 | 12.1 | 571 |
+| MR2 | 5.38 | 0.5 | 2 | 9.7 | 0.365 | 0.428 | 0.364 | 18.0 | 300 |
 | MS1 | 1.00 | 0.13 | 1 | start-up, not solved | | | | | |
-| MS2 | 1.29 | 1 | 1 | start-up, not solved | | | | | |
+| MS2 | 1.04 | 1 | 1 | start-up, not solved | | | | | |
 | MS3 | 0.30 | 10 | 1 | start-up, not solved | | | | | |
 
-Cancellation at tt: (gm3 + gm5)/gm4 = 9.012 against 1 + RF/RS = 8.982.
+Cancellation at tt: (gm3 + gm5)/gm4 = 6.862 against 1 + RF/RS = 6.871.
