@@ -22,32 +22,33 @@ mismatch, RB1 is long enough for the start-up's overshoot, and the threshold loo
 start-up. Each kind was searched from one seed. Two blocks of this step were signed off whole:
 
 * 79fde39: the mix, chosen by one point of margin, with CB at vb.
-* the views committed with this document: the threshold kind, chosen by five points once CB
-  was left out (doc/reference.rst, section The start-up).
+* d452af0: the threshold kind, chosen by five points once CB was left out (doc/reference.rst,
+  section The start-up).
 
-Both were measured with ``signoff run signoff/lna.toml``; the second is the block of record.
+Both were measured with ``signoff run signoff/lna.toml``; the second was the block of record
+until attempt 3.
 
-=========================  ==================  =================  =================  =================
-Row                        Limit               Attempt 1          Mix, 79fde39       Attempt 2
-=========================  ==================  =================  =================  =================
-supply_current             at most 700 uA      672.0 uA, ff_hot   629.1 uA, ff_hot   629.3 uA, sf
-noise_figure               at most 4.0 dB      8.78 dB, ss_hot    9.01 dB, ss_hot    7.73 dB, ss_hot
-input_match                at most -10 dB      -7.34 dB, ss_hot   -6.32 dB, ss_hot   -7.35 dB, ss_hot
-gain                       at least 16 dB      14.85 dB, ss_hot   14.37 dB, ss_hot   15.45 dB, ss_hot
-bandwidth                  at least 700 MHz    462.8 MHz, ss_hot  434.3 MHz, ss_hot  465.7 MHz, ss_hot
-area                       at most 20000 um2   17,697 um2         18,581 um2         18,361 um2
-follower_share             at least 0.3        0.367, sf          0.384, sf          0.417, sf
-saturation_margin          at least 50 mV      114.8 mV, ff_hot   115.7 mV, ff_hot   100.9 mV, ff_hot
-follower_share_mismatch    at least 0.3        0.352, tt          0.351, tt          0.387, tt
-supply_current_mismatch    at most 700 uA      not built          668.3 uA, ff_hot   682.7 uA, sf
-reference_start            at most 20 us       not built          1.65 us, ff_hot    4.45 us, ff_hot
-startup_off                at most 0.01        not built          4.3e-11, ff_hot    2.4e-11, ff_hot
-reference_overshoot        at most 10 %        not built          3.04 %, ff_hot     5.02 %, ff_hot
-noise_figure_mc (stretch)  at most 4.5 dB      7.86 dB, tt        8.18 dB, tt        7.00 dB, tt
-bandwidth_mismatch         at least 700 MHz    451.1 MHz, ss_hot  422.8 MHz, ss_hot  452.5 MHz, ss_hot
+=========================  ==================  =================  =================  =================  =================
+Row                        Limit               Attempt 1          Mix, 79fde39       Attempt 2          Attempt 3
+=========================  ==================  =================  =================  =================  =================
+supply_current             at most 700 uA      672.0 uA, ff_hot   629.1 uA, ff_hot   629.3 uA, sf       637.8 uA, sf
+noise_figure               at most 4.0 dB      8.78 dB, ss_hot    9.01 dB, ss_hot    7.73 dB, ss_hot    8.72 dB, ss_hot
+input_match                at most -10 dB      -7.34 dB, ss_hot   -6.32 dB, ss_hot   -7.35 dB, ss_hot   -8.48 dB, ss_hot
+gain                       at least 16 dB      14.85 dB, ss_hot   14.37 dB, ss_hot   15.45 dB, ss_hot   14.23 dB, ss_hot
+bandwidth                  at least 700 MHz    462.8 MHz, ss_hot  434.3 MHz, ss_hot  465.7 MHz, ss_hot  514.5 MHz, ss_hot
+area                       at most 20000 um2   17,697 um2         18,581 um2         18,361 um2         17,067 um2
+follower_share             at least 0.3        0.367, sf          0.384, sf          0.417, sf          0.403, sf
+saturation_margin          at least 50 mV      114.8 mV, ff_hot   115.7 mV, ff_hot   100.9 mV, ff_hot   85.8 mV, ff_hot
+follower_share_mismatch    at least 0.3        0.352, tt          0.351, tt          0.387, tt          0.396, tt
+supply_current_mismatch    at most 700 uA      not built          668.3 uA, ff_hot   682.7 uA, sf       686.7 uA, sf
+reference_start            at most 20 us       not built          1.65 us, ff_hot    4.45 us, ff_hot    2.50 us, ff_hot
+startup_off                at most 0.01        not built          4.3e-11, ff_hot    2.4e-11, ff_hot    1.3e-11, ff_hot
+reference_overshoot        at most 10 %        not built          3.04 %, ff_hot     5.02 %, ff_hot     4.59 %, ff_hot
+noise_figure_mc (stretch)  at most 4.5 dB      7.86 dB, tt        8.18 dB, tt        7.00 dB, tt        7.85 dB, tt
+bandwidth_mismatch         at least 700 MHz    451.1 MHz, ss_hot  422.8 MHz, ss_hot  452.5 MHz, ss_hot  500.4 MHz, ss_hot
 (stretch)
-gain_mismatch (stretch)    at least 16 dB      14.50 dB, ss_hot   13.85 dB, ss_hot   15.08 dB, ss_hot
-=========================  ==================  =================  =================  =================
+gain_mismatch (stretch)    at least 16 dB      14.50 dB, ss_hot   13.85 dB, ss_hot   15.08 dB, ss_hot   13.87 dB, ss_hot
+=========================  ==================  =================  =================  =================  =================
 
 The supply current at each corner on the extracted layout, attempt 2 (dc bench): 594.8 uA at
 tt, 544.2 at ss_hot, 587.9 at ff_hot, 585.3 at ss_cold, 629.3 at sf and 563.5 at fs. Under
@@ -80,3 +81,61 @@ from one seed, and that search left the mix at -23.8 % of margin on the schemati
 -16.1 % for this block. The frontier (doc/frontier.rst) puts 4.0 dB near 1030 uA for any sizing
 of this topology. The third attempt (layout-aware sizing and a compact layout) is the next step
 of the plan.
+
+Attempt 3: wider search ranges and three seeds
+----------------------------------------------
+
+The sizer's model has the equations of attempt 2, but its search changed (doc/sizer.rst):
+
+* each kind is searched from seeds 1, 2 and 3 instead of one;
+* the ranges reach what the kit and the layout allow: every length over the tables' grid,
+  gm/ID up to 34 /V, RF down to 100 ohm on strips of 0.5, 1 or 2 um width, and up to 12 MIM
+  units for C1 and C2;
+* the threshold loop's solve finds running states that the old scan in steps of 1.6 skipped.
+  Of 1000 choices within 15 % of attempt 2's sizing, the old scan rejected 98, all at ss, 0 C
+  and 1.14 V, where the running state sits near MR2's triode edge. tests/test_curves.py holds
+  one of them.
+
+The threshold kind is picked again. Its worst margin of current, S11, gain and bandwidth on
+the schematic is -8.8 %, against -11.0 % for the supply kind and the mix (design/lna/sheet.md).
+The block was measured by ``signoff run signoff/lna.toml`` on the views of 81110c1; the table
+above gives every row.
+
+The choices that moved, against attempt 2:
+
+* RF is 293 ohm, a 1 um wide strip 0.87 um long. Attempt 2 had 400 ohm, the old lower bound.
+* M1 is at gm/ID 22.6 and L 0.35 um, where attempt 2 had 26 /V (the old upper bound) and
+  0.18 um.
+* M3 carries 223 uA at L 0.42 um (277 uA at 0.25 um before), and M4 is at L 0.25 um.
+* C1, C2 and C3 are 2, 4 and 2 units (4, 2 and 2 before).
+
+On the extracted layout, S11 improved by 1.1 dB to -8.48 dB and now meets its limit at ss_cold
+and sf. The bandwidth rose by 49 MHz to 514 MHz, and the area fell by 1,300 um2. The gain fell
+by 1.2 dB to 14.23 dB, and the noise figure rose by 1.0 dB to 8.72 dB.
+
+The worst margin of the four rows went from -33.5 % to -26.5 % on the extracted layout (the
+bandwidth both times) and from -16.1 % to -8.8 % on the schematic. The sizer's closed forms at
+ss_hot and 300 MHz (design/lna/sheet.md, against the sheet of 85b1562) show the trade:
+
+* the input capacitance fell from 3.45 to 2.64 pF, and Cout from 0.380 to 0.346 pF;
+* G_core fell from 9.94 to 7.48 mS;
+* f2, the noise of M3, M4 and M5, rose from 4.06 to 5.86.
+
+The search weighs the noise row last (doc/sizer.rst, section The search), so it gave up gain
+and noise for the match and the bandwidth.
+
+The supply current on the extracted layout (dc bench):
+
+=========  ========  ========  ========  ========  ========  ========
+Corner     tt        ss_hot    ff_hot    ss_cold   sf        fs
+=========  ========  ========  ========  ========  ========  ========
+uA         602.4     555.0     600.7     583.5     637.8     567.0
+=========  ========  ========  ========  ========  ========  ========
+
+Under mismatch (30 samples) the supply current is 607.8 uA mean and 14.1 uA sigma at tt
+(650.2 uA mean plus three sigma), and 643.3 uA and 14.5 uA at sf (686.7 uA). The sizer
+predicted 685.9 uA at sf.
+
+The wiring is still outside the model. At ss_hot the extracted block is 0.66 dB worse in S11,
+0.37 dB in gain and 124 MHz in bandwidth than the sizer's prediction (-9.14 dB, 14.60 dB and
+639 MHz). Layout-aware sizing is the next attempt.

@@ -11,8 +11,9 @@ topology: by about 1 dB even when the match, gain, bandwidth and area are given 
 Method
 ------
 
-At each budget two searches run, each exactly as ``lomnas size`` runs (doc/sizer.rst), from
-seeds 1, 2 and 3 at 40 generations:
+At each budget two searches run, each as ``lomnas size`` ran at commit 6fb484a, from seeds 1, 2
+and 3 at 40 generations. The sizer's ranges have widened since (doc/sizer.rst, attempt 3 in
+doc/attempts.rst), and the frontier was not run again with them:
 
 =========  ===========================================================================
 Mode       Rows held beside the noise row

@@ -27,11 +27,14 @@ From the top down:
 * The NMOS row inside a p+ guard ring, with the 3 um vss rail below it.
 * The grid of MIM units, the largest unit the generator draws, from the block's left edge, with
   the resistor strip (RB1, RB2, RB3, RREF and in the mix kind RREFV as straight 0.5 um rppd
-  segments joined in metal2, bar 0) beside it. RF, a single segment, sits beside the PMOS ring's
-  n-well next to the channel, so that in and y reach it directly.
+  segments joined in metal2, bar 0) beside it. RF, one strip of the width the sizer picks (0.5, 1
+  or 2 um), sits beside the PMOS ring's n-well next to the channel, so that in and y reach it
+  directly. Its ends carry as many via2 and via3 as fit across the strip, 0.45 um apart, because
+  the kit's interconnect technology file gives 9 ohm for each, against an RF of 100 to 400 ohm.
 
-With the sizes now in layout/lna_params.tcl (the threshold kind) the block is 165.1 um x
-111.2 um (18,361 um2, signoff's lna.area_um2), with a 2 x 4 grid and the strip in two tiers.
+With the sizes now in layout/lna_params.tcl (the threshold kind, RF 1 um wide) the block is
+153.5 um x 111.2 um (17,067 um2, signoff's lna.area_um2 in the sign-off run of 81110c1), with a
+2 x 4 grid and the strip in two tiers.
 
 The core of both rows is mirrored about one vertical axis. Each of its transistors is split into
 two halves, one generated unit each, placed symmetrically about the axis, with a tied-off dummy
@@ -164,7 +167,8 @@ finger width and length and a whole number of fingers, every resistor of the kin
 segment length and at least one segment, and C1 to C3 at least one unit each (CB may have none).
 Every track that a device's terminal reaches must be in ``channel_tracks``. A resistor or a unit
 count that the kind's circuit does not hold, or a list that does not read as names and counts or
-sizes, stops it as well.
+sizes, stops it as well. RF's width must lie between 0.5 and 2 um on the 0.005 um grid, and no
+other resistor may be given a width of its own, because the strip draws them at 0.5 um.
 
 Before it writes the GDS, the script reads Magic's database and stops with exit status 1 and no
 GDS when a check fails:
@@ -177,7 +181,8 @@ GDS when a check fails:
   within one finger pitch of M3 in x (0.68 um at the hand sizes).
 * Every capacitor must have as many units drawn as the parameters give it, and its units must
   form one group, each facing another across a gap too narrow for a further unit.
-* Every resistor must have as many segments drawn as the parameters give it.
+* Every resistor must have as many segments drawn as the parameters give it, and RF must be
+  drawn as wide as its entry says ("resistor rf: drawn 0.500 um wide").
 * MB's centroid must lie within one of its own finger pitches of the PMOS row's axis (the middle
   of the row's two core dummies), and no other unit may lie between MB's halves. The second part
   stops MB split to the row's ends, whose centroid is still on the axis.

@@ -95,105 +95,108 @@ The choice
 
 The sizer's measure of a kind is the worst margin of the supply current, S11, gain and bandwidth
 at the six corners, as in the architecture's study; the noise row is far out of reach for all
-three and would not tell them apart. From ``lomnas size specs/lna.toml`` (design/lna/sheet.md,
-section Bias reference, predicted on the schematic):
+three and would not tell them apart. Each kind is searched from seeds 1, 2 and 3 and keeps its
+best. From ``lomnas size specs/lna.toml`` at 81110c1 (design/lna/sheet.md, section Bias
+reference, predicted on the schematic):
 
 ==========================  ======================  ======================  ======================
 Row, worst at the corners   supply                  threshold               mix
 ==========================  ======================  ======================  ======================
-supply_current              653.5 uA, ff_hot        624.3 uA, sf            649.0 uA, ff_hot
-input_match                 -7.77 dB, ss_hot        -8.39 dB, ff_hot        -7.88 dB, ss_hot
-gain                        15.61 dB, ss_hot        15.93 dB, ff_hot        15.99 dB, ss_hot
-bandwidth                   539 MHz, ss_hot         593 MHz, ss_hot         552 MHz, ss_hot
-noise_figure                8.76 dB, ss_hot         7.55 dB, ss_hot         8.77 dB, ss_hot
-supply current, mean + 3    685.9 uA, ff_hot        681.7 uA, sf            685.8 uA, ff_hot
+supply_current              650.4 uA, ff_hot        626.8 uA, sf            644.5 uA, ff_hot
+input_match                 -8.98 dB, ss_hot        -9.14 dB, ss_hot        -9.03 dB, ss_hot
+gain                        14.24 dB, ss_hot        14.60 dB, ss_hot        14.24 dB, ss_hot
+bandwidth                   624 MHz, ss_hot         639 MHz, ss_hot         623 MHz, ss_hot
+noise_figure                9.65 dB, ss_hot         8.66 dB, ss_hot         9.75 dB, ss_hot
+supply current, mean + 3    685.5 uA, ff_hot        685.9 uA, sf            686.0 uA, ff_hot
 sigma of mismatch
-worst margin of the four    -23.0 %                 -16.1 %                 -21.2 %
-area estimate               18,188 um2              18,925 um2              18,175 um2
+worst margin of the four    -11.0 %                 -8.8 %                  -11.0 %
+area estimate               18,033 um2              16,908 um2              16,808 um2
 ==========================  ======================  ======================  ======================
 
-The threshold kind is chosen. Its current moves least over the corners (537 to 624 uA), because
+The threshold kind is chosen. Its current moves least over the corners (542 to 627 uA), because
 the lock pairs rppd's corner with the process corner and the two cancel, and the sizer spends
 that margin on gm at ss_hot. The supply kind adds its corners, and the mix, which cancels only
-the threshold terms, is left with rppd's spread (458 to 639 uA on the mix of 79fde39).
+the threshold terms, is left with rppd's spread.
 
-Each kind is searched from one seed, and the pick has moved with the search: before the area
-estimate counted the loop's channel tracks, the threshold kind won (-19.5 % against -22.7 % for
-the mix); with the tracks counted and CB still in, the mix won by one point (-23.8 % against
--24.8 %) and was signed off whole (doc/attempts.rst); with CB left out, the threshold kind wins
-by five points. The margins of the three kinds lie within the spread of one search between
-seeds (8 points on the first sizer), so the pick says little more than that the threshold kind
-and the mix are near each other at the corners and both ahead of the supply kind.
+The pick has moved with the search. With one seed a kind, before the area estimate counted the
+loop's channel tracks, the threshold kind won (-19.5 % against -22.7 % for the mix); with the
+tracks counted and CB still in, the mix won by one point (-23.8 % against -24.8 %) and was
+signed off whole (doc/attempts.rst); with CB left out, the threshold kind won by five points.
+With three seeds a kind and the wider ranges of attempt 3, a first run picked the mix by 0.2
+points (-10.8 % against -11.0 % for the supply kind and -11.9 % for the threshold kind); once
+the solves converged to 1 nV, which moves every search's path, the threshold kind won by 2.2
+points. The kinds lie within the spread of one search between seeds (8 points on the first sizer), so
+the pick says little more than that the three kinds are near each other at the corners.
 
 The crossings are where the threshold kind loses (predicted, schematic):
 
 ===============  ======================  ======================  ======================
 Crossing         supply                  threshold               mix
 ===============  ======================  ======================  ======================
-ss, 0 C, bcs,    484 to 591 uA; S11      658 to 738 uA, over     581 to 674 uA; S11
-1.14 to 1.26 V   -9.7 to -10.8 dB, gain  the budget at 1.26 V;   -10.4 to -11.4 dB,
-                 16.6 to 17.4 dB,        S11 and gain met; 673   gain met; 636 to
-                 576 to 622 MHz          to 706 MHz              673 MHz
-ff, 70 C, wcs,   512 to 602 uA; S11      449 to 497 uA; S11      510 to 584 uA; S11
-1.14 to 1.26 V   -8.0 to -8.7 dB, gain   -6.6 to -6.9 dB, gain   -7.6 to -8.3 dB, gain
-                 15.9 to 16.6 dB,        15.2 to 15.8 dB,        16.0 to 16.6 dB,
-                 563 to 599 MHz          577 to 602 MHz          555 to 582 MHz
+ss, 0 C, bcs,    501 to 608 uA; S11      666 to 734 uA, over     551 to 651 uA; S11
+1.14 to 1.26 V   -11.2 to -13.0 dB, gain the budget at 1.26 V;   -11.8 to -13.4 dB,
+                 14.9 to 15.7 dB,        S11 met, gain 15.6 to   gain 14.8 to 15.5 dB,
+                 695 to 742 MHz          16.1 dB, 760 to 799 MHz 723 to 767 MHz
+ff, 70 C, wcs,   511 to 600 uA; S11      456 to 497 uA; S11      504 to 587 uA; S11
+1.14 to 1.26 V   -9.0 to -10.1 dB, gain  -7.5 to -7.9 dB, gain   -8.6 to -9.7 dB, gain
+                 14.3 to 15.0 dB,        14.1 to 14.6 dB,        14.1 to 14.7 dB,
+                 641 to 678 MHz          612 to 637 MHz          630 to 666 MHz
 ===============  ======================  ======================  ======================
 
 The threshold kind is flat at the corners only because the lock pairs rppd's corner with the
-process corner. At the crossings its current reaches 738 uA at ss, 0 C, 1.26 V, over the budget,
-and its S11 falls to -6.6 dB at ff, 70 C, 1.14 V, the review's finding B3 on this sizing. The
+process corner. At the crossings its current reaches 734 uA at ss, 0 C, 1.26 V, over the budget,
+and its S11 falls to -7.5 dB at ff, 70 C, 1.14 V, the review's finding B3 on this sizing. The
 crossings are not corners of the specification and gate nothing; the crossings study
 (signoff/pending, lomnas:crossings) will run them on the extracted block. The sizer holds the
 follower share and the loop's margin at the crossings of 1.14 V, and the loop (MB2, MR1, MR2)
-keeps 114 mV of margin at ss, 0 C, 1.14 V with rppd at bcs.
+keeps 100 mV of margin at ss, 0 C, 1.14 V with rppd at bcs.
 
-MB is 6 of M2's unit fingers and carries 9.9 uA at tt; MB2, two fingers, copies 3.3 uA into MR1
-(gm/ID 13.3), and RREF from rx is the loop's only resistor.
+MB is 6 of M2's unit fingers and carries 9.7 uA at tt; MB2, two fingers, copies 3.2 uA into MR1
+(gm/ID 12.3), and RREF from rx is the loop's only resistor.
 
 Predicted against simulated
 ---------------------------
 
 ``lomnas check design/lna`` measures MR2's current at every corner with ngspice on the
-schematic: ngspice reads 2.3 to 3.8 % above the sizer's prediction at the six corners (5 % is
-the bound; the mix signed off before it agreed within 2.8 %, and an earlier threshold sizing
-within 0.4 %). tests/test_reference.py holds the loop's current within 5 % and rx within 10 mV
+schematic: at 81110c1 ngspice reads 2.0 to 4.4 % above the sizer's prediction at the six corners
+(5 % is the bound; attempt 2's block read 2.3 to 3.8 %, the mix signed off before it 2.8 % at
+most, and an earlier threshold sizing 0.4 % at most). tests/test_reference.py holds the loop's current within 5 % and rx within 10 mV
 of an ngspice operating point at tt, ss_hot, ff_hot and ss_cold on a second sizing.
 
 The supply current under mismatch is predicted from the kit's Pelgrom coefficients: MB against
 M2, and the reference current's own mismatch (MR1's VT over rx, and MB2 against MB through
 MR1's gm/ID). signoff's row supply_current_mismatch measures it on the extracted layout with 30
-samples at tt and at sf, the corner that draws most. The predicted sigma is 18.8 uA at tt and
-19.1 uA at sf; the 30 samples of the whole sign-off run gave 17.2 uA and 17.4 uA, so the
-prediction runs 10 % high. On the mix signed off before (79fde39) it gave 14.8 uA and 15.2 uA
-against 14.8 uA and 15.1 uA measured at tt and ff_hot.
+samples at tt and at sf, the corner that draws most. For the block of 81110c1 the predicted
+sigma is 19.4 uA at tt and 19.7 uA at sf; the 30 samples of its whole sign-off run gave 14.1 uA
+and 14.5 uA, so the prediction runs 36 % high, on the safe side. On attempt 2's block it ran
+10 % high, and on the mix of 79fde39 it agreed within 1 %.
 
 On the extracted block
 ----------------------
 
-From the whole ``signoff run signoff/lna.toml`` on the views committed with this document
-(extracted "rc"), the dc bench's reference current (MR2's) against the sizer's prediction, and
-the startup bench:
+From the whole ``signoff run signoff/lna.toml`` on the views of 81110c1 (extracted "rc"), the dc
+bench's reference current (MR2's) against the sizer's prediction, and the startup bench:
 
 =========  ================  ==============  =========  ==============  =============
 Corner     Iref uA, bench    predicted       settle_us  injector_ratio  overshoot_pct
 =========  ================  ==============  =========  ==============  =============
-tt         9.998             9.851           2.89       3.8e-16         2.35
-ss_hot     9.652             9.424           3.04       7.7e-17         2.23
-ff_hot     9.138             9.089           4.45       2.4e-11         5.02
-ss_cold    10.486            10.264          1.01       2.4e-22         1.30
-sf         10.780            10.590          2.51       4.0e-18         2.04
-fs         9.240             9.134           3.27       9.5e-15         2.69
+tt         9.900             9.722           1.90       2.2e-16         2.10
+ss_hot     9.605             9.323           2.01       3.8e-17         2.00
+ff_hot     9.174             9.144           2.50       1.3e-11         4.59
+ss_cold    10.313            10.031          1.05       1.3e-22         2.14
+sf         10.667            10.431          1.71       2.1e-18         1.80
+fs         9.156             9.041           2.08       5.6e-15         2.73
 =========  ================  ==============  =========  ==============  =============
 
-The reference current lies within 2.4 % of the prediction at every corner, and the dc bench's
+The reference current lies within 3.0 % of the prediction at every corner, and the dc bench's
 operating point, with no .nodeset and no .ic, lands in the running state at each. The start-up
-rows are met at every corner: the reference settles within 4.5 us (20 us is the limit), the
-injector carries at most 2.4e-11 of Iref (0.01), and the overshoot is at most 5.0 % (10 %).
+rows are met at every corner: the reference settles within 2.5 us (20 us is the limit), the
+injector carries at most 1.3e-11 of Iref (0.01), and the overshoot is at most 4.6 % (10 %).
 
-Outside CI, ``make startup-ramps`` runs the same bench on that extracted netlist with other
-ramps and at the crossings (each case run on its own with benches/startup_ramps.py, the
-command the target runs):
+Outside CI, ``make startup-ramps`` runs the same bench on an extracted netlist with other ramps
+and at the crossings (each case run on its own with benches/startup_ramps.py, the command the
+target runs). The figures below are from attempt 2's block (d452af0); they were not run again
+on attempt 3's:
 
 ===================  =====  ======  ==========  ==============  =============
 Case                 VDD    Ramp    settle_us   injector_ratio  overshoot_pct

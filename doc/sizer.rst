@@ -198,6 +198,93 @@ right end (6.2 um of width) were not counted; the estimate now adds both for the
 mix kinds. Those three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on the
 views the sizer wrote.
 
+Speed
+-----
+
+``make bench-size`` measures the sizer on one core. It evaluates a fixed sample of 1000
+choices, each continuous choice within 10 % of a centre near the threshold-kind block sized at
+85b1562, so that every commit evaluates the same choices. It then runs one threshold-kind search
+from seed 1 and prints the evaluations per second, the wall time and the peak memory. The sample
+measures the model alone; the search's rate also depends on how many of its candidates fail
+early, and its path differs between commits.
+
+Where the time went, from timers around each stage on 300 choices of the sample:
+
+=============================================  ================  ====================
+Stage, share of one evaluation                 85b1562           81110c1
+=============================================  ================  ====================
+one evaluation, timers included                30.9 ms           10.0 ms
+DC solves at eight points                      78 %              65 %
+of which the threshold loop                    50 %              25 %
+of which the devices' quantities (``point``)   12 %              13 %
+small-signal rows at two corners               17 %              19 %
+of which the -3 dB search                      7 %               8 %
+sizing at tt (``size_design``)                 3 %               9 %
+=============================================  ================  ====================
+
+cProfile of one threshold-kind search from seed 1 (40 generations, one core) shows the same
+split, and that a search now carries more of its candidates through to the corners:
+
+=============================================  ================  ====================
+One search under cProfile                      85b1562           81110c1
+=============================================  ================  ====================
+evaluations                                    10,776            10,803
+of which predicted at the corners              5,219 (48 %)      7,595 (70 %)
+time under the profiler                        271.9 s           125.3 s
+DC solves                                      78 %              68 %
+of which the threshold loop                    46 %              30 %
+small-signal rows                              14 %              14 %
+one DC solve                                   5.41 ms           1.42 ms
+=============================================  ================  ====================
+
+At 85b1562 most of the time went into scalar lookups on numpy arrays. In cProfile, the VGS at a
+current density took 22 % of the run, the grid cells of each lookup 14 % and ID/W 7 %. Each of
+these blended a whole VGS line, or read numpy scalars, for a single point. Stamping every
+element into the network at every frequency took another 6 %. The changes, each tested against
+the plainer form it replaced (tests/test_curves.py):
+
+* Each device's grid is also kept as Python lists. ID/W finds its cell by arithmetic on the even
+  VGS and VSB steps and by bisection on VDS. The VGS at a current density bisects the blended
+  line only between the crossings of its own lines, since every line rises with VGS (the lookup
+  checks that).
+* The network is stamped once into G and C, and Y(s) = G + sC is solved for all frequencies as
+  one stacked system. The -3 dB search solves 32 frequencies at a time, up to the block that
+  holds the crossing.
+* A root solve reuses the end values that its caller already has. The node solves start from
+  the same node at tt, and the threshold loop from the loop current at tt.
+* The threshold loop is solved in MB's VSG, which gives the loop current directly. Before, each
+  trial current ran a fixed point of four lookups for MB's VSG.
+* The tables are read with numpy and fall back to the strict reader only when the fast path
+  finds a fault, so that a process loads the library in 2.7 s instead of 7.5 s.
+
+The solves now converge to 1 nV at the nodes and 0.1 nV in MB's VSG. Their answer then no
+longer depends on where the bracket came from. Against 85b1562, whose nodes converged to 1 uV,
+the figures of 36 random designs (12 a kind) agree within 0.01 uA of supply current, 0.003 MHz
+of bandwidth, 1e-4 dB of gain, S11 and noise figure and 1e-5 of the follower share, and the
+devices' currents within 1e-4 of their value. The threshold loop also solves choices whose
+running state the old scan skipped (doc/attempts.rst, attempt 3).
+
+``make bench-size`` at 85b1562 and at 81110c1, run side by side on two cores of one machine:
+
+================================  ==================  ==================
+Figure                            85b1562             81110c1
+================================  ==================  ==================
+fixed sample, evaluations/s       35.1                135.9
+one search, evaluations           10,776              10,803
+one search, wall time             168.9 s             63.8 s
+peak resident memory              252 MB              288 MB
+tables and passives loaded in     8.5 s               3.0 s
+================================  ==================  ==================
+
+One evaluation is 3.9 times cheaper, short of the five times aimed for, and one kind's search
+from one seed took 63.8 s, just over the 60 s aimed for. Run alone, 85b1562's search took
+114.5 s, so the machine's load moves these figures by tens of percent; only figures measured
+side by side are compared here. What is left is Python's own cost per lookup: 1.2 to 1.9 us for
+ID/W and 3 to 4 us for VGS at a density (timeit on one core), with 740 and 125 of them per
+evaluation of the sample. Going further would mean solving many candidates at once as arrays,
+which is a change of the model's code rather than of its figures. The peak memory grew by the
+grids kept as lists.
+
 Outputs
 -------
 

@@ -243,3 +243,29 @@ def test_rf_below_the_widest_shortest_strip_fails(library):
     assert design.widths["RF"] == 2.0
     with pytest.raises(model.ModelError, match="needs less than 0.5 um of rppd even at 2 um"):
         size.size_design(replace(choice, rf=lowest - 0.5), spec, lib, points[0])
+
+
+@pytest.mark.parametrize("guess", [0.2, 0.45, 0.5, 0.9, 1.05])
+def test_near_root_finds_the_root_from_either_side(guess):
+    point = model.Point("tt", "tt", "tt", 27.0, 1.2)
+    assert model.near_root(lambda v: v - 0.5, guess, 0.1, 1.1, "a line", point) == pytest.approx(
+        0.5, abs=1e-9)
+
+
+def test_near_root_without_a_root_in_range_fails():
+    point = model.Point("tt", "tt", "tt", 27.0, 1.2)
+    for guess in (0.3, None):
+        with pytest.raises(model.ModelError, match="a line at tt has no solution between 0.1"):
+            model.near_root(lambda v: v + 0.5, guess, 0.1, 1.1, "a line", point)
+
+
+def test_near_root_falls_back_to_the_whole_range_off_the_grid():
+    # a step from the guess leaves the grid: the whole range is solved instead
+    point = model.Point("tt", "tt", "tt", 27.0, 1.2)
+
+    def line(v):
+        if 0.85 < v < 0.95:
+            raise LookupRangeError("off the grid")
+        return v - 1.0
+
+    assert model.near_root(line, 0.81, 0.1, 1.1, "a line", point) == pytest.approx(1.0, abs=1e-9)

@@ -43,3 +43,22 @@ def test_missing_figure_fails(tmp_path):
     with pytest.raises(passives.PassiveError, match="no usable short_a"):
         passives.measure("typ", "typ", 27, ngspice=str(STAND_INS / "silent.sh"),
                          folder=tmp_path)
+
+
+def test_wider_strips_follow_the_kit_formula():
+    # rppd is rsh l/(w + 6 nm) + 2 rzspec/w: the resistance per um falls with w + 6 nm and the
+    # ends with w, and RF's shortest strip at 2 um is 260 * 0.5/2.006 + 70/2, about 100 ohm
+    typical = passives.measure("typ", "typ", 27)
+    narrow_end, narrow_per_um = typical.strip(0.5)
+    for width in (1.0, 2.0):
+        end, per_um = typical.strip(width)
+        assert per_um == pytest.approx(narrow_per_um * 0.506 / (width + 0.006), rel=0.02)
+        assert end == pytest.approx(narrow_end * 0.5 / width, rel=0.01)
+    assert typical.resistance(0.5, 2.0) == pytest.approx(260 * 0.5 / 2.006 + 70 / 2, rel=0.03)
+    assert typical.length(typical.resistance(0.87, 1.0), 1.0) == pytest.approx(0.87)
+
+
+def test_unmeasured_width_fails():
+    typical = passives.measure("typ", "typ", 27)
+    with pytest.raises(passives.PassiveError, match="rppd at w = 1.5 um was not measured"):
+        typical.resistance(1.0, 1.5)

@@ -36,9 +36,13 @@ lomnas`):
 |---|---|
 | `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
 | `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ |
-| `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference (`--reference` names one) and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
+| `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
 | `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term (`make check`) |
 | `lomnas frontier specs/lna.toml` | runs the sizer over current budgets and simulates the noise of each result (doc/frontier.rst) |
+
+`make bench-size` measures the sizer's speed on one core (`python3 -m lomnas.benchmark`): the
+model on a fixed sample of choices, then one kind's search from one seed, with evaluations per
+second, wall time and peak memory (doc/sizer.rst, section Speed).
 
 lomnas.lookup reads a table and interpolates it by (L, gm/ID, VDS, VSB) or (L, VGS, VDS, VSB),
 never outside its grid. It depends on numpy, scipy, pandas, spicelib, jinja2, scikit-rf and
@@ -67,7 +71,7 @@ everything that failed is on signoff/pending, with its reason.
 | specs/ | the LNA's specification for the sizer (lna.toml) |
 | design/lna/ | the sizer's result: sizing.toml, the schematic lna.sch, sheet.md, misses.txt; and the symbol lna.sym |
 | layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl (written by the sizer) |
-| lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, views and their templates, check, frontier |
+| lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, views and their templates, the ngspice runner and raw reader, check, frontier, benchmark |
 | benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer), the dc driver dc.py, the start-up bench startup.sp with its driver startup.py, and startup_ramps.py, which runs the start-up bench outside signoff (`make startup-ramps`) |
 | signoff/ | the locked limits, lna.toml and pending |
 | doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, and the design review |
@@ -78,6 +82,6 @@ everything that failed is on signoff/pending, with its reason.
 The sized block, with the threshold-referenced bias that the sizer chose, meets the supply current (also
 under mismatch), the area, the follower share (also under mismatch), the saturation margin and
 the start-up rows on the extracted layout at every corner, and misses the noise figure, S11,
-gain and bandwidth. design/lna/sheet.md has the sizer's predictions, signoff/pending the open
+gain and bandwidth (attempt 3 in doc/attempts.rst). design/lna/sheet.md has the sizer's predictions, signoff/pending the open
 rows with their values from the last whole `signoff run signoff/lna.toml`, doc/attempts.rst the
 attempts on them, and doc/frontier.rst the noise figure against supply current.
