@@ -635,10 +635,10 @@ def solve_loop(design, point, passives, curve, current, vdd, low, near=None):
         return vsg
 
     what = f"the threshold reference ({design.reference} kind)"
-    # The running state lies between an eighth of the current as sized and 1.6 times it at
-    # every corner that the reference is drawn for. Where it does not, a scan in steps of 1.6,
-    # finer than the span between the running state and rx reaching vb, starts at that eighth
-    # and then from 10 nA.
+    # The running state is looked for within LOOP_NEAR of the loop current at tt, then between
+    # an eighth of the current as sized and 1.6 times it, and then by a scan in steps of 1.6
+    # from that eighth and from 10 nA. A step of the scan can pass over a running state near
+    # the edge of MR2's grid, which the wider brackets still hold (tests/test_curves.py).
     grids = [LOOP_SCAN]
     if design.loop_current > 0:
         grids.insert(0, [design.loop_current / 8 * 1.6 ** k for k in range(12)])
@@ -661,7 +661,7 @@ def solve_loop(design, point, passives, curve, current, vdd, low, near=None):
             continue
         break
     else:
-        raise ModelError(f"{what} at {point.name} has no running state between 1 nA and"
+        raise ModelError(f"{what} at {point.name} has no running state between 10 nA and"
                          f" 1 mA of loop current")
     vsg_b = root(mismatch, previous[0], vsg, what, point, (previous[1], value), xtol=1e-10)
     vb, rx, ry, vgs2 = state(vsg_b)

@@ -4,7 +4,7 @@ A Choice holds the designer's variables (gm/ID and L of the devices, the inverte
 currents, RF and the coupling capacitors). size_design() turns one into drawn sizes at tt, meeting
 the cancellation condition through the M5/M4 current split, and evaluate() predicts every row at
 the corners where it binds with lomnas.model. search() runs scipy's differential evolution over
-the choices with a fixed seed and keeps the best score.
+the choices from each of a few fixed seeds and keeps the best score.
 """
 
 import math
