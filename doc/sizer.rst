@@ -47,8 +47,9 @@ result can reach:
 * MB is 4 to 8 of M2's unit fingers, the architecture's rule against the mirror's mismatch.
 
 ``lomnas size`` writes the choices that sit on an end of their range into design/lna/sheet.md.
-For the block of record these are l5 = 0.13 um (the kit's shortest device) and C2 and C3 at one
-unit each (the layout's smallest capacitor).
+For the block of record (81110c1) this is l5 = 0.13 um alone, the kit's shortest device. A first
+sizing with these ranges, with the solves at 1 uV and not committed, also put C2 and C3 at one
+unit each, the layout's smallest capacitor.
 
 Operation
 ---------
@@ -184,7 +185,9 @@ the sizer's first block, 9c70fe8           17,697          17,370         -1.8 %
 threshold kind, before the loop's tracks   18,371          16,690         -9.2 %
 the same, with them in the estimate        18,371          18,382         +0.1 %
 the mix kind, with CB, 79fde39              18,581          18,234         -1.9 %
-threshold kind, no CB, design/lna          18,361          18,925         +3.1 %
+threshold kind, no CB, d452af0             18,361          18,925         +3.1 %
+mix kind, three seeds, not committed       16,386          16,415         +0.2 %
+threshold kind, three seeds, 81110c1       17,067          16,908         -0.9 %
 =========================================  ==============  =============  =========
 
 The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on parameter
