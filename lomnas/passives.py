@@ -16,7 +16,8 @@ from lomnas import kit
 from lomnas.ngspice import NgspiceError, run_ngspice
 
 RESISTOR_WIDTH = 0.5
-# RF may be drawn wider than the other resistors, down to a quarter of the shortest 0.5 um strip
+# RF may be drawn wider than the other resistors, so that its shortest strip goes down to about
+# a quarter of the 0.5 um strip's resistance
 WIDTHS = (0.5, 1.0, 2.0)
 STRIP_LENGTHS = (10.0, 20.0)
 CAPACITOR_UNIT = 30.0

@@ -95,11 +95,6 @@ def environment():
                               undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 
 
-def resistor_width(design, name):
-    """A resistor's width in um: the sizer's choice, or the narrowest strip of 0.5 um."""
-    return getattr(design, "widths", {}).get(name, 0.5)
-
-
 def schematic(result, generator):
     design = result.design
     parts = []
@@ -115,8 +110,7 @@ def schematic(result, generator):
             parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(size.w), l=number(size.l),
                               ng=size.ng, **pins))
         elif kind == "rppd":
-            width = resistor_width(design, name)
-            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(width),
+            parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(design.width(name)),
                               l=number(design.resistors[name]), **pins))
         elif design.capacitors.get(name, 0) > 0:
             parts.append(dict(kind=kind, name=name, x=x, y=y, w=number(30.0), l=number(30.0),
@@ -153,7 +147,7 @@ def layout_parameters(result, generator):
     for name, length in design.resistors.items():
         count = segments(name, length)
         resistors[name.lower()] = dict(length=number(length / count, 3), segments=count)
-    resistors["rf"]["width"] = number(resistor_width(design, "RF"), 3)
+    resistors["rf"]["width"] = number(design.width("RF"), 3)
     capacitors = {name.lower(): units for name, units in design.capacitors.items()}
     return environment().get_template("lna_params.tcl.j2").render(
         generator=generator, devices=devices, resistors=resistors, capacitors=capacitors,
@@ -196,8 +190,8 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
     for name, length in design.resistors.items():
         count = segments(name, length)
         blocks.append(toml_table(f"resistor.{name}", {
-            "w_um": resistor_width(design, name), "l_um": length, "b": 0, "m": 1, "segments": count,
-            "r_ohm": tt.resistors[name]}))
+            "w_um": design.width(name), "l_um": length, "b": 0, "m": 1,
+            "segments": count, "r_ohm": tt.resistors[name]}))
     for name, units in design.capacitors.items():
         if units:
             blocks.append(toml_table(f"capacitor.{name}", {
