@@ -32,25 +32,44 @@ From the top down:
   directly. Its ends carry as many via2 and via3 as fit across the strip, 0.45 um apart, because
   the kit's interconnect technology file gives 9 ohm for each, against an RF of 100 to 400 ohm.
 
-With the sizes now in layout/lna_params.tcl (the threshold kind, RF 1 um wide) the block is
-153.5 um x 111.2 um (17,067 um2, signoff's lna.area_um2 in the sign-off run of 81110c1), with a
-2 x 4 grid and the strip in two tiers.
+The core of each row is made of groups, and each group is mirrored about a vertical axis that
+both rows share. Each transistor of a group is split into two halves, one generated unit each,
+placed symmetrically about the group's axis. A tied-off dummy unit closes each end of the core,
+and the reference's own devices follow at the right end of each row (next section):
 
-The core of both rows is mirrored about one vertical axis. Each of its transistors is split into
-two halves, one generated unit each, placed symmetrically about the axis, with a tied-off dummy
-unit at each end. The reference's own devices follow at the right end of each row (next section):
+=====  =====================================================  ==================================
+Row    Inverter group, then auxiliary group                   Then, threshold and mix kinds
+=====  =====================================================  ==================================
+NMOS   dummy, M1, M1 | M4, M3, M3R, M3R, M3, M4, dummy        MS2, MS1, MR1, MR2, dummy
+PMOS   dummy, M2, MB, MB, M2 | M5, M5R, M5R, M5, dummy        MS3, MB2, dummy
+=====  =====================================================  ==================================
 
-=====  ===============================================  ======================================
-Row    Core, left to right                              Then, threshold and mix kinds
-=====  ===============================================  ======================================
-NMOS   dummy, M4, M1, M3, M3R, M3R, M3, M1, M4, dummy   MS2, MS1, MR1, MR2, dummy
-PMOS   dummy, M2, M5, M5R, MB, MB, M5R, M5, M2, dummy   MS3, MB2, dummy
-=====  ===============================================  ======================================
+With the sizes now in layout/lna_params.tcl (attempt 4 in doc/attempts.rst) the block is
+163.25 um x 110.6 um (18,055 um2, signoff's lna.area_um2), with a 2 x 3 grid and the strip in two
+tiers.
 
-So every device of the core has its centroid on the axis: the M1/M3 mirror, the M3/M3R replica,
-M3 and M4, MB and M2, M5 and M5R, and M3 against M5 (the common centroid of the auxiliary pair).
-MB's two halves sit side by side at the middle of the PMOS row, so MB mirrors into M2 from the
-row's centre rather than from its two ends.
+The parameter file gives the groups (``nmos_groups`` and ``pmos_groups``, each device listed
+outer end first). So M1 lies under M2 and y runs only as far as the wider of the two. M3, M4 and
+M5 share the auxiliary group's axis, so out runs only over that group. Neighbouring groups sit
+one unit gap apart in the row where they come closest: the NMOS auxiliary group may reach under
+the PMOS inverter group, since each row's tracks serve only their own net's devices.
+
+The common centroids that stay are those that set the block's ratios within a group: M3 against
+M5 (the auxiliary pair), M3 against M3R (the replica), M3 against M4 (the cancellation) and MB
+against M2 (the mirror that carries the block's current, MB's two halves side by side at M2's
+axis). M1 and M3, which the first floorplan also centred on one axis, now sit in different
+groups. Their ratio sets I3 from I1, and the sign-off's Monte Carlo samples the kit's local
+mismatch, which is the same at any distance, but not a gradient across the block.
+
+The first floorplan had a single group in each row (NMOS: dummy, M4, M1, M3, M3R, M3R, M3, M1, M4,
+dummy; PMOS: dummy, M2, M5, M5R, MB, MB, M5R, M5, M2, dummy). Its split halves put M1 and M4 at
+both ends of the row, so y, out and g4 spanned the whole row. With the sizes of 452988e drawn
+both ways and extracted by signoff (``signoff run signoff/lna.toml --only pex``), the grouped
+rows cut the capacitance at out from 108.7 to 86.5 fF, at g4 from 45.5 to 34.9 fF and at y from
+285.5 to 269.0 fF. The tracks' own capacitance to ground changed little; what fell is the
+coupling between neighbouring tracks that no longer run side by side: y to out from 17.3 to
+3.3 fF and out to g4 from 11.7 to 6.5 fF. Most of y's capacitance is the metal of its 124
+diffusion columns, which the floorplan does not change (doc/sizer.rst, section Wiring).
 
 Ports in, out, vdd and vss are labelled on metal3 in the top cell, in that order, and so are the
 inner nets y, g2, g4, g5 and vb, and in the threshold and mix kinds rx, ry and st. The
@@ -177,15 +196,19 @@ GDS when a check fails:
   (psc or nsc) is selected as a chunk, and the chunk must span the whole side, so a gap anywhere
   along a side cuts it short. The messages are "guard ring missing: nmos" and "guard ring open:
   pmos" (and the same for the other ring).
-* The centroids of M3's and M5's units, from the placed instances' bounding boxes, must lie
-  within one finger pitch of M3 in x (0.68 um at the hand sizes).
+* The groups share their axes: the centroids of M3's and M5's units, from the placed instances'
+  bounding boxes, must lie within one finger pitch of M3 in x (0.68 um at the hand sizes), those
+  of M1 and M2 within one of M1's, those of M4 and M3 within one of M3's, and MB's within one of
+  its own of M2's.
+* Each group stays together: no other unit may lie between M1's halves or between MB's, and only
+  M3 and M3R between M4's. This stops M1 or M4 split to the row's ends, as the first floorplan
+  drew them, whose centroids would still be on the axis.
+* The parameters name as many groups in each row, none empty, and each device in exactly one
+  group.
 * Every capacitor must have as many units drawn as the parameters give it, and its units must
   form one group, each facing another across a gap too narrow for a further unit.
 * Every resistor must have as many segments drawn as the parameters give it, and RF must be
   drawn as wide as its entry says ("resistor rf: drawn 0.500 um wide").
-* MB's centroid must lie within one of its own finger pitches of the PMOS row's axis (the middle
-  of the row's two core dummies), and no other unit may lie between MB's halves. The second part
-  stops MB split to the row's ends, whose centroid is still on the axis.
 * In the threshold and mix kinds every reference device must be drawn ("reference device ms1
   missing"), and its outline must lie inside the diffusion of its row's guard ring ("reference
   device mb2 outside the pmos ring"). In the supply kind none may be drawn ("reference device mb2
@@ -195,11 +218,14 @@ A Tcl error anywhere, reading the parameters included, also ends the run with st
 Magic otherwise carries on and exits 0. tests/test_layout_checks.py plants each fault with a patch
 on a copy (tests/faults), among them one unit or segment fewer and one more than the parameters, a
 capacitor split in two, a reference device left out and reference devices drawn in the supply
-kind. It moves the PMOS row by 0.9 and by 1.1 of M3's finger pitch, MB by 0.9 and 1.1 of its own,
-and MB2 to 0.05 um inside and outside the PMOS ring (tests/cases), to hold these limits from both
-sides, and holds the unit counts at their limits from both sides. It draws the threshold and mix
-kinds from the committed parameters with the lines of tests/cases/reference_threshold.tcl and
-reference_mix.tcl appended, and draws MB at the row's ends in the order of the first block. A
+kind. It moves M5's group by 0.9 and by 1.1 of M3's finger pitch, M1 and MB by 0.9 and 1.1 of
+their own, M4 by 0.9 and 1.1 of M3's, and MB2 to 0.05 um inside and outside the PMOS ring
+(tests/cases), to hold these limits from both sides, and holds the unit counts at their limits
+from both sides. It draws group plans that break each grouping rule (MB, M1 or M4 split by
+another device, the single-group rows of the first floorplan, a device left out or named twice,
+an empty group, rows with different group counts) and two that keep them. It draws the threshold
+and mix kinds from the committed parameters with the lines of tests/cases/reference_threshold.tcl
+and reference_mix.tcl appended. A
 sweep (tests/cases/capacitor_plans.tcl) plans the grid for every unit count in the sizer's ranges
 at six row counts, 5,744 plans in all, and checks that each capacitor's units touch, that each
 has its own exit and lane, and that the narrowest plan does not depend on the order in which the

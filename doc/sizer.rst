@@ -86,8 +86,8 @@ eighth and from 10 nA, find the step that holds the running state, and Brent's m
 to 10 nV. The passives come from a small ngspice run on the kit's rppd (at each of RF's widths)
 and cap_cmim at each corner's resistor and capacitor section and temperature. The small-signal
 model then stamps every device's gm, gds, gmb (M4, from the tables' current against VSB) and
-capacitances, and every resistor and capacitor, into the node equations of X, Y, g2, g4, g5,
-r, vb and OUT, and solves them at each frequency. From the same operating point the sheet
+capacitances, every resistor and capacitor, and the floorplan's wiring (section Wiring), into
+the node equations of X, Y, g2, g4, g5, r, vb and OUT, and solves them at each frequency. From the same operating point the sheet
 prints the architecture's closed forms: Rin from equation (2) of the reference with
 ro = 1/(gds1 + gds2), the Miller input capacitance at X, the coupling factors through C1, C2
 and C3, Gout and Cout at OUT, and G_core of equation (8).
@@ -114,16 +114,91 @@ place of G, equation (6) would understate F2 by a factor of four. With ideal dev
 capacitance, no output conductance) the terms reduce to equations (5) to (7) with
 G = G_core/(1 + gm12 RS), and tests/test_model.py holds that.
 
+Wiring
+------
+
+The sizer predicts the extracted block, not the schematic. lomnas/floorplan.py lays the rows out
+as layout/lna.tcl draws them: it renders the layout parameters from the same template
+(lomnas/templates/lna_params.tcl.j2) and follows the script's unit geometry (finger pitch
+L + 0.38 um, a unit gap of 1.6 um, the groups and their shared axes, the channel tracks in their
+order and widths). From that it places every unit and every track, and runs a metal2 column from
+every diffusion column to its track. lomnas/wiring.py turns the floorplan into a
+capacitance between each pair of the network's nets (in, y, out, g2, g4, g5, r and vb) and
+between each net and the supplies, which the network takes as AC ground. The sizer stamps every
+pair into its node equations at every corner, and specs/lna.toml names the model
+(``[layout] wiring``). Each pair has a measure and a coefficient per unit of it:
+
+=============================  ===================================  ===========================
+Pairs                          Measure                              Why
+=============================  ===================================  ===========================
+y, out, r, vb to ground        the sidewall of the net's diffusion  a drain column's metal runs
+                               columns: the sum over its columns    beside the supplies' source
+                               of (column length to its track + W)  columns one finger pitch
+                               over (pitch - 0.2 um)                away, over its whole length
+in, g2, g4, g5 to ground       the MIM units of C1 and C2, C1, C3,  the plates' capacitance to
+                               C2                                   the substrate, and their
+                                                                    exits and lanes
+in-y, y-g2, in-out, out-g5,    the width of M1, M2, M3, M5, M4,     a device's gate and drain
+out-g4, in-r                   M3R                                  (or source) join the pair
+in-g5, in-g2, y-g4             the units of C2, C1, C3              the coupling capacitors
+any other pair                 fixed                                the channel's neighbouring
+                                                                    tracks
+=============================  ===================================  ===========================
+
+Each coefficient is the capacitance of its pair in one extracted netlist divided by the
+measure in the sizing that was drawn. The netlist is the one that signoff simulates
+(build/signoff/lna/netlists/lna.spice, the capacitors of Magic's first extraction, summed by net
+over each net's pieces), of the sizes of 452988e drawn with the grouped rows and extracted by
+``signoff run signoff/lna.toml --only pex``. ``lomnas wiring fit`` wrote design/lna/wiring.toml
+from it. ``lomnas wiring compare`` sets the model beside any other extracted netlist. The wiring's
+resistance is not in the model.
+
+The first model took the finger width on a net as its ground measure. On the first sizing that
+used it (attempt 4, run A in doc/attempts.rst) it predicted 194 fF from y to ground where the
+extraction found 257 fF: that sizing moved M1 and M2 to L = 0.15 um, whose pitch of 0.53 um
+leaves 0.33 um between columns against 0.53 um at L = 0.35 um. The sidewall measure holds the
+space. Fitted to the same netlist of 452988e, it gives y within 0.6 % and out within 6.5 % on run
+A's netlist. Run A's netlist thus chose the measure and checks it no longer; the block of record
+(run B), sized with the sidewall measure, is the check:
+
+=====  ========  ============  ==========
+Net    Model fF  Extracted fF  Difference
+=====  ========  ============  ==========
+in     127.4     121.0         +5.2 %
+y      240.2     236.4         +1.6 %
+out    66.9      61.5          +8.7 %
+g2     100.2     99.3          +0.9 %
+g4     35.0      32.5          +7.7 %
+g5     47.2      46.9          +0.6 %
+r      24.5      20.4          +19.6 %
+vb     39.4      38.5          +2.3 %
+=====  ========  ============  ==========
+
+Each net's total is the sum of its pairs (``lomnas wiring compare`` on run B's netlist). The
+pairs between two signal nets are each small and scatter more: y-g2 is 13.3 fF against 18.9 fF,
+out-g5 1.7 fF against 4.5 fF, and y-out 3.3 fF against 0.1 fF, because the fixed pairs keep the
+value of the fitted layout while the tracks' neighbours move with the sizes.
+
+The sheet (design/lna/sheet.md, section Predicted against extracted) sets the sizer's gain,
+upper -3 dB frequency and S11 at tt and ss_hot beside those of the recorded sign-off run
+(design/lna/extracted.toml, written by ``lomnas extracted`` from signoff's values), with the
+tolerances of 1 dB, 10 % and 1.5 dB.
+
 The search
 ----------
 
-scipy's differential evolution runs over the choices, 40 generations of 8 candidates per
+scipy's differential evolution runs over the choices, 80 generations of 8 candidates per
 choice, and then a Nelder-Mead polish of at most 400 evaluations of the continuous choices with
 the lengths and capacitor units held. Each kind of reference is searched from seeds 1, 2 and 3
 (``--seeds`` sets others), nine searches on as many worker processes as the job may use
 (``--jobs``), and each kind keeps its best. One run depends on its seed: on the first sizer,
 single runs from seeds 1, 2 and 3 left the match and the bandwidth at -21, -18 and -13 % of
-margin. Each candidate is predicted at the corners where its rows bind:
+margin. The search ran 40 generations until the wiring model came in. With the model, the
+threshold kind's worst margin of the current, S11, gain and bandwidth came out at -19.6 % from
+seeds 1, 2 and 3 at 40 generations, -14.9 % from seeds 4, 5 and 6 at 40 generations and -13.5 %
+from seeds 1, 2 and 3 at 80 generations (``lomnas size specs/lna.toml --reference threshold``,
+on the working tree before the commit of attempt 4), so the search now runs 80. That doubles the
+sizer's time. Each candidate is predicted at the corners where its rows bind:
 
 ==================  ============================================
 Row                 Points
@@ -159,19 +234,27 @@ Margins are fractions of each limit. The current (also under mismatch), the refe
 current, the area, the follower share (also under mismatch), the saturation margin and the
 loop's margin come first, because the block already meets them and ``lomnas check`` or the
 project's own rows hold them: below 2 % of margin (5 % for the area, whose estimate runs up to 4
-% low) their smallest margin counts a thousand times. The other binding rows come next, a
+% low, and 4 % for the current under mismatch) their smallest margin counts a thousand times.
+The current under mismatch keeps 4 % since attempt 4, whose run B measured 699.3 uA on the
+extracted layout against 684.3 uA predicted: the threshold loop's current came out 2 to 4.5 %
+above its prediction in ``lomnas check``, and MB mirrors it into the whole block. On attempt 3
+the same row was 686.7 uA against 685.9 uA predicted. Run C, the block of record, measured
+694.4 uA against 670.9 uA, so the 4 % is nearly used up (doc/attempts.rst). The other binding rows come next, a
 hundred times their shortfall below 2 %. Above both, the score is the noise row's margin. The
 noise row is taken last because the model places it far out of reach at 700 uA
 (doc/frontier.rst), and a search led by it would spend the match, the gain and the bandwidth on
 a row it cannot meet. The final design is predicted at every corner, and its own cancellation
 ratio at tt must lie within 5 % of 1 + RF/RS before any view is written.
 
-The area estimate follows layout/lna.tcl: the wider of the two transistor rows (fingers at a
-pitch of L + 0.38 um, unit gaps and dummies) and of the MIM grid with the resistor strip beside
-it, times the height of the rows, the channel and the grid, with the grid's row count chosen
-for the least area as the script chooses it. Each resistor keeps its segments side by side in
-one tier of the strip, so the strip is at least as wide as the longest resistor's segments.
-The constants were fitted to layouts that the script drew and signoff measured (lna.area_um2):
+The area estimate follows layout/lna.tcl: the wider of the rows of the floorplan (next section)
+with their rings, n-well and RF beside them (8.0 um in all, from the sizes of 452988e drawn with
+the grouped rows: 164.99 um drawn against 156.99 um of rows) and of the MIM grid with the
+resistor strip beside it, times the height of the rows, the channel and the grid, with the
+grid's row count chosen for the least area as the script chooses it. Each resistor keeps its
+segments side by side in one tier of the strip, so the strip is at least as wide as the longest
+resistor's segments. The constants of the grid, the strip and the height were fitted to layouts
+that the script drew and signoff measured (lna.area_um2), all but the last three with the
+single-group rows of the first floorplan, whose estimate then summed each row's fingers:
 
 =========================================  ==============  =============  =========
 Layout                                     Drawn (um2)     Estimate       Error
@@ -188,6 +271,9 @@ the mix kind, with CB, 79fde39              18,581          18,234         -1.9 
 threshold kind, no CB, d452af0             18,361          18,925         +3.1 %
 mix kind, three seeds, not committed       16,386          16,415         +0.2 %
 threshold kind, three seeds, 81110c1       17,067          16,908         -0.9 %
+grouped rows, the sizes of 452988e         18,350          18,353         +0.0 %
+grouped rows, attempt 4 run A              15,921          15,924         +0.0 %
+grouped rows, attempt 4 run B              18,345          18,348         +0.0 %
 =========================================  ==============  =============  =========
 
 The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on parameter
@@ -299,8 +385,9 @@ design/lna/sizing.toml    every W, L, ng and m, every resistor's w, l, b and seg
                           operating point at tt, the range of every table lookup at every
                           corner and the noise terms at tt and ss_hot
 design/lna/lna.sch        the schematic, from lomnas/templates/lna.sch.j2
-design/lna/sheet.md       every row at every corner with its worst margin, the noise terms,
-                          the closed forms and the operating point
+design/lna/sheet.md       every row at every corner with its worst margin, the prediction
+                          beside the recorded sign-off run, the wiring at each node, the
+                          noise terms, the closed forms and the operating point
 design/lna/misses.txt     the rows predicted to miss, with value and limit (only the
                           generator line when none)
 benches/ac.sp, noise.sp,  the benches, from lomnas/templates

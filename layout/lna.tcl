@@ -49,28 +49,78 @@ set reference_straps {
 
 # drawing
 
-# A row's core is centred on axis_x. The reference devices of both rows start together past the
-# longer core, so that MS3 and MB2 lie over the NMOS devices that st and ry join them to.
-proc draw_mos_row {type axis_x cy side rail} {
-    global nets nmos_core pmos_core unit_gap
-    set core [set ::${type}_core]
+# Each group of a row is centred on an axis that both rows share, so that M1 lies under M2 and
+# M3, M4 and M5 about one axis. Neighbouring groups sit a unit gap apart in the row where they
+# come closest. A dummy closes each end of the core, and the reference devices of both rows
+# start together past the longer core, so that MS3 and MB2 lie over the NMOS devices that st and
+# ry join them to.
+proc group_axes {} {
+    global nmos_groups pmos_groups unit_gap
+    set axes {}
+    foreach nmos $nmos_groups pmos $pmos_groups {
+        set widths [list [row_width [group_units nmos $nmos]] [row_width [group_units pmos $pmos]]]
+        if {![llength $axes]} {
+            lappend axes 0.0
+        } else {
+            set step 0.0
+            foreach width $widths last $last_widths {
+                set step [expr {max($step, ($last + $width) / 2.0 + $unit_gap)}]
+            }
+            lappend axes [expr {[lindex $axes end] + $step}]
+        }
+        set last_widths $widths
+    }
+    return $axes
+}
+
+# a row's core: each unit with its left edge, dummies included
+proc core_plan {type} {
+    global group_axis unit_gap
+    set groups [set ::${type}_groups]
+    set plan {}
+    foreach group $groups axis $group_axis {
+        set units [group_units $type $group]
+        set x [expr {$axis - [row_width $units] / 2.0}]
+        foreach unit $units {
+            lappend plan $unit $x
+            set x [expr {$x + [row_width [list $unit]] + $unit_gap}]
+        }
+    }
+    set first [dummy_unit $type a [lindex $groups 0 0]]
+    set last [dummy_unit $type b [lindex $groups end 0]]
+    set left [expr {[lindex $plan 1] - $unit_gap - [row_width [list $first]]}]
+    set right [expr {[lindex $plan end] + [row_width [list [lindex $plan end-1]]] + $unit_gap}]
+    concat [list $first $left] $plan [list $last $right]
+}
+
+proc core_right {type} {
+    set plan [core_plan $type]
+    expr {[lindex $plan end] + [row_width [list [lindex $plan end-1]]]}
+}
+
+proc draw_mos_row {type cy side rail} {
+    global nets unit_gap
     set tracks [set ::${type}_tracks]
-    set x0 [expr {$axis_x - [row_width $core] / 2.0}]
-    set row [draw_row $type $core $x0 $cy $side $nets $tracks $rail]
+    foreach {unit x0} [core_plan $type] {
+        lassign [draw_row $type [list $unit] $x0 $cy $side $nets $tracks $rail] x1 x2
+        if {![info exists left]} {
+            set left $x1
+        }
+    }
     set units [set ::${type}_reference]
     if {[llength $units]} {
-        set x0 [expr {$axis_x + max([row_width $nmos_core], [row_width $pmos_core]) / 2.0 + $unit_gap}]
-        lset row 1 [lindex [draw_row $type $units $x0 $cy $side $nets $tracks $rail] 1]
+        set x0 [expr {max([core_right nmos], [core_right pmos]) + $unit_gap}]
+        set x2 [lindex [draw_row $type $units $x0 $cy $side $nets $tracks $rail] 1]
     }
-    return $row
+    list $left $x2
 }
 
-proc draw_nmos_row {axis_x} {
-    draw_mos_row nmos $axis_x $::nmos_y 1 vss
+proc draw_nmos_row {} {
+    draw_mos_row nmos $::nmos_y 1 vss
 }
 
-proc draw_pmos_row {axis_x} {
-    draw_mos_row pmos $axis_x $::pmos_y -1 vdd
+proc draw_pmos_row {} {
+    draw_mos_row pmos $::pmos_y -1 vdd
 }
 
 proc draw_guard_rings {} {
@@ -230,17 +280,14 @@ proc span_straps {l1 l2 u1 u2} {
     return $positions
 }
 
-# straps of one half row, over the rail's half of the PMOS ring for vdd
+# straps of one half of a device, over the PMOS ring's rail for vdd
 proc strap_positions {net side} {
     global straps unit_spans pring
     lassign [dict get $straps $net] lower upper
     lassign [dict get $unit_spans xnmos_${lower}_$side] l1 l2
     if {$upper eq "rail"} {
-        set ring_x1 [lindex $pring 0]
-        set ring_x2 [lindex $pring 2]
-        set middle [expr {($ring_x1 + $ring_x2) / 2.0}]
-        set u1 [expr {$side eq "a" ? $ring_x1 + 1.0 : $middle}]
-        set u2 [expr {$side eq "a" ? $middle : $ring_x2 - 1.0}]
+        set u1 [expr {[lindex $pring 0] + 1.0}]
+        set u2 [expr {[lindex $pring 2] - 1.0}]
     } else {
         lassign [dict get $unit_spans xpmos_${upper}_$side] u1 u2
     }
@@ -360,7 +407,7 @@ proc net_track {type net} {
 # row devices of the kind
 proc row_devices {type} {
     global reference reference_rows
-    set names [set ::${type}_half]
+    set names [concat {*}[set ::${type}_groups]]
     if {$reference ne "supply"} {
         lappend names {*}[dict get $reference_rows $type]
     }
@@ -397,10 +444,32 @@ proc check_widths {} {
 
 # parameters the drawing relies on
 proc check_parameters {} {
-    global devices nmos_half pmos_half resistors resistor_tracks capacitor_units capacitor_tracks \
+    global devices nmos_groups pmos_groups resistors resistor_tracks capacitor_units capacitor_tracks \
         channel_tracks nets
     set failures {}
-    foreach name [concat $nmos_half $pmos_half] {
+    if {[llength $nmos_groups] != [llength $pmos_groups]} {
+        lappend failures "the rows have [llength $nmos_groups] and [llength $pmos_groups] groups, which share their axes"
+    }
+    foreach group [concat $nmos_groups $pmos_groups] {
+        if {![llength $group]} {
+            lappend failures "a row group is empty"
+        }
+    }
+    set names [concat {*}$nmos_groups {*}$pmos_groups]
+    foreach name [lsort -unique $names] {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            lappend failures "device $name is in more than one group"
+        }
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $names} {
+            lappend failures "device $name is in no group"
+        }
+    }
+    if {[llength $failures]} {
+        return $failures
+    }
+    foreach name $names {
         if {![dict exists $devices $name]} {
             lappend failures "device $name has no size"
         } else {
@@ -457,6 +526,54 @@ proc check_parameters {} {
     return $failures
 }
 
+# row prefix of a split device's instances
+proc device_row {name} {
+    expr {"xnmos_${name}_a" in [top_instances] ? "xnmos" : "xpmos"}
+}
+
+proc centroid_of {name} {
+    set row [device_row $name]
+    centroid_x [list ${row}_${name}_a ${row}_${name}_b]
+}
+
+proc axis_failures {first second device} {
+    set pitch [expr {[dict get $::devices $device l] + 0.38}]
+    set label "[string toupper $first] and [string toupper $second] centroids"
+    if {[catch {
+        set offset [expr {abs([centroid_of $first] - [centroid_of $second])}]
+    } message]} {
+        return [list "$label not computed: $message"]
+    }
+    if {$offset > $pitch} {
+        return [list [format "%s differ by %.3f um, more than one finger pitch (%.2f um)" \
+            $label $offset $pitch]]
+    }
+    return {}
+}
+
+# units of the row that lie between a device's halves, other than the allowed devices
+proc between_failures {name allowed} {
+    set label [string toupper $name]
+    if {[catch {
+        set row [device_row $name]
+        set x1 [lindex [instance_box ${row}_${name}_a] 2]
+        set x2 [lindex [instance_box ${row}_${name}_b] 0]
+    } message]} {
+        return [list "$label's halves not found: $message"]
+    }
+    set failures {}
+    foreach instance [lsearch -all -inline -regexp [top_instances] "^${row}_"] {
+        if {![regexp "^${row}_(.*)_\[ab\]\$" $instance -> role] || $role in [concat $name $allowed]} {
+            continue
+        }
+        lassign [instance_box $instance] ix1 iy1 ix2 iy2
+        if {$ix2 > $x1 + 0.001 && $ix1 < $x2 - 0.001} {
+            lappend failures "$label's halves enclose $instance"
+        }
+    }
+    return $failures
+}
+
 proc check_lna {} {
     global nring pring devices capacitor_units resistors reference reference_rows
     set failures {}
@@ -467,36 +584,16 @@ proc check_lna {} {
         }
     }
 
-    set pitch [expr {[dict get $devices m3 l] + 0.38}]
-    if {[catch {
-        set offset [expr {abs([centroid_x {xnmos_m3_a xnmos_m3_b}] - [centroid_x {xpmos_m5_a xpmos_m5_b}])}]
-    } message]} {
-        lappend failures "M3 and M5 centroids not computed: $message"
-    } elseif {$offset > $pitch} {
-        lappend failures [format "M3 and M5 centroids differ by %.3f um, more than one finger pitch (%.2f um)" \
-            $offset $pitch]
+    # shared axes, each within one finger pitch of the named device: M3 over M5, M1 under M2, M4
+    # with M3 and MB on M2's axis
+    foreach {first second device} {m3 m5 m3 m1 m2 m1 m4 m3 m3 mb m2 mb} {
+        lappend failures {*}[axis_failures $first $second $device]
     }
 
-    # MB on the PMOS row's axis, with no other unit between its halves
-    set mb_pitch [expr {[dict get $devices mb l] + 0.38}]
-    if {[catch {
-        set axis [centroid_x {xpmos_dummy_a xpmos_dummy_b}]
-        set offset [expr {abs([centroid_x {xpmos_mb_a xpmos_mb_b}] - $axis)}]
-        set mb_x1 [lindex [instance_box xpmos_mb_a] 0]
-        set mb_x2 [lindex [instance_box xpmos_mb_b] 2]
-    } message]} {
-        lappend failures "MB's centroid not computed: $message"
-    } else {
-        if {$offset > $mb_pitch} {
-            lappend failures [format \
-                "MB is %.3f um off the PMOS row's axis, more than one finger pitch (%.2f um)" $offset $mb_pitch]
-        }
-        foreach instance [lsearch -all -inline -regexp [top_instances] {^xpmos_}] {
-            lassign [instance_box $instance] x1 y1 x2 y2
-            if {$instance ni {xpmos_mb_a xpmos_mb_b} && $x2 > $mb_x1 + 0.001 && $x1 < $mb_x2 - 0.001} {
-                lappend failures "MB is not centred: $instance lies between its halves"
-            }
-        }
+    # halves that enclose no other group: nothing between M1's or MB's, only M3 and M3R
+    # between M4's
+    foreach {name allowed} {m1 {} mb {} m4 {m3 m3r}} {
+        lappend failures {*}[between_failures $name $allowed]
     }
 
     # reference devices of the kind, inside their rows' rings
@@ -561,18 +658,16 @@ if {[catch {
     cellname create lna
     load lna
 
-    # floorplan from the row axis and the NMOS row centre, with the reference beyond the right ends
-    set axis 0.0
-    set nmos_core [row_units nmos $nmos_half]
-    set pmos_core [row_units pmos $pmos_half]
+    # floorplan from the group axes and the NMOS row centre, with the reference beyond the right ends
+    set group_axis [group_axes]
     set nmos_reference {}
     set pmos_reference {}
     if {$reference ne "supply"} {
         set nmos_reference [reference_units nmos [dict get $reference_rows nmos]]
         set pmos_reference [reference_units pmos [dict get $reference_rows pmos]]
     }
-    set nmos_half_y [row_half_y [concat $nmos_core $nmos_reference]]
-    set pmos_half_y [row_half_y [concat $pmos_core $pmos_reference]]
+    set nmos_half_y [row_half_y [concat [dict keys [core_plan nmos]] $nmos_reference]]
+    set pmos_half_y [row_half_y [concat [dict keys [core_plan pmos]] $pmos_reference]]
 
     set nmos_y 0.0
     set vss_y [expr {$nmos_y - $nmos_half_y - $rail_clearance - $rail_width / 2.0}]
@@ -600,8 +695,9 @@ if {[catch {
     set unit_spans [dict create]
 
     # rows
-    set nmos_row [draw_nmos_row $axis]
-    set pmos_row [draw_pmos_row $axis]
+    set nmos_row [draw_nmos_row]
+    set pmos_row [draw_pmos_row]
+    puts "lna rows (um): nmos $nmos_row pmos $pmos_row"
     set nring [list [expr {[lindex $nmos_row 0] - $ring_end_margin}] $nring_bottom \
         [expr {[lindex $nmos_row 1] + $ring_end_margin}] $nring_top]
     set pring [list [expr {[lindex $pmos_row 0] - $ring_end_margin}] $pring_bottom \

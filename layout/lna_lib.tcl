@@ -103,11 +103,13 @@ proc track_tap {track x} {
     vwire m2 $x [expr {$y + [lindex $offsets 0]}] [expr {$y + [lindex $offsets end]}] 0.3
     via_array via23 $x $y 0.3 [track_width $track]
     track_extend $track $x
+    dict lappend ::taps $track $x
 }
 
-# metal4 columns drawn so far, as boxes, and the drops on each track
+# metal4 columns drawn so far, as boxes, and the drops and metal2 taps on each track
 set m4_columns {}
 set landings {}
+set taps {}
 
 proc m4_reserve {x1 y1 x2 y2} {
     lappend ::m4_columns [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
@@ -172,7 +174,9 @@ proc track_strap {lower upper x} {
     m4_reserve [expr {$x - $::strap_width / 2.0}] $y1 [expr {$x + $::strap_width / 2.0}] $y2
 }
 
-# metal4 over a rail, its via columns kept clear of the drops that land on it
+# Metal4 over a rail, its via columns on the grid and kept clear of the drops that land on it and
+# of the via2 columns of its taps: Magic keeps one contact type in a place, so a via2 drawn over
+# part of a via3 column, like a via3 cut off the grid, leaves a sliver that the GDS writer drops.
 proc rail_strap {track} {
     lassign [dict get $::track_span $track] x1 x2
     set y [track_y $track]
@@ -180,12 +184,18 @@ proc rail_strap {track} {
     hwire m4 $y $x1 $x2 $width
     set count [expr {int(floor(($x2 - $x1) / $::rail_strap_pitch))}]
     set landings [expr {[dict exists $::landings $track] ? [dict get $::landings $track] : {}}]
+    set taps [expr {[dict exists $::taps $track] ? [dict get $::taps $track] : {}}]
     for {set i 0} {$i <= $count} {incr i} {
-        set x [expr {$x1 + $i * ($x2 - $x1) / max($count, 1)}]
+        set x [snap [expr {$x1 + $i * ($x2 - $x1) / max($count, 1)}]]
         set clear 1
         foreach landing $landings {
             lassign $landing landing_x landing_width
             if {abs($x - $landing_x) < $landing_width / 2.0 + $::via_pitch} {
+                set clear 0
+            }
+        }
+        foreach tap_x $taps {
+            if {abs($x - $tap_x) < 0.4} {
                 set clear 0
             }
         }
@@ -275,22 +285,22 @@ proc route_unit {params cx cy side gate_sides drain source gate} {
     }
 }
 
-# units of a mirrored row
-proc row_units {type half} {
-    set left [list [list dummy [dummy_params [lindex $half 0]]]]
-    foreach name $half {
-        lappend left [list $name [unit_params $name]]
-    }
+# units of a group, mirrored about its axis: its devices' a halves outer end first, then the b
+# halves
+proc group_units {type group} {
     set units {}
-    foreach unit $left {
-        lassign $unit role params
-        lappend units [list x${type}_${role}_a $role $params -1]
+    foreach name $group {
+        lappend units [list x${type}_${name}_a $name [unit_params $name] -1]
     }
-    foreach unit [lreverse $left] {
-        lassign $unit role params
-        lappend units [list x${type}_${role}_b $role $params 1]
+    foreach name [lreverse $group] {
+        lappend units [list x${type}_${name}_b $name [unit_params $name] 1]
     }
     return $units
+}
+
+# tied-off dummy at a row's end, a or b, sized as its neighbour
+proc dummy_unit {type side neighbour} {
+    list x${type}_dummy_$side dummy [dummy_params $neighbour] [expr {$side eq "a" ? -1 : 1}]
 }
 
 # whole units beyond a row's right end, inner first, with a dummy after the last

@@ -423,6 +423,7 @@ class Design:
     reference: str = "supply"           # supply, threshold or mix
     loop_current: float = 0.0           # A, the loop's current at tt as sized, or 0
     widths: dict = field(default_factory=dict)      # name -> rppd width in um, if not 0.5
+    wiring: tuple = ()                  # (node, node, F) of the floorplan's wiring
 
     @property
     def resistor_nodes(self):
@@ -809,6 +810,8 @@ def stamp(op, design):
     for name, (a, b) in CAPACITORS.items():
         if op.capacitors[name] > 0:
             net.capacitance(a, b, op.capacitors[name])
+    for a, b, value in design.wiring:
+        net.capacitance(a, b, value)
     net.conductance("x", "vss", 1 / design.rs)
     net.capacitance("out", "vss", design.load)
     return net
@@ -932,12 +935,18 @@ def closed_forms(op, design, frequency):
            + a1 * (d["M2"].cgg + d["M2"].cgd * abs(av))
            + a2 * (d["M5"].cgg + d["M5"].cgd * gain_out))
     cout = (design.load + d["M3"].cdb + d["M3"].cgd + d["M5"].cdb + d["M5"].cgd + d["M4"].cdb
-            + d["M4"].cgg - d["M4"].cgd)
+            + d["M4"].cgg - d["M4"].cgd + wiring_at(design, "out"))
+    cin += wiring_at(design, "x")
     gm5 = a2 * d["M5"].gm
     g_core = a3 * d["M4"].gm * (1 - gm12 * rf) - (d["M3"].gm + gm5)
     return {"rin_ohm": rin, "ro_ohm": ro, "cin_pf": cin * 1e12, "a1": a1, "a2": a2, "a3": a3,
             "gm12_ms": gm12 * 1e3, "gout_ms": gout * 1e3, "cout_pf": cout * 1e12,
             "pole_mhz": gout / (2 * math.pi * cout) / 1e6, "g_core_ms": abs(g_core) * 1e3}
+
+
+def wiring_at(design, node):
+    """The floorplan's wiring capacitance at a node, each pair counted whole."""
+    return sum(value for a, b, value in design.wiring if node in (a, b))
 
 
 def reference_terms(gm, rf, rs, gamma, temp):

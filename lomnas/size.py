@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, differential_evolution, minimize
 
-from lomnas import kit, model, passives
+from lomnas import floorplan, kit, model, passives
 from lomnas.lookup import LookupRangeError, Table
 from lomnas.model import KINDS, CancellationError, Design, ModelError, Point, Size
 from lomnas.tables import table_path
@@ -53,28 +53,26 @@ PENALTY = 100.0
 HARD = 1000.0
 HARD_ROWS = ("supply_current", "supply_current_mismatch", "area", "follower_share",
              "follower_share_mismatch", "saturation_margin", "loop_margin", "reference_current")
-# The area estimate fell 0 to 4 % below the drawn area on four layouts (doc/sizer.rst).
-HEADROOMS = {"area": 0.05}
+# The area estimate fell 0 to 4 % below the drawn area on four layouts, and the current under
+# mismatch came out 0.1 to 2.2 % above its prediction on the extracted layout (doc/sizer.rst).
+HEADROOMS = {"area": 0.05, "supply_current_mismatch": 0.04}
 MISMATCH_SIGMAS = 3
 MISMATCH_CORNERS = ("tt", "ss_hot")
 GM_ROWS = ("noise_figure", "input_match", "gain", "bandwidth")
 GM_CORNERS = ("ss_hot", "ss_cold")
 SWEEP = 11
-# layout geometry for the area estimate, um
-FINGER_SPACE = 0.38
-UNIT_GAP = 1.6
-ROW_EXTRA = 9.3
+# layout geometry for the area estimate, um: the rings, n-well and RF beside the floorplan's rows
+RING_EXTRA = 8.0
 CAPACITOR_PITCH = 32.0
 SEGMENT_PITCH = 1.4
 STRIP_EXTRA = 3.0
 TIER_GAP = 4.0
 ROWS_HEIGHT = 33.1
-# a threshold loop's seven channel tracks of 0.4 um at 0.5 um spacing, and its group's dummy and
-# gap at the rows' right end
+# a threshold loop's seven channel tracks of 0.4 um at 0.5 um spacing
 LOOP_TRACKS_HEIGHT = 6.3
-LOOP_ROW_EXTRA = 6.2
 POLISH = 400
 SEEDS = (1, 2, 3)
+GENERATIONS = 80
 # above the highest gm/ID of either device in the tables (33.4 /V, the pmos at L = 1 um), so
 # that the kit sets the top
 GMID_TOP = 34.0
@@ -323,6 +321,8 @@ def size_design(choice, spec, library, tt):
     design = Design(sizes, lengths, {"C1": choice.c1, "C2": choice.c2, "C3": choice.c3,
                                      "CB": BIAS_CB_UNITS}, rs, spec.load, choice.reference,
                     references["loop_current"], {"RF": rf_width})
+    if spec.wiring is not None:
+        design.wiring = tuple(spec.wiring.capacitances(design))
     intent = {"x": x, "out": out, "r": r, "vsg2": vsg2, "gmid3": gmid3, "share": share,
               "i4": i4, "i5": i5, "iref": iref, "replica": replica}
     return design, intent
@@ -461,18 +461,15 @@ def small_signal(op, design, spec, count=SWEEP):
 
 def area_estimate(design):
     """Block area in um2 as layout/lna.tcl draws it: the wider of the transistor rows and of the
-    MIM grid with the resistor strip beside it, over the rows, the channel and the grid. The grid
-    takes the row count that gives the least area, as the layout script does. The constants were
-    fitted to three drawn layouts (doc/sizer.rst)."""
-    widths, fingers = {}, {}
+    MIM grid with the resistor strip beside it, over the rows, the channel and the grid. The rows
+    are the floorplan's; the grid takes the row count that gives the least area, as the layout
+    script does. The other constants were fitted to drawn layouts (doc/sizer.rst)."""
+    fingers = {}
     for size in design.devices.values():
-        pitch = size.l + FINGER_SPACE
-        widths[size.model] = widths.get(size.model, ROW_EXTRA) + size.ng * pitch + 2 * UNIT_GAP
         fingers[size.model] = max(fingers.get(size.model, 0.0), size.finger)
-    rows = max(widths.values())
+    rows = floorplan.plan(design).width + RING_EXTRA
     height = ROWS_HEIGHT + sum(fingers.values())
     if design.reference != "supply":
-        rows += LOOP_ROW_EXTRA
         height += LOOP_TRACKS_HEIGHT
 
     # Each resistor keeps its segments side by side in one tier of the strip, and the tiers
@@ -554,7 +551,8 @@ def margins(design, figures, spec, rows):
 
 def score(found):
     """The rows that the block already meets, and that `lomnas check` holds, come first: below
-    2 % of margin (5 % for the area) the smallest margin of the current budget, the area, the
+    2 % of margin (5 % for the area, 4 % for the current under mismatch) the smallest margin of
+    the current budget, the area, the
     follower share (also less three sigma of mismatch) and the saturation margin counts a
     thousand times. Then the other binding rows: below 2 % their
     smallest margin counts a hundred times. Above both, the noise row's margin is maximised."""
@@ -637,7 +635,7 @@ def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS, ref
         return 1e3
 
 
-def search(spec, library, points, budget=None, seeds=SEEDS, generations=40, population=8,
+def search(spec, library, points, budget=None, seeds=SEEDS, generations=GENERATIONS, population=8,
            held=None, ranges=None, reference="supply"):
     """The best choice under a current budget (the specification's if None) with one kind of
     reference: one search from each seed, and the best score of them, the first seed's on a
@@ -807,7 +805,7 @@ def pick_margin(result):
     return min(result.worst[row][0] for row in PICK_ROWS)
 
 
-def size_kinds(spec_path, limits_path, tables, kinds=KINDS, seeds=SEEDS, generations=40,
+def size_kinds(spec_path, limits_path, tables, kinds=KINDS, seeds=SEEDS, generations=GENERATIONS,
                jobs=1, identity=None):
     """Sizes the block with each kind of reference, (kind, seed) searches on jobs worker
     processes, and returns every kind's finished result and the kind picked: the best worst

@@ -10,6 +10,7 @@ import math
 import re
 import tomllib
 from dataclasses import dataclass
+from pathlib import Path
 
 PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "M": 6, "G": 9}
 NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+))(?:[eE](?P<exponent>[+-]?\d+))?")
@@ -56,6 +57,8 @@ class Spec:
     gain_frequency: float
     targets: Targets
     crossings: tuple[Crossing, ...]
+    wiring: object = None               # the floorplan's wiring model (lomnas.wiring.Model)
+    extracted: object = None            # Path of the extracted figures of the drawn sizing
 
 
 @dataclass(frozen=True)
@@ -205,7 +208,7 @@ CROSSING_KEYS = {
     "cap": Key("cap", Choice(EXTRACTION_CORNERS)),
 }
 
-SECTIONS = ("lna", "targets", "crossing")
+SECTIONS = ("lna", "targets", "crossing", "layout")
 
 
 class Reader:
@@ -288,4 +291,28 @@ def read_spec(path):
 
     targets = reader.values(reader.table(data, "targets"), "targets.", TARGET_KEYS)
     crossings = reader.crossings(data)
-    return Spec(band=(low, high), targets=Targets(**targets), crossings=crossings, **lna)
+    return Spec(band=(low, high), targets=Targets(**targets), crossings=crossings,
+                **read_layout(reader, data, path), **lna)
+
+
+def read_layout(reader, data, path):
+    """The wiring model that [layout] names, loaded, and the path of the extracted figures, both
+    from the project's root, the folder above the specification's own; none without [layout]."""
+    from lomnas import wiring
+
+    if "layout" not in data:
+        return {}
+    table = reader.table(data, "layout")
+    reader.known(table, "layout.", ("wiring", "extracted"))
+    root = Path(path).resolve().parent.parent
+    names = {}
+    for key in ("wiring", "extracted"):
+        name = table.get(key)
+        if not isinstance(name, str) or not name:
+            raise reader.error(f"layout.{key} does not name a file")
+        names[key] = root / name
+    try:
+        model = wiring.load(names["wiring"])
+    except wiring.WiringError as error:
+        raise reader.error(f"layout.wiring: {error}") from None
+    return {"wiring": model, "extracted": names["extracted"]}

@@ -5,12 +5,14 @@ written together, so a failure leaves the committed views as they were."""
 import math
 import os
 import tempfile
+import tomllib
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
-from lomnas import model
+from lomnas import extracted, model
+from lomnas.extracted import FIGURES
 from lomnas.size import segments
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -164,6 +166,16 @@ def operating_point_table(op):
     return table
 
 
+def choice_table(choice):
+    return {"i_inverter_ua": choice.i_inverter * 1e6, "gmid1": choice.gmid1, "l1_um": choice.l1,
+            "gmid2": choice.gmid2, "l2_um": choice.l2, "i3_ua": choice.i3 * 1e6,
+            "l3_um": choice.l3, "gmid4": choice.gmid4, "l4_um": choice.l4, "gmid5": choice.gmid5,
+            "l5_um": choice.l5, "rf_ohm": choice.rf, "c1_units": choice.c1,
+            "c2_units": choice.c2, "c3_units": choice.c3, "replica_fingers": choice.replica,
+            "mb_fingers": choice.mb_fingers,
+            **({"gmid_r1": choice.gmid_r1} if choice.reference != "supply" else {})}
+
+
 def sizing_toml(result, generator, spec_path, limits_path, identity):
     spec, design = result.spec, result.design
     tt = result.operating["tt"]
@@ -173,15 +185,7 @@ def sizing_toml(result, generator, spec_path, limits_path, identity):
         "reference": design.reference, "g_core_plane": "X", "vdd_v": spec.vdd, "rs_ohm": spec.rs,
         "budget_ua": spec.budget * 1e6, "load_pf": spec.load * 1e12,
         "band_mhz": [spec.band[0] / 1e6, spec.band[1] / 1e6]})]
-    blocks.append(toml_table("choice", {
-        "i_inverter_ua": result.choice.i_inverter * 1e6, "gmid1": result.choice.gmid1,
-        "l1_um": result.choice.l1, "gmid2": result.choice.gmid2, "l2_um": result.choice.l2,
-        "i3_ua": result.choice.i3 * 1e6, "l3_um": result.choice.l3, "gmid4": result.choice.gmid4,
-        "l4_um": result.choice.l4, "gmid5": result.choice.gmid5, "l5_um": result.choice.l5,
-        "rf_ohm": result.choice.rf, "c1_units": result.choice.c1, "c2_units": result.choice.c2,
-        "c3_units": result.choice.c3, "replica_fingers": result.choice.replica,
-        "mb_fingers": result.choice.mb_fingers,
-        **({"gmid_r1": result.choice.gmid_r1} if design.reference != "supply" else {})}))
+    blocks.append(toml_table("choice", choice_table(result.choice)))
     for name, size in design.devices.items():
         entry = {"model": size.model, "w_um": size.w, "l_um": size.l, "ng": size.ng, "m": 1,
                  "finger_um": size.finger}
@@ -287,12 +291,16 @@ def sheet(result, generator, kinds):
     spec = result.spec
     points = [p.name for p in result.points]
     limits = result.limits
+    wiring = (f"with the wiring model of the floorplan fitted to {spec.wiring.run}"
+              if spec.wiring else "without wiring")
     lines = [f"<!-- {generator} -->", "# LNA sizing sheet", "",
              "Figures predicted by lomnas's small-signal model from the gm/ID tables, on the"
-             " schematic without wiring. G_core is referred to node X (equation (8) of the"
+             f" schematic {wiring}. G_core is referred to node X (equation (8) of the"
              " reference); every noise term divides by the source-plane G = G_core Zin/(Zin + RS).",
              ""]
     lines += reference_table(kinds, result.design.reference)
+    lines += against_extracted(result)
+    lines += wiring_table(result.design)
     lines += ["", "## Rows at every point", "",
              "| Row | Limit | " + " | ".join(points) + " | Worst margin |",
              "|---|---|" + "---|" * len(points) + "---|"]
@@ -322,7 +330,8 @@ def sheet(result, generator, kinds):
                   or "none") + ".", "",
               f"The search scored {result.score:+.4f} after {result.evaluations} evaluations."
               " Margins are fractions of the limit. The score is the noise row's margin while"
-              " every other row keeps 2 % of margin (the area 5 %). Below that, the smallest"
+              " every other row keeps 2 % of margin (the area 5 %, the current under mismatch"
+              " 4 %). Below that, the smallest"
               " margin of the current, the area, the follower share and the saturation margin"
               " adds a thousand times its shortfall, and that of the other rows a hundred"
               " times.", ""]
@@ -365,6 +374,44 @@ def sheet(result, generator, kinds):
     lines += ["", f"Cancellation at tt: (gm3 + gm5)/gm4 = {result.cancellation:.3f} against"
               f" 1 + RF/RS = {1 + tt.resistors['RF'] / spec.rs:.3f}.", ""]
     return "\n".join(lines)
+
+
+def against_extracted(result):
+    """The prediction beside the extracted figures of the recorded sign-off run, or why not."""
+    spec = result.spec
+    lines = ["", "## Predicted against extracted", ""]
+    recorded = extracted.load(spec.extracted) if spec.extracted else None
+    if recorded is None:
+        return lines + ["No sign-off run of a drawn sizing is recorded"
+                        f" ({spec.extracted or 'no [layout] in the specification'}).", ""]
+    run, choice, values = recorded
+    predicted = {(row, corner): getattr(result.figures[corner], FIGURES[row][1])
+                 for row in FIGURES for corner in extracted.CORNERS}
+    same = choice == tomllib.loads(toml_table("choice", choice_table(result.choice)))["choice"]
+    lines.append(f"Extracted: {run}. " + (
+        "It drew this sizing." if same else
+        "It drew another sizing than this one, so the rows compare two designs."))
+    lines += ["", "| Row | Corner | Predicted | Extracted | Difference | Tolerance | Within |",
+              "|---|---|---|---|---|---|---|"]
+    for row, corner, mine, theirs, difference, tolerance, within in extracted.agreement(
+            predicted, values):
+        relative = FIGURES[row][3]
+        shown = f"{difference * 100:+.1f} %" if relative else f"{difference:+.2f} dB"
+        allowed = f"{tolerance * 100:g} %" if relative else f"{tolerance:g} dB"
+        lines.append(f"| {row} | {corner} | {fmt(mine, row)} | {fmt(theirs, row)} | {shown} |"
+                     f" {allowed} | {'yes' if within else 'no'} |")
+    return lines + [""]
+
+
+def wiring_table(design):
+    if not design.wiring:
+        return []
+    lines = ["## Wiring", "", "The floorplan's wiring capacitance on each node of the network,"
+             " each pair counted at both of its nodes (the supplies are AC ground).", "",
+             "| Node | fF |", "|---|---|"]
+    for node in model.NODES:
+        lines.append(f"| {node} | {model.wiring_at(design, node) * 1e15:.1f} |")
+    return lines + [""]
 
 
 def misses(result, generator):

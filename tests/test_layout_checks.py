@@ -60,14 +60,22 @@ def run_magic(folder, script="layout/lna.tcl"):
                           stdin=subprocess.DEVNULL, timeout=900)
 
 
-def drawn_or_stopped(run, folder, message):
-    """A clean run writes the GDS; one stopped by a self-check names the failure and writes none."""
+def check_failures(run):
+    prefix = "lna layout check failed: "
+    return [line[len(prefix):] for line in run.stderr.splitlines() if line.startswith(prefix)]
+
+
+def drawn_or_stopped(run, folder, message, first=False):
+    """A clean run writes the GDS; one stopped by a self-check names the failure and writes none.
+    With first, the failure is the first that the checks report."""
     if message is None:
         assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
         assert (folder / "build/lna/lna.gds").exists()
     else:
         assert run.returncode != 0
         assert message in run.stderr
+        if first:
+            assert check_failures(run)[0].startswith(message), run.stderr[-2000:]
         assert not (folder / "build/lna/lna.gds").exists()
 
 
@@ -109,30 +117,44 @@ def test_planted_fault_stops_the_script(tmp_path, patch, units, kind, extra, mes
     assert not (tmp_path / "build/lna/lna.gds").exists()
 
 
-# MB split to the row's ends, as the first block drew it, still has its centroid on the axis
-def test_mb_at_the_row_ends_stops_the_script(tmp_path):
-    shutil.copytree(ROOT / "layout", tmp_path / "layout")
-    edit_parameters(tmp_path, r"set pmos_half \{[^}]*\}", "set pmos_half {mb m2 m5 m5r}")
-    run = run_magic(tmp_path)
-    assert run.returncode != 0
-    assert "MB is not centred: xpmos_m2_a lies between its halves" in run.stderr
-    assert not (tmp_path / "build/lna/lna.gds").exists()
-
-
-@pytest.mark.parametrize("patch, passes", [
-    ("pmos_row_shift_0p9_pitch.patch", True),
-    ("pmos_row_shift_1p1_pitch.patch", False),
+# group orders that draw, and ones that stop on the rule they break first
+@pytest.mark.parametrize("nmos, pmos, message", [
+    ("{m4 m3 m3r} {m1}", "{m5 m5r} {m2 mb}", None),
+    ("{m1} {m4 m3r m3}", None, None),
+    (None, "{mb m2} {m5 m5r}", "MB's halves enclose xpmos_m2_a"),
+    ("{m4 m1} {m3 m3r}", None, "M4 and M3 centroids differ"),
+    ("{m1 m3r} {m4 m3}", None, "M1's halves enclose xnmos_m3r_a"),
+    ("{m4 m3 m3r m1}", "{m5 m5r m2 mb}", "M4's halves enclose xnmos_m1_a"),
+    ("{m4 m1 m3 m3r}", "{m2 mb m5 m5r}", "M1's halves enclose xnmos_m3_a"),
 ])
-def test_centroid_limit_is_one_finger_pitch(tmp_path, patch, passes):
+def test_row_groups_limits(tmp_path, nmos, pmos, message):
+    extra = ""
+    for row, groups in [("nmos", nmos), ("pmos", pmos)]:
+        if groups is not None:
+            extra += "\nset %s_groups { %s }" % (row, groups)
+    run = draw(tmp_path, extra=extra)
+    drawn_or_stopped(run, tmp_path, message, first=True)
+
+
+# each shared axis just inside and just past one finger pitch
+@pytest.mark.parametrize("patch, message", [
+    ("m5_shift_0p9_pitch.patch", None),
+    ("m5_shift_1p1_pitch.patch", "M3 and M5 centroids differ"),
+    ("m1_shift_0p9_pitch.patch", None),
+    ("m1_shift_1p1_pitch.patch", "M1 and M2 centroids differ"),
+    ("m4_shift_0p9_pitch.patch", None),
+    ("m4_shift_1p1_pitch.patch", "M4 and M3 centroids differ"),
+    ("mb_shift_0p9_pitch.patch", None),
+    ("mb_shift_1p1_pitch.patch", "MB and M2 centroids differ"),
+])
+def test_centroid_limit_is_one_finger_pitch(tmp_path, patch, message):
     run = draw(tmp_path, CASES / patch)
-    assert (run.returncode == 0) == passes, run.stdout[-2000:] + run.stderr[-2000:]
-    if not passes:
-        assert "M3 and M5 centroids differ" in run.stdout + run.stderr
+    drawn_or_stopped(run, tmp_path, message)
+    if message is not None:
+        assert len(check_failures(run)) == 1, run.stderr[-2000:]
 
 
 @pytest.mark.parametrize("patch, kind, message", [
-    ("mb_shift_0p9_pitch.patch", "supply", None),
-    ("mb_shift_1p1_pitch.patch", "supply", "off the PMOS row's axis, more than one finger pitch"),
     ("reference_ring_inside.patch", "threshold", None),
     ("reference_ring_outside.patch", "threshold", "reference device mb2 outside the pmos ring"),
 ])
@@ -162,6 +184,13 @@ def test_capacitor_unit_limits(tmp_path, units, message):
      "capacitor c4 is not in the circuit"),
     (r"(\n\s*m3\s+\{w \S+\s+l \S+\s+nf )\S+\}", r"\g<1>4x}", "device m3: nf 4x is not valid"),
     (r"(\n\s*rb2\s+\{length \S+\s+segments )\S+\}", r"\g<1>0}", "resistor rb2: segments 0 is not valid"),
+    (r"set nmos_groups [^\n]*", "set nmos_groups { {m4 m1 m3 m3r} }",
+     "the rows have 1 and 2 groups, which share their axes"),
+    (r"set pmos_groups [^\n]*", "set pmos_groups { {m2 mb m5 m5r} {} }", "a row group is empty"),
+    (r"set nmos_groups [^\n]*", "set nmos_groups { {m1 m3r} {m4 m3 m3r} }",
+     "device m3r is in more than one group"),
+    (r"set pmos_groups [^\n]*", "set pmos_groups { {m2 mb} {m5 m5r m3r} }",
+     "device m3r is in more than one group"),
 ])
 def test_garbled_parameters_stop_the_script(tmp_path, pattern, replacement, message):
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
@@ -170,6 +199,16 @@ def test_garbled_parameters_stop_the_script(tmp_path, pattern, replacement, mess
     assert run.returncode != 0
     assert message in run.stderr
     assert not (tmp_path / "build/lna/lna.gds").exists()
+
+
+# a device left out of the groups
+def test_device_in_no_group_is_named(tmp_path):
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    edit_parameters(tmp_path, r"set nmos_groups [^\n]*", "set nmos_groups { {m1} {m4 m3} }")
+    run = run_magic(tmp_path)
+    assert run.returncode != 0
+    assert not (tmp_path / "build/lna/lna.gds").exists()
+    assert any("m3r" in failure for failure in check_failures(run)), run.stderr[-2000:]
 
 
 @pytest.mark.parametrize("kind, extra, message", [

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 from dataclasses import replace
 from types import SimpleNamespace
@@ -12,7 +13,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lomnas import kit, model, simulate, size, views
+from lomnas import extracted, kit, model, simulate, size, views, wiring
 from lomnas.model import CancellationError, Design, Point, Size
 from lomnas.spec import read_spec
 
@@ -158,11 +159,30 @@ def test_score_without_other_rows_is_the_noise_margin():
     assert size.score(rows) == -0.4
 
 
+FIRST_FLOORPLAN = ("drawn with the single-group rows of the first floorplan, which layout/lna.tcl"
+                   " no longer draws; the estimate follows the grouped rows")
+
+
+@pytest.mark.xfail(strict=True, reason=FIRST_FLOORPLAN)
 def test_area_estimate_against_the_drawn_hand_sized_block():
     # the hand-sized block drawn by layout/lna.tcl measured 15,481 um2 in signoff (lna.area_um2)
     assert size.area_estimate(HAND) == pytest.approx(15481, rel=0.03)
 
 
+@pytest.mark.parametrize("sizing, drawn", [
+    # 452988e's sizes drawn with the grouped rows: 164.99 um x 111.22 um, where the rows set the
+    # width (signoff's lna.area_um2 with --only drc,lvs)
+    ("sizing_452988e.toml", 18350),
+    # a sizing whose MIM grid and strip set the width, 143.69 um x 110.80 um (the whole
+    # sign-off run of doc/attempts.rst, attempt 4, run A)
+    ("sizing_run_a.toml", 15921),
+])
+def test_area_estimate_against_the_drawn_grouped_rows(sizing, drawn):
+    design = wiring.sized_design(ROOT / "tests/cases" / sizing)
+    assert size.area_estimate(design) == pytest.approx(drawn, rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason=FIRST_FLOORPLAN)
 def test_area_estimate_against_the_drawn_threshold_block():
     # the sized block with its threshold loop, drawn at 165.55 um x 110.97 um (18,371 um2,
     # signoff's lna.area_um2 with --only drc,lvs): the loop's tracks and its group at the
@@ -315,3 +335,45 @@ def test_the_supply_kind_has_no_loop_choice_on_a_bound():
     assert size.on_bounds(choice) == []
     assert size.on_bounds(replace(choice, reference="mix")) == [
         ("gmid_r1", size.BOUNDS["gmid_r1"][0], "lower")]
+
+
+# the sheet's prediction against a recorded sign-off run
+
+def sheet_result(path, choice, gain=14.5, bandwidth=600.0, match=-9.5):
+    figures = {corner: SimpleNamespace(gain=gain, bandwidth=bandwidth, input_match=match)
+               for corner in ("tt", "ss_hot")}
+    return SimpleNamespace(spec=SimpleNamespace(extracted=path), figures=figures, choice=choice)
+
+
+RECORDED = size.Choice(300e-6, 16.0, 0.18, 14.0, 0.18, 300e-6, 0.3, 8.0, 0.13, 16.0, 0.3, 300.0,
+                       2, 2, 2, 4, 6, 12.0, "threshold")
+
+
+def record(tmp_path, gain=14.0, bandwidth=550.0, match=-9.0):
+    choice = tomllib.loads(views.toml_table("choice", views.choice_table(RECORDED)))["choice"]
+    values = {(row, corner): value for row, value in (("gain", gain), ("bandwidth", bandwidth),
+                                                      ("input_match", match))
+              for corner in ("tt", "ss_hot")}
+    extracted.write(tmp_path / "extracted.toml", "signoff run at abc1234", choice, values, "test")
+    return tmp_path / "extracted.toml"
+
+
+def test_sheet_without_a_recorded_run_says_so(tmp_path):
+    lines = views.against_extracted(sheet_result(tmp_path / "extracted.toml", RECORDED))
+    assert any("No sign-off run of a drawn sizing is recorded" in line for line in lines)
+
+
+def test_sheet_sets_the_recorded_run_beside_the_prediction(tmp_path):
+    lines = views.against_extracted(sheet_result(record(tmp_path), RECORDED))
+    assert "Extracted: signoff run at abc1234. It drew this sizing." in lines
+    assert "| gain | tt | 14.50 | 14.00 | +0.50 dB | 1 dB | yes |" in lines
+    assert "| bandwidth | ss_hot | 600.0 | 550.0 | +9.1 % | 10 % | yes |" in lines
+    assert "| input_match | tt | -9.50 | -9.00 | -0.50 dB | 1.5 dB | yes |" in lines
+
+
+def test_sheet_marks_a_row_past_its_tolerance_and_another_sizing(tmp_path):
+    other = replace(RECORDED, rf=301.0)
+    lines = views.against_extracted(sheet_result(record(tmp_path, bandwidth=540.0), other,
+                                                 bandwidth=600.0))
+    assert any("It drew another sizing than this one" in line for line in lines)
+    assert "| bandwidth | tt | 600.0 | 540.0 | +11.1 % | 10 % | no |" in lines

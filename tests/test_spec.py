@@ -41,6 +41,10 @@ def dump(data):
 
 
 def write(tmp_path, data):
+    """The specification in tmp_path, its [layout] files still the project's own."""
+    if "layout" in data:
+        data = dict(data, layout={key: str(ROOT / name) if isinstance(name, str) else name
+                                  for key, name in data["layout"].items()})
     path = tmp_path / "spec.toml"
     path.write_text(dump(data))
     return path
@@ -446,3 +450,27 @@ def test_targets_equal_the_signoff_limits(row, field, sense):
 def test_every_target_has_a_signoff_row():
     fields = {field for _, field, _ in SIGNOFF_ROWS if field != "budget"}
     assert set(TARGET_SENSE) == set(Targets.__dataclass_fields__) == fields
+
+
+# the floorplan's wiring model and the recorded extracted figures
+def test_layout_names_the_wiring_model_and_the_extracted_figures():
+    spec = read_spec(SPEC)
+    assert spec.wiring.coefficients and spec.extracted == ROOT / "design/lna/extracted.toml"
+
+
+@pytest.mark.parametrize("layout, message", [
+    ({"wiring": "design/lna/none.toml", "extracted": "design/lna/extracted.toml"},
+     "layout.wiring: cannot read"),
+    ({"wiring": "design/lna/wiring.toml"}, "layout.extracted does not name a file"),
+    ({"wiring": "design/lna/wiring.toml", "extracted": "x", "rows": 2},
+     "layout.rows is not a key of the specification"),
+])
+def test_garbled_layout_is_refused(tmp_path, layout, message):
+    assert message in refused(write(tmp_path, dict(base(), layout=layout)))
+
+
+def test_a_specification_without_layout_sizes_the_schematic(tmp_path):
+    data = base()
+    del data["layout"]
+    spec = read_spec(write(tmp_path, data))
+    assert spec.wiring is None and spec.extracted is None

@@ -9,9 +9,10 @@ set devices {
 }
 set dummy_fingers 2
 
-# half rows, outer end first
-set nmos_half {m4 m1 m3 m3r}
-set pmos_half {m2 m5 m5r mb}
+# Row groups, left to right. Each group is mirrored about an axis that both rows share, its
+# devices listed outer end first: the inverter, then the auxiliary pair with the follower.
+set nmos_groups { {m1} {m4 m3 m3r} }
+set pmos_groups { {m2 mb} {m5 m5r} }
 
 # bias reference: supply, threshold or mix
 set reference {{ reference }}

@@ -1,0 +1,256 @@
+"""The wiring capacitance of the LNA's nets, predicted from the floorplan. Each pair of nets (or a
+net and the supplies, which are AC ground) has a coefficient per unit of a measure that the
+floorplan or the sizing gives: the sidewall of the net's diffusion columns, one device's width,
+the MIM units of some capacitors, or a fixed value. The coefficients are fitted to one extracted netlist of the
+block, the netlist that signoff simulates, and any other extracted netlist checks them."""
+
+import math
+import re
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+import tomllib
+
+from lomnas import floorplan
+
+# the nets of the sizer's network, by their names in the layout; in is the network's node x
+NETS = ("in", "y", "out", "g2", "g4", "g5", "r", "vb")
+NODE = {"in": "x"}
+GROUND = "ground"
+# nets that the network takes as AC ground
+SUPPLIES = ("vdd", "vss")
+
+# The measure of each pair: the sidewall of a net whose ground capacitance is its diffusion
+# columns' metal beside the supplies' columns, the width of the device whose gate and drain (or source) the pair joins, the
+# MIM units whose plates carry it, and otherwise a fixed value.
+MEASURES_BY_NAME = {
+    ("y", GROUND): "sidewall y",
+    ("out", GROUND): "sidewall out",
+    ("r", GROUND): "sidewall r",
+    ("vb", GROUND): "sidewall vb",
+    ("in", GROUND): "units C1 C2",
+    ("g2", GROUND): "units C1",
+    ("g4", GROUND): "units C3",
+    ("g5", GROUND): "units C2",
+    ("in", "y"): "device M1",
+    ("g2", "y"): "device M2",
+    ("in", "out"): "device M3",
+    ("g5", "out"): "device M5",
+    ("g4", "out"): "device M4",
+    ("in", "r"): "device M3R",
+    ("in", "g5"): "units C2",
+    ("in", "g2"): "units C1",
+    ("g4", "y"): "units C3",
+}
+FARAD_PER_FF = 1e-15
+
+
+class WiringError(Exception):
+    pass
+
+
+def pair_key(a, b):
+    """A pair in one order: a net before ground, otherwise the order of NETS."""
+    if b == GROUND:
+        return (a, b)
+    if a == GROUND:
+        return (b, a)
+    return tuple(sorted((a, b), key=NETS.index))
+
+
+MEASURES = {pair_key(*pair): name for pair, name in MEASURES_BY_NAME.items()}
+
+
+def all_pairs():
+    pairs = [(net, GROUND) for net in NETS]
+    pairs += [(a, b) for i, a in enumerate(NETS) for b in NETS[i + 1:]]
+    return [pair_key(*pair) for pair in pairs]
+
+
+def measure_name(pair):
+    return MEASURES.get(pair, "fixed")
+
+
+def measure(name, design, plan):
+    """The value of a measure for a sized design and its floorplan."""
+    kind, *args = name.split()
+    if kind == "fixed":
+        return 1.0
+    if kind == "sidewall":
+        wiring = plan.wiring.get(args[0])
+        return wiring.sidewall if wiring else 0.0
+    if kind == "device":
+        return design.devices[args[0]].w
+    if kind == "units":
+        return float(sum(design.capacitors.get(name, 0) for name in args))
+    raise WiringError(f"unknown measure {name!r}")
+
+
+# extracted netlists
+
+UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def farads(text):
+    found = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)", text.lower())
+    if not found:
+        raise WiringError(f"cannot read the capacitance {text!r}")
+    return float(found.group(1)) * UNIT[found.group(2)]
+
+
+def extracted_pairs(path):
+    """Capacitance between each pair of the modelled nets (and to ground: the supplies and every
+    other net) in an extracted netlist, whose pieces of a net are named net__piece."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise WiringError(f"cannot read {path}: {error.strerror}") from None
+    found = defaultdict(float)
+    capacitors = 0
+    for number, line in enumerate(lines, 1):
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise WiringError(f"{path}:{number}: a capacitor line needs two nodes and a value")
+        a, b = (node.split("__")[0] for node in fields[1:3])
+        value = farads(fields[3])
+        capacitors += 1
+        a, b = (net if net in NETS else GROUND for net in (a, b))
+        if a == b:
+            continue
+        found[pair_key(a, b)] += value
+    if not capacitors:
+        raise WiringError(f"{path} holds no capacitor")
+    return dict(found)
+
+
+# the model
+
+@dataclass
+class Model:
+    run: str
+    coefficients: dict          # pair -> farads per unit of its measure
+
+    def capacitances(self, design, plan=None):
+        """(a, b, farads) of each pair, with the network's node names and ground as vss."""
+        plan = plan or floorplan.plan(design)
+        found = []
+        for pair, coefficient in self.coefficients.items():
+            value = coefficient * measure(measure_name(pair), design, plan)
+            if value > 0:
+                a, b = (NODE.get(net, net) if net != GROUND else "vss" for net in pair)
+                found.append((a, b, value))
+        return found
+
+    def net_totals(self, design, plan=None):
+        totals = defaultdict(float)
+        for a, b, value in self.capacitances(design, plan):
+            for node in (a, b):
+                totals[node] += value
+        return dict(totals)
+
+
+def fit(pairs, design, run):
+    """Coefficients that give the extracted pairs for this design and its floorplan."""
+    plan = floorplan.plan(design)
+    coefficients = {}
+    for pair in all_pairs():
+        value = pairs.get(pair, 0.0)
+        amount = measure(measure_name(pair), design, plan)
+        if amount <= 0:
+            if value > 0:
+                raise WiringError(f"{pair[0]}-{pair[1]} has {value / FARAD_PER_FF:.2f} fF but its"
+                                  f" measure ({measure_name(pair)}) is zero")
+            continue
+        coefficients[pair] = value / amount
+    return Model(run, coefficients)
+
+
+def write(model, path, generator):
+    lines = [f"# {generator}", f'run = "{model.run}"', ""]
+    for pair, coefficient in model.coefficients.items():
+        name = measure_name(pair)
+        per = "fF" if name == "fixed" else f"fF per {UNITS_OF[name.split()[0]]}"
+        lines += ["[[pair]]", f'nets = ["{pair[0]}", "{pair[1]}"]', f'measure = "{name}"',
+                  f"coefficient = {coefficient / FARAD_PER_FF:.9g}   # {per}", ""]
+    Path(path).write_text("\n".join(lines))
+
+
+UNITS_OF = {"sidewall": "um of column per um of space", "device": "um of device width",
+            "units": "MIM unit"}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise WiringError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise WiringError(f"{path}: {error}") from None
+    if "run" not in data or not isinstance(data.get("pair"), list):
+        raise WiringError(f"{path} names no run or holds no [[pair]]")
+    coefficients = {}
+    for entry in data["pair"]:
+        nets = entry.get("nets")
+        if (not isinstance(nets, list) or len(nets) != 2
+                or any(net not in NETS + (GROUND,) for net in nets) or nets[0] == nets[1]):
+            raise WiringError(f"{path}: {nets!r} is not a pair of the nets {', '.join(NETS)}"
+                              f" or {GROUND}")
+        pair = pair_key(*nets)
+        if entry.get("measure") != measure_name(pair):
+            raise WiringError(f"{path}: {pair[0]}-{pair[1]} is measured by"
+                              f" {measure_name(pair)!r}, not {entry.get('measure')!r}")
+        value = entry.get("coefficient")
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise WiringError(f"{path}: {pair[0]}-{pair[1]} has coefficient {value!r}")
+        if pair in coefficients:
+            raise WiringError(f"{path}: {pair[0]}-{pair[1]} is given twice")
+        coefficients[pair] = value * FARAD_PER_FF
+    return Model(data["run"], coefficients)
+
+
+def compare(model, design, pairs):
+    """Rows of net, predicted fF and extracted fF for each modelled net's total and for each
+    pair above 1 fF in either."""
+    plan = floorplan.plan(design)
+    predicted = {}
+    for pair, coefficient in model.coefficients.items():
+        predicted[pair] = coefficient * measure(measure_name(pair), design, plan)
+    rows = []
+    for net in NETS:
+        mine = sum(v for pair, v in predicted.items() if net in pair)
+        theirs = sum(v for pair, v in pairs.items() if net in pair)
+        rows.append((net, mine / FARAD_PER_FF, theirs / FARAD_PER_FF))
+    for pair in all_pairs():
+        mine, theirs = predicted.get(pair, 0.0), pairs.get(pair, 0.0)
+        if max(mine, theirs) > FARAD_PER_FF:
+            rows.append((f"{pair[0]}-{pair[1]}", mine / FARAD_PER_FF, theirs / FARAD_PER_FF))
+    return rows
+
+
+def sized_design(path):
+    """The devices, resistors and MIM units of a sizing.toml, as drawn."""
+    from lomnas.model import Design, Size
+
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise WiringError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise WiringError(f"{path}: {error}") from None
+    try:
+        devices = {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["ng"])
+                   for name, entry in data["device"].items()}
+        units = {name: entry["m"] for name, entry in data.get("capacitor", {}).items()}
+        resistors = data.get("resistor", {})
+        return Design(devices, {name: entry["l_um"] for name, entry in resistors.items()}, units,
+                      data["design"]["rs_ohm"], data["design"]["load_pf"] * 1e-12,
+                      data["design"]["reference"],
+                      widths={name: entry["w_um"] for name, entry in resistors.items()})
+    except (KeyError, TypeError) as error:
+        raise WiringError(f"{path} has no {error} where the floorplan needs it") from None

@@ -39,6 +39,8 @@ lomnas`):
 | `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
 | `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term (`make check`) |
 | `lomnas frontier specs/lna.toml` | runs the sizer over current budgets and simulates the noise of each result (doc/frontier.rst) |
+| `lomnas wiring fit NETLIST --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) to the extracted netlist that signoff simulates, build/signoff/lna/netlists/lna.spice; `lomnas wiring compare NETLIST` prints the model beside another extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
+| `lomnas extracted VALUES --run TEXT` | records a whole sign-off run's extracted gain, bandwidth and S11 at tt and ss_hot (build/signoff/lna/spec/values.csv) in design/lna/extracted.toml, which the sheet sets beside the prediction |
 
 `make bench-size` measures the sizer's speed on one core (`python3 -m lomnas.benchmark`): the
 model on a fixed sample of choices, then one kind's search from one seed, with evaluations per
@@ -69,9 +71,9 @@ everything that failed is on signoff/pending, with its reason.
 | Path | Contents |
 |---|---|
 | specs/ | the LNA's specification for the sizer (lna.toml) |
-| design/lna/ | the sizer's result: sizing.toml, the schematic lna.sch, sheet.md, misses.txt; and the symbol lna.sym |
+| design/lna/ | the sizer's result: sizing.toml, the schematic lna.sch, sheet.md, misses.txt; the symbol lna.sym; the wiring model wiring.toml and the recorded extracted figures extracted.toml |
 | layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl (written by the sizer) |
-| lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, views and their templates, the ngspice runner and raw reader, check, frontier, benchmark |
+| lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, floorplan and wiring model, views and their templates, the recorded extracted figures, the ngspice runner and raw reader, check, frontier, benchmark |
 | benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer), the dc driver dc.py, the start-up bench startup.sp with its driver startup.py, and startup_ramps.py, which runs the start-up bench outside signoff (`make startup-ramps`) |
 | signoff/ | the locked limits, lna.toml and pending |
 | doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, and the design review |
@@ -79,9 +81,11 @@ everything that failed is on signoff/pending, with its reason.
 
 ## Results
 
-The sized block, with the threshold-referenced bias that the sizer chose, meets the supply current (also
-under mismatch), the area, the follower share (also under mismatch), the saturation margin and
-the start-up rows on the extracted layout at every corner, and misses the noise figure, S11,
-gain and bandwidth (attempt 3 in doc/attempts.rst). design/lna/sheet.md has the sizer's predictions, signoff/pending the open
-rows with their values from the last whole `signoff run signoff/lna.toml`, doc/attempts.rst the
-attempts on them, and doc/frontier.rst the noise figure against supply current.
+The sized block, with the threshold-referenced bias that the sizer chose and the layout-aware
+sizing of attempt 4, meets the supply current (also under mismatch), the area, the follower share
+(also under mismatch), the saturation margin and the start-up rows on the extracted layout at
+every corner, and misses the noise figure, S11, gain and bandwidth, and the gain and bandwidth
+under mismatch (doc/attempts.rst). design/lna/sheet.md has the sizer's predictions beside the
+extracted figures of the last whole `signoff run signoff/lna.toml`, signoff/pending the open rows
+with their values from that run, doc/attempts.rst the attempts on them, and doc/frontier.rst the
+noise figure against supply current.
