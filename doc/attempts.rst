@@ -161,7 +161,11 @@ The three runs, each signed off on the extracted layout with ``signoff run signo
 * Run B: the sidewall measure, 80 generations. Not committed. It measured 699.3 uA for the
   current under mismatch against 684.3 uA predicted, 0.7 uA inside the limit.
 * Run C, the block of record: as run B, with the current under mismatch held at 4 % of margin in
-  the search. Committed as FIXME_COMMIT and signed off whole (FIXME_RUN).
+  the search. Committed as 307d3d3 and signed off whole there (``signoff run signoff/lna.toml``,
+  after ``make rebuilt``). That run ended FAIL on the rebuilt check alone: the committed sheet
+  lacked one sentence on the score's margins that the views had gained while the sizer ran; the
+  next commit wrote the same sizing again with it. Its figures agree with run C's working-tree
+  run within 0.2 MHz and 0.01 dB, since Magic's extraction differs slightly from run to run.
 
 =========================  ==================  ==================  =================  =================  =================  =================
 Row                        Limit               v0, hand-sized      Attempt 3          Run A              Run B              Attempt 4 (run C)
@@ -169,8 +173,8 @@ Row                        Limit               v0, hand-sized      Attempt 3    
 supply_current             at most 700 uA      677.3 uA, ff_hot    637.8 uA, sf       622.8 uA, sf       644.7 uA, sf       634.7 uA, sf
 noise_figure               at most 4.0 dB      7.52 dB, ss_hot     8.72 dB, ss_hot    8.23 dB, ss_hot    8.91 dB, ss_hot    7.94 dB, ss_hot
 input_match                at most -10 dB      -6.87 dB, ss_hot    -8.48 dB, ss_hot   -8.37 dB, ss_hot   -8.50 dB, ff_hot   -8.51 dB, ff_hot
-gain                       at least 16 dB      13.62 dB, ss_hot    14.23 dB, ss_hot   14.19 dB, ff_hot   14.10 dB, fs       14.02 dB, ff_hot
-bandwidth                  at least 700 MHz    522 MHz, ss_cold    514.5 MHz, ss_hot  581.1 MHz, ss_hot  603.2 MHz, ss_hot  594.5 MHz, ss_hot
+gain                       at least 16 dB      13.62 dB, ss_hot    14.23 dB, ss_hot   14.19 dB, ff_hot   14.10 dB, fs       14.01 dB, ff_hot
+bandwidth                  at least 700 MHz    522 MHz, ss_cold    514.5 MHz, ss_hot  581.1 MHz, ss_hot  603.2 MHz, ss_hot  594.4 MHz, ss_hot
 area                       at most 20000 um2   15,604 um2          17,067 um2         15,921 um2         18,345 um2         18,055 um2
 follower_share             at least 0.3        -                   0.403, sf          0.413, sf          0.411, sf          0.437, sf
 saturation_margin          at least 50 mV      -                   85.8 mV, ff_hot    137.5 mV, ff_hot   137.4 mV, ss_cold  160.5 mV, ff_hot
@@ -179,7 +183,7 @@ supply_current_mismatch    at most 700 uA      -                   686.7 uA, sf 
 reference_start            at most 20 us       -                   2.50 us, ff_hot    1.74 us, ff_hot    2.12 us, ff_hot    3.81 us, ff_hot
 startup_off                at most 0.01        -                   1.3e-11, ff_hot    8.6e-11, ff_hot    1.0e-11, ff_hot    4.2e-11, ff_hot
 reference_overshoot        at most 10 %        -                   4.59 %, ff_hot     5.87 %, ff_hot     5.22 %, ff_hot     3.91 %, ff_hot
-bandwidth_mismatch         at least 700 MHz    -                   500.4 MHz, ss_hot  543.6 MHz, ss_hot  565.3 MHz, ss_hot  557.7 MHz, ss_hot
+bandwidth_mismatch         at least 700 MHz    -                   500.4 MHz, ss_hot  543.6 MHz, ss_hot  565.3 MHz, ss_hot  557.6 MHz, ss_hot
 gain_mismatch              at least 16 dB      -                   13.87 dB, ss_hot   13.31 dB, ss_hot   13.74 dB, ss_hot   13.61 dB, ss_hot
 noise_figure_mc (stretch)  at most 4.5 dB      -                   7.85 dB, tt        7.56 dB, tt        8.40 dB, tt        7.31 dB, tt
 =========================  ==================  ==================  =================  =================  =================  =================
@@ -193,12 +197,12 @@ The prediction against the extracted block, at the two corners where the sheet c
 (the tolerances are 1 dB, 10 % and 1.5 dB):
 
 ==========  ======  =====================  =====================  =====================
-Row         Corner  Run A                  Run B                  Run C
+Row         Corner  Run A                  Run B                  Run C, 307d3d3
 ==========  ======  =====================  =====================  =====================
 gain dB     tt      14.50 against 14.68    14.22 against 14.48    14.32 against 14.54
 gain dB     ss_hot  14.14 against 14.30    14.15 against 14.42    14.03 against 14.25
-f3dB MHz    tt      697.2 against 639.3    682.4 against 657.5    686.3 against 657.3
-f3dB MHz    ss_hot  626.1 against 581.1    620.9 against 603.2    614.3 against 594.5
+f3dB MHz    tt      697.2 against 639.3    682.4 against 657.5    686.3 against 657.1
+f3dB MHz    ss_hot  626.1 against 581.1    620.9 against 603.2    614.3 against 594.4
 S11 dB      tt      -10.22 against -9.66   -9.75 against -9.49    -9.98 against -9.91
 S11 dB      ss_hot  -8.86 against -8.37    -8.86 against -8.69    -8.78 against -8.70
 ==========  ======  =====================  =====================  =====================
@@ -211,8 +215,8 @@ out, and the model's own 3 % against ngspice on the schematic.
 What attempt 4 shows
 --------------------
 
-The bandwidth at ss_hot rose from 514.5 to 594.5 MHz and the noise figure fell from 8.72 to
-7.94 dB, with S11 and the gain where they were (-8.51 dB and 14.02 dB, now worst at ff_hot). The
+The bandwidth at ss_hot rose from 514.5 to 594.4 MHz and the noise figure fell from 8.72 to
+7.94 dB, with S11 and the gain where they were (-8.51 dB and 14.01 dB, now worst at ff_hot). The
 worst margin of the current, S11, gain and bandwidth on the extracted layout went from -26.5 %
 (attempt 3) to -15.1 %, and the prediction now agrees with the extraction within the sheet's
 tolerances. The three runs differ by their search more than by their model: from one sizing to

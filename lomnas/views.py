@@ -382,8 +382,8 @@ def against_extracted(result):
     lines = ["", "## Predicted against extracted", ""]
     recorded = extracted.load(spec.extracted) if spec.extracted else None
     if recorded is None:
-        return lines + ["No sign-off run of a drawn sizing is recorded"
-                        f" ({spec.extracted or 'no [layout] in the specification'}).", ""]
+        where = os.path.relpath(spec.extracted) if spec.extracted else "no [layout] in the spec"
+        return lines + [f"No sign-off run of a drawn sizing is recorded ({where}).", ""]
     run, choice, values = recorded
     predicted = {(row, corner): getattr(result.figures[corner], FIGURES[row][1])
                  for row in FIGURES for corner in extracted.CORNERS}

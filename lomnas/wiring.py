@@ -183,14 +183,17 @@ UNITS_OF = {"sidewall": "um of column per um of space", "device": "um of device 
             "units": "MIM unit"}
 
 
-def load(path):
-    path = Path(path)
+def read_toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except OSError as error:
         raise WiringError(f"cannot read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise WiringError(f"{path}: {error}") from None
+
+
+def load(path):
+    data = read_toml(path)
     if "run" not in data or not isinstance(data.get("pair"), list):
         raise WiringError(f"{path} names no run or holds no [[pair]]")
     coefficients = {}
@@ -236,13 +239,7 @@ def sized_design(path):
     """The devices, resistors and MIM units of a sizing.toml, as drawn."""
     from lomnas.model import Design, Size
 
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise WiringError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise WiringError(f"{path}: {error}") from None
+    data = read_toml(path)
     try:
         devices = {name: Size(entry["model"], entry["w_um"], entry["l_um"], entry["ng"])
                    for name, entry in data["device"].items()}

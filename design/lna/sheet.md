@@ -36,7 +36,16 @@ At the crossings (not corners of the specification): supply current uA, S11 dB, 
 
 ## Predicted against extracted
 
-No sign-off run of a drawn sizing is recorded (/work/main/design/lna/extracted.toml).
+Extracted: signoff run signoff/lna.toml at 307d3d3. It drew this sizing.
+
+| Row | Corner | Predicted | Extracted | Difference | Tolerance | Within |
+|---|---|---|---|---|---|---|
+| gain | tt | 14.32 | 14.54 | -0.22 dB | 1 dB | yes |
+| gain | ss_hot | 14.03 | 14.25 | -0.22 dB | 1 dB | yes |
+| bandwidth | tt | 686.3 | 657.1 | +4.4 % | 10 % | yes |
+| bandwidth | ss_hot | 614.3 | 594.4 | +3.4 % | 10 % | yes |
+| input_match | tt | -9.98 | -9.91 | -0.06 dB | 1.5 dB | yes |
+| input_match | ss_hot | -8.78 | -8.70 | -0.08 dB | 1.5 dB | yes |
 
 ## Wiring
 
@@ -76,7 +85,7 @@ Area estimate: 17976 um2 against 20000 um2 (signoff's lna.area_um2 measures the 
 
 Choices on an end of their search range: c3 = 1 (lower), replica = 2 (lower), mb_fingers = 8 (upper).
 
-The search scored -15.2751 after 62966 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
+The search scored -15.2751 after 62966 evaluations. Margins are fractions of the limit. The score is the noise row's margin while every other row keeps 2 % of margin (the area 5 %, the current under mismatch 4 %). Below that, the smallest margin of the current, the area, the follower share and the saturation margin adds a thousand times its shortfall, and that of the other rows a hundred times.
 
 ## Noise terms
 
