@@ -143,50 +143,50 @@ The wiring is still outside the model. At ss_hot the extracted block is 0.66 dB 
 Attempt 4: layout-aware sizing and the grouped floorplan
 --------------------------------------------------------
 
-Two things changed, and the sizer was run three times on the way (doc/sizer.rst, sections Wiring
+Two things changed, and the sizer was run four times on the way (doc/sizer.rst, sections Wiring
 and The search; doc/layout.rst, section Floorplan):
 
 * The floorplan puts M1 under M2 and M3, M4 and M5 about one axis, each group mirrored about its
   own axis, so that y and out run only as far as their own devices. With the sizes of 452988e
   this alone took the capacitance at out from 108.7 to 86.5 fF and at y from 285.5 to 269.0 fF.
 * The sizer predicts the extracted block: lomnas/floorplan.py lays out the rows as the script
-  does, and a wiring model fitted to one extracted netlist gives each pair of nets its
-  capacitance, which the sizer stamps into its network at every corner.
+  does, and a wiring model fitted to extracted netlists gives each pair of nets its capacitance,
+  which the sizer stamps into its network at every corner.
 
-The three runs, each signed off on the extracted layout with ``signoff run signoff/lna.toml
---only drc,lvs,pex,spec,faults,goals,lef`` on the working tree:
+Each run was signed off on the extracted layout. Runs A, B and D were measured with ``signoff run
+signoff/lna.toml --only drc,lvs,pex,spec,faults,goals,lef`` on the working tree, run C with the
+whole ``signoff run signoff/lna.toml`` at 307d3d3:
 
-* Run A: the first wiring model (finger width as the ground measure), 40 generations. Not
-  committed; tests/cases/sizing_run_a.toml keeps its sizing.
-* Run B: the sidewall measure, 80 generations. Not committed. It measured 699.3 uA for the
-  current under mismatch against 684.3 uA predicted, 0.7 uA inside the limit.
-* Run C, the block of record: as run B, with the current under mismatch held at 4 % of margin in
-  the search. Committed as 307d3d3 and signed off whole there (``signoff run signoff/lna.toml``,
-  after ``make rebuilt``). That run ended FAIL on the rebuilt check alone: the committed sheet
-  lacked one sentence on the score's margins that the views had gained while the sizer ran; the
-  next commit wrote the same sizing again with it. Its figures agree with run C's working-tree
-  run within 0.2 MHz and 0.01 dB, since Magic's extraction differs slightly from run to run.
+* Run A: the first wiring model (finger width as the ground measure), 40 generations. Its sizing
+  is kept as tests/cases/sizing_run_a.toml.
+* Run B: the sidewall measure, 80 generations. It measured 699.3 uA for the current under
+  mismatch against 684.3 uA predicted, 0.7 uA inside the limit.
+* Run C: as run B, with the current under mismatch held at 4 % of margin in the search;
+  committed as 307d3d3. That whole run ended FAIL on the rebuilt check alone (the committed sheet
+  lacked one sentence that the views had gained while the sizer ran).
+* Run D, the block of record: the wiring model fitted by least squares to four netlists, with an
+  offset for every pair (doc/sizer.rst, section Wiring). The table gives its run on the working tree.
 
-=========================  ==================  ==================  =================  =================  =================  =================
-Row                        Limit               v0, hand-sized      Attempt 3          Run A              Run B              Attempt 4 (run C)
-=========================  ==================  ==================  =================  =================  =================  =================
-supply_current             at most 700 uA      677.3 uA, ff_hot    637.8 uA, sf       622.8 uA, sf       644.7 uA, sf       634.7 uA, sf
-noise_figure               at most 4.0 dB      7.52 dB, ss_hot     8.72 dB, ss_hot    8.23 dB, ss_hot    8.91 dB, ss_hot    7.94 dB, ss_hot
-input_match                at most -10 dB      -6.87 dB, ss_hot    -8.48 dB, ss_hot   -8.37 dB, ss_hot   -8.50 dB, ff_hot   -8.51 dB, ff_hot
-gain                       at least 16 dB      13.62 dB, ss_hot    14.23 dB, ss_hot   14.19 dB, ff_hot   14.10 dB, fs       14.01 dB, ff_hot
-bandwidth                  at least 700 MHz    522 MHz, ss_cold    514.5 MHz, ss_hot  581.1 MHz, ss_hot  603.2 MHz, ss_hot  594.4 MHz, ss_hot
-area                       at most 20000 um2   15,604 um2          17,067 um2         15,921 um2         18,345 um2         18,055 um2
-follower_share             at least 0.3        -                   0.403, sf          0.413, sf          0.411, sf          0.437, sf
-saturation_margin          at least 50 mV      -                   85.8 mV, ff_hot    137.5 mV, ff_hot   137.4 mV, ss_cold  160.5 mV, ff_hot
-follower_share_mismatch    at least 0.3        -                   0.396, tt          met                0.360              0.345
-supply_current_mismatch    at most 700 uA      -                   686.7 uA, sf       met                699.3 uA           694.4 uA
-reference_start            at most 20 us       -                   2.50 us, ff_hot    1.74 us, ff_hot    2.12 us, ff_hot    3.81 us, ff_hot
-startup_off                at most 0.01        -                   1.3e-11, ff_hot    8.6e-11, ff_hot    1.0e-11, ff_hot    4.2e-11, ff_hot
-reference_overshoot        at most 10 %        -                   4.59 %, ff_hot     5.87 %, ff_hot     5.22 %, ff_hot     3.91 %, ff_hot
-bandwidth_mismatch         at least 700 MHz    -                   500.4 MHz, ss_hot  543.6 MHz, ss_hot  565.3 MHz, ss_hot  557.6 MHz, ss_hot
-gain_mismatch              at least 16 dB      -                   13.87 dB, ss_hot   13.31 dB, ss_hot   13.74 dB, ss_hot   13.61 dB, ss_hot
-noise_figure_mc (stretch)  at most 4.5 dB      -                   7.85 dB, tt        7.56 dB, tt        8.40 dB, tt        7.31 dB, tt
-=========================  ==================  ==================  =================  =================  =================  =================
+=========================  ==================  ==================  =================  =================  =================  =================  =================
+Row                        Limit               v0, hand-sized      Attempt 3          Run A              Run B              Run C              Attempt 4 (run D)
+=========================  ==================  ==================  =================  =================  =================  =================  =================
+supply_current             at most 700 uA      677.3 uA, ff_hot    637.8 uA, sf       622.8 uA, sf       644.7 uA, sf       634.7 uA, sf       624.3 uA, sf
+noise_figure               at most 4.0 dB      7.52 dB, ss_hot     8.72 dB, ss_hot    8.23 dB, ss_hot    8.91 dB, ss_hot    7.94 dB, ss_hot    8.46 dB, ss_hot
+input_match                at most -10 dB      -6.87 dB, ss_hot    -8.48 dB, ss_hot   -8.37 dB, ss_hot   -8.50 dB, ff_hot   -8.51 dB, ff_hot   -8.60 dB, ss_hot
+gain                       at least 16 dB      13.62 dB, ss_hot    14.23 dB, ss_hot   14.19 dB, ff_hot   14.10 dB, fs       14.01 dB, ff_hot   14.23 dB, ff_hot
+bandwidth                  at least 700 MHz    522 MHz, ss_cold    514.5 MHz, ss_hot  581.1 MHz, ss_hot  603.2 MHz, ss_hot  594.4 MHz, ss_hot  593.9 MHz, ss_hot
+area                       at most 20000 um2   15,604 um2          17,067 um2         15,921 um2         18,345 um2         18,055 um2         17,521 um2
+follower_share             at least 0.3        -                   0.403, sf          0.413, sf          0.411, sf          0.437, sf          0.492, sf
+saturation_margin          at least 50 mV      -                   85.8 mV, ff_hot    137.5 mV, ff_hot   137.4 mV, ss_cold  160.5 mV, ff_hot   153.1 mV, ff_hot
+follower_share_mismatch    at least 0.3        -                   0.396, tt          met                0.360              0.345, ss_hot      0.432, tt
+supply_current_mismatch    at most 700 uA      -                   686.7 uA, sf       met                699.3 uA           694.4 uA, sf       681.3 uA, sf
+reference_start            at most 20 us       -                   2.50 us, ff_hot    1.74 us, ff_hot    2.12 us, ff_hot    3.81 us, ff_hot    4.05 us, ff_hot
+startup_off                at most 0.01        -                   1.3e-11, ff_hot    8.6e-11, ff_hot    1.0e-11, ff_hot    4.2e-11, ff_hot    2.2e-11, ff_hot
+reference_overshoot        at most 10 %        -                   4.59 %, ff_hot     5.87 %, ff_hot     5.22 %, ff_hot     3.91 %, ff_hot     3.61 %, ff_hot
+bandwidth_mismatch         at least 700 MHz    -                   500.4 MHz, ss_hot  543.6 MHz, ss_hot  565.3 MHz, ss_hot  557.6 MHz, ss_hot  567.2 MHz, ss_hot
+gain_mismatch              at least 16 dB      -                   13.87 dB, ss_hot   13.31 dB, ss_hot   13.74 dB, ss_hot   13.61 dB, ss_hot   13.63 dB, ss_hot
+noise_figure_mc (stretch)  at most 4.5 dB      -                   7.85 dB, tt        7.56 dB, tt        8.40 dB, tt        7.31 dB, tt        7.80 dB, tt
+=========================  ==================  ==================  =================  =================  =================  =================  =================
 
 The v0 column is the hand-sized block with the supply-referenced bias, its six rows as the whole
 sign-off run of the v0 layout gave them; its other rows were not all built then. "met" marks a
@@ -196,16 +196,16 @@ three sigma of 30 samples, at tt and ss_hot (the current at tt and sf).
 The prediction against the extracted block, at the two corners where the sheet compares them
 (the tolerances are 1 dB, 10 % and 1.5 dB):
 
-==========  ======  =====================  =====================  =====================
-Row         Corner  Run A                  Run B                  Run C, 307d3d3
-==========  ======  =====================  =====================  =====================
-gain dB     tt      14.50 against 14.68    14.22 against 14.48    14.32 against 14.54
-gain dB     ss_hot  14.14 against 14.30    14.15 against 14.42    14.03 against 14.25
-f3dB MHz    tt      697.2 against 639.3    682.4 against 657.5    686.3 against 657.1
-f3dB MHz    ss_hot  626.1 against 581.1    620.9 against 603.2    614.3 against 594.4
-S11 dB      tt      -10.22 against -9.66   -9.75 against -9.49    -9.98 against -9.91
-S11 dB      ss_hot  -8.86 against -8.37    -8.86 against -8.69    -8.78 against -8.70
-==========  ======  =====================  =====================  =====================
+==========  ======  =====================  =====================  =====================  =====================
+Row         Corner  Run A                  Run B                  Run C                  Run D
+==========  ======  =====================  =====================  =====================  =====================
+gain dB     tt      14.50 against 14.68    14.22 against 14.48    14.32 against 14.54    14.39 against 14.71
+gain dB     ss_hot  14.14 against 14.30    14.15 against 14.42    14.03 against 14.25    13.99 against 14.32
+f3dB MHz    tt      697.2 against 639.3    682.4 against 657.5    686.3 against 657.1    685.5 against 653.8
+f3dB MHz    ss_hot  626.1 against 581.1    620.9 against 603.2    614.3 against 594.4    615.7 against 593.9
+S11 dB      tt      -10.22 against -9.66   -9.75 against -9.49    -9.98 against -9.91    -10.08 against -9.85
+S11 dB      ss_hot  -8.86 against -8.37    -8.86 against -8.69    -8.78 against -8.70    -8.76 against -8.60
+==========  ======  =====================  =====================  =====================  =====================
 
 Each is predicted against extracted. The bandwidth is predicted 3 to 9 % high, and the gain and
 S11 within 0.6 dB; attempt 3, without wiring, predicted 639 MHz against 514 MHz at ss_hot
@@ -215,21 +215,24 @@ out, and the model's own 3 % against ngspice on the schematic.
 What attempt 4 shows
 --------------------
 
-The bandwidth at ss_hot rose from 514.5 to 594.4 MHz and the noise figure fell from 8.72 to
-7.94 dB, with S11 and the gain where they were (-8.51 dB and 14.01 dB, now worst at ff_hot). The
-worst margin of the current, S11, gain and bandwidth on the extracted layout went from -26.5 %
-(attempt 3) to -15.1 %, and the prediction now agrees with the extraction within the sheet's
-tolerances. The three runs differ by their search more than by their model: from one sizing to
-the next the rows move by tens of MHz and tenths of a dB in opposite directions, and the search
-weighs the noise row last.
+Against attempt 3, the bandwidth at ss_hot rose from 514.5 to 593.9 MHz, and S11 and the
+gain improved a little (-8.60 dB at ss_hot, 14.23 dB at ff_hot). The worst margin of the
+current, S11, gain and bandwidth on the extracted layout went from -26.5 % to -15.2 %, and
+the prediction now agrees with the extraction within the sheet's tolerances in every run. The noise figure at
+ss_hot moved between 7.94 and 8.91 dB from run to run (8.46 dB in run D): while S11, gain and
+bandwidth miss, the search's score is the worst of their margins, and the noise row, which it
+weighs only once the others hold, does not steer it. The four runs differ by their search more
+than by their model.
 
-The sizer's current under mismatch came out low on the extracted layout: 694.4 uA against
-670.9 uA predicted in run C, 5.6 uA inside the limit. The sizer's threshold loop runs 2.2 to
-2.9 % below ngspice's (``lomnas check design/lna`` on run C's views), and MB mirrors that into
-the whole block; the 4 % that the search keeps is nearly used up.
+The sizer's current under mismatch came out above its prediction on the extracted layout in
+every run: 699.3 against 684.3 uA in run B, 694.4 against 670.9 uA in run C and 681.3
+against 668.6 uA in run D. The sizer's threshold loop runs 2 to 4.5 % below ngspice's
+(``lomnas check design/lna``), and MB mirrors that into the whole block; the search keeps 4 %
+of margin on this row for that reason.
 
 The rows that still miss are out of reach with this topology at 700 uA by the frontier's
 analysis (doc/frontier.rst): the noise bound is 5.03 dB at 700 uA with S11, gain and bandwidth
-given up, and the sizer, which holds them, stays 3 dB above it. S11, gain and bandwidth trade
-against each other through RF and gm4 (the cancellation ties gm4 to (gm3 + gm5)/(1 + RF/RS)),
-and on the extracted layout each now misses by 15 % or less of its limit.
+given up, and the sizer, which holds them, stays 2.9 to 3.9 dB above it in attempt 4. S11, gain
+and bandwidth trade against each other through RF and gm4 (the cancellation ties gm4 to
+(gm3 + gm5)/(1 + RF/RS)), and on the extracted layout each now misses by about 15 % of its limit
+or less.

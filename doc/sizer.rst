@@ -126,58 +126,70 @@ every diffusion column to its track. lomnas/wiring.py turns the floorplan into a
 capacitance between each pair of the network's nets (in, y, out, g2, g4, g5, r and vb) and
 between each net and the supplies, which the network takes as AC ground. The sizer stamps every
 pair into its node equations at every corner, and specs/lna.toml names the model
-(``[layout] wiring``). Each pair has a measure and a coefficient per unit of it:
+(``[layout] wiring``). Each pair has an offset and a coefficient for each of its measures:
 
 =============================  ===================================  ===========================
-Pairs                          Measure                              Why
+Pairs                          Measures                             Why
 =============================  ===================================  ===========================
 y, out, r, vb to ground        the sidewall of the net's diffusion  a drain column's metal runs
                                columns: the sum over its columns    beside the supplies' source
                                of (column length to its track + W)  columns one finger pitch
                                over (pitch - 0.2 um)                away, over its whole length
-in, g2, g4, g5 to ground       the MIM units of C1 and C2, C1, C3,  the plates' capacitance to
-                               C2                                   the substrate, and their
-                                                                    exits and lanes
+in to ground                   the MIM units of C1, and of C2       the plates on in, to the
+                                                                    substrate
+g4, g5 to ground               the units of C3, of C2               the same on g4 and g5
 in-y, y-g2, in-out, out-g5,    the width of M1, M2, M3, M5, M4,     a device's gate and drain
 out-g4, in-r                   M3R                                  (or source) join the pair
 in-g5, in-g2, y-g4             the units of C2, C1, C3              the coupling capacitors
-any other pair                 fixed                                the channel's neighbouring
-                                                                    tracks
+g2 to ground, and every other  none: the offset alone               RB1's lanes, the tracks'
+pair                                                                neighbours in the channel
 =============================  ===================================  ===========================
 
-Each coefficient is the capacitance of its pair in one extracted netlist divided by the
-measure in the sizing that was drawn. The netlist is the one that signoff simulates
-(build/signoff/lna/netlists/lna.spice, the capacitors of Magic's first extraction, summed by net
-over each net's pieces), of the sizes of 452988e drawn with the grouped rows and extracted by
-``signoff run signoff/lna.toml --only pex``. ``lomnas wiring fit`` wrote design/lna/wiring.toml
-from it. ``lomnas wiring compare`` sets the model beside any other extracted netlist. The wiring's
+``lomnas wiring fit`` takes several extracted netlists, each with the sizing it drew, and fits
+each pair's offset and coefficients by non-negative least squares (scipy's nnls) to that pair's
+capacitance in them; a pair needs one netlist more than it has measures. The netlists are the
+ones that signoff simulates (build/signoff/lna/netlists/lna.spice, the capacitors of Magic's
+first extraction, summed by net over each net's pieces). design/lna/wiring.toml was fitted to
+four: the sizes of 452988e drawn with the grouped rows (``signoff run signoff/lna.toml --only
+pex``) and runs A, B and C of attempt 4 (doc/attempts.rst; C is the whole run at 307d3d3).
+``lomnas wiring compare`` sets the model beside any other extracted netlist. The wiring's
 resistance is not in the model.
 
-The first model took the finger width on a net as its ground measure. On the first sizing that
-used it (attempt 4, run A in doc/attempts.rst) it predicted 194 fF from y to ground where the
-extraction found 257 fF: that sizing moved M1 and M2 to L = 0.15 um, whose pitch of 0.53 um
-leaves 0.33 um between columns against 0.53 um at L = 0.35 um. The sidewall measure holds the
-space. Fitted to the same netlist of 452988e, it gives y within 0.6 % and out within 6.5 % on run
-A's netlist. Run A's netlist thus chose the measure and checks it no longer; the block of record
-(run B), sized with the sidewall measure, is the check:
+The model took three steps, each checked on the next sizing:
+
+* The first took the finger width on a net as its ground measure and a single coefficient from
+  the netlist of 452988e. On run A it predicted 194 fF from y to ground where the extraction
+  found 257 fF: that sizing moved M1 and M2 to L = 0.15 um, whose pitch of 0.53 um leaves 0.33 um
+  between columns against 0.53 um at L = 0.35 um.
+* The second measured the sidewall, which holds the space; fitted to the same netlist, it put y
+  within 0.6 % on run A's netlist. Runs B and C were sized with it. On run C it was within 5 %
+  at y, out and r, but 79 % high at g2 and 29 % high at in: run C drew C1 with 5 units, and g2's
+  capacitance to ground, counted per unit of C1, came out 62.0 fF in the extraction against
+  161 fF in the model. Across the four netlists g2's capacitance to ground stayed between 51 and
+  64 fF for C1 of 2 to 5 units, so it is RB1's lanes and g2's track rather than C1's plate, and
+  in's grows by about 10 fF per unit of C1 and 26 fF per unit of C2.
+* The third, the model of record, gives every pair an offset and fits it by least squares to all
+  four netlists, with C1 and C2 as separate measures at in and the offset alone at g2. Run D,
+  the block of record, was sized with it and is its check:
 
 =====  ========  ============  ==========
 Net    Model fF  Extracted fF  Difference
 =====  ========  ============  ==========
-in     127.4     121.0         +5.2 %
-y      240.2     236.4         +1.6 %
-out    66.9      61.5          +8.7 %
-g2     100.2     99.3          +0.9 %
-g4     35.0      32.5          +7.7 %
-g5     47.2      46.9          +0.6 %
-r      24.5      20.4          +19.6 %
-vb     39.4      38.5          +2.3 %
+in     145.1     139.9         +3.7 %
+y      237.3     231.8         +2.4 %
+out    79.5      77.7          +2.3 %
+g2     107.3     105.4         +1.8 %
+g4     35.0      33.8          +3.5 %
+g5     53.6      47.0          +14.0 %
+r      29.5      28.5          +3.4 %
+vb     43.3      40.5          +7.0 %
 =====  ========  ============  ==========
 
-Each net's total is the sum of its pairs (``lomnas wiring compare`` on run B's netlist). The
-pairs between two signal nets are each small and scatter more: y-g2 is 13.3 fF against 18.9 fF,
-out-g5 1.7 fF against 4.5 fF, and y-out 3.3 fF against 0.1 fF, because the fixed pairs keep the
-value of the fitted layout while the tracks' neighbours move with the sizes.
+Each net's total is the sum of its pairs (``lomnas wiring compare`` on run D's netlist, from
+``signoff run signoff/lna.toml --only drc,lvs,pex,spec,faults,goals,lef`` on the working tree that
+became the commit of attempt 4). The largest pairs agree within 7 % (in, y, out, g2, g4 and g5 to
+ground, in-y, in-g2, y-g2); the small ones that have their offset alone scatter more, g2-g5 13.0
+against 9.5 fF and g5-vb 7.8 against 5.2 fF.
 
 The sheet (design/lna/sheet.md, section Predicted against extracted) sets the sizer's gain,
 upper -3 dB frequency and S11 at tt and ss_hot beside those of the recorded sign-off run
@@ -238,8 +250,8 @@ project's own rows hold them: below 2 % of margin (5 % for the area, whose estim
 The current under mismatch keeps 4 % since attempt 4, whose run B measured 699.3 uA on the
 extracted layout against 684.3 uA predicted: the threshold loop's current came out 2 to 4.5 %
 above its prediction in ``lomnas check``, and MB mirrors it into the whole block. On attempt 3
-the same row was 686.7 uA against 685.9 uA predicted. Run C, the block of record, measured
-694.4 uA against 670.9 uA, so the 4 % is nearly used up (doc/attempts.rst). The other binding rows come next, a
+the same row was 686.7 uA against 685.9 uA predicted. With the 4 %, run C measured 694.4 uA
+against 670.9 uA, and run D, the block of record, 681.3 uA against 668.6 uA (doc/attempts.rst). The other binding rows come next, a
 hundred times their shortfall below 2 %. Above both, the score is the noise row's margin. The
 noise row is taken last because the model places it far out of reach at 700 uA
 (doc/frontier.rst), and a search led by it would spend the match, the gain and the bandwidth on
@@ -274,6 +286,7 @@ threshold kind, three seeds, 81110c1       17,067          16,908         -0.9 %
 grouped rows, the sizes of 452988e         18,350          18,353         +0.0 %
 grouped rows, attempt 4 run A              15,921          15,924         +0.0 %
 grouped rows, attempt 4 run B              18,345          18,348         +0.0 %
+grouped rows, attempt 4 run D              17,521          17,830         +1.8 %
 =========================================  ==============  =============  =========
 
 The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on parameter

@@ -444,11 +444,12 @@ proc check_widths {} {
 
 # parameters the drawing relies on
 proc check_parameters {} {
-    global devices nmos_groups pmos_groups resistors resistor_tracks capacitor_units capacitor_tracks \
-        channel_tracks nets
+    global devices nmos_groups pmos_groups resistors resistor_tracks capacitor_units \
+        capacitor_tracks channel_tracks nets
     set failures {}
     if {[llength $nmos_groups] != [llength $pmos_groups]} {
-        lappend failures "the rows have [llength $nmos_groups] and [llength $pmos_groups] groups, which share their axes"
+        set counts "[llength $nmos_groups] and [llength $pmos_groups]"
+        lappend failures "the rows have $counts groups, which share their axes"
     }
     foreach group [concat $nmos_groups $pmos_groups] {
         if {![llength $group]} {
@@ -563,7 +564,8 @@ proc between_failures {name allowed} {
     }
     set failures {}
     foreach instance [lsearch -all -inline -regexp [top_instances] "^${row}_"] {
-        if {![regexp "^${row}_(.*)_\[ab\]\$" $instance -> role] || $role in [concat $name $allowed]} {
+        set own [concat $name $allowed]
+        if {![regexp "^${row}_(.*)_\[ab\]\$" $instance -> role] || $role in $own} {
             continue
         }
         lassign [instance_box $instance] ix1 iy1 ix2 iy2

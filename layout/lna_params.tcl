@@ -3,14 +3,14 @@
 
 # transistor units per half (w per finger)
 set devices {
-    m1  {w 3.93 l 0.15 nf 29}
-    m3  {w 3.9 l 0.15 nf 22}
-    m3r {w 3.9 l 0.15 nf 1}
-    m4  {w 3.63 l 0.25 nf 1}
-    m2  {w 2.97 l 0.18 nf 69}
-    mb  {w 2.97 l 0.18 nf 4}
-    m5  {w 3.29 l 0.18 nf 5}
-    m5r {w 1.48 l 0.18 nf 1}
+    m1  {w 3.86 l 0.18 nf 23}
+    m3  {w 3.94 l 0.18 nf 15}
+    m3r {w 3.94 l 0.18 nf 1}
+    m4  {w 2.32 l 0.25 nf 1}
+    m2  {w 2.39 l 0.18 nf 74}
+    mb  {w 2.39 l 0.18 nf 3}
+    m5  {w 3.82 l 0.15 nf 6}
+    m5r {w 2.03 l 0.15 nf 2}
 }
 set dummy_fingers 2
 
@@ -23,11 +23,11 @@ set pmos_groups { {m2 mb} {m5 m5r} }
 set reference threshold
 # reference devices, whole (not split), at the outer ends of the rows: w per finger, nf fingers in all
 set reference_devices {
-    mb2 {w 2.97 l 0.18 nf 2}
-    mr1 {w 1.74 l 1 nf 1}
-    mr2 {w 3.72 l 0.5 nf 2}
+    mb2 {w 2.39 l 0.18 nf 2}
+    mr1 {w 1.29 l 1 nf 1}
+    mr2 {w 2.79 l 0.5 nf 2}
     ms1 {w 1 l 0.13 nf 1}
-    ms2 {w 1.74 l 1 nf 1}
+    ms2 {w 1.29 l 1 nf 1}
     ms3 {w 0.3 l 10 nf 1}
 }
 
@@ -72,17 +72,17 @@ set resistor_width 0.5
 set resistor_pitch 1.4
 set resistor_tier_gap 1.5
 set resistors {
-    rf    {length 0.78 segments 1 width 1}
-    rb1   {length 24.83 segments 15}
-    rb2   {length 21.74 segments 6}
-    rb3   {length 24.13 segments 22}
-    rref  {length 23.98 segments 2}
+    rf    {length 0.81 segments 1 width 1}
+    rb1   {length 24.26 segments 21}
+    rb2   {length 21.64 segments 6}
+    rb3   {length 22.43 segments 6}
+    rref  {length 22.73 segments 3}
 }
 
 # cap_cmim units of capacitor_size, on the grid's row pitch
 set capacitor_size 30
 set capacitor_pitch 32.0
-set capacitor_units {c1 5 c2 2 c3 1 cb 0}
+set capacitor_units {c1 4 c2 2 c3 2 cb 0}
 
 # block clearances
 set block_gap 2.5

@@ -199,20 +199,24 @@ def plan(design):
 
 
 @lru_cache(maxsize=64)
-def planned(reference, units):
+def planned(reference, unit_sizes):
     sets = parameters(reference)
-    sizes = dict(units)
+    sizes = dict(unit_sizes)
     gap = number(sets, "unit_gap")
+    dummy_fingers = int(number(sets, "dummy_fingers"))
     groups = {row: [tcl_words(group) for group in tcl_words(sets[f"{row}_groups"])]
               for row in ("nmos", "pmos")}
     if len(groups["nmos"]) != len(groups["pmos"]):
         raise FloorplanError("the rows have different counts of groups")
 
-    def unit(instance, name, fingers=None):
+    def unit(instance, name):
         if name not in sizes:
             raise FloorplanError(f"the design has no device {name.upper()}")
-        w, l, nf = sizes[name]
-        return Unit(instance, name, w, l, fingers or nf)
+        return Unit(instance, name, *sizes[name])
+
+    def dummy(instance, neighbour):
+        like = unit(instance, neighbour)
+        return Unit(instance, "dummy", like.w, like.l, dummy_fingers)
 
     def row_width(units):
         return sum(u.width for u in units) + gap * (len(units) - 1)
@@ -231,7 +235,6 @@ def planned(reference, units):
             axes.append(axes[-1] + max((a + b) / 2 + gap for a, b in zip(last, widths)))
         last = widths
 
-    dummy_fingers = int(number(sets, "dummy_fingers"))
     placed, cores = {}, {}
     for row in ("nmos", "pmos"):
         core = []
@@ -241,14 +244,10 @@ def planned(reference, units):
             for u in units:
                 core.append((u, x))
                 x += u.width + gap
-        first = groups[row][0][0]
-        last_name = groups[row][-1][0]
-        left = unit(f"x{row}_dummy_a", first, dummy_fingers)
-        right = unit(f"x{row}_dummy_b", last_name, dummy_fingers)
-        core.insert(0, (Unit(left.instance, "dummy", left.w, left.l, left.nf),
-                        core[0][1] - gap - left.width))
-        end = core[-1][0].width + core[-1][1]
-        core.append((Unit(right.instance, "dummy", right.w, right.l, right.nf), end + gap))
+        left = dummy(f"x{row}_dummy_a", groups[row][0][0])
+        right = dummy(f"x{row}_dummy_b", groups[row][-1][0])
+        core.insert(0, (left, core[0][1] - gap - left.width))
+        core.append((right, core[-1][1] + core[-1][0].width + gap))
         placed[row] = core
         cores[row] = core[-1][1] + core[-1][0].width
 
@@ -257,8 +256,7 @@ def planned(reference, units):
         for row, names in REFERENCE_ROWS.items():
             x = start
             units = [unit(f"x{row}_{name}", name) for name in names]
-            tail = units[-1]
-            units.append(Unit(f"x{row}_dummy_end", "dummy", tail.w, tail.l, dummy_fingers))
+            units.append(dummy(f"x{row}_dummy_end", names[-1]))
             for u in units:
                 placed[row].append((u, x))
                 x += u.width + gap

@@ -1,8 +1,9 @@
 """The wiring capacitance of the LNA's nets, predicted from the floorplan. Each pair of nets (or a
-net and the supplies, which are AC ground) has a coefficient per unit of a measure that the
-floorplan or the sizing gives: the sidewall of the net's diffusion columns, one device's width,
-the MIM units of some capacitors, or a fixed value. The coefficients are fitted to one extracted netlist of the
-block, the netlist that signoff simulates, and any other extracted netlist checks them."""
+net and the supplies, which are AC ground) has an offset and a coefficient for each of its
+measures, which the floorplan or the sizing gives: the sidewall of the net's diffusion columns,
+one device's width or the MIM units of a capacitor. The offset and the coefficients are fitted by
+non-negative least squares to several extracted netlists of the block, the netlists that
+signoff simulates, and any other extracted netlist checks them."""
 
 import math
 import re
@@ -12,36 +13,38 @@ from pathlib import Path
 
 import tomllib
 
+import numpy as np
+from scipy.optimize import nnls
+
 from lomnas import floorplan
 
 # the nets of the sizer's network, by their names in the layout; in is the network's node x
 NETS = ("in", "y", "out", "g2", "g4", "g5", "r", "vb")
 NODE = {"in": "x"}
+# every other net, the supplies among them, is AC ground to the network
 GROUND = "ground"
-# nets that the network takes as AC ground
-SUPPLIES = ("vdd", "vss")
 
-# The measure of each pair: the sidewall of a net whose ground capacitance is its diffusion
-# columns' metal beside the supplies' columns, the width of the device whose gate and drain (or source) the pair joins, the
-# MIM units whose plates carry it, and otherwise a fixed value.
-MEASURES_BY_NAME = {
-    ("y", GROUND): "sidewall y",
-    ("out", GROUND): "sidewall out",
-    ("r", GROUND): "sidewall r",
-    ("vb", GROUND): "sidewall vb",
-    ("in", GROUND): "units C1 C2",
-    ("g2", GROUND): "units C1",
-    ("g4", GROUND): "units C3",
-    ("g5", GROUND): "units C2",
-    ("in", "y"): "device M1",
-    ("g2", "y"): "device M2",
-    ("in", "out"): "device M3",
-    ("g5", "out"): "device M5",
-    ("g4", "out"): "device M4",
-    ("in", "r"): "device M3R",
-    ("in", "g5"): "units C2",
-    ("in", "g2"): "units C1",
-    ("g4", "y"): "units C3",
+# The measures of each pair: the sidewall of a net whose ground capacitance is its diffusion
+# columns' metal beside the supplies' columns, the width of the device whose gate and drain (or
+# source) the pair joins, and the MIM units whose plates carry it. A pair that none of these
+# describes has its offset alone.
+PAIR_MEASURES = {
+    ("y", GROUND): ("sidewall y",),
+    ("out", GROUND): ("sidewall out",),
+    ("r", GROUND): ("sidewall r",),
+    ("vb", GROUND): ("sidewall vb",),
+    ("in", GROUND): ("units C1", "units C2"),
+    ("g4", GROUND): ("units C3",),
+    ("g5", GROUND): ("units C2",),
+    ("in", "y"): ("device M1",),
+    ("g2", "y"): ("device M2",),
+    ("in", "out"): ("device M3",),
+    ("g5", "out"): ("device M5",),
+    ("g4", "out"): ("device M4",),
+    ("in", "r"): ("device M3R",),
+    ("in", "g5"): ("units C2",),
+    ("in", "g2"): ("units C1",),
+    ("g4", "y"): ("units C3",),
 }
 FARAD_PER_FF = 1e-15
 
@@ -59,7 +62,7 @@ def pair_key(a, b):
     return tuple(sorted((a, b), key=NETS.index))
 
 
-MEASURES = {pair_key(*pair): name for pair, name in MEASURES_BY_NAME.items()}
+MEASURES = {pair_key(*pair): names for pair, names in PAIR_MEASURES.items()}
 
 
 def all_pairs():
@@ -68,22 +71,20 @@ def all_pairs():
     return [pair_key(*pair) for pair in pairs]
 
 
-def measure_name(pair):
-    return MEASURES.get(pair, "fixed")
+def measure_names(pair):
+    return MEASURES.get(pair, ())
 
 
 def measure(name, design, plan):
     """The value of a measure for a sized design and its floorplan."""
     kind, *args = name.split()
-    if kind == "fixed":
-        return 1.0
     if kind == "sidewall":
         wiring = plan.wiring.get(args[0])
         return wiring.sidewall if wiring else 0.0
     if kind == "device":
         return design.devices[args[0]].w
     if kind == "units":
-        return float(sum(design.capacitors.get(name, 0) for name in args))
+        return float(design.capacitors.get(args[0], 0))
     raise WiringError(f"unknown measure {name!r}")
 
 
@@ -130,52 +131,64 @@ def extracted_pairs(path):
 # the model
 
 @dataclass
+class Term:
+    offset: float               # F
+    per: dict                   # measure -> F per unit
+
+
+@dataclass
 class Model:
     run: str
-    coefficients: dict          # pair -> farads per unit of its measure
+    terms: dict                 # pair -> Term
+
+    def pair(self, pair, design, plan):
+        term = self.terms[pair]
+        return term.offset + sum(coefficient * measure(name, design, plan)
+                                 for name, coefficient in term.per.items())
 
     def capacitances(self, design, plan=None):
         """(a, b, farads) of each pair, with the network's node names and ground as vss."""
         plan = plan or floorplan.plan(design)
         found = []
-        for pair, coefficient in self.coefficients.items():
-            value = coefficient * measure(measure_name(pair), design, plan)
+        for pair in self.terms:
+            value = self.pair(pair, design, plan)
             if value > 0:
                 a, b = (NODE.get(net, net) if net != GROUND else "vss" for net in pair)
                 found.append((a, b, value))
         return found
 
-    def net_totals(self, design, plan=None):
-        totals = defaultdict(float)
-        for a, b, value in self.capacitances(design, plan):
-            for node in (a, b):
-                totals[node] += value
-        return dict(totals)
 
-
-def fit(pairs, design, run):
-    """Coefficients that give the extracted pairs for this design and its floorplan."""
-    plan = floorplan.plan(design)
-    coefficients = {}
+def fit(samples, run):
+    """Offsets and coefficients, each at least zero, that come nearest to the extracted pairs of
+    every sample (pairs, design) in the least-squares sense. Each pair needs one sample more than
+    it has measures."""
+    plans = [floorplan.plan(design) for _, design in samples]
+    terms = {}
     for pair in all_pairs():
-        value = pairs.get(pair, 0.0)
-        amount = measure(measure_name(pair), design, plan)
-        if amount <= 0:
-            if value > 0:
-                raise WiringError(f"{pair[0]}-{pair[1]} has {value / FARAD_PER_FF:.2f} fF but its"
-                                  f" measure ({measure_name(pair)}) is zero")
-            continue
-        coefficients[pair] = value / amount
-    return Model(run, coefficients)
+        names = measure_names(pair)
+        if len(samples) < len(names) + 1:
+            raise WiringError(f"{pair[0]}-{pair[1]} has {len(names)} measures and needs"
+                              f" {len(names) + 1} extracted netlists, not {len(samples)}")
+        rows = [[1.0] + [measure(name, design, plan) for name in names]
+                for (_, design), plan in zip(samples, plans)]
+        values = [pairs.get(pair, 0.0) / FARAD_PER_FF for pairs, _ in samples]
+        solution, _ = nnls(np.array(rows), np.array(values))
+        terms[pair] = Term(solution[0] * FARAD_PER_FF,
+                           {name: value * FARAD_PER_FF for name, value in zip(names, solution[1:])})
+    return Model(run, terms)
 
 
 def write(model, path, generator):
     lines = [f"# {generator}", f'run = "{model.run}"', ""]
-    for pair, coefficient in model.coefficients.items():
-        name = measure_name(pair)
-        per = "fF" if name == "fixed" else f"fF per {UNITS_OF[name.split()[0]]}"
-        lines += ["[[pair]]", f'nets = ["{pair[0]}", "{pair[1]}"]', f'measure = "{name}"',
-                  f"coefficient = {coefficient / FARAD_PER_FF:.9g}   # {per}", ""]
+    for pair, term in model.terms.items():
+        lines += ["[[pair]]", f'nets = ["{pair[0]}", "{pair[1]}"]',
+                  f"offset = {term.offset / FARAD_PER_FF:.9g}   # fF"]
+        if term.per:
+            lines.append("[pair.per]")
+        for name, coefficient in term.per.items():
+            lines.append(f'"{name}" = {coefficient / FARAD_PER_FF:.9g}'
+                         f"   # fF per {UNITS_OF[name.split()[0]]}")
+        lines.append("")
     Path(path).write_text("\n".join(lines))
 
 
@@ -196,7 +209,7 @@ def load(path):
     data = read_toml(path)
     if "run" not in data or not isinstance(data.get("pair"), list):
         raise WiringError(f"{path} names no run or holds no [[pair]]")
-    coefficients = {}
+    terms = {}
     for entry in data["pair"]:
         nets = entry.get("nets")
         if (not isinstance(nets, list) or len(nets) != 2
@@ -204,25 +217,30 @@ def load(path):
             raise WiringError(f"{path}: {nets!r} is not a pair of the nets {', '.join(NETS)}"
                               f" or {GROUND}")
         pair = pair_key(*nets)
-        if entry.get("measure") != measure_name(pair):
-            raise WiringError(f"{path}: {pair[0]}-{pair[1]} is measured by"
-                              f" {measure_name(pair)!r}, not {entry.get('measure')!r}")
-        value = entry.get("coefficient")
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise WiringError(f"{path}: {pair[0]}-{pair[1]} has coefficient {value!r}")
-        if pair in coefficients:
-            raise WiringError(f"{path}: {pair[0]}-{pair[1]} is given twice")
-        coefficients[pair] = value * FARAD_PER_FF
-    return Model(data["run"], coefficients)
+        label = f"{pair[0]}-{pair[1]}"
+        if pair in terms:
+            raise WiringError(f"{path}: {label} is given twice")
+        per = entry.get("per", {})
+        if not isinstance(per, dict) or sorted(per) != sorted(measure_names(pair)):
+            given = ", ".join(per) if isinstance(per, dict) and per else repr(per)
+            raise WiringError(f"{path}: {label} is measured by"
+                              f" {', '.join(measure_names(pair)) or 'its offset alone'},"
+                              f" not {given}")
+        values = {"offset": entry.get("offset"), **per}
+        for name, value in values.items():
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value) or value < 0):
+                raise WiringError(f"{path}: {label} has {name} {value!r}")
+        terms[pair] = Term(values["offset"] * FARAD_PER_FF,
+                           {name: per[name] * FARAD_PER_FF for name in measure_names(pair)})
+    return Model(data["run"], terms)
 
 
 def compare(model, design, pairs):
     """Rows of net, predicted fF and extracted fF for each modelled net's total and for each
     pair above 1 fF in either."""
     plan = floorplan.plan(design)
-    predicted = {}
-    for pair, coefficient in model.coefficients.items():
-        predicted[pair] = coefficient * measure(measure_name(pair), design, plan)
+    predicted = {pair: model.pair(pair, design, plan) for pair in model.terms}
     rows = []
     for net in NETS:
         mine = sum(v for pair, v in predicted.items() if net in pair)

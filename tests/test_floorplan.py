@@ -26,7 +26,8 @@ def tiny_design(**changes):
                "M4": Size("sg13_lv_nmos", 2.0, 0.25, 2), "M5": Size("sg13_lv_pmos", 4.0, 0.13, 4),
                "M5R": Size("sg13_lv_pmos", 2.0, 0.13, 2), "MB": Size("sg13_lv_pmos", 2.0, 0.18, 2)}
     devices.update(changes)
-    return Design({name: device for name, device in devices.items() if device}, {}, {}, 50.0, 0.2e-12)
+    return Design({name: device for name, device in devices.items() if device}, {}, {}, 50.0,
+                  0.2e-12)
 
 
 def centroid(plan, row, name):

@@ -455,7 +455,7 @@ def test_every_target_has_a_signoff_row():
 # the floorplan's wiring model and the recorded extracted figures
 def test_layout_names_the_wiring_model_and_the_extracted_figures():
     spec = read_spec(SPEC)
-    assert spec.wiring.coefficients and spec.extracted == ROOT / "design/lna/extracted.toml"
+    assert spec.wiring.terms and spec.extracted == ROOT / "design/lna/extracted.toml"
 
 
 @pytest.mark.parametrize("layout, message", [
