@@ -153,9 +153,9 @@ and The search; doc/layout.rst, section Floorplan):
   does, and a wiring model fitted to extracted netlists gives each pair of nets its capacitance,
   which the sizer stamps into its network at every corner.
 
-Each run was signed off on the extracted layout. Runs A, B and D were measured with ``signoff run
-signoff/lna.toml --only drc,lvs,pex,spec,faults,goals,lef`` on the working tree, run C with the
-whole ``signoff run signoff/lna.toml`` at 307d3d3:
+Each run was signed off on the extracted layout: runs A and B with ``signoff run signoff/lna.toml
+--only drc,lvs,pex,spec,faults,goals,lef`` on the working tree, runs C and D with the whole
+``signoff run signoff/lna.toml`` at their commits:
 
 * Run A: the first wiring model (finger width as the ground measure), 40 generations. Its sizing
   is kept as tests/cases/sizing_run_a.toml.
@@ -165,7 +165,8 @@ whole ``signoff run signoff/lna.toml`` at 307d3d3:
   committed as 307d3d3. That whole run ended FAIL on the rebuilt check alone (the committed sheet
   lacked one sentence that the views had gained while the sizer ran).
 * Run D, the block of record: the wiring model fitted by least squares to four netlists, with an
-  offset for every pair (doc/sizer.rst, section Wiring). The table gives its run on the working tree.
+  offset for every pair (doc/sizer.rst, section Wiring). Committed as 377f3a8 and signed off
+  whole there (``signoff run signoff/lna.toml``, SIGNOFF OPEN); the table gives that run.
 
 =========================  ==================  ==================  =================  =================  =================  =================  =================
 Row                        Limit               v0, hand-sized      Attempt 3          Run A              Run B              Run C              Attempt 4 (run D)
@@ -215,8 +216,9 @@ out, and the model's own 3 % against ngspice on the schematic.
 What attempt 4 shows
 --------------------
 
-Against attempt 3, the bandwidth at ss_hot rose from 514.5 to 593.9 MHz, and S11 and the
-gain improved a little (-8.60 dB at ss_hot, 14.23 dB at ff_hot). The worst margin of the
+Against attempt 3, the bandwidth at ss_hot rose from 514.5 to 593.9 MHz, S11 improved a little
+(-8.60 dB at ss_hot), the gain held (14.23 dB at ff_hot) and the noise figure fell from 8.72 to
+8.46 dB. The worst margin of the
 current, S11, gain and bandwidth on the extracted layout went from -26.5 % to -15.2 %, and
 the prediction now agrees with the extraction within the sheet's tolerances in every run. The noise figure at
 ss_hot moved between 7.94 and 8.91 dB from run to run (8.46 dB in run D): while S11, gain and

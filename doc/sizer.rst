@@ -185,9 +185,8 @@ r      29.5      28.5          +3.4 %
 vb     43.3      40.5          +7.0 %
 =====  ========  ============  ==========
 
-Each net's total is the sum of its pairs (``lomnas wiring compare`` on run D's netlist, from
-``signoff run signoff/lna.toml --only drc,lvs,pex,spec,faults,goals,lef`` on the working tree that
-became the commit of attempt 4). The largest pairs agree within 7 % (in, y, out, g2, g4 and g5 to
+Each net's total is the sum of its pairs (``lomnas wiring compare`` on run D's netlist from the
+whole ``signoff run signoff/lna.toml`` at 377f3a8). The largest pairs agree within 7 % (in, y, out, g2, g4 and g5 to
 ground, in-y, in-g2, y-g2); the small ones that have their offset alone scatter more, g2-g5 13.0
 against 9.5 fF and g5-vb 7.8 against 5.2 fF.
 

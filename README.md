@@ -39,7 +39,7 @@ lomnas`):
 | `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
 | `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term (`make check`) |
 | `lomnas frontier specs/lna.toml` | runs the sizer over current budgets and simulates the noise of each result (doc/frontier.rst) |
-| `lomnas wiring fit NETLIST --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) to the extracted netlist that signoff simulates, build/signoff/lna/netlists/lna.spice; `lomnas wiring compare NETLIST` prints the model beside another extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
+| `lomnas wiring fit NETLIST... --sizing SIZING... --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) by least squares to extracted netlists that signoff simulated (build/signoff/lna/netlists/lna.spice), each with the sizing it drew; `lomnas wiring compare NETLIST` prints the model beside an extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
 | `lomnas extracted VALUES --run TEXT` | records a whole sign-off run's extracted gain, bandwidth and S11 at tt and ss_hot (build/signoff/lna/spec/values.csv) in design/lna/extracted.toml, which the sheet sets beside the prediction |
 
 `make bench-size` measures the sizer's speed on one core (`python3 -m lomnas.benchmark`): the

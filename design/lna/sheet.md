@@ -36,16 +36,16 @@ At the crossings (not corners of the specification): supply current uA, S11 dB, 
 
 ## Predicted against extracted
 
-Extracted: signoff run signoff/lna.toml at 307d3d3. It drew another sizing than this one, so the rows compare two designs.
+Extracted: signoff run signoff/lna.toml at 377f3a8. It drew this sizing.
 
 | Row | Corner | Predicted | Extracted | Difference | Tolerance | Within |
 |---|---|---|---|---|---|---|
-| gain | tt | 14.39 | 14.54 | -0.15 dB | 1 dB | yes |
-| gain | ss_hot | 13.99 | 14.25 | -0.26 dB | 1 dB | yes |
-| bandwidth | tt | 685.5 | 657.1 | +4.3 % | 10 % | yes |
-| bandwidth | ss_hot | 615.7 | 594.4 | +3.6 % | 10 % | yes |
-| input_match | tt | -10.08 | -9.91 | -0.17 dB | 1.5 dB | yes |
-| input_match | ss_hot | -8.76 | -8.70 | -0.06 dB | 1.5 dB | yes |
+| gain | tt | 14.39 | 14.71 | -0.32 dB | 1 dB | yes |
+| gain | ss_hot | 13.99 | 14.32 | -0.32 dB | 1 dB | yes |
+| bandwidth | tt | 685.5 | 653.8 | +4.9 % | 10 % | yes |
+| bandwidth | ss_hot | 615.7 | 593.9 | +3.7 % | 10 % | yes |
+| input_match | tt | -10.08 | -9.85 | -0.23 dB | 1.5 dB | yes |
+| input_match | ss_hot | -8.76 | -8.60 | -0.16 dB | 1.5 dB | yes |
 
 ## Wiring
 
