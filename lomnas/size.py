@@ -54,7 +54,7 @@ HARD = 1000.0
 HARD_ROWS = ("supply_current", "supply_current_mismatch", "area", "follower_share",
              "follower_share_mismatch", "saturation_margin", "loop_margin", "reference_current")
 # The area estimate fell 0 to 4 % below the drawn area on four layouts, and the current under
-# mismatch came out 0.1 to 2.2 % above its prediction on the extracted layout (doc/sizer.rst).
+# mismatch came out 0.1 to 3.5 % above its prediction on the extracted layout (doc/sizer.rst).
 HEADROOMS = {"area": 0.05, "supply_current_mismatch": 0.04}
 MISMATCH_SIGMAS = 3
 MISMATCH_CORNERS = ("tt", "ss_hot")
@@ -552,9 +552,8 @@ def margins(design, figures, spec, rows):
 def score(found):
     """The rows that the block already meets, and that `lomnas check` holds, come first: below
     2 % of margin (5 % for the area, 4 % for the current under mismatch) the smallest margin of
-    the current budget, the area, the
-    follower share (also less three sigma of mismatch) and the saturation margin counts a
-    thousand times. Then the other binding rows: below 2 % their
+    the current budget, the area, the follower share (also less three sigma of mismatch) and the
+    saturation margin counts a thousand times. Then the other binding rows: below 2 % their
     smallest margin counts a hundred times. Above both, the noise row's margin is maximised."""
     hard = min(found[row][0] - HEADROOMS.get(row, HEADROOM) + HEADROOM for row in HARD_ROWS
                if row in found)

@@ -13,11 +13,10 @@ import numpy as np
 
 from lomnas import extracted, model
 from lomnas.extracted import FIGURES
+from lomnas.floorplan import SPLIT, WHOLE
 from lomnas.size import segments
 
 TEMPLATES = Path(__file__).parent / "templates"
-SPLIT = {"M1": "m1", "M2": "m2", "M3": "m3", "M3R": "m3r", "M4": "m4", "M5": "m5", "M5R": "m5r",
-         "MB": "mb"}
 UNITS = {"supply_current": "uA", "noise_figure": "dB", "input_match": "dB", "gain": "dB",
          "bandwidth": "MHz", "area": "um2", "follower_share": "", "follower_share_mismatch": "",
          "saturation_margin": "mV", "supply_current_mismatch": "uA", "loop_margin": "mV",
@@ -51,8 +50,6 @@ PLACES = (
     ("nmos", "MS2", 1120, 660, {"d": "st", "g": "rx", "s": "vss", "b": "vss"}),
     ("pmos", "MS3", 1400, 660, {"d": "st", "g": "vss", "s": "vdd", "b": "vdd"}),
 )
-# the reference's own devices, drawn whole at the outer ends of the rows
-WHOLE = ("MB2", "MR1", "MR2", "MS1", "MS2", "MS3")
 
 
 def number(value, digits=6):

@@ -111,7 +111,7 @@ def extracted_pairs(path):
     found = defaultdict(float)
     capacitors = 0
     for number, line in enumerate(lines, 1):
-        if not line[:1] in ("C", "c"):
+        if line[:1] not in ("C", "c"):
             continue
         fields = line.split()
         if len(fields) < 4:

@@ -142,3 +142,19 @@ def test_sidewall_of_y_by_hand():
 def test_design_missing_a_group_device_raises():
     with pytest.raises(FloorplanError, match="the design has no device M3R"):
         floorplan.plan(tiny_design(M3R=None))
+
+
+def test_connections_and_tracks_are_the_layout_scripts():
+    script = tcl_sets((ROOT / "layout/lna.tcl").read_text())
+
+    def table(name):
+        words = tcl_words(script[name])
+        return dict(zip(words[::2], words[1::2]))
+
+    nets = {name: dict(zip(tcl_words(pins)[::2], tcl_words(pins)[1::2]))
+            for name, pins in table("nets").items()}
+    assert nets == floorplan.NETS
+    for row in ("nmos", "pmos"):
+        assert table(f"{row}_tracks") == floorplan.ROW_TRACKS[row]
+    rows = {row: tuple(tcl_words(names)) for row, names in table("reference_rows").items()}
+    assert rows == floorplan.REFERENCE_ROWS
