@@ -45,8 +45,8 @@ PMOS   dummy, M2, MB, MB, M2 | M5, M5R, M5R, M5, dummy        MS3, MB2, dummy
 =====  =====================================================  ==================================
 
 With the sizes now in layout/lna_params.tcl (attempt 4 in doc/attempts.rst) the block is
-157.65 um x 111.14 um (17,521 um2, signoff's lna.area_um2), with a 2 x 4 grid and the strip in two
-tiers.
+157.65 um x 111.14 um (17,521 um2, signoff's lna.area_um2 in the sign-off run of 377f3a8), with a
+2 x 4 grid and the strip in two tiers.
 
 The parameter file gives the groups (``nmos_groups`` and ``pmos_groups``, each device listed
 outer end first). So M1 lies under M2 and y runs only as far as the wider of the two. M3, M4 and
