@@ -7,7 +7,7 @@ BUILD = build/lna
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all install tables plots size check rebuilt views netlist layout test pytest signoff clean kit \
-	startup-ramps bench-size
+	startup-ramps bench-size mc300 crossings
 
 SPEC = specs/lna.toml
 
@@ -91,6 +91,21 @@ startup-ramps:
 	    ff_70c_wcs_126,ff,70,wcs,wcs,1.26,1e-6
 	$(PYTHON) benches/startup_ramps.py --stop 150e-6 $(EXTRACTED) \
 	    ss_cold_100us,ss,0,wcs,wcs,1.2,1e-4 ff_hot_100us,ff,70,bcs,bcs,1.2,1e-4
+
+# The noise figure under mismatch outside CI: 300 fixed-seed samples at tt on the extracted
+# layout. signoff sim exits 1 while a binding row misses (noise_figure does), so only its other
+# codes stop here; benches/mc300.py then fails on any sample that gave no figure.
+CORES ?= 3
+mc300: views
+	signoff sim signoff/lna.toml noise --corner tt --samples 300 --out build/mc300 -j $(CORES) || [ $$? -eq 1 ]
+	$(PYTHON) benches/mc300.py build/mc300 --samples 300
+
+# The crossings study outside CI, on the block extracted by the last whole signoff run: every
+# bench once at each crossing of the specification's range, at the kit's extreme temperatures,
+# and at ss_cold and ff_hot against that run's own values (doc/crossings.rst)
+crossings:
+	@test -f $(EXTRACTED) || { echo "$(EXTRACTED) does not exist: run signoff run signoff/lna.toml first"; exit 1; }
+	$(PYTHON) benches/crossings.py $(EXTRACTED) -j $(CORES)
 
 signoff: views
 	signoff run signoff/lna.toml

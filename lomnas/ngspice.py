@@ -127,6 +127,9 @@ def read_raw(path, plot):
 
     values = [[] for _ in names]
     for p in range(points):
+        # ngspice parts the points of a plot of several points by an empty line
+        if p > 0 and index + 1 < len(lines) and not lines[index + 1].strip():
+            index += 1
         for k in range(count):
             index += 1
             fields = lines[index].split("\t") if index < len(lines) else []

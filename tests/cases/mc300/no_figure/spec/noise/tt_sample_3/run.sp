@@ -1,0 +1,1 @@
+* noise bench, one mismatch sample

@@ -42,6 +42,12 @@ lomnas`):
 | `lomnas wiring fit NETLIST... --sizing SIZING... --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) by least squares to extracted netlists that signoff simulated (build/signoff/lna/netlists/lna.spice), each with the sizing it drew; `lomnas wiring compare NETLIST` prints the model beside an extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
 | `lomnas extracted VALUES --run TEXT` | records a whole sign-off run's extracted gain, bandwidth and S11 at tt and ss_hot (build/signoff/lna/spec/values.csv) in design/lna/extracted.toml, which the sheet sets beside the prediction |
 
+Outside CI, `make mc300` runs the noise bench with 300 fixed-seed mismatch samples at tt on the
+extracted layout and prints its mean, sigma, mean plus three sigma and yields
+(doc/monte_carlo.rst), and `make crossings` runs every bench once at the crossings of the
+specification's range and at the kit's extreme temperatures on the block extracted by the last
+whole `signoff run` (doc/crossings.rst). `CORES` sets how many cores each uses (3 by default).
+
 `make bench-size` measures the sizer's speed on one core (`python3 -m lomnas.benchmark`): the
 model on a fixed sample of choices, then one kind's search from one seed, with evaluations per
 second, wall time and peak memory (doc/sizer.rst, section Speed).
@@ -74,9 +80,9 @@ everything that failed is on signoff/pending, with its reason.
 | design/lna/ | the sizer's result: sizing.toml, the schematic lna.sch, sheet.md, misses.txt; the symbol lna.sym; the wiring model wiring.toml and the recorded extracted figures extracted.toml |
 | layout/ | lna.tcl, the Magic script that draws the whole LNA, and its parameters lna_params.tcl (written by the sizer) |
 | lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, floorplan and wiring model, views and their templates, the recorded extracted figures, the ngspice runner and raw reader, check, frontier, benchmark |
-| benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer), the dc driver dc.py, the start-up bench startup.sp with its driver startup.py, and startup_ramps.py, which runs the start-up bench outside signoff (`make startup-ramps`) |
+| benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer), the dc driver dc.py, the start-up bench startup.sp with its driver startup.py, the two-tone deck iip3.sp with its FFT script iip3.py, the bench without M5 nc.py; outside signoff, startup_ramps.py (`make startup-ramps`), mc300.py, which reads the 300-sample Monte Carlo (`make mc300`), and crossings.py, the crossings study (`make crossings`) |
 | signoff/ | the locked limits, lna.toml and pending |
-| doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, and the design review |
+| doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, the stretch benches, the Monte Carlo at 300 samples, the crossings study, and the design review |
 | tests/ | pytest; tests/cases holds inputs written here (among them the table excerpts and the stand-in ngspice scripts), tests/faults the planted test bugs |
 
 ## Results
@@ -84,8 +90,13 @@ everything that failed is on signoff/pending, with its reason.
 The sized block, with the threshold-referenced bias that the sizer chose and the layout-aware
 sizing of attempt 4, meets the supply current (also under mismatch), the area, the follower share
 (also under mismatch), the saturation margin and the start-up rows on the extracted layout at
-every corner, and misses the noise figure, S11, gain and bandwidth, and the gain and bandwidth
-under mismatch (doc/attempts.rst). design/lna/sheet.md has the sizer's predictions beside the
+the six corners of the specification, and misses the noise figure, S11, gain and bandwidth, and
+the gain and bandwidth under mismatch (doc/attempts.rst). Two crossings of the specification's
+range are corners of the project's own: at one of them (ss devices with rppd and MIM at bcs, 0 C,
+1.26 V) the supply current rises to 723 uA, over its limit (doc/crossings.rst). Of the stretch
+rows, IIP3 is met at every corner (-7.9 dBm at worst), while the noise figure gained from M5
+(0.1 to 0.3 dB) and the noise figure under mismatch are missed (doc/stretch.rst,
+doc/monte_carlo.rst). design/lna/sheet.md has the sizer's predictions beside the
 extracted figures of the last whole `signoff run signoff/lna.toml`, signoff/pending the open rows
 with their values from that run, doc/attempts.rst the attempts on them, and doc/frontier.rst the
 noise figure against supply current.
