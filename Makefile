@@ -100,12 +100,16 @@ mc300: views
 	signoff sim signoff/lna.toml noise --corner tt --samples 300 --out build/mc300 -j $(CORES) || [ $$? -eq 1 ]
 	$(PYTHON) benches/mc300.py build/mc300 --samples 300
 
-# The crossings study outside CI, on the block extracted by the last whole signoff run: every
-# bench once at each crossing of the specification's range, at the kit's extreme temperatures,
-# and at ss_cold and ff_hot against that run's own values (doc/crossings.rst)
-crossings:
-	@test -f $(EXTRACTED) || { echo "$(EXTRACTED) does not exist: run signoff run signoff/lna.toml first"; exit 1; }
-	$(PYTHON) benches/crossings.py $(EXTRACTED) -j $(CORES)
+# The crossings study outside CI: signoff extracts the block and runs every bench at ss_cold and
+# ff_hot, then the study runs each bench once on that netlist at each crossing of the
+# specification's range and at the kit's extreme temperatures, and holds its own runs at the two
+# corners to signoff's (doc/crossings.rst). signoff sim exits 1 while a row misses.
+CROSSINGS_SIGNOFF = build/crossings_signoff
+crossings: views
+	signoff sim signoff/lna.toml dc ac noise iip3 nc startup --corner ss_cold,ff_hot --samples 0 \
+	    --out $(CROSSINGS_SIGNOFF) -j $(CORES) || [ $$? -eq 1 ]
+	$(PYTHON) benches/crossings.py $(CROSSINGS_SIGNOFF)/netlists/lna.spice \
+	    --signoff-values $(CROSSINGS_SIGNOFF)/spec/values.csv -j $(CORES)
 
 signoff: views
 	signoff run signoff/lna.toml

@@ -67,8 +67,9 @@ First review
      - high
      - M5 is biased from the replica M3R/M5R. follower_share (I4/I3 at least 0.3) is a row of
        the project at every corner, and follower_share_mismatch at tt and ss_hot.
-     - The dc bench at six corners and 30 mismatch samples in signoff. The crossings at ss,
-       0 C, 1.14 V come with the crossings study (lomnas:crossings).
+     - The dc bench at six corners and 30 mismatch samples in signoff, and the crossings
+       study (doc/crossings.rst): I4/I3 is 0.517 at worst inside the range, and 0.529 and
+       0.526 at ss, 0 C, 1.14 V with the passives at wcs and at bcs.
    * - 7
      - The noise budget does not close: 4.0 dB at ss_hot needs about 13 mS of gm3 + gm5.
      - high
@@ -188,7 +189,10 @@ apply.
        chosen by its corners; its crossing misses (738 uA at ss, 0 C, 1.26 V and S11 of
        -6.6 dB at ff, 70 C, 1.14 V, predicted) are stated beside it.
      - design/lna/sheet.md (section Bias reference) and doc/reference.rst; the crossings study
-       on the extracted block is not built (signoff/pending, lomnas:crossings).
+       on the extracted block (doc/crossings.rst) measured +26 % and -23 % of Iref, 723.4 uA
+       at ss, 0 C, bcs, 1.26 V and S11 of -6.93 dB at ff, 70 C, wcs, 1.14 V; both cases are
+       corners of the project's own in signoff/lna.toml, the current's miss on
+       signoff/pending.
    * - B4
      - CB at vb was said to set the loop's pole; the pole is at MR1's drain, and vb reaches
        only g2.

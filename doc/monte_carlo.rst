@@ -12,14 +12,13 @@ What was run
 
 From the project's root, on the views of commit ea10b88 (build/lna/lna.gds and lna.spice, the
 same drawing record for record as ``make views`` writes at that commit, bar its time stamps)
-with the working tree's benches::
+with the benches of 1a8f4df, the commit that adds this study::
 
    PDK=ihp-sg13g2 signoff sim signoff/lna.toml noise --corner tt --samples 300 --out <run folder> -j 3
    python3 benches/mc300.py <run folder> --samples 300
 
 benches/noise.sp is unchanged from ea10b88, whose layout and noise bench are those of 377f3a8,
-the block of record. The working tree's signoff/lna.toml adds an iip3 bench, which this command
-does not run. signoff extracts the layout itself (parasitics "rc") and runs the noise bench once
+the block of record. The command runs the noise bench alone. signoff extracts the layout itself (parasitics "rc") and runs the noise bench once
 without mismatch and once for each of seeds 1 to 300; the run took 3 min 9 s of wall time on 3
 of the machine's 8 cores. The make target mc300 runs the same two commands into build/mc300.
 

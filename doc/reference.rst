@@ -146,8 +146,10 @@ ff, 70 C, wcs,   511 to 600 uA; S11      456 to 497 uA; S11      504 to 587 uA; 
 The threshold kind is flat at the corners only because the lock pairs rppd's corner with the
 process corner. At the crossings its current reaches 734 uA at ss, 0 C, 1.26 V, over the budget,
 and its S11 falls to -7.5 dB at ff, 70 C, 1.14 V, the review's finding B3 on this sizing. The
-crossings are not corners of the specification and gate nothing; the crossings study
-(signoff/pending, lomnas:crossings) will run them on the extracted block. The sizer holds the
+crossings are not corners of the specification. The crossings study (doc/crossings.rst) ran
+them on the extracted block of record: 723.4 uA at ss, 0 C, bcs, 1.26 V and S11 of -6.93 dB at
+ff, 70 C, wcs, 1.14 V, and both cases are now corners of the project's own in signoff/lna.toml,
+with the current's miss on signoff/pending. The sizer holds the
 follower share and the loop's margin at the crossings of 1.14 V, and the loop (MB2, MR1, MR2)
 keeps 100 mV of margin at ss, 0 C, 1.14 V with rppd at bcs.
 
@@ -192,6 +194,9 @@ The reference current lies within 3.0 % of the prediction at every corner, and t
 operating point, with no .nodeset and no .ic, lands in the running state at each. The start-up
 rows are met at every corner: the reference settles within 2.5 us (20 us is the limit), the
 injector carries at most 1.3e-11 of Iref (0.01), and the overshoot is at most 4.6 % (10 %).
+These figures were read with ngspice's trapezoidal rule on the bench's 50 ns step. The bench
+now integrates with Gear's method, which on the same step agrees with 1 ns runs and reads the
+overshoot lower at the slow corners (doc/crossings.rst, section Start-up at -40 C).
 
 Outside CI, ``make startup-ramps`` runs the same bench on an extracted netlist with other ramps
 and at the crossings (each case run on its own with benches/startup_ramps.py, the command the

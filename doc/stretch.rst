@@ -68,22 +68,26 @@ floor at tt. We keep 20 ns of settling and the 50 ps step: a run costs about a m
 Results
 ^^^^^^^
 
-From the whole ``signoff run signoff/lna.toml`` of the working tree committed as the benches'
-commit (the views of 377f3a8, unchanged since; SIGNOFF FAIL only because build/rebuilt was
-older than the committed sheet, which a fresh ``make rebuilt`` mends):
+From the whole ``signoff run signoff/lna.toml`` on the working tree of 1a8f4df with the start-up
+bench's Gear integration (the commit after it), SIGNOFF OPEN; its views are those of 377f3a8,
+the block of record. The last two corners are crossings of the specification's range that
+signoff/lna.toml keeps as corners of the project's own (doc/crossings.rst):
 
-=========  ========  =======  ========
-Corner     iip3_dbm  p1_dbm   p3_dbm
-=========  ========  =======  ========
-tt         -7.64     -22.88   -87.60
-ss_hot     -7.05     -22.97   -88.89
-ff_hot     -7.51     -23.07   -88.05
-ss_cold    -7.72     -22.58   -87.14
-sf         -7.90     -22.64   -86.85
-fs         -7.40     -23.06   -88.28
-=========  ========  =======  ========
+==============  ========  =======  ========
+Corner          iip3_dbm  p1_dbm   p3_dbm
+==============  ========  =======  ========
+tt              -7.64     -22.88   -87.61
+ss_hot          -7.04     -22.97   -88.90
+ff_hot          -7.51     -23.07   -88.05
+ss_cold         -7.72     -22.58   -87.15
+sf              -7.90     -22.65   -86.85
+fs              -7.39     -23.06   -88.28
+ss_0c_bcs_126   -7.03     -22.64   -88.59
+ff_70c_wcs_114  -8.10     -23.21   -87.02
+==============  ========  =======  ========
 
-The row is met at every corner, by 7.1 dB at sf, the worst.
+The row is met at every corner, by 6.9 dB at ff_70c_wcs_114, the worst, and by 7.1 dB at sf
+among the six corners of the specification.
 
 The noise figure gained from M5
 -------------------------------
@@ -122,22 +126,25 @@ Results
 
 From the same whole sign-off run:
 
-=========  ==========  ==============  ============  ===============
-Corner     nf_gain_db  nf_gain_300_db  NF with M5    NF without M5
-=========  ==========  ==============  ============  ===============
-tt         0.209       0.148           7.589 dB      7.799 dB
-ss_hot     0.262       0.193           8.456 dB      8.717 dB
-ff_hot     0.296       0.241           8.203 dB      8.499 dB
-ss_cold    0.151       0.084           7.219 dB      7.370 dB
-sf         0.188       0.125           7.590 dB      7.778 dB
-fs         0.227       0.168           7.581 dB      7.807 dB
-=========  ==========  ==============  ============  ===============
+==============  ==========  ==============  ==========  =============
+Corner          nf_gain_db  nf_gain_300_db  NF with M5  NF without M5
+==============  ==========  ==============  ==========  =============
+tt              0.209       0.148           7.589 dB    7.798 dB
+ss_hot          0.262       0.193           8.455 dB    8.717 dB
+ff_hot          0.296       0.241           8.203 dB    8.499 dB
+ss_cold         0.151       0.084           7.219 dB    7.369 dB
+sf              0.188       0.125           7.589 dB    7.778 dB
+fs              0.227       0.168           7.580 dB    7.807 dB
+ss_0c_bcs_126   0.086       0.037           7.049 dB    7.135 dB
+ff_70c_wcs_114  0.371       0.309           8.541 dB    8.912 dB
+==============  ==========  ==============  ==========  =============
 
-The stretch row is missed at every corner, by 0.85 dB at ss_cold. M5 carries part of the
-auxiliary path's transconductance: the sizer holds (gm3 + gm5)/gm4 at 1 + RF/RS, 6.61 against
-6.56 at tt (design/lna/sheet.md). Taking M5 out leaves gm3 alone, so the main path's noise is
-cancelled only in part; it also takes M5's own channel noise and its share of the output's
-noise current away. The two nearly offset, and what is left is 0.15 to 0.30 dB. The review
-worked the same comparison on the plan's netlist and found about 0.33 dB, so the 1.0 dB asked
-for is not within reach of this topology at this division of current; the row stays on
-signoff/pending as a stretch miss.
+The stretch row is missed at every corner, by 0.91 dB at ss_0c_bcs_126 and by 0.85 dB at
+ss_cold among the six corners of the specification. M5 carries part of the auxiliary path's
+transconductance: the sizer holds (gm3 + gm5)/gm4 at 1 + RF/RS, 6.61 against 6.56 at tt
+(design/lna/sheet.md). Taking M5 out leaves gm3 alone, so the main path's noise is cancelled
+only in part; it also takes M5's own channel noise and its share of the output's noise current
+away. The two nearly offset, and what is left is 0.09 to 0.37 dB. The review worked the same
+comparison on the plan's netlist and found about 0.33 dB, so the 1.0 dB asked for looks out of
+reach of this topology at this division of current. No sizing was tried for this row; it stays
+on signoff/pending as a stretch miss.

@@ -44,9 +44,10 @@ lomnas`):
 
 Outside CI, `make mc300` runs the noise bench with 300 fixed-seed mismatch samples at tt on the
 extracted layout and prints its mean, sigma, mean plus three sigma and yields
-(doc/monte_carlo.rst), and `make crossings` runs every bench once at the crossings of the
-specification's range and at the kit's extreme temperatures on the block extracted by the last
-whole `signoff run` (doc/crossings.rst). `CORES` sets how many cores each uses (3 by default).
+(doc/monte_carlo.rst), and `make crossings` has signoff extract the block and run every bench
+at ss_cold and ff_hot, then runs each bench once on that netlist at the crossings of the
+specification's range and at the kit's extreme temperatures, holding its two corners to
+signoff's figures (doc/crossings.rst). `CORES` sets how many cores each uses (3 by default).
 
 `make bench-size` measures the sizer's speed on one core (`python3 -m lomnas.benchmark`): the
 model on a fixed sample of choices, then one kind's search from one seed, with evaluations per
