@@ -55,9 +55,9 @@ The signoff sim extracts the layout itself and runs every bench at ss_cold and f
 while a row misses, which the target lets through. The study then runs on the netlist that this
 signoff sim extracted and checks its own ss_cold and ff_hot runs against that sim's values, so
 the target needs nothing built before it. We ran it on the working tree of 1a8f4df with the
-startup bench and the Makefile of the commit that adds this document (the views of 377f3a8, the
-block of record, unchanged since); that startup bench integrates with Gear's method (see Start-up
-at -40 C below). The study ran the six benches of signoff/lna.toml (dc, ac, noise, iip3 with its
+startup bench and the Makefile of 6b0dd31, the commit that adds this document (the views of
+377f3a8, the block of record, unchanged since); that startup bench integrates with Gear's method
+(see Start-up at -40 C below). The study ran the six benches of signoff/lna.toml (dc, ac, noise, iip3 with its
 post script, nc and startup) once at each of the 18 cases, 108 runs in about four minutes of wall
 time after about one minute of the signoff sim, one thread per run. It writes
 build/crossings/table.md and crossings.csv, and one folder per case and bench.

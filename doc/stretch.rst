@@ -4,7 +4,8 @@ The stretch benches: IIP3 and the noise figure gained from M5
 The specification has two stretch rows that need benches of their own: iip3 (at least -15 dBm
 from a two-tone transient) and nf_gain_from_m5 (at least 1.0 dB of noise figure gained against
 the same circuit without M5). Both run in every whole ``signoff run signoff/lna.toml`` on the
-extracted layout at the six corners, and print their figures; as stretch rows they gate nothing.
+extracted layout at every corner (the specification's six and two of the project's own), and
+print their figures; as stretch rows they gate nothing.
 A stretch row that is missed stands on signoff/pending under a key of the project's own.
 
 IIP3
@@ -62,15 +63,16 @@ Settling     Record    Step    reltol  iip3_dbm          Time
 ===========  ========  ======  ======  ================  ===========
 
 Every form lies within 0.05 dB of the long run, well inside the 0.2 dB that the CI form may
-differ from it; the form kept (20 ns, 50 ps) reads 0.01 dB above it. The output's third-order products lie about 47 dB above the spectrum's
-floor at tt. We keep 20 ns of settling and the 50 ps step: a run costs about a minute a corner.
+differ from it; the form kept (20 ns, 50 ps) reads 0.01 dB above it. In the 60 ns, 20 ps run
+the output's third-order products lie about 47 dB above the median of its spectrum below 2 GHz.
+We keep 20 ns of settling and the 50 ps step: a run costs about a minute a corner.
 
 Results
 ^^^^^^^
 
 From the whole ``signoff run signoff/lna.toml`` on the working tree of 1a8f4df with the start-up
-bench's Gear integration (the commit after it), SIGNOFF OPEN; its views are those of 377f3a8,
-the block of record. The last two corners are crossings of the specification's range that
+bench's Gear integration (6b0dd31), SIGNOFF OPEN; its views are those of 377f3a8, the block of
+record. The last two corners are crossings of the specification's range that
 signoff/lna.toml keeps as corners of the project's own (doc/crossings.rst):
 
 ==============  ========  =======  ========
