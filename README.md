@@ -95,8 +95,8 @@ the six corners of the specification, and misses the noise figure, S11, gain and
 the gain and bandwidth under mismatch (doc/attempts.rst). Two crossings of the specification's
 range are corners of the project's own: at one of them (ss devices with rppd and MIM at bcs, 0 C,
 1.26 V) the supply current rises to 723 uA, over its limit (doc/crossings.rst). Of the stretch
-rows, IIP3 is met at every corner (-7.9 dBm at worst), while the noise figure gained from M5
-(0.1 to 0.3 dB) and the noise figure under mismatch are missed (doc/stretch.rst,
+rows, IIP3 is met at every corner (-8.1 dBm at worst), while the noise figure gained from M5
+(0.09 to 0.37 dB) and the noise figure under mismatch are missed (doc/stretch.rst,
 doc/monte_carlo.rst). design/lna/sheet.md has the sizer's predictions beside the
 extracted figures of the last whole `signoff run signoff/lna.toml`, signoff/pending the open rows
 with their values from that run, doc/attempts.rst the attempts on them, and doc/frontier.rst the
