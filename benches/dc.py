@@ -162,6 +162,23 @@ def signoff_inputs(program):
         return None
 
 
+def report(program, measure):
+    """Runs a command bench's measure(header, netlist, folder) on what signoff hands over and
+    prints its figures; exits 2 when an input is not set and 1 when the measurement fails."""
+    inputs = signoff_inputs(program)
+    if inputs is None:
+        return 2
+    try:
+        results = measure(*inputs)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
     root = Path(__file__).resolve().parent
     inputs = signoff_inputs("dc.py")

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dc import DUT, BenchError, base_net, number, read_devices, signoff_inputs, vector
+from dc import DUT, BenchError, base_net, number, read_devices, report, vector
 
 CELL = "lna"
 PMOS = "sg13_lv_pmos"
@@ -199,20 +199,7 @@ def run(folder, header, netlist):
 
 
 def main():
-    inputs = signoff_inputs("nc.py")
-    if inputs is None:
-        return 2
-    header, netlist, folder = inputs
-
-    try:
-        results = run(folder, header, netlist)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"nc.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("nc.py", lambda header, netlist, folder: run(folder, header, netlist))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dc import BenchError, read_devices, signoff_inputs, vector
+from dc import BenchError, read_devices, report, vector
 
 NMOS = "sg13_lv_nmos"
 WAVEFORMS = "startup.dat"
@@ -196,21 +196,10 @@ def run(folder, header, netlist, ramp, stop):
 
 
 def main():
-    inputs = signoff_inputs("startup.py")
-    if inputs is None:
-        return 2
-    header, netlist, folder = inputs
+    def measure(header, netlist, folder):
+        return run(folder, header, netlist, *ramp_and_stop(os.environ))
 
-    try:
-        ramp, stop = ramp_and_stop(os.environ)
-        results = run(folder, header, netlist, ramp, stop)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"startup.py: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("startup.py", measure)
 
 
 if __name__ == "__main__":

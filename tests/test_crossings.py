@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from lomnas import spec
+from lomnas import kit, spec
 from lomnas.ngspice import CornerSetting
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,7 @@ CASES = Path("tests/cases/crossings")
 CONFIG = CASES / "lna.toml"
 NETLIST = ROOT / CASES / "divider_lna.spice"
 FIXTURES = Path(__file__).resolve().parent / "fixtures"
-KIT = Path("/opt/pdk/ihp-sg13g2")
+KIT = kit.kit_root()
 
 
 # cases
@@ -118,7 +118,8 @@ def test_a_case_named_after_a_corner_must_be_that_corner(tmp_path, capsys):
 def test_the_header_of_a_locked_corner_is_signoffs(name):
     corner = crossings.read_configuration(crossings.CONFIG).corners[name]
     written = crossings.header_text(corner, KIT).splitlines()
-    copied = (FIXTURES / f"signoff_header_{name}.spice").read_text().splitlines()[1:]
+    copied = (FIXTURES / f"signoff_header_{name}.spice").read_text().replace(
+        "$PDK_ROOT", os.environ["PDK_ROOT"]).splitlines()[1:]
     # signoff leaves a space after its seed option
     assert [line.rstrip() for line in written] == [line.rstrip() for line in copied]
 
