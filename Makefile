@@ -77,18 +77,13 @@ pytest:
 	$(PYTHON) -m pytest -q -rx tests
 
 # The start-up bench outside CI, on the block extracted by the last whole signoff run: supply
-# ramps of 10 ns and 100 us at ss_cold and ff_hot, and of 1 us at each crossing of specs/lna.toml
+# ramps of 10 ns and 100 us at ss_cold and ff_hot. The bench's own 1 us ramp at the crossings runs
+# in make crossings.
 EXTRACTED = build/signoff/lna/netlists/lna.spice
 startup-ramps:
 	@test -f $(EXTRACTED) || { echo "$(EXTRACTED) does not exist: run signoff run signoff/lna.toml first"; exit 1; }
 	$(PYTHON) benches/startup_ramps.py $(EXTRACTED) ss_cold_10ns,ss,0,wcs,wcs,1.2,1e-8 \
-	    ff_hot_10ns,ff,70,bcs,bcs,1.2,1e-8 \
-	    ss_0c_bcs_114,ss,0,bcs,bcs,1.14,1e-6 \
-	    ss_0c_bcs_120,ss,0,bcs,bcs,1.2,1e-6 \
-	    ss_0c_bcs_126,ss,0,bcs,bcs,1.26,1e-6 \
-	    ff_70c_wcs_114,ff,70,wcs,wcs,1.14,1e-6 \
-	    ff_70c_wcs_120,ff,70,wcs,wcs,1.2,1e-6 \
-	    ff_70c_wcs_126,ff,70,wcs,wcs,1.26,1e-6
+	    ff_hot_10ns,ff,70,bcs,bcs,1.2,1e-8
 	$(PYTHON) benches/startup_ramps.py --stop 150e-6 $(EXTRACTED) \
 	    ss_cold_100us,ss,0,wcs,wcs,1.2,1e-4 ff_hot_100us,ff,70,bcs,bcs,1.2,1e-4
 

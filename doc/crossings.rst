@@ -277,9 +277,10 @@ the ff cases.
 The startup-ramps runs
 ----------------------
 
-The six 1 us cases of ``make startup-ramps`` at the crossings (ss, 0 C, bcs and ff, 70 C, wcs at
-1.14, 1.2 and 1.26 V) are now also in this study, on the block of record and with the gated bench's
-50 ns step and Gear's method. The reference settles within 0.91 to 0.93 us at ss, 0 C, bcs and 5.70
+The six 1 us cases that ``make startup-ramps`` ran at the crossings (ss, 0 C, bcs and ff, 70 C,
+wcs at 1.14, 1.2 and 1.26 V) have moved to this study, and that target keeps only its 10 ns and
+100 us ramps. Here they ran on the block of record with the gated bench's 50 ns step and Gear's
+method. The reference settles within 0.91 to 0.93 us at ss, 0 C, bcs and 5.70
 to 6.24 us at ff, 70 C, wcs, and overshoots by 0.56 to 0.77 % and 3.77 to 4.19 %. The
 startup-ramps table in The bias reference (section On the extracted block) is from attempt 2's
 block (d452af0), run with a 10 ns step and the trapezoidal rule; its 10 ns and 100 us ramps at

@@ -198,10 +198,11 @@ These figures were read with ngspice's trapezoidal rule on the bench's 50 ns ste
 now integrates with Gear's method, which on the same step agrees with 1 ns runs and reads the
 overshoot lower at the slow corners (doc/crossings.rst, section Start-up at -40 C).
 
-Outside CI, ``make startup-ramps`` runs the same bench on an extracted netlist with other ramps
-and at the crossings (each case run on its own with benches/startup_ramps.py, the command the
-target runs). The figures below are from attempt 2's block (d452af0); they were not run again
-on attempt 3's:
+Outside CI, ``make startup-ramps`` runs the same bench on an extracted netlist with ramps of
+10 ns and 100 us (each case run on its own with benches/startup_ramps.py, the command the target
+runs). When the figures below were made, on attempt 2's block (d452af0), the target also ran the
+1 us ramp at the crossings, which ``make crossings`` runs now (doc/crossings.rst); none of them
+was run again on attempt 3's block:
 
 ===================  =====  ======  ==========  ==============  =============
 Case                 VDD    Ramp    settle_us   injector_ratio  overshoot_pct

@@ -110,6 +110,40 @@ def test_raw_file_is_read_and_an_empty_vector_is_no_value(tmp_path):
         ngspice.read_raw(path, "Noise Spectral Density Curves")
 
 
+TRANSIENT = """Title: two points
+Date: today
+Plotname: Transient Analysis (linearized)
+Flags: real
+No. Variables: 2
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(out)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t5.0e-01
+
+ 1\t5.000000000000000e-11
+\t5.5e-01
+
+"""
+
+
+def test_a_plot_of_several_points_is_read_across_its_empty_lines(tmp_path):
+    path = tmp_path / "tran.raw"
+    path.write_text(TRANSIENT)
+    data = ngspice.read_raw(path, "Transient Analysis (linearized)")
+    assert data == {"time": [0.0, 5e-11], "v(out)": [0.5, 0.55]}
+
+    # a point's number out of order, or a value missing before the empty line, is unparsed
+    path.write_text(TRANSIENT.replace(" 1\t5.0", " 2\t5.0"))
+    with pytest.raises(ngspice.NgspiceError, match="unparsed line ' 2"):
+        ngspice.read_raw(path, "Transient Analysis (linearized)")
+    path.write_text(TRANSIENT.replace("\t5.0e-01\n", ""))
+    with pytest.raises(ngspice.NgspiceError, match="unparsed line"):
+        ngspice.read_raw(path, "Transient Analysis (linearized)")
+
+
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="ngspice wrote no .*op.raw"):
         ngspice.read_raw(tmp_path / "op.raw", "Operating Point")
