@@ -169,3 +169,20 @@ def test_a_tone_just_either_side_of_the_balance_limit(balance_db):
     else:
         with pytest.raises(iip3.BenchError, match="no tone at 255 MHz in v\\(src\\)"):
             iip3.figures(time, source, pin, out)
+
+
+@pytest.mark.parametrize("margin_db", [19.0, 21.0])
+def test_a_product_just_either_side_of_the_floor_margin(margin_db):
+    # every bin from 1 GHz up at one amplitude sets the floor's median exactly
+    time, source, pin, _ = two_tones()
+    floor = 1e-7
+    bins = np.arange(200, round(iip3.PERIOD / STEP) // 2)
+    out = 4 * pin + floor * np.cos(2 * np.pi * 5e6 * np.outer(time, bins)).sum(axis=1)
+    product = floor * 10 ** (margin_db / 20)
+    for frequency in (iip3.LOWER_IM3, iip3.UPPER_IM3):
+        out = out + product * np.sin(2 * np.pi * frequency * time)
+    if margin_db > iip3.FLOOR_MARGIN_DB:
+        assert math.isfinite(iip3.figures(time, source, pin, out)["iip3_dbm"])
+    else:
+        with pytest.raises(iip3.BenchError, match="undecided"):
+            iip3.figures(time, source, pin, out)
