@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""DC bench driver for the LNA. It runs benches/dc.sp on the netlist that signoff hands over and adds
-the figures that need single devices: the follower share I4/I3, the smallest saturation margin
-VDS - VDSsat and the reference current. Extraction renumbers the devices, so they are found by the
-nets on their terminals. Every conducting transistor but the start-up's is held to its margin."""
+"""DC bench of the LNA: the figures of dc.sp and those that need single devices."""
 
 import math
 import os
@@ -13,8 +10,9 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DUT = "xdut"
+# summed over a device's fingers
 CONDUCTING_A = 1e-6
-# the start-up's node: its switches sit in triode by design and are held by the startup bench
+# The start-up's switches sit in triode by design, so the startup bench holds them instead.
 STARTUP_NET = "st"
 
 
@@ -23,12 +21,14 @@ class BenchError(Exception):
 
 
 def base_net(net):
-    # rc extraction splits a net into pieces named NET__SUFFIX
+    # rc pieces NET__SUFFIX
     return net.lower().split("__")[0]
 
 
 def read_devices(netlist_text, cell="lna"):
-    """MOS instances of the cell's subcircuit: name, model and the nets on d, g, s, b."""
+    """Each MOS finger of the cell as its name, model and the nets on d, g, s and b.
+
+    Extraction renumbers the instances, so the benches find a device by its nets."""
     lines = []
     for raw in netlist_text.splitlines():
         if raw.startswith("+") and lines:
@@ -70,7 +70,7 @@ def read_devices(netlist_text, cell="lna"):
 
 
 def number(text, name):
-    """A finite value, since ngspice prints nan or inf for a failed evaluation."""
+    """A finite value; ngspice prints nan or inf for a failed evaluation."""
     try:
         value = float(text)
     except ValueError:
@@ -116,9 +116,18 @@ def reference_current(devices, values):
     return sum(abs(values[(d["name"], "ids")]) for d in chosen) * 1e6
 
 
+def transistors(fingers):
+    """The fingers grouped by model and nets, drain and source in either order."""
+    groups = {}
+    for finger in fingers:
+        key = (finger["model"], finger["g"], finger["b"], frozenset((finger["d"], finger["s"])))
+        groups.setdefault(key, []).append(finger)
+    return list(groups.values())
+
+
 def figures(devices, values):
-    """I4/I3 and the smallest margin, in mV, over transistors carrying at least 1 uA, the
-    start-up's left out."""
+    """I4/I3 and the least saturation margin VDS - VDSsat in mV over every finger of each
+    transistor that carries at least 1 uA in all, the start-up's left out."""
     follower = [d for d in devices if between(d, "vdd", "out")]
     auxiliary = [d for d in devices if between(d, "out", "vss")]
     if not follower:
@@ -131,11 +140,15 @@ def figures(devices, values):
         raise BenchError("M3 carries no current")
 
     margins = []
-    for d in devices:
-        # extraction may swap a device's drain and source, so any terminal on st counts
-        if abs(values[(d["name"], "ids")]) < CONDUCTING_A or STARTUP_NET in (d["d"], d["g"], d["s"]):
+    for fingers in transistors(devices):
+        first = fingers[0]
+        # start-up, any terminal on st
+        if STARTUP_NET in (first["d"], first["g"], first["s"]):
             continue
-        margins.append(abs(values[(d["name"], "vds")]) - values[(d["name"], "vdss")])
+        if sum(abs(values[(f["name"], "ids")]) for f in fingers) < CONDUCTING_A:
+            continue
+        margins += [abs(values[(f["name"], "vds")]) - values[(f["name"], "vdss")]
+                    for f in fingers]
     if not margins:
         raise BenchError("no conducting transistor")
     return i4 / i3, min(margins) * 1e3
@@ -152,8 +165,7 @@ def build_deck(bench_text, header, netlist, devices):
 
 
 def signoff_inputs(program):
-    """The header, netlist and run folder that signoff hands a command bench, or None after a
-    message naming the variable that is not set."""
+    """Signoff's header, netlist and run folder, or None once a missing variable is named."""
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                 Path(os.environ["SIGNOFF_DIR"]))
@@ -163,8 +175,7 @@ def signoff_inputs(program):
 
 
 def report(program, measure):
-    """Runs a command bench's measure(header, netlist, folder) on what signoff hands over and
-    prints its figures; exits 2 when an input is not set and 1 when the measurement fails."""
+    """Prints measure(header, netlist, folder)'s figures; 2 for a missing input, 1 for a failure."""
     inputs = signoff_inputs(program)
     if inputs is None:
         return 2

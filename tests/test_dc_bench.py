@@ -82,6 +82,69 @@ def test_a_device_below_one_microampere_holds_no_margin():
     assert dc.figures(devices, values(ids, vds, vdss))[1] == pytest.approx(-90.0)
 
 
+# fingers grouped into devices
+
+def fingered_cell(gates):
+    """M4 and M3, then for each (gate, count) an nmos of count fingers from y to vss, each finger
+    on its own pieces and every other one with drain and source swapped."""
+    lines = [".subckt lna in out vdd vss", "XA vdd g4 out vss sg13_lv_nmos w=4u l=0.13u",
+             "XB out in vss vss sg13_lv_nmos w=2u l=0.3u"]
+    fingers = []
+    for gate, count in gates:
+        for k in range(count):
+            name = f"xf{len(fingers)}"
+            drain, source = (f"y__{k}", f"vss__{k}") if k % 2 == 0 else (f"vss__{k}", f"y__{k}")
+            lines.append(f"{name.upper()} {drain} {gate}__{k} {source} vss sg13_lv_nmos w=1u"
+                         " l=0.5u")
+            fingers.append((name, k % 2 == 1))
+    return "\n".join(lines + [".ends"]) + "\n", fingers
+
+
+def fingered_margin(gates, current, margins):
+    """sat_margin_mv of fingered_cell(gates), each finger carrying current; margins maps a
+    finger to its VDS - VDSsat, and every other finger and device has 0.4 V."""
+    text, fingers = fingered_cell(gates)
+    ids = {"xa": 1e-4, "xb": 1e-4}
+    vds = {"xa": 0.5, "xb": 0.5}
+    for name, swapped in fingers:
+        ids[name] = -current if swapped else current
+        vds[name] = (0.1 + margins.get(name, 0.4)) * (-1 if swapped else 1)
+    return dc.figures(dc.read_devices(text), values(ids, vds, dict.fromkeys(ids, 0.1)))[1]
+
+
+@pytest.mark.parametrize("current", [1.5e-6, 0.5e-6])
+def test_one_finger_out_of_saturation_fails_its_device(current):
+    text, _ = fingered_cell([("g2", 150)])
+    assert len(dc.transistors(dc.read_devices(text))) == 3
+    assert fingered_margin([("g2", 150)], current, {"xf77": -0.05}) == pytest.approx(-50.0)
+
+
+def test_a_device_of_two_fingers_of_0p4_microampere_is_left_out():
+    assert fingered_margin([("g2", 2)], 0.4e-6, {"xf1": -0.05}) == pytest.approx(400.0)
+
+
+@pytest.mark.parametrize("current, margin", [(0.499e-6, 400.0), (0.501e-6, -50.0)])
+def test_the_threshold_is_on_the_summed_current(current, margin):
+    assert fingered_margin([("g2", 2)], current, {"xf1": -0.05}) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("order", [("g2", "g6"), ("g6", "g2")])
+def test_the_least_margin_over_devices_is_taken_in_either_order(order):
+    # xf0 to xf2 on the first gate, xf3 to xf5 on the second
+    low = ("xf0", "xf1", "xf2") if order[0] == "g2" else ("xf3", "xf4", "xf5")
+    margins = {name: 0.06 for name in ("xf0", "xf1", "xf2", "xf3", "xf4", "xf5")}
+    margins.update({low[0]: 0.05, low[1]: 0.03, low[2]: 0.2})
+    assert fingered_margin([("g2", 3), ("g6", 3)], 0.5e-6, margins) == pytest.approx(30.0)
+
+
+def test_fingers_on_two_gate_nets_are_two_devices():
+    # xf0 and xf1 on g2 carry 1.2 uA in all, xf2 on g6 0.6 uA
+    text, _ = fingered_cell([("g2", 2), ("g6", 1)])
+    assert sorted(len(fingers) for fingers in dc.transistors(dc.read_devices(text))) == [1, 1, 1, 2]
+    margins = {"xf0": 0.2, "xf1": 0.25, "xf2": -0.05}
+    assert fingered_margin([("g2", 2), ("g6", 1)], 0.6e-6, margins) == pytest.approx(200.0)
+
+
 def test_a_missing_follower_fails():
     devices = [d for d in dc.read_devices(NETLIST) if d["name"] != "xa"]
     ids = {"xb": 2e-4, "xc": 1e-4}
