@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Noise-cancelling bench for the LNA: the NF that M5 gains. It runs benches/noise.sp on the netlist
-that signoff hands over, then on a copy in which each finger of M5 (the pmos from vdd to out, found
-by its nets) is replaced by a noiseless current source of its operating-point current and a
-capacitor of its gate capacitance at g5, and prints the difference of the worst NFs and of the
-NFs at 300 MHz. The output,
-Y and the input must keep their operating point within 1 mV, or the bench fails."""
+"""Noise-cancelling bench of the LNA: the NF that M5 gains."""
 
 import re
 import subprocess
@@ -15,8 +10,10 @@ from dc import DUT, BenchError, base_net, number, read_devices, report, vector
 
 CELL = "lna"
 PMOS = "sg13_lv_pmos"
-# PSP gives the intrinsic gate capacitance as cgg and the two overlaps apart
+# PSP gives cgg without the overlaps. It names cgsol and cgdol by the terminals as biased, not as
+# written, so cgdol is the overlap at out whichever way round extraction writes a finger.
 GATE_CAPACITANCE = ("cgg", "cgsol", "cgdol")
+# held on out, Y and in
 HELD_V = 1e-3
 
 
@@ -63,9 +60,10 @@ def net_piece(netlist_text, net):
     raise BenchError(f"no net {net} in subcircuit {CELL}")
 
 
-def replacement(words, current, capacitance):
-    """A finger's current source and gate capacitor on the finger's own pieces of vdd, out and
-    g5. An I source drives its current from n+ through itself into n-, here from vdd into out.
+def replacement(words, current, to_supply, to_output):
+    """A finger's current source and gate capacitors on the finger's own pieces of vdd, out and
+    g5: to_supply from g5 to vdd, M5's source, and to_output from g5 to out, its drain. An I
+    source drives its current from n+ through itself into n-, here from vdd into out.
 
     The finger itself stays with all four terminals on its vdd piece, where it carries nothing,
     because ngspice draws mismatch instance by instance: deleting it would give every later
@@ -75,12 +73,13 @@ def replacement(words, current, capacitance):
     return [f"* {name}, M5's finger, replaced by its current and its gate capacitance",
             " ".join([name] + [supply] * 4 + words[5:]),
             f"Inc_{name} {supply} {output} dc {current:.9g}",
-            f"Cnc_{name} {gate} {supply} {capacitance:.9g}"]
+            f"Cgs_{name} {gate} {supply} {to_supply:.9g}",
+            f"Cgd_{name} {gate} {output} {to_output:.9g}"]
 
 
 def without_m5(netlist_text, fingers, operating):
-    """The netlist with each finger of M5 replaced; operating maps a finger's name to its
-    current and gate capacitance."""
+    """The netlist with each finger of M5 replaced; operating maps a finger's name to
+    replacement's current and capacitances."""
     lines = netlist_text.splitlines()
     names = {f["name"] for f in fingers}
     rewritten = []
@@ -155,14 +154,16 @@ def simulate(folder, stem, deck):
 
 
 def finger_values(values, fingers):
-    """Each finger's current magnitude and whole gate capacitance."""
+    """Each finger's current magnitude, cgg with cgsol, and cgdol."""
     operating = {}
     for finger in fingers:
         current = abs(values[vector(finger, "ids")])
-        capacitance = sum(values[vector(finger, q)] for q in GATE_CAPACITANCE)
-        if capacitance <= 0:
-            raise BenchError(f"{finger['name']} has a gate capacitance of {capacitance:g} F")
-        operating[finger["name"]] = (current, capacitance)
+        cgg, cgsol, cgdol = (values[vector(finger, q)] for q in GATE_CAPACITANCE)
+        for side, capacitance in (("source", cgg + cgsol), ("drain", cgdol)):
+            if capacitance <= 0:
+                raise BenchError(f"{finger['name']} has a gate-{side} capacitance of"
+                                 f" {capacitance:g} F")
+        operating[finger["name"]] = (current, cgg + cgsol, cgdol)
     return operating
 
 
@@ -176,7 +177,7 @@ def check_held(original, rewritten):
 
 def run(folder, header, netlist):
     """nf_gain_db from the worst NFs, nf_gain_300_db from the NFs at 300 MHz, and the two worst
-    NFs, in dB."""
+    NFs, in dB, from noise.sp with M5 and with each of its fingers replaced."""
     bench = (Path(__file__).resolve().parent / "noise.sp").read_text()
     text = Path(netlist).read_text()
     fingers = m5_fingers(read_devices(text, CELL))

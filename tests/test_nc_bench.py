@@ -63,7 +63,8 @@ def test_a_missing_or_doubtful_m5_fails(case, message):
 # the rewrite
 
 def operating():
-    return {"x3": (1.0e-5, 3.0e-15), "x7": (1.1e-5, 3.1e-15), "x9": (1.2e-5, 3.2e-15)}
+    return {"x3": (1.0e-5, 2.7e-15, 1.3e-15), "x7": (1.1e-5, 2.8e-15, 1.4e-15),
+            "x9": (1.2e-5, 2.9e-15, 1.5e-15)}
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -74,12 +75,13 @@ def test_each_finger_is_replaced_on_its_own_pieces(order):
 
     added = []
     for name, (supply, output, gate) in FINGERS.items():
-        current, capacitance = operating()[name]
+        current, to_supply, to_output = operating()[name]
         upper = name.upper()
         lines = [f"{upper} {supply} {supply} {supply} {supply} sg13_lv_pmos w=3.82u l=0.15u"
                  " pre_layout=0",
                  f"Inc_{upper} {supply} {output} dc {current:.9g}",
-                 f"Cnc_{upper} {gate} {supply} {capacitance:.9g}"]
+                 f"Cgs_{upper} {gate} {supply} {to_supply:.9g}",
+                 f"Cgd_{upper} {gate} {output} {to_output:.9g}"]
         assert all(rewritten.count(line) == 1 for line in lines), lines
         added += lines + [line for line in rewritten if line.startswith(f"* {upper},")]
 
@@ -104,7 +106,48 @@ def test_a_finger_not_in_the_cell_fails():
     text = cell_text("forward")
     fingers = nc.m5_fingers(nc.read_devices(text)) + [dict(name="x99")]
     with pytest.raises(nc.BenchError, match="cannot find the lines of x99"):
-        nc.without_m5(text, fingers, dict(operating(), x99=(1e-5, 1e-15)))
+        nc.without_m5(text, fingers, dict(operating(), x99=(1e-5, 1e-15, 1e-15)))
+
+
+def probed(fingers, cgg, cgsol, cgdol):
+    values = {}
+    for finger in fingers:
+        values[nc.vector(finger, "ids")] = -1e-5
+        values.update({nc.vector(finger, q): value for q, value in
+                       zip(nc.GATE_CAPACITANCE, (cgg, cgsol, cgdol))})
+    return values
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_each_overlap_goes_to_its_own_terminal(order):
+    text = cell_text(order)
+    fingers = nc.m5_fingers(nc.read_devices(text))
+    operating = nc.finger_values(probed(fingers, 1.3e-15, 1.4e-15, 1.2e-15), fingers)
+    added = [line.split() for line in nc.without_m5(text, fingers, operating).splitlines()
+             if line not in text.splitlines()]
+
+    # x3 is written with drain and source swapped
+    for supply, output, gate in FINGERS.values():
+        capacitors = {words[2]: float(words[3]) for words in added
+                      if words[0].lower().startswith("c") and words[1] == gate}
+        assert capacitors == pytest.approx({supply: 2.7e-15, output: 1.2e-15},
+                                           rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("cgsol, cgdol, message", [
+    (-1.3e-15, 1.2e-15, "gate-source capacitance of 0 F"),
+    (-1.2e-15, 1e-21, None),
+    (1.4e-15, 0.0, "gate-drain capacitance of 0 F"),
+    (1.4e-15, -1e-18, "gate-drain capacitance of -1e-18 F"),
+])
+def test_a_gate_capacitance_of_zero_or_less_fails(cgsol, cgdol, message):
+    fingers = nc.m5_fingers(nc.read_devices(cell_text("forward")))
+    values = probed(fingers, 1.3e-15, cgsol, cgdol)
+    if message is None:
+        nc.finger_values(values, fingers)
+    else:
+        with pytest.raises(nc.BenchError, match=message):
+            nc.finger_values(values, fingers)
 
 
 def test_the_held_nodes_are_the_ports_and_a_piece_of_y():
@@ -259,10 +302,35 @@ def test_gate_capacitance_against_an_ac_measurement(tmp_path, turned):
     values = nc.read_printed(run.stdout, quantities)
     whole = sum(values.values())
     for name in ("cac_low", "cac_high"):
-        assert whole == pytest.approx(printed(run.stdout, name), rel=0.01)
+        assert whole == pytest.approx(printed(run.stdout, name), rel=0.01, abs=0)
 
     # cgg alone misses the two overlaps, a third of the whole and more
     assert values[quantities[0]] < 0.7 * whole
+
+
+@pytest.mark.parametrize("turned", [False, True], ids=["forward", "turned"])
+def test_cgdol_is_the_overlap_at_the_output_node(tmp_path, turned):
+    header(tmp_path)
+    ends = "s g d" if turned else "d g s"
+    quantities = [f"@n.x1.nsg13_lv_pmos[{q}]" for q in ("cgsol", "cgdol", "cgd")]
+    deck = "\n".join([
+        "* one finger of M5, its drain driven", f".include {tmp_path / 'header.spice'}",
+        "Vd d 0 0.57 ac 1", "Vg g 0 0.62", "Vs s 0 1.2",
+        f"X1 {ends} s sg13_lv_pmos w=3.82u l=0.15u pre_layout=0",
+        ".control", "op"] + [f"print {q}" for q in quantities] + [
+        "ac lin 1 3e8 3e8", "let gate_c = real(imag(i(vg))/(2*pi*frequency))", "print gate_c",
+        ".endc", ".end"]) + "\n"
+    (tmp_path / "drain.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "drain.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300, env=dict(os.environ,
+                                                          SPICE_USERINIT_DIR=str(tmp_path)))
+    assert run.returncode == 0, run.stdout + run.stderr
+    cgsol, cgdol, cgd = nc.read_printed(run.stdout, quantities).values()
+
+    # gate to out, overlap and intrinsic
+    assert printed(run.stdout, "gate_c") == pytest.approx(cgdol + cgd, rel=1e-3, abs=0)
+    # the overlaps told apart
+    assert abs(cgsol - cgdol) > 0.03 * cgdol
 
 
 # nf_gain_db on the schematic against a second simulation
@@ -350,8 +418,8 @@ def test_a_current_source_turned_round_moves_the_operating_point(tmp_path, monke
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
     turned = nc.finger_values
     monkeypatch.setattr(nc, "finger_values", lambda values, fingers: {
-        name: (-current, capacitance)
-        for name, (current, capacitance) in turned(values, fingers).items()})
+        name: (-current, *capacitances)
+        for name, (current, *capacitances) in turned(values, fingers).items()})
     with pytest.raises(nc.BenchError, match=r"without M5, v\(out\) moves by"):
         nc.run(tmp_path, header(tmp_path), SCHEMATIC)
 
@@ -377,7 +445,7 @@ def test_a_mismatch_sample_keeps_its_draws_with_m5_parked(tmp_path, monkeypatch)
 
     # M5 deleted instead, every later device draws another sample and the output moves
     parked = nc.replacement
-    monkeypatch.setattr(nc, "replacement", lambda words, current, capacitance: [
-        line for line in parked(words, current, capacitance) if not line.startswith(words[0])])
+    monkeypatch.setattr(nc, "replacement", lambda words, *operating: [
+        line for line in parked(words, *operating) if not line.startswith(words[0])])
     with pytest.raises(nc.BenchError, match=r"without M5, v\(out\) moves by"):
         nc.run(tmp_path, mismatch_header(tmp_path, 3), SCHEMATIC)
