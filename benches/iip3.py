@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """IIP3 of the LNA from the two-tone transient of benches/iip3.sp, run by signoff as the bench's
-post script. It takes the FFT of v(src), v(in) and v(out) over the last whole periods of the tone
-plan, reads the fundamentals at 245 and 255 MHz and the third-order products at 235 and 265 MHz,
-and refers IIP3 to the available power of one tone from the 50 ohm source."""
+post script. It takes the FFT of v(src), v(in) and v(out) under a periodic Hann window over the
+last whole periods of the tone plan, reads the fundamentals at 245 and 255 MHz and the third-order
+products at 235 and 265 MHz, and refers IIP3 to the available power of one tone from the 50 ohm
+source."""
 
 import math
 import os
@@ -31,8 +32,11 @@ PLOT = "Transient Analysis (linearized)"
 TONE_BALANCE_DB = 1.0
 # a third-order product closer than this to the spectrum's floor leaves IIP3 undecided
 FLOOR_MARGIN_DB = 20.0
-# the floor is the median bin from 1 GHz up, where only products of order eight and more lie
-FLOOR_FROM = 1e9
+# the floor is the largest bin within this span of the products
+FLOOR_SPAN = 50e6
+# The window puts each on-bin line 6 dB down into the next bin on either side and nothing into
+# the bins beyond, so the floor leaves out two bins either side of every tone and product.
+FLOOR_GUARD = 2
 
 
 class BenchError(Exception):
@@ -72,27 +76,46 @@ def last_periods(time, waves):
 
 
 def amplitudes(wave, step, frequencies):
-    """Peak amplitude of each frequency, and the median bin from FLOOR_FROM up to Nyquist."""
+    """Peak amplitude of each frequency, and the floor: the largest bin within FLOOR_SPAN of the
+    third-order products, leaving out FLOOR_GUARD bins either side of every tone and product.
+
+    The tones rectify and shift the bias, which drifts through the record. A rectangular window
+    leaks that drift into the products' bins and read the two sides 0.14 dB apart at tt, so we
+    take a periodic Hann window, which reads every on-bin line at its full amplitude. The
+    symmetric form (np.hanning) does not, and moved p3_dbm by 1.0 dB at tt."""
     count = len(wave)
-    spectrum = np.abs(np.fft.rfft(wave)) * 2 / count
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.abs(np.fft.rfft(wave * window)) * 2 / window.sum()
     resolution = 1 / (count * step)
-    found = {}
-    for frequency in frequencies:
+
+    def index(frequency):
         k = frequency / resolution
         if abs(k - round(k)) > 1e-6 or round(k) >= len(spectrum):
             raise BenchError(f"{frequency / 1e6:g} MHz is not a bin of the FFT")
-        found[frequency] = float(spectrum[round(k)])
-    floor_bins = spectrum[int(math.ceil(FLOOR_FROM / resolution)):]
-    floor = float(np.median(floor_bins)) if floor_bins.size else math.nan
+        return round(k)
+
+    found = {frequency: float(spectrum[index(frequency)]) for frequency in frequencies}
+
+    lines = [index(frequency) for frequency in (LOWER_IM3, F1, F2, UPPER_IM3)]
+    near = range(math.ceil((LOWER_IM3 - FLOOR_SPAN) / resolution - 1e-6),
+                 min(math.floor((UPPER_IM3 + FLOOR_SPAN) / resolution + 1e-6) + 1, len(spectrum)))
+    floor_bins = [k for k in near if min(abs(k - line) for line in lines) > FLOOR_GUARD]
+    floor = float(np.max(spectrum[floor_bins])) if floor_bins else math.nan
     return found, floor
 
 
 def figures(time, source, pin, out):
-    """iip3_dbm, the lower of the two sides, with p1_dbm and p3_dbm of that side: the output's
-    fundamental and third-order product as the power each would give into 50 ohm."""
+    """iip3_dbm, the lower of the two sides, each side's IIP3, and p1_dbm and p3_dbm of the side
+    that sets iip3_dbm: the output's fundamental and third-order product, voltages at the 0.2 pF
+    load given as the power that each would give into 50 ohm. floor_margin_db is the lesser
+    product's height above the floor."""
     step, waves = last_periods(np.asarray(time, float),
                                dict(src=np.asarray(source, float), pin=np.asarray(pin, float),
                                     out=np.asarray(out, float)))
+    for key, name in (("src", "v(src)"), ("pin", "v(in)"), ("out", "v(out)")):
+        if not np.all(np.isfinite(waves[key])):
+            raise BenchError(f"{name} holds a point that is not a finite number")
+
     tones = (F1, F2)
     source_tones, _ = amplitudes(waves["src"], step, tones)
     input_tones, _ = amplitudes(waves["pin"], step, tones)
@@ -122,8 +145,10 @@ def figures(time, source, pin, out):
     def power_dbm(value):
         return 10 * math.log10(value ** 2 / (2 * RS) / 1e-3)
 
-    return dict(iip3_dbm=iip3, pin_dbm=pin_dbm, p1_dbm=power_dbm(output[fundamental]),
-                p3_dbm=power_dbm(output[product]))
+    return dict(iip3_dbm=iip3, iip3_lower_dbm=sides[0][0], iip3_upper_dbm=sides[1][0],
+                pin_dbm=pin_dbm, p1_dbm=power_dbm(output[fundamental]),
+                p3_dbm=power_dbm(output[product]),
+                floor_margin_db=min(db(output[LOWER_IM3]), db(output[UPPER_IM3])) - db(floor))
 
 
 def read_record(path):
@@ -147,6 +172,7 @@ def main():
     except BenchError as error:
         print(f"iip3.py: {error}", file=sys.stderr)
         return 1
+    # p1_dbm and p3_dbm are voltages at the 0.2 pF load as dBm into 50 ohm, not output power
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -117,9 +117,12 @@ def test_the_larger_product_sets_the_figure_on_either_side(lower, upper):
     for frequency, amplitude in ((iip3.LOWER_IM3, lower), (iip3.UPPER_IM3, upper)):
         out = out + amplitude * np.sin(2 * np.pi * frequency * time)
     fundamental = 4 * 2 * 0.1 * 10 ** (-15 / 10) / 2
-    expected = -40 + 20 * math.log10(fundamental / max(lower, upper)) / 2
+    lower_iip3, upper_iip3 = (-40 + 20 * math.log10(fundamental / product) / 2
+                              for product in (lower, upper))
     figures = iip3.figures(time, source, pin, out)
-    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.01)
+    assert figures["iip3_lower_dbm"] == pytest.approx(lower_iip3, abs=0.01)
+    assert figures["iip3_upper_dbm"] == pytest.approx(upper_iip3, abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(min(lower_iip3, upper_iip3), abs=0.01)
     assert figures["p3_dbm"] == pytest.approx(
         10 * math.log10(max(lower, upper) ** 2 / 100 / 1e-3), abs=0.01)
 
@@ -152,6 +155,14 @@ def test_an_uneven_step_fails():
         iip3.figures(time, source, pin, out)
 
 
+@pytest.mark.parametrize("wave", [1, 2, 3])
+def test_a_point_that_is_not_a_number_fails(wave):
+    waves = [np.array(each) for each in two_tones()]
+    waves[wave][100] = np.nan
+    with pytest.raises(iip3.BenchError, match="not a finite number"):
+        iip3.figures(*waves)
+
+
 def test_a_product_in_the_floor_is_undecided():
     # a linear block has no third-order product above the spectrum's floor
     time, source, pin, _ = two_tones()
@@ -171,18 +182,70 @@ def test_a_tone_just_either_side_of_the_balance_limit(balance_db):
             iip3.figures(time, source, pin, out)
 
 
-@pytest.mark.parametrize("margin_db", [19.0, 21.0])
-def test_a_product_just_either_side_of_the_floor_margin(margin_db):
-    # every bin from 1 GHz up at one amplitude sets the floor's median exactly
+# the 200 ns record's bins are 5 MHz apart
+BIN = 5e6
+
+
+def linear_with_products(lines, product=1e-5):
+    """A linear block's waves with both third-order products at one amplitude, and a line on each
+    bin of the 200 ns record given in lines, that many dB below the products."""
     time, source, pin, _ = two_tones()
-    floor = 1e-7
-    bins = np.arange(200, round(iip3.PERIOD / STEP) // 2)
-    out = 4 * pin + floor * np.cos(2 * np.pi * 5e6 * np.outer(time, bins)).sum(axis=1)
-    product = floor * 10 ** (margin_db / 20)
+    out = 4 * pin
     for frequency in (iip3.LOWER_IM3, iip3.UPPER_IM3):
         out = out + product * np.sin(2 * np.pi * frequency * time)
-    if margin_db > iip3.FLOOR_MARGIN_DB:
-        assert math.isfinite(iip3.figures(time, source, pin, out)["iip3_dbm"])
+    for index, below_db in lines.items():
+        out = out + product * 10 ** (-below_db / 20) * np.cos(2 * np.pi * index * BIN * time)
+    return time, source, pin, out
+
+
+@pytest.mark.parametrize("lower_db, upper_db", [(19, 30), (30, 19), (21, 30), (30, 21)])
+def test_a_line_near_the_products_just_either_side_of_the_floor_margin(lower_db, upper_db):
+    # bins 44 and 56, three bins out from the products, are the nearest that the floor reads
+    waves = linear_with_products({44: lower_db, 56: upper_db})
+    if min(lower_db, upper_db) > iip3.FLOOR_MARGIN_DB:
+        figures = iip3.figures(*waves)
+        assert figures["floor_margin_db"] == pytest.approx(min(lower_db, upper_db), abs=0.01)
+    else:
+        with pytest.raises(iip3.BenchError, match="undecided"):
+            iip3.figures(*waves)
+
+
+@pytest.mark.parametrize("index, read", [(36, False), (37, True), (44, True), (45, False),
+                                         (50, False), (55, False), (56, True), (63, True),
+                                         (64, False)])
+def test_the_floor_reads_the_bins_near_the_products_only(index, read):
+    # A line 16 dB below the products fails where the floor reads its bin. Where it does not, the
+    # window puts half of it into each next bin, 22 dB below, which passes.
+    waves = linear_with_products({index: 16})
+    if read:
+        with pytest.raises(iip3.BenchError, match="undecided"):
+            iip3.figures(*waves)
+    else:
+        assert iip3.figures(*waves)["floor_margin_db"] > 16 + 6.02 - 0.01
+
+
+# the tt record of the extracted block drifts by about 60 uV over its 200 ns
+DRIFTS = dict(ramp=lambda time: 100e-6 * (time - time[0]) / (time[-1] - time[0]),
+              decaying_step=lambda time: 200e-6 * np.exp(-(time - time[0]) / 200e-9))
+
+
+@pytest.mark.parametrize("drift", DRIFTS)
+def test_a_drift_of_the_output_leaves_both_sides_alike(drift):
+    time, source, pin, out = two_tones()
+    clean = iip3.figures(time, source, pin, out)
+    figures = iip3.figures(time, source, pin, out + DRIFTS[drift](time))
+    assert figures["iip3_dbm"] == pytest.approx(clean["iip3_dbm"], abs=0.1)
+    assert figures["iip3_lower_dbm"] == pytest.approx(figures["iip3_upper_dbm"], abs=0.1)
+
+
+@pytest.mark.parametrize("jump", [0.0, 300e-6])
+def test_the_clean_cubic_clears_the_floor_and_a_jump_in_the_record_does_not(jump):
+    # A jump half-way through the record is not periodic over it, and no window takes its leakage
+    # out of the bins near the products.
+    time, source, pin, out = two_tones()
+    out = out + jump * (time >= time[len(time) // 2])
+    if jump == 0:
+        assert iip3.figures(time, source, pin, out)["floor_margin_db"] > 100
     else:
         with pytest.raises(iip3.BenchError, match="undecided"):
             iip3.figures(time, source, pin, out)
