@@ -1,12 +1,26 @@
 The sizer and its invariants
 ============================
 
-``lomnas size specs/lna.toml`` turns the specification and the gm/ID tables into a sized LNA
-with each of the three kinds of bias reference and keeps the best (doc/reference.rst), and
-``lomnas check design/lna`` measures the sized schematic with ngspice against the invariants
-that the sizer relies on. ``make`` runs the sizer in place and rebuilds every view from its
-output; ``make test`` runs it again into build/rebuilt, and signoff's rebuilt check compares
-the two.
+The sizer turns the specification and the gm/ID tables into a sized LNA: every transistor's
+width, length and fingers, every resistor and every capacitor. It sizes the block with each of
+the three kinds of bias reference and keeps the best (doc/reference.rst). ``lomnas size
+specs/lna.toml`` runs it, and ``lomnas check design/lna`` measures the sized schematic with
+ngspice against the invariants that the sizer relies on. ``make`` runs the sizer in place and
+rebuilds every view from its output. ``make test`` runs it again into build/rebuilt, and
+signoff's rebuilt check compares the two.
+
+The specification
+-----------------
+
+specs/lna.toml gives the supply, the current budget, the source impedance, the band, the load,
+the gain frequency, the targets and the crossings. Every value is a number and its unit with a
+space between them ("700 uA"), every key is required, and the reader stops on the first wrong
+key with the file, the line or key and what it expected. The band has to fit the benches. The ac
+bench sweeps 10 MHz to 5 GHz, so the band and the bandwidth target must lie inside that sweep.
+The band must also hold 300 MHz, where the noise bench prints the NF that the bench without M5
+compares. ``[layout]`` names the wiring model and the recorded extracted figures by paths from
+the project's root, which is the nearest folder above the specification (or else above the
+working folder) that holds signoff/ and design/.
 
 Overview
 --------
@@ -44,7 +58,8 @@ result can reach:
   2 um, is 99.6 ohm at tt.
 * A coupling capacitor is at least one 30 um MIM unit (1.35 pF), because the layout's grid
   draws whole units.
-* MB is 4 to 8 of M2's unit fingers, the architecture's rule against the mirror's mismatch.
+* MB is 4 to 8 of M2's unit fingers. An MB of one finger, mirrored 1:58 into M2, spread the
+  block's current by 35 uA (one sigma) under mismatch.
 
 ``lomnas size`` writes the choices that sit on an end of their range into design/lna/sheet.md.
 For the block of record (81110c1) this is l5 = 0.13 um alone, the kit's shortest device. A first
@@ -71,29 +86,35 @@ Sizing at tt (``size_design``):
 #. RB2 and RB3 are sized so that the real part of the gate node's impedance,
    1/(w^2 C^2 RB), stays under 5 ohm at 100 MHz, with C the coupling capacitor plus the gate's
    own capacitance. RB1 keeps C1's high-pass a decade below the band, since its noise is
-   cancelled, and with a threshold loop it is also long enough to slow g2's charge on a supply
-   ramp (doc/reference.rst).
+   cancelled. With a threshold loop it is also long enough to slow g2's charge on a supply ramp
+   (doc/reference.rst).
 #. Every width becomes an even number of fingers of 1 to 4 um, every resistor a length of
    rppd (RF one strip of 0.5, 1 or 2 um width, the others at 0.5 um in segments of at most
    25 um in the layout), every capacitor a count of 30 um units.
 
 Prediction at each corner (lomnas/model.py). The DC operating point is solved from the drawn
-sizes, one node at a time: the reference (MB against RREF, or the threshold loop), X of the
+sizes, one node at a time: the bias reference (MB against RREF, or the threshold loop), X of the
 inverter, the replica node r and OUT, where M3 carries M4 and M5. The threshold loop is solved
-in MB's VSG, which gives the loop current directly; a first look between an eighth of the
+in MB's VSG, which gives the loop current directly. Away from tt the running state is first
+looked for within a factor of 1.4 of the loop current at tt. A look between an eighth of the
 current as sized and 1.6 times it, and then a scan of the current in steps of 1.6 from that
-eighth and from 10 nA, find the step that holds the running state, and Brent's method solves it
-to 10 nV. The passives come from a small ngspice run on the kit's rppd (at each of RF's widths)
-and cap_cmim at each corner's resistor and capacitor section and temperature. The small-signal
-model then stamps every device's gm, gds, gmb (M4, from the tables' current against VSB) and
-capacitances, every resistor and capacitor, and the floorplan's wiring (section Wiring), into
-the node equations of X, Y, g2, g4, g5, r, vb and OUT, and solves them at each frequency. From the same operating point the sheet
-prints the architecture's closed forms: Rin from equation (2) of the reference with
-ro = 1/(gds1 + gds2), the Miller input capacitance at X, the coupling factors through C1, C2
-and C3, Gout and Cout at OUT, and G_core of equation (8).
+eighth and from 10 nA, find the step that holds it otherwise. Brent's method solves it to
+0.1 nV in MB's VSG. The passives come from a small ngspice run at each corner's resistor and
+capacitor section and temperature. It measures two lengths of the kit's rppd at each of RF's
+widths, which give the end resistance and the resistance per um, and one cap_cmim unit. The
+small-signal model then stamps every device's gm, gds, gmb (M4, from the tables' current
+against VSB) and capacitances, every resistor and capacitor, and the floorplan's wiring
+(section Wiring), into the node equations of X, Y, g2, g4, g5, r, vb and OUT. It solves them at
+each frequency.
 
-The noise factor is split as the reference splits it, F = 1 + F1 + F2 + F_RF, with the
-uncancelled gate feeds added and reported on their own:
+The equations cited here are numbered as in the LNA paper, "A 0.01-to-2.6-GHz Two-Fold Current
+Reuse Dual Noise-Canceling LNA Achieving 6.8-K Noise Temperature for Quantum Applications" (the
+paper below). From the operating point the sheet prints closed forms: Rin from equation (2)
+with ro = 1/(gds1 + gds2), the Miller input capacitance at X, the coupling factors through C1,
+C2 and C3, Gout and Cout at OUT, and G_core of equation (8).
+
+The noise factor is split as the paper splits it, F = 1 + F1 + F2 + F_RF, with the uncancelled
+gate feeds added and reported on their own:
 
 =======  ==================================================================
 Term     Sources
@@ -105,28 +126,31 @@ f_rb2    RB2, with the replica node r (M3R, M5R) that feeds it
 f_rb3    RB3 at M4's gate
 =======  ==================================================================
 
-Each source's noise current is 4 k T gamma gm for a transistor (gamma from the tables, which
-already holds the reference's gamma/alpha) or 4 k T/R for a resistor, at the corner's
-temperature, and each term is its output noise over that of a 50 ohm source at T0 = 290 K.
-G_core is referred to node X, as in equation (8); every term divides by the source-plane
-transconductance G = G_core Zin/(Zin + RS), which at a match is G_core/2. Read with G_core in
-place of G, equation (6) would understate F2 by a factor of four. With ideal devices (no
-capacitance, no output conductance) the terms reduce to equations (5) to (7) with
-G = G_core/(1 + gm12 RS), and tests/test_model.py holds that.
+Each source's noise current is 4 k T gamma gm for a transistor or 4 k T/R for a resistor, at
+the corner's temperature. The tables' gamma already holds the paper's gamma/alpha. Each term is
+its output noise over that of a 50 ohm source at T0 = 290 K. G_core is referred to node X, as
+in equation (8), and every term divides by the source-plane transconductance
+G = G_core Zin/(Zin + RS), which at a match is G_core/2. Read with G_core in place of G,
+equation (6) would understate F2 by a factor of four. With ideal devices (no capacitance, no
+output conductance) the terms reduce to equations (5) to (7) with G = G_core/(1 + gm12 RS), and
+tests/test_model.py holds that.
 
 Wiring
 ------
 
 The sizer predicts the extracted block, not the schematic. lomnas/floorplan.py lays the rows out
-as layout/lna.tcl draws them: it renders the layout parameters from the same template
-(lomnas/templates/lna_params.tcl.j2) and follows the script's unit geometry (finger pitch
+as layout/lna.tcl draws them. It renders the layout parameters from the template that the views
+write (lomnas/templates/lna_params.tcl.j2), and follows the script's unit geometry (finger pitch
 L + 0.38 um, a unit gap of 1.6 um, the groups and their shared axes, the channel tracks in their
 order and widths). From that it places every unit and every track, and runs a metal2 column from
-every diffusion column to its track. lomnas/wiring.py turns the floorplan into a
-capacitance between each pair of the network's nets (in, y, out, g2, g4, g5, r and vb) and
-between each net and the supplies, which the network takes as AC ground. The sizer stamps every
-pair into its node equations at every corner, and specs/lna.toml names the model
-(``[layout] wiring``). Each pair has an offset and a coefficient for each of its measures:
+every diffusion column to its track. The area estimate takes the rows' width from the same
+floorplan (section The search).
+
+lomnas/wiring.py turns the floorplan into a capacitance between each pair of the network's nets
+(in, y, out, g2, g4, g5, r and vb), and between each net and the supplies, which the network
+takes as AC ground. The sizer stamps every pair into its node equations at every corner, and
+specs/lna.toml names the model (``[layout] wiring``). Each pair has an offset and a coefficient
+for each of its measures:
 
 =============================  ===================================  ===========================
 Pairs                          Measures                             Why
@@ -145,13 +169,13 @@ g2 to ground, and every other  none: the offset alone               RB1's lanes,
 pair                                                                neighbours in the channel
 =============================  ===================================  ===========================
 
-``lomnas wiring fit`` takes several extracted netlists, each with the sizing it drew, and fits
+``lomnas wiring fit`` takes several extracted netlists, each with the sizing it drew. It fits
 each pair's offset and coefficients by non-negative least squares (scipy's nnls) to that pair's
-capacitance in them; a pair needs one netlist more than it has measures. The netlists are the
+capacitance in them, so a pair needs one netlist more than it has measures. The netlists are the
 ones that signoff simulates (build/signoff/lna/netlists/lna.spice, the capacitors of Magic's
 first extraction, summed by net over each net's pieces). design/lna/wiring.toml was fitted to
 four: the sizes of 452988e drawn with the grouped rows (``signoff run signoff/lna.toml --only
-pex``) and runs A, B and C of attempt 4 (doc/attempts.rst; C is the whole run at 307d3d3).
+pex``) and runs A, B and C of attempt 4 (doc/attempts.rst, with C the whole run at 307d3d3).
 ``lomnas wiring compare`` sets the model beside any other extracted netlist. The wiring's
 resistance is not in the model.
 
@@ -159,15 +183,15 @@ The model took three steps, each checked on the next sizing:
 
 * The first took the finger width on a net as its ground measure and a single coefficient from
   the netlist of 452988e. On run A it predicted 194 fF from y to ground where the extraction
-  found 257 fF: that sizing moved M1 and M2 to L = 0.15 um, whose pitch of 0.53 um leaves 0.33 um
-  between columns against 0.53 um at L = 0.35 um.
-* The second measured the sidewall, which holds the space; fitted to the same netlist, it put y
+  found 257 fF. That sizing moved M1 and M2 to L = 0.15 um, whose pitch of 0.53 um leaves
+  0.33 um between columns, against 0.53 um at L = 0.35 um.
+* The second measured the sidewall, which holds the space. Fitted to the same netlist, it put y
   within 0.6 % on run A's netlist. Runs B and C were sized with it. On run C it was within 5 %
-  at y, out and r, but 79 % high at g2 and 29 % high at in: run C drew C1 with 5 units, and g2's
+  at y, out and r, but 79 % high at g2 and 29 % high at in. Run C drew C1 with 5 units, and g2's
   capacitance to ground, counted per unit of C1, came out 62.0 fF in the extraction against
   161 fF in the model. Across the four netlists g2's capacitance to ground stayed between 51 and
-  64 fF for C1 of 2 to 5 units, so it is RB1's lanes and g2's track rather than C1's plate, and
-  in's grows by about 10 fF per unit of C1 and 26 fF per unit of C2.
+  64 fF for C1 of 2 to 5 units, so it is RB1's lanes and g2's track rather than C1's plate. The
+  capacitance of in grows by about 10 fF per unit of C1 and 26 fF per unit of C2.
 * The third, the model of record, gives every pair an offset and fits it by least squares to all
   four netlists, with C1 and C2 as separate measures at in and the offset alone at g2. Run D,
   the block of record, was sized with it and is its check:
@@ -186,9 +210,9 @@ vb     43.3      40.5          +7.0 %
 =====  ========  ============  ==========
 
 Each net's total is the sum of its pairs (``lomnas wiring compare`` on run D's netlist from the
-whole ``signoff run signoff/lna.toml`` at 377f3a8). The largest pairs agree within 7 % (in, y, out, g2, g4 and g5 to
-ground, in-y, in-g2, y-g2); the small ones that have their offset alone scatter more, g2-g5 13.0
-against 9.5 fF and g5-vb 7.8 against 5.2 fF.
+whole ``signoff run signoff/lna.toml`` at 377f3a8). The largest pairs agree within 7 % (in, y,
+out, g2, g4 and g5 to ground, in-y, in-g2, y-g2). The small ones that have their offset alone
+scatter more: g2-g5 is 13.0 against 9.5 fF, and g5-vb 7.8 against 5.2 fF.
 
 The sheet (design/lna/sheet.md, section Predicted against extracted) sets the sizer's gain,
 upper -3 dB frequency and S11 at tt and ss_hot beside those of the recorded sign-off run
@@ -200,16 +224,18 @@ The search
 
 scipy's differential evolution runs over the choices, 80 generations of 8 candidates per
 choice, and then a Nelder-Mead polish of at most 400 evaluations of the continuous choices with
-the lengths and capacitor units held. Each kind of reference is searched from seeds 1, 2 and 3
-(``--seeds`` sets others), nine searches on as many worker processes as the job may use
-(``--jobs``), and each kind keeps its best. One run depends on its seed: on the first sizer,
-single runs from seeds 1, 2 and 3 left the match and the bandwidth at -21, -18 and -13 % of
-margin. The search ran 40 generations until the wiring model came in. With the model, the
-threshold kind's worst margin of the current, S11, gain and bandwidth came out at -19.6 % from
-seeds 1, 2 and 3 at 40 generations, -14.9 % from seeds 4, 5 and 6 at 40 generations and -13.5 %
-from seeds 1, 2 and 3 at 80 generations (``lomnas size specs/lna.toml --reference threshold``,
-on the working tree before the commit of attempt 4), so the search now runs 80. That doubles the
-sizer's time. Each candidate is predicted at the corners where its rows bind:
+the lengths and capacitor units held. Each kind of bias reference is searched from seeds 1, 2
+and 3 (``--seeds`` sets others). The nine searches run on as many worker processes as the job
+may use (``--jobs``), and each kind keeps its best. One run depends on its seed. On the first
+sizer, single runs from seeds 1, 2 and 3 left the match and the bandwidth at -21, -18 and -13 %
+of margin.
+
+The search ran 40 generations until the wiring model came in. With the model, the threshold
+kind's worst margin of the current, S11, gain and bandwidth came out at -19.6 % from seeds 1, 2
+and 3 at 40 generations, -14.9 % from seeds 4, 5 and 6 at 40 generations and -13.5 % from
+seeds 1, 2 and 3 at 80 generations (``lomnas size specs/lna.toml --reference threshold``, on the
+working tree before the commit of attempt 4). The search therefore runs 80 generations now,
+which doubles the sizer's time. Each candidate is predicted at the corners where its rows bind:
 
 ==================  ============================================
 Row                 Points
@@ -223,8 +249,7 @@ supply current      the six corners, the current plus three sigma of MB against 
 under mismatch      the reference current's own mismatch
 loop_margin         the six corners and the crossings at 1.14 V: the least saturation
                     margin of MB2, MR1 and MR2 (threshold and mix kinds)
-reference_current   tt: MB, MB2 and the start-up draw at most 20 uA, the architecture's
-                    budget
+reference_current   tt: MB, MB2 and the start-up draw at most 20 uA
 input_match, gain   ss_hot and ss_cold
 bandwidth           ss_hot and ss_cold
 noise_figure        ss_hot and ss_cold
@@ -241,31 +266,35 @@ of M3's fingers, this gave 0.273 for I4/I3 less three sigma at tt, and signoff's
 samples on the extracted layout gave 0.277 (``signoff run signoff/lna.toml`` at that commit).
 That run is why the sizer now holds the row.
 
-Margins are fractions of each limit. The current (also under mismatch), the reference's own
-current, the area, the follower share (also under mismatch), the saturation margin and the
+Margins are fractions of each limit. The current (also under mismatch), the bias reference's
+own current, the area, the follower share (also under mismatch), the saturation margin and the
 loop's margin come first, because the block already meets them and ``lomnas check`` or the
-project's own rows hold them: below 2 % of margin (5 % for the area, whose estimate runs up to 4
-% low, and 4 % for the current under mismatch) their smallest margin counts a thousand times.
-The current under mismatch keeps 4 % since attempt 4, whose run B measured 699.3 uA on the
-extracted layout against 684.3 uA predicted: the threshold loop's current came out 2 to 4.5 %
-above its prediction in ``lomnas check``, and MB mirrors it into the whole block. On attempt 3
-the same row was 686.7 uA against 685.9 uA predicted. With the 4 %, run C measured 694.4 uA
-against 670.9 uA, and run D, the block of record, 681.3 uA against 668.6 uA (doc/attempts.rst). The other binding rows come next, a
-hundred times their shortfall below 2 %. Above both, the score is the noise row's margin. The
-noise row is taken last because the model places it far out of reach at 700 uA
-(doc/frontier.rst), and a search led by it would spend the match, the gain and the bandwidth on
-a row it cannot meet. The final design is predicted at every corner, and its own cancellation
-ratio at tt must lie within 5 % of 1 + RF/RS before any view is written.
+project's own rows hold them. Below 2 % of margin their smallest margin counts a thousand
+times. The area keeps 5 % instead, because its estimate runs up to 4 % low.
 
-The area estimate follows layout/lna.tcl: the wider of the rows of the floorplan (next section)
-with their rings, n-well and RF beside them (8.0 um in all, from the sizes of 452988e drawn with
-the grouped rows: 164.99 um drawn against 156.99 um of rows) and of the MIM grid with the
-resistor strip beside it, times the height of the rows, the channel and the grid, with the
-grid's row count chosen for the least area as the script chooses it. Each resistor keeps its
-segments side by side in one tier of the strip, so the strip is at least as wide as the longest
-resistor's segments. The constants of the grid, the strip and the height were fitted to layouts
-that the script drew and signoff measured (lna.area_um2), all but the last three with the
-single-group rows of the first floorplan, whose estimate then summed each row's fingers:
+The current under mismatch keeps 4 % since attempt 4. That attempt's run B measured 699.3 uA on
+the extracted layout against 684.3 uA predicted, because the threshold loop's current came out
+2 to 4.5 % above its prediction in ``lomnas check`` and MB mirrors it into the whole block. On
+attempt 3 the same row was 686.7 uA against 685.9 uA predicted. With the 4 %, run C measured
+694.4 uA against 670.9 uA, and run D, the block of record, 681.3 uA against 668.6 uA
+(doc/attempts.rst).
+
+The other binding rows come next, a hundred times their shortfall below 2 %. Above both, the
+score is the noise row's margin. The noise row is taken last because the model places it far
+out of reach at 700 uA (doc/frontier.rst). A search led by it would spend the match, the gain
+and the bandwidth on a row it cannot meet. The final design is predicted at every corner, and
+its own cancellation ratio at tt must lie within 5 % of 1 + RF/RS before any view is written.
+
+The area estimate follows layout/lna.tcl. Its width is the wider of the floorplan's rows (section
+Wiring), with their rings, n-well and RF beside them, and the MIM grid with the resistor strip
+beside it. The rings, n-well and RF add 8.0 um in all: the sizes of 452988e drawn with the
+grouped rows measured 164.99 um against 156.99 um of rows. Its height is that of the rows, the
+channel and the grid, with the grid's row count chosen for the least area as the script chooses
+it. Each resistor keeps its segments side by side in one tier of the strip, so the strip is at
+least as wide as the longest resistor's segments. The constants of the grid, the strip and the
+height were fitted to layouts that the script drew and signoff measured (lna.area_um2). All but
+the grouped-row layouts have the single-group rows of the first floorplan, whose estimate then
+summed each row's fingers:
 
 =========================================  ==============  =============  =========
 Layout                                     Drawn (um2)     Estimate       Error
@@ -289,15 +318,15 @@ grouped rows, attempt 4 run D              17,521          17,830         +1.8 %
 =========================================  ==============  =============  =========
 
 The first three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on parameter
-sets written for the purpose, the others in whole sign-off runs of the sizer's results: two
-earlier ones (the 9-unit grid committed as 91a3ef0, the 11-unit grid before it and not
-committed) and the sizer's first block. The 11-unit grid is 4 % low because the script widens
-the grid's column gaps for capacitor exits that the estimate does not count, so the sizer keeps
-5 % of area margin. The first sizing with a threshold loop was 9 % larger than its estimate,
-because the loop's seven channel tracks (6.3 um of height) and its group of devices at the rows'
-right end (6.2 um of width) were not counted; the estimate now adds both for the threshold and
-mix kinds. Those three were measured with ``signoff run signoff/lna.toml --only drc,lvs`` on the
-views the sizer wrote.
+sets written for the purpose. The next three come from whole sign-off runs of the sizer's
+results: two earlier ones (the 9-unit grid committed as 91a3ef0, and the 11-unit grid before it,
+not committed) and the sizer's first block. The 11-unit grid is 4 % low, because the script
+widens the grid's column gaps for capacitor exits that the estimate does not count. The sizer
+therefore keeps 5 % of area margin. The first sizing with a threshold loop was 9 % larger than
+its estimate, because the loop's seven channel tracks (6.3 um of height) and its group of
+devices at the rows' right end (6.2 um of width) were not counted. The estimate now adds both
+for the threshold and mix kinds. Those three were measured with ``signoff run signoff/lna.toml
+--only drc,lvs`` on the views the sizer wrote.
 
 Speed
 -----
@@ -306,7 +335,7 @@ Speed
 choices, each continuous choice within 10 % of a centre near the threshold-kind block sized at
 85b1562, so that every commit evaluates the same choices. It then runs one threshold-kind search
 from seed 1 and prints the evaluations per second, the wall time and the peak memory. The sample
-measures the model alone; the search's rate also depends on how many of its candidates fail
+measures the model alone. The search's rate also depends on how many of its candidates fail
 early, and its path differs between commits.
 
 Where the time went, from timers around each stage on 300 choices of the sample:
@@ -377,14 +406,13 @@ peak resident memory              252 MB              288 MB
 tables and passives loaded in     8.5 s               3.0 s
 ================================  ==================  ==================
 
-One evaluation is 3.9 times cheaper, short of the five times aimed for, and one kind's search
-from one seed took 63.8 s, just over the 60 s aimed for. Run alone, 85b1562's search took
-114.5 s, so the machine's load moves these figures by tens of percent; only figures measured
-side by side are compared here. What is left is Python's own cost per lookup: 1.2 to 1.9 us for
-ID/W and 3 to 4 us for VGS at a density (timeit on one core), with 740 and 125 of them per
-evaluation of the sample. Going further would mean solving many candidates at once as arrays,
-which is a change of the model's code rather than of its figures. The peak memory grew by the
-grids kept as lists.
+One evaluation is 3.9 times cheaper, and one kind's search from one seed took 63.8 s. Run
+alone, 85b1562's search took 114.5 s, so the machine's load moves these figures by tens of
+percent. Only figures measured side by side are compared here. What is left is Python's own
+cost per lookup: 1.2 to 1.9 us for ID/W and 3 to 4 us for VGS at a density (timeit on one
+core), with 740 and 125 of them per evaluation of the sample. Going further would mean solving
+many candidates at once as arrays, which is a change of the model's code rather than of its
+figures. The peak memory grew by the grids kept as lists.
 
 Outputs
 -------
@@ -415,9 +443,9 @@ the sizer before it writes anything, with the file, the key and what was expecte
 Invariants
 ----------
 
-``lomnas check DIR`` netlists DIR/lna.sch with xschem, checks that the netlist and sizing.toml
-agree, runs one ngspice operating point at every corner of the limits file and one noise
-analysis per frequency at tt, each in its own folder with one thread:
+``lomnas check DIR`` netlists DIR/lna.sch with xschem and checks that the netlist and
+sizing.toml agree. It then runs one ngspice operating point at every corner of the limits file
+and one noise analysis per frequency at tt, each in its own folder with one thread:
 
 .. list-table::
    :header-rows: 1
@@ -441,8 +469,9 @@ analysis per frequency at tt, each in its own folder with one thread:
      - MR2's current (MB's in the supply kind) at every corner, against the sizer's prediction
      - within 5 %
    * - Noise prediction
-     - each term and NF at 100, 300 and 600 MHz from one noise run per frequency (ngspice's
-       onoise of each device), against the sizer's prediction
+     - each term and NF at the band's ends and its geometric centre (100, 244.9 and 600 MHz)
+       from one noise run per frequency (ngspice's onoise of each device), against the sizer's
+       prediction
      - reported; the 0.5 dB agreement is printed
 
 The first four set the exit status (1 on a miss). A missing file, a netlist line that cannot
@@ -450,7 +479,7 @@ be read, a failed simulation or a value ngspice did not print ends the check wit
 
 The fault swap_gm3_gm4 (tests/faults/swap_gm3_gm4.patch) swaps gm3 and gm4 in the sizer's
 cancellation step. signoff plants it in a copy and runs ``make size check REFERENCE=threshold``
-there, which sizes the committed kind of reference alone: the fresh
-sizing then asks (gm4 + gm5)/gm3 = 1 + RF/RS, which no choice in the search ranges meets, and
-ends with the cancellation message before ``lomnas check`` is reached. On a clean copy the same
-command sizes the block again and the check passes.
+there, which sizes the committed kind of bias reference alone. The fresh sizing then asks
+(gm4 + gm5)/gm3 = 1 + RF/RS, which no choice in the search ranges meets, and it ends with the
+cancellation message before ``lomnas check`` is reached. On a clean copy the same command sizes
+the block again and the check passes.

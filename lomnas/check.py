@@ -166,7 +166,7 @@ def read_sizing(path):
 
     design = table_of(data, "design", path)
     sizing = {}
-    for key in ("cell", "limits"):
+    for key in ("cell", "spec", "limits"):
         if not isinstance(design.get(key), str) or not design[key]:
             raise CheckError(f"{path}: [design] has no {key}")
         sizing[key] = design[key]
@@ -249,8 +249,7 @@ def read_lookup(entry, where):
 
 def read_corners(limits_file):
     """The corners of the limits file with the supply and the passive corners of each."""
-    found = kit.corners(limits_file)
-    tables = {c.get("name"): c for c in tomllib.loads(Path(limits_file).read_text())["corner"]}
+    found, tables = kit.read_limits(limits_file)
     settings = []
     for corner in found:
         raw = tables[corner.name]
@@ -748,6 +747,12 @@ def run_check(directory, root=".", out=None, tables=None, ngspice="ngspice", xsc
         return 2
 
 
+def run_folder(root, sizing):
+    """The default folder of the runs, named after the specification the design was sized from,
+    because every design folder that lomnas size writes is named after the cell."""
+    return root / "build" / "check" / Path(sizing["spec"]).stem
+
+
 def check(root, directory, out, tables, ngspice, xschem):
     # inputs
     design = root / directory
@@ -767,7 +772,7 @@ def check(root, directory, out, tables, ngspice, xschem):
             raise CheckError(f"sizing.toml holds a {lookup['label']} at corner"
                              f" {lookup['corner']}, which {limits} does not name")
     corners.sort(key=lambda corner: corner.name != "tt")
-    folder = Path(out) if out else root / "build" / "check" / design.resolve().name
+    folder = Path(out) if out else run_folder(root, sizing)
     folder.mkdir(parents=True, exist_ok=True)
     folder = folder.resolve()
     tables = Path(tables) if tables else root / "build" / "tables"

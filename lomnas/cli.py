@@ -1,6 +1,7 @@
 """The lomnas command."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -28,7 +29,8 @@ def run_tables(args):
 def run_plots(args):
     from lomnas import plots
 
-    for path in plots.draw(args.tables, args.out, args.corner):
+    out = args.out or ("doc" if args.corner == "tt" else "build/plots")
+    for path in plots.draw(args.tables, out, args.corner, kit.identity(kit.kit_root())):
         print(f"lomnas plots: wrote {path}")
 
 
@@ -38,6 +40,40 @@ def seed_list(text):
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of"
                                          f" integers") from None
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of at least 1")
+    return value
+
+
+def budget_list(text):
+    try:
+        budgets = [float(part) for part in text.split(",")]
+    except ValueError:
+        budgets = []
+    if not budgets or not all(0 < budget < math.inf for budget in budgets):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of currents"
+                                         f" in uA above 0")
+    return [budget * 1e-6 for budget in budgets]
+
+
+def mode_list(text):
+    from lomnas import frontier
+
+    modes = text.split(",")
+    for mode in modes:
+        if mode not in frontier.MODES:
+            raise argparse.ArgumentTypeError(f"mode {mode!r} is not one of"
+                                             f" {', '.join(frontier.MODES)}")
+        if modes.count(mode) > 1:
+            raise argparse.ArgumentTypeError(f"mode {mode!r} is named twice")
+    return tuple(modes)
 
 
 def default_jobs():
@@ -78,15 +114,14 @@ def run_size(args):
 def run_frontier(args):
     from lomnas import frontier
 
-    budgets = [float(text) * 1e-6 for text in args.budgets.split(",")]
-    frontier.run(args.spec, args.limits, args.tables, budgets, args.csv, args.png, args.folder,
-                 args.generations, args.seeds, args.jobs)
+    frontier.run(args.spec, args.limits, args.tables, args.budgets, args.csv, args.png,
+                 args.folder, args.generations, args.seeds, args.jobs, args.modes, args.reference)
 
 
 def run_check(args):
     from lomnas import check
 
-    return check.run_check(args.directory)
+    return check.run_check(args.directory, out=args.out)
 
 
 def run_extracted(args):
@@ -149,7 +184,8 @@ def main(argv=None):
     chart = commands.add_parser("plots", help="draw gm/ID charts from the tables")
     chart.add_argument("--tables", default="build/tables", help="folder of the tables")
     chart.add_argument("--corner", default="tt", help="corner to draw")
-    chart.add_argument("--out", default="doc", help="folder for the PNG files")
+    chart.add_argument("--out", help="folder for the PNG files (default: doc for tt,"
+                                      " build/plots for any other corner)")
     chart.set_defaults(run=run_plots)
 
     sizer = commands.add_parser("size", help="size the LNA from a specification")
@@ -162,7 +198,7 @@ def main(argv=None):
                        help="generations of the search")
     sizer.add_argument("--reference", choices=("all",) + KINDS, default="all",
                        help="kind of bias reference to size; all sizes each and picks one")
-    sizer.add_argument("--jobs", type=int, default=default_jobs(),
+    sizer.add_argument("--jobs", type=count, default=default_jobs(),
                        help="searches at a time (default: the cores this process may use)")
     sizer.add_argument("--seeds", type=seed_list, default=size_seeds(),
                        help="seeds of the searches, comma-separated; the best result is kept")
@@ -172,19 +208,27 @@ def main(argv=None):
     line.add_argument("spec", help="specification file, e.g. specs/lna.toml")
     line.add_argument("--limits", default="signoff/lna.limits.toml", help="corners")
     line.add_argument("--tables", default="build/tables", help="folder of the tables")
-    line.add_argument("--budgets", default="400,500,600,700,800,900,1000",
+    line.add_argument("--budgets", type=budget_list, default="400,500,600,700,800,900,1000",
                       help="current budgets in uA, comma-separated")
-    line.add_argument("--csv", default="doc/frontier.csv", help="table of the results")
-    line.add_argument("--png", default="doc/frontier.png", help="plot of the results")
+    line.add_argument("--modes", type=mode_list, default="sizer,bound",
+                      help="searches at each budget, comma-separated: sizer holds every binding"
+                           " row, bound only the current, follower share and saturation")
+    line.add_argument("--reference", choices=KINDS, default="supply",
+                      help="kind of bias reference to size (default: supply)")
+    line.add_argument("--csv", default="build/frontier/frontier.csv",
+                      help="table of the results")
+    line.add_argument("--png", default="build/frontier/frontier.png", help="plot of the results")
     line.add_argument("--folder", default="build/frontier", help="run folders")
     line.add_argument("--generations", type=int, default=40, help="generations of each search")
     line.add_argument("--seeds", type=seed_list, default=size_seeds(),
                       help="seeds of the searches at each budget, comma-separated")
-    line.add_argument("--jobs", type=int, default=1, help="searches at a time")
+    line.add_argument("--jobs", type=count, default=1, help="searches at a time")
     line.set_defaults(run=run_frontier)
 
     checker = commands.add_parser("check", help="check a sized design's invariants")
     checker.add_argument("directory", help="folder of the sized design, e.g. design/lna")
+    checker.add_argument("--out", help="folder of the runs (default: build/check/ and the name of"
+                                       " the specification the design was sized from)")
     checker.set_defaults(run=run_check)
 
     wire = commands.add_parser("wiring", help="fit or compare the wiring model on extracted"

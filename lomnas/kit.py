@@ -1,6 +1,7 @@
 """Where the process kit lies, which corners the specification names, and how ngspice runs on it."""
 
 import hashlib
+import math
 import os
 import re
 import tomllib
@@ -51,24 +52,44 @@ def identity(root):
     return f"{Path(root).name} (MOS models revision {revision}, sha256 {digest.hexdigest()[:12]})"
 
 
-def corners(limits_file):
+def read_limits(limits_file):
+    """The corners of a limits file, checked, and each corner's table as written, by name."""
     try:
         data = tomllib.loads(Path(limits_file).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise KitError(f"cannot read corners from {limits_file}: {error}") from None
     if data.get("kit") != KIT:
         raise KitError(f"{limits_file} names kit {data.get('kit')}, not {KIT}")
-    try:
-        found = [Corner(c["name"], c["process"], float(c["temp"])) for c in data.get("corner", [])]
-    except (KeyError, TypeError, ValueError) as error:
-        raise KitError(f"{limits_file}: a corner lacks a name, process or temperature ({error})")
-    if not found:
+    entries = data.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise KitError(f"{limits_file}: corner is not a list of [[corner]] tables")
+    if not entries:
         raise KitError(f"{limits_file} names no corner")
+
+    found = []
+    for number, entry in enumerate(entries, start=1):
+        name = entry.get("name")
+        label = f"corner {name}" if isinstance(name, str) and name else f"[[corner]] {number}"
+        for key in ("name", "process"):
+            if not isinstance(entry.get(key), str) or not entry[key]:
+                raise KitError(f"{limits_file}: {label} has no {key}")
+        if "temp" not in entry:
+            raise KitError(f"{limits_file}: {label} has no temp")
+        temp = entry["temp"]
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+            raise KitError(f"{limits_file}: {label} has temp = {temp!r}, not a number of"
+                           f" degrees C")
+        found.append(Corner(name, entry["process"], float(temp)))
+
     names = [corner.name for corner in found]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise KitError(f"{limits_file} names corner {', '.join(repeated)} more than once")
-    return found
+    return found, {entry["name"]: entry for entry in entries}
+
+
+def corners(limits_file):
+    return read_limits(limits_file)[0]
 
 
 def write_spiceinit(folder, root):

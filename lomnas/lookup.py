@@ -136,6 +136,9 @@ class Table:
         else:
             lines, block = text.splitlines(), None
         heading = read_heading(path, lines, kit, device, corner, identity)
+        if not text.endswith("\n"):
+            raise TableError(f"{path} does not end in a newline, so its last row may be cut"
+                             f" short; rebuild it with `lomnas tables`")
 
         # rows, line by line where the block holds anything wrong, to tell where and what
         rows = None if block is None else parse_block(block)

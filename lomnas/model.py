@@ -1,12 +1,11 @@
 """The LNA's DC and small-signal model, evaluated from the gm/ID tables.
 
 solve() finds the operating point at one corner from the drawn sizes, one node at a time: the
-reference diode MB against RREF, the inverter's X = Y, the replica node r and the output node.
-respond() then stamps every device's gm, gds, gmb and capacitances and every resistor and
-capacitor into the node equations of X, Y, g2, g4, g5, r, vb and OUT, and solves them at each
-frequency for the source, for a current at X and for each noise source. G_core is referred to
-node X (equation (8) of the reference); the noise terms divide by the source-plane
-transconductance G = G_core Zin / (Zin + RS), which at a match is G_core / 2.
+bias reference, the inverter's X = Y, the replica node r and the output node. respond() stamps
+every device, resistor, capacitor and wiring pair into the node equations and solves them at
+each frequency for the source and for each noise source. Each noise term divides by the
+source-plane transconductance G = G_core Zin / (Zin + RS), with G_core referred to node X as in
+equation (8) of the paper.
 """
 
 import bisect
@@ -20,6 +19,7 @@ from scipy.optimize import brentq
 
 from lomnas.lookup import LookupRangeError, TableError
 from lomnas.passives import RESISTOR_WIDTH
+from lomnas.spec import AC_SWEEP
 from lomnas.tables import BOLTZMANN
 
 T0 = 290.0
@@ -28,7 +28,7 @@ EDGE = 1e-9
 NODES = ("x", "y", "g2", "g4", "g5", "r", "vb", "out")
 QUANTITIES = ("ID/W", "gm/ID", "gm/gds", "Cgg/W", "Cgd/W", "Cdb/W", "VDSsat", "gamma")
 
-# device: model, drain, gate, source (AC nets; vdd and vss are ground)
+# model, drain, gate, source
 CONNECTIONS = {
     "M1": ("sg13_lv_nmos", "y", "x", "vss"),
     "M2": ("sg13_lv_pmos", "y", "g2", "vdd"),
@@ -40,31 +40,31 @@ CONNECTIONS = {
     "M4": ("sg13_lv_nmos", "vdd", "g4", "out"),
 }
 RESISTORS = {"RF": ("x", "y"), "RB1": ("vb", "g2"), "RB2": ("r", "g5"), "RB3": ("vdd", "g4")}
-# The reference's resistors by kind: at vb they enter the network, at rx they do not.
+# bias reference resistors by kind
 REFERENCE_RESISTORS = {"supply": {"RREF": ("vb", "vss")},
                        "threshold": {"RREF": ("rx", "vss")},
                        "mix": {"RREF": ("rx", "vss"), "RREFV": ("vb", "vss")}}
 KINDS = tuple(REFERENCE_RESISTORS)
-# The threshold reference's loop, solved at DC: model, drain, gate, source. The start-up
-# (MS1, MS2, MS3) is off once the reference runs and is not solved; its pull-up MS3 draws about a
-# microampere, which STARTUP_ALLOWANCE stands for in the supply current.
+# threshold loop, solved at DC
 LOOP = {
     "MB2": ("sg13_lv_pmos", "ry", "vb", "vdd"),
     "MR1": ("sg13_lv_nmos", "ry", "rx", "vss"),
     "MR2": ("sg13_lv_nmos", "vb", "ry", "rx"),
 }
+# The start-up (MS1 to MS3) is off once the reference runs, so it is not solved. Its pull-up MS3
+# still draws about 1 uA, which this allowance adds to the supply current.
 STARTUP_ALLOWANCE = 1e-6
-# frequencies solved at a time in the search for the upper -3 dB frequency
+# -3 dB search block
 CORNER_BLOCK = 32
-# the loop currents that the threshold reference's solve scans, 10 nA to 1 mA
+# loop currents scanned
 LOOP_SCAN = np.logspace(-8, -3, 26).tolist()
-# the first step of the node solves from a guess, and the factor around the loop current at tt
-# within which the threshold loop's running state is looked for first
+# node solve's first step
 NODE_STEP = 0.04
+# loop search factor around tt
 LOOP_NEAR = 1.4
 CAPACITORS = {"C1": ("g2", "x"), "C2": ("g5", "x"), "C3": ("g4", "y"), "CB": ("vb", "vdd")}
 
-# noise terms of F - 1: the reference's F1, F2 and F_RF, and the uncancelled gate feeds
+# terms of F - 1
 TERMS = {
     "f1": ("M1", "M2", "RB1", "MB", "RREF", "RREFV"),
     "f2": ("M3", "M4", "M5"),
@@ -202,7 +202,7 @@ class Curves:
         self.ranges = None
         self.recording = False
 
-        # ID/W flat in [VGS, VDS, VSB] order, and as one VGS line for each VDS and VSB
+        # ID/W as plain lists
         self.density_flat = self.density_grid.ravel().tolist()
         self.strides = (len(self.vds) * len(self.vsb), len(self.vsb))
         self.density_lines = [[self.density_grid[:, j, k].tolist() for k in range(len(self.vsb))]
@@ -270,7 +270,7 @@ class Curves:
         n = i * across + j * along + k
         m = n + across
         if c == 0.0:
-            # on a VSB line of the grid, as every device but the follower and MR2 is
+            # Every device but M4 and MR2 has its source at the bulk, on the VSB = 0 line.
             low = (1 - b) * g[n] + b * g[n + along]
             high = (1 - b) * g[m] + b * g[m + along]
         else:
@@ -317,8 +317,8 @@ class Curves:
                                    f" outside the grid, {bottom:.4g} to {top:.4g} uA/um"
                                    f" (L = {self.length:g} um, VDS {vds:.3g} V, VSB {vsb:.3g} V)")
 
-        # The first point at or above density lies between the blended lines' own, since every
-        # line rises with VGS; bisection of the blended curve between them.
+        # Every line rises with VGS, so the blended curve reaches density between the points
+        # where its own lines reach it. Only that stretch is bisected.
         low, high = min(starts), min(count - 1, max(starts)) + 1
         while low < high:
             middle = (low + high) >> 1
@@ -366,7 +366,7 @@ class Library:
     def __init__(self, tables, passives, mismatch):
         self.tables = tables            # (model, table corner) -> lookup.Table
         self.passives = passives        # (res, cap, temp) -> passives.Passives
-        self.mismatch = mismatch        # model -> (VT, mobility) one-sigma coefficients
+        self.mismatch = mismatch        # model -> one-sigma (VT, mobility)
         self.cache = {}
         self.recording = False
 
@@ -416,14 +416,14 @@ class Size:
 @dataclass
 class Design:
     devices: dict                       # name -> Size
-    resistors: dict                     # name -> rppd length in um (b 0)
-    capacitors: dict                    # name -> count of 30 um MIM units
+    resistors: dict                     # name -> rppd length, um
+    capacitors: dict                    # name -> MIM units
     rs: float
     load: float                         # F
     reference: str = "supply"           # supply, threshold or mix
-    loop_current: float = 0.0           # A, the loop's current at tt as sized, or 0
-    widths: dict = field(default_factory=dict)      # name -> rppd width in um, if not 0.5
-    wiring: tuple = ()                  # (node, node, F) of the floorplan's wiring
+    loop_current: float = 0.0           # A at tt, or 0
+    widths: dict = field(default_factory=dict)      # name -> non-default rppd width
+    wiring: tuple = ()                  # (node, node, F) of wiring
 
     @property
     def resistor_nodes(self):
@@ -636,10 +636,9 @@ def solve_loop(design, point, passives, curve, current, vdd, low, near=None):
         return vsg
 
     what = f"the threshold reference ({design.reference} kind)"
-    # The running state is looked for within LOOP_NEAR of the loop current at tt, then between
-    # an eighth of the current as sized and 1.6 times it, and then by a scan in steps of 1.6
-    # from that eighth and from 10 nA. A step of the scan can pass over a running state near
-    # the edge of MR2's grid, which the wider brackets still hold (tests/test_curves.py).
+    # Brackets from the narrowest: LOOP_NEAR around the loop current at tt, an eighth to 1.6
+    # times the sized current, then scans in steps of 1.6 from that eighth and from 10 nA. A scan
+    # step can pass over a running state near the edge of MR2's grid, which a wider bracket holds.
     grids = [LOOP_SCAN]
     if design.loop_current > 0:
         grids.insert(0, [design.loop_current / 8 * 1.6 ** k for k in range(12)])
@@ -695,7 +694,7 @@ def solve(design, point, library, guess=None):
         near = guess.devices["MR2"].id if guess else None
         vsg_b, loop = solve_loop(design, point, passives, curve, current, vdd, low, near)
 
-    # inverter, X = Y at DC
+    # inverter, X = Y
     x = near_root(lambda v: current["M1"](v, v, 0.0) - current["M2"](vsg_b, vdd - v, 0.0),
                   nodes.get("x"), low, vdd - low, "the inverter M1/M2", point)
 
@@ -703,7 +702,7 @@ def solve(design, point, library, guess=None):
     r = near_root(lambda v: current["M3R"](x, v, 0.0) - current["M5R"](vdd - v, vdd - v, 0.0),
                   nodes.get("r"), low, vdd - low, "the replica M3R/M5R", point)
 
-    # output node, where M3 carries M4 and M5
+    # output node
     top = min(vdd - low, curve["M4"].vsb[-1])
     out = near_root(lambda v: current["M3"](x, v, 0.0) - current["M5"](vdd - r, vdd - v, 0.0)
                     - current["M4"](vdd - v, vdd - v, v), nodes.get("out"), low, top,
@@ -802,7 +801,7 @@ def stamp(op, design):
         net.capacitance(gate, source, device.cgg - device.cgd)
         net.capacitance(drain, bulk, device.cdb)
         if source not in ("vss", "vdd"):
-            # the source junction, taken equal to the drain's
+            # The tables hold no source junction, so it is taken equal to the drain's.
             net.capacitance(source, bulk, device.cdb)
     for name, (a, b) in design.resistor_nodes.items():
         if a in NODES or b in NODES:
@@ -838,8 +837,8 @@ class Response:
     zin: np.ndarray
     s11: np.ndarray
     gain: np.ndarray                    # v(out)/v(x)
-    terms: dict                         # term -> F contribution per frequency
-    parts: dict                         # source -> F contribution per frequency
+    terms: dict                         # term -> F per frequency
+    parts: dict                         # source -> F per frequency
 
     @property
     def noise_factor(self):
@@ -852,7 +851,7 @@ def respond(op, design, frequencies, net=None):
     sources = noise_sources(op, design)
     x, out = NODES.index("x"), NODES.index("out")
 
-    # right-hand sides: the source's Norton current at X, then each noise source
+    # source current, then noise sources
     rhs = np.zeros((len(matrix), size, 1 + len(sources)), dtype=complex)
     rhs[:, x, 0] = 1 / design.rs
     for k, (name, a, b, psd) in enumerate(sources, start=1):
@@ -863,7 +862,7 @@ def respond(op, design, frequencies, net=None):
 
     vx, vout = solution[:, x, 0], solution[:, out, 0]
     zin = design.rs * vx / (1 - vx)
-    # the source's own noise, as a Norton current 4 k T0 / RS into X
+    # source noise at T0
     source = 4 * BOLTZMANN * T0 / design.rs * np.abs(vout * design.rs) ** 2
     parts = {}
     for k, (name, a, b, psd) in enumerate(sources, start=1):
@@ -874,9 +873,9 @@ def respond(op, design, frequencies, net=None):
                     parts)
 
 
-def upper_corner(op, design, reference_frequency, stop=5e9, per_decade=200, net=None):
-    """First frequency above the reference where the gain falls 3 dB below it, on a sweep of
-    per_decade points a decade, interpolated linearly. The sweep is solved a block of
+def upper_corner(op, design, reference_frequency, stop=AC_SWEEP[1], per_decade=200, net=None):
+    """First frequency above reference_frequency where the gain falls 3 dB below its value
+    there, on a sweep of per_decade points a decade, interpolated linearly. The sweep is solved
     CORNER_BLOCK frequencies at a time up to the block that holds the crossing."""
     net = net or stamp(op, design)
     decades = math.log10(stop / reference_frequency)
@@ -907,7 +906,7 @@ def respond_gain(op, design, frequencies, net=None):
     return solution[:, NODES.index("out")] / solution[:, NODES.index("x")]
 
 
-# closed forms of the architecture, for the sheet
+# closed forms for the sheet
 
 def closed_forms(op, design, frequency):
     """Rin from equation (2), the Miller input capacitance at X, the coupling factors, Gout,
@@ -949,8 +948,8 @@ def wiring_at(design, node):
     return sum(value for a, b, value in design.wiring if node in (a, b))
 
 
-def reference_terms(gm, rf, rs, gamma, temp):
-    """Equations (5) to (8) of the reference for ideal devices (no capacitance, infinite ro),
+def paper_terms(gm, rf, rs, gamma, temp):
+    """Equations (5) to (8) of the paper for ideal devices (no capacitance, infinite ro),
     where Zin = 1/gm12 and so the source-plane G is G_core / (1 + gm12 RS); every term is
     scaled by T/T0. gm and gamma are dicts over M1 to M5."""
     gm12 = gm["M1"] + gm["M2"]

@@ -14,12 +14,16 @@ VDS = 0.6
 VSB = 0.0
 
 
-def chart(table, path, source):
+def grid_line(table, source):
     k = int(np.argmin(np.abs(table.vds - VDS)))
     m = int(np.argmin(np.abs(table.vsb - VSB)))
     if not (np.isclose(table.vds[k], VDS) and np.isclose(table.vsb[m], VSB)):
         raise ValueError(f"{source} has no grid line at VDS {VDS} V, VSB {VSB} V")
+    return k, m
 
+
+def chart(table, line, path, source):
+    k, m = line
     figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4.2), layout="constrained")
     for i, length in enumerate(table.lengths):
         current = table.data["ID/W"][i, :, k, m]
@@ -44,11 +48,16 @@ def chart(table, path, source):
     plt.close(figure)
 
 
-def draw(tables_dir, out_dir, corner="tt"):
-    written = []
+def draw(tables_dir, out_dir, corner, identity):
+    """Both charts of a corner, drawn only once both tables have been read whole."""
+    read = []
     for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
         source = Path(tables_dir) / f"{model}_{corner}.csv"
-        path = Path(out_dir) / f"gmid_{model}_{corner}.png"
-        chart(Table.read(source, device=model, corner=corner), path, source)
-        written.append(path)
-    return written
+        table = Table.read(source, device=model, corner=corner, identity=identity)
+        read.append((table, grid_line(table, source), source,
+                     Path(out_dir) / f"gmid_{model}_{corner}.png"))
+
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    for table, line, source, path in read:
+        chart(table, line, path, source)
+    return [path for *_, path in read]

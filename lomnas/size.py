@@ -8,9 +8,10 @@ the choices from each of a few fixed seeds and keeps the best score.
 """
 
 import math
-import tomllib
+import signal
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, differential_evolution, minimize
@@ -18,6 +19,7 @@ from scipy.optimize import brentq, differential_evolution, minimize
 from lomnas import floorplan, kit, model, passives
 from lomnas.lookup import LookupRangeError, Table
 from lomnas.model import KINDS, CancellationError, Design, ModelError, Point, Size
+from lomnas.ngspice import PASSIVE_CORNERS
 from lomnas.tables import table_path
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -30,7 +32,7 @@ COUPLING_LOSS = 0.1
 # the reference: MB and MB2 from M2's unit fingers, MR1 (and MS2, its copy) long and whole
 MIRROR_FINGERS = 2
 UNIT_CURRENT = 2e-6
-# the reference's own current at tt (MB, MB2 and the start-up), as the architecture budgets it
+# reference budget at tt (MB, MB2, start-up)
 REFERENCE_BUDGET = 20e-6
 LOOP_LENGTH = 1.0
 LOOP_GMID = 16.0
@@ -162,21 +164,29 @@ def follower_split(gmid3, gmid4, gmid5, rf, rs):
 def read_points(limits_file, spec):
     """The specification's corners, then its crossings on the tables of the corner with the same
     process and temperature."""
-    data = tomllib.loads(Path(limits_file).read_text())
+    corners, entries = kit.read_limits(limits_file)
     points = []
-    for corner in data.get("corner", []):
-        points.append(Point(corner["name"], corner["name"], corner["process"],
-                            float(corner["temp"]),
-                            float(corner.get("vdd", spec.vdd)), corner.get("res", "typ"),
-                            corner.get("cap", "typ")))
+    for corner in corners:
+        entry = entries[corner.name]
+        vdd = entry.get("vdd", spec.vdd)
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < math.inf:
+            raise SizingError(f"{limits_file}: corner {corner.name} has vdd = {vdd!r}, not a"
+                              f" supply in volts above 0")
+        passive = {}
+        for key in ("res", "cap"):
+            passive[key] = entry.get(key, "typ")
+            if passive[key] not in PASSIVE_CORNERS:
+                raise SizingError(f"{limits_file}: corner {corner.name} has {key} ="
+                                  f" {passive[key]!r}, not one of {', '.join(PASSIVE_CORNERS)}")
+        points.append(Point(corner.name, corner.name, corner.process, corner.temp, float(vdd),
+                            passive["res"], passive["cap"]))
     for crossing in spec.crossings:
-        same = [p for p in data.get("corner", [])
-                if p["process"] == crossing.process and float(p["temp"]) == crossing.temp_c]
+        same = [c for c in corners if c.process == crossing.process and c.temp == crossing.temp_c]
         if not same:
             raise SizingError(f"crossing {crossing.name}: no corner of {limits_file} has"
                               f" process {crossing.process} at {crossing.temp_c:g} C, so no"
                               f" table serves it")
-        points.append(Point(crossing.name, same[0]["name"], crossing.process, crossing.temp_c,
+        points.append(Point(crossing.name, same[0].name, crossing.process, crossing.temp_c,
                             crossing.vdd,
                             crossing.res, crossing.cap))
     if not points or points[0].name != "tt":
@@ -726,7 +736,13 @@ class Result:
     bounds: list
 
 
-NOISE_FREQUENCIES = (100e6, 300e6, 600e6)
+def noise_frequencies(band):
+    """The band's ends and its geometric centre, where the sheet gives the noise terms and the
+    check compares them."""
+    low, high = band
+    return low, math.sqrt(low * high), high
+
+
 SHEET_CORNERS = ("tt", "ss_hot")
 
 
@@ -764,13 +780,14 @@ def finish(choice, spec, library, points, score_value, evaluations):
     rows["area"] = []
     found = margins(design, figures, spec, rows)
     noise, closed = {}, {}
+    frequencies = noise_frequencies(spec.band)
     for name in SHEET_CORNERS:
-        response = model.respond(operating[name], design, NOISE_FREQUENCIES)
-        terms = {"frequencies_mhz": [f / 1e6 for f in NOISE_FREQUENCIES]}
+        response = model.respond(operating[name], design, frequencies)
+        terms = {"frequencies_mhz": [f / 1e6 for f in frequencies]}
         terms.update({term: [float(v) for v in values] for term, values in response.terms.items()})
         terms["nf_db"] = [float(v) for v in 10 * np.log10(response.noise_factor)]
         noise[name] = terms
-        closed[name] = model.closed_forms(operating[name], design, 300e6)
+        closed[name] = model.closed_forms(operating[name], design, frequencies[1])
     return Result(spec, choice, design, points, figures, operating, limits(spec), ROW_SENSE,
                   found, found["area"][1], score_value, evaluations, noise, closed, lookups,
                   ratio, on_bounds(choice))
@@ -778,9 +795,62 @@ def finish(choice, spec, library, points, score_value, evaluations):
 
 # the three kinds of reference
 
-# rows whose worst margin at the six corners picks the kind, as in the architecture's study
+# rows whose worst margin at the six corners picks the kind
 PICK_ROWS = ("supply_current", "input_match", "gain", "bandwidth")
 WORKER = {}
+START_FAILURE = []
+
+
+def begin(start, arguments):
+    """Starts a worker process, which leaves Ctrl-C to the main process that ends the pool."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        if start:
+            start(*arguments)
+    except Exception as error:
+        # kept for the first task, whose error then names it
+        START_FAILURE.append(error)
+
+
+def timed(item):
+    work, k, task = item
+    if START_FAILURE:
+        raise START_FAILURE[0]
+    began = time.monotonic()
+    result = work(task)
+    return k, result, (time.monotonic() - began) / 60
+
+
+def run_tasks(work, tasks, jobs, report, start=None, arguments=()):
+    """work(task) for every task, in the order of tasks. Where jobs > 1 they run on that many
+    worker processes, each prepared by start(*arguments), else here on what the caller prepared.
+    report(task, result, minutes, left) follows each as it ends. Ctrl-C or any error, a worker
+    that dies included, ends every worker."""
+    items = [(work, k, task) for k, task in enumerate(tasks)]
+    found = {}
+
+    def ended(k, result, minutes):
+        found[k] = result
+        report(tasks[k], result, minutes, len(tasks) - len(found))
+
+    if jobs < 2 or len(tasks) < 2:
+        for item in items:
+            ended(*timed(item))
+        return [found[k] for k in range(len(tasks))]
+
+    pool = ProcessPoolExecutor(min(jobs, len(tasks)), initializer=begin,
+                               initargs=(start, arguments))
+    try:
+        for future in as_completed([pool.submit(timed, item) for item in items]):
+            ended(*future.result())
+    except BaseException:
+        # The executor has no public way to stop a task that runs, so its workers are ended here.
+        for process in list(pool._processes.values()):
+            process.terminate()
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+    return [found[k] for k in range(len(tasks))]
 
 
 def start_worker(spec_path, limits_path, tables, identity):
@@ -809,21 +879,22 @@ def size_kinds(spec_path, limits_path, tables, kinds=KINDS, seeds=SEEDS, generat
     """Sizes the block with each kind of reference, (kind, seed) searches on jobs worker
     processes, and returns every kind's finished result and the kind picked: the best worst
     margin of PICK_ROWS at the six corners, the higher score on a tie."""
-    from concurrent.futures import ProcessPoolExecutor
-
     from lomnas import spec as specs
 
     spec = specs.read_spec(spec_path)
     points = read_points(limits_path, spec)
     library = load_library(points, tables, identity=identity)
+    WORKER.update(spec=spec, points=points, library=library)
     tasks = [(kind, seed, generations) for kind in kinds for seed in seeds]
-    if jobs > 1:
-        with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
-                                 initargs=(spec_path, limits_path, tables, identity)) as pool:
-            found = list(pool.map(search_task, tasks))
-    else:
-        WORKER.update(spec=spec, points=points, library=library)
-        found = [search_task(task) for task in tasks]
+
+    def report(task, item, minutes, left):
+        kind, seed, _, value, count = item
+        print(f"lomnas size: {kind} reference, seed {seed}: score {value:.4g}, {count}"
+              f" evaluations, {minutes:.1f} min; {left} of {len(tasks)} searches left",
+              flush=True)
+
+    found = run_tasks(search_task, tasks, jobs, report, start_worker,
+                      (spec_path, limits_path, tables, identity))
 
     results = {}
     for kind in kinds:

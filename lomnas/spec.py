@@ -14,6 +14,12 @@ from pathlib import Path
 
 PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "M": 6, "G": 9}
 NUMBER = re.compile(r"(?P<mantissa>[+-]?(?:\d+\.?\d*|\.\d+))(?:[eE](?P<exponent>[+-]?\d+))?")
+GLUED = re.compile(NUMBER.pattern + r"[A-Za-z]\w*")
+# A TOML key, bare or quoted, dotted or not, as a table's header or a line's key. A line that
+# opens an inline table holds other keys too, so it names none.
+KEY = r"""(?:[A-Za-z0-9_-]+|"[^"\n]*"|'[^'\n]*')"""
+DOTTED = rf"{KEY}(?:\s*\.\s*{KEY})*"
+KEY_LINE = re.compile(rf"\s*(?:\[\[?\s*(?P<table>{DOTTED})\s*\]|(?P<key>{DOTTED})\s*=\s*+(?!{{))")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 EXTRACTION_CORNERS = ("typ", "bcs", "wcs")
 
@@ -81,6 +87,8 @@ class Quantity:
         number, space, unit = value.partition(" ")
         match = NUMBER.fullmatch(number)
         if not match:
+            if self.unit is not None and GLUED.fullmatch(value):
+                raise Problem(f'is "{value}", with no space between the number and the unit')
             raise Problem(f'is "{value}", which does not begin with a number')
         if self.unit is None and space:
             raise Problem(f'is "{value}", with a unit')
@@ -177,6 +185,12 @@ POSITIVE = Range(low=0)
 # the kit's full temperature range
 KIT_TEMPERATURES = Range(-40, 125, closed=True)
 
+# The ac bench sweeps from 10 MHz to 5 GHz and the noise bench 51 linear points over the band.
+# The noise bench also prints the NF at 300 MHz, which benches/nc.py reads.
+AC_SWEEP = (10e6, 5e9)
+NOISE_POINTS = 51
+NF_FREQUENCY = 300e6
+
 LNA_KEYS = {
     "supply": Key("vdd", VOLTAGE, POSITIVE),
     "current_budget": Key("budget", CURRENT, POSITIVE),
@@ -267,15 +281,59 @@ class Reader:
         return tuple(found)
 
 
+def hertz(value):
+    return f"{value / 1e9:g} GHz" if value >= 1e9 else f"{value / 1e6:g} MHz"
+
+
+def parse(reader, raw):
+    """The TOML of the file's bytes, or an error that gives the line of a byte that is not
+    UTF-8 and the name of a key given twice."""
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise reader.error(f"not a valid TOML file, line {line} holds the byte"
+                           f" 0x{raw[error.start]:02x}, which is not UTF-8") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        message = str(error)
+    twice = repeated_key(text, message)
+    if twice:
+        raise reader.error(f"not a valid TOML file, line {twice[0]} gives the key {twice[1]}"
+                           f" a second time ({message})")
+    raise reader.error(f"not a valid TOML file ({message})")
+
+
+def repeated_key(text, message):
+    """The line and the key that tomllib's "Cannot overwrite a value" points at, or None."""
+    if not message.startswith("Cannot overwrite a value"):
+        return None
+    # tomllib gives no line when the file ends without a newline after the repeated key
+    if "(at end of document)" in message:
+        try:
+            tomllib.loads(text + "\n")
+        except tomllib.TOMLDecodeError as error:
+            message = str(error)
+    lines = text.split("\n")
+    found = re.search(r"\(at line (\d+), column \d+\)", message)
+    if not found or int(found[1]) > len(lines):
+        return None
+    line = int(found[1])
+    key = KEY_LINE.match(lines[line - 1])
+    if not key:
+        return None
+    return line, re.sub(r"\s*\.\s*", ".", key["table"] or key["key"])
+
+
 def read_spec(path):
     reader = Reader(path)
     try:
         with open(path, "rb") as file:
-            data = tomllib.load(file)
+            raw = file.read()
     except OSError as error:
         raise reader.error(f"cannot read the specification ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise reader.error(f"not a valid TOML file ({error})") from None
+    data = parse(reader, raw)
     reader.known(data, "", SECTIONS)
 
     lna_table = reader.table(data, "lna")
@@ -288,29 +346,64 @@ def read_spec(path):
         raise reader.error(f'lna.gain_frequency is "{lna_table["gain_frequency"]}", expected a'
                            f' frequency inside the band, from {lna_table["band_low"]}'
                            f' to {lna_table["band_high"]}')
+    start, stop = AC_SWEEP
+    if low < start:
+        raise reader.error(f'lna.band_low is "{lna_table["band_low"]}", expected a frequency of'
+                           f" at least {hertz(start)}, where the ac bench's sweep begins")
+    if high > stop:
+        raise reader.error(f'lna.band_high is "{lna_table["band_high"]}", expected a frequency of'
+                           f" at most {hertz(stop)}, where the ac bench's sweep ends")
+    if not low <= NF_FREQUENCY <= high:
+        raise reader.error(f'lna.band_low is "{lna_table["band_low"]}" and lna.band_high is'
+                           f' "{lna_table["band_high"]}", expected a band that holds'
+                           f" {hertz(NF_FREQUENCY)}, where the noise bench prints the NF that"
+                           " benches/nc.py reads")
 
-    targets = reader.values(reader.table(data, "targets"), "targets.", TARGET_KEYS)
+    targets_table = reader.table(data, "targets")
+    targets = reader.values(targets_table, "targets.", TARGET_KEYS)
+    if targets["bandwidth"] > stop:
+        raise reader.error(f'targets.bandwidth is "{targets_table["bandwidth"]}", expected a'
+                           f" frequency of at most {hertz(stop)}, where the ac bench's sweep,"
+                           " and with it the search for the upper -3 dB frequency, ends")
     crossings = reader.crossings(data)
     return Spec(band=(low, high), targets=Targets(**targets), crossings=crossings,
                 **read_layout(reader, data, path), **lna)
 
 
+def project_root(start):
+    """The nearest folder at or above start that holds signoff/ and design/, or None."""
+    for folder in (start, *start.parents):
+        if (folder / "signoff").is_dir() and (folder / "design").is_dir():
+            return folder
+    return None
+
+
 def read_layout(reader, data, path):
-    """The wiring model that [layout] names, loaded, and the path of the extracted figures, both
-    from the project's root, the folder above the specification's own; none without [layout]."""
+    """The wiring model that [layout] names, loaded, and the path of the extracted figures; none
+    without [layout]. A relative path is taken from the project's root, the nearest folder that
+    holds signoff/ and design/ above the specification's folder or else above the current one."""
     from lomnas import wiring
 
     if "layout" not in data:
         return {}
     table = reader.table(data, "layout")
     reader.known(table, "layout.", ("wiring", "extracted"))
-    root = Path(path).resolve().parent.parent
     names = {}
     for key in ("wiring", "extracted"):
         name = table.get(key)
         if not isinstance(name, str) or not name:
             raise reader.error(f"layout.{key} does not name a file")
-        names[key] = root / name
+        names[key] = Path(name)
+    relative = [key for key, name in names.items() if not name.is_absolute()]
+    if relative:
+        places = (Path(path).resolve().parent, Path.cwd())
+        root = project_root(places[0]) or project_root(places[1])
+        if root is None:
+            raise reader.error(f'layout.{relative[0]} is "{table[relative[0]]}", a path from the'
+                               " project's root, expected a folder that holds signoff/ and"
+                               f" design/ at or above the specification's folder {places[0]}"
+                               f" or the current folder {places[1]}")
+        names = {key: root / name for key, name in names.items()}
     try:
         model = wiring.load(names["wiring"])
     except wiring.WiringError as error:

@@ -14,7 +14,8 @@ import numpy as np
 from lomnas import extracted, model
 from lomnas.extracted import FIGURES
 from lomnas.floorplan import SPLIT, WHOLE
-from lomnas.size import segments
+from lomnas.size import PICK_ROWS, REFERENCE_BUDGET, noise_frequencies, pick_margin, segments
+from lomnas.spec import AC_SWEEP, NF_FREQUENCY, NOISE_POINTS
 
 TEMPLATES = Path(__file__).parent / "templates"
 UNITS = {"supply_current": "uA", "noise_figure": "dB", "input_match": "dB", "gain": "dB",
@@ -117,17 +118,31 @@ def schematic(result, generator):
     return environment().get_template("lna.sch.j2").render(parts=parts, generator=generator)
 
 
+def spice_frequency(value):
+    for suffix, scale in (("g", 1e9), ("meg", 1e6), ("k", 1e3)):
+        if value >= scale:
+            return number(value / scale) + suffix
+    return number(value)
+
+
+def noise_index(band):
+    """The point of the noise bench's sweep at NF_FREQUENCY, or None when it falls between two
+    points (read_spec has held it inside the band)."""
+    low, high = band
+    step = (high - low) / (NOISE_POINTS - 1)
+    index = round((NF_FREQUENCY - low) / step)
+    return index if abs(low + index * step - NF_FREQUENCY) <= 1 else None
+
+
 def benches(spec, generator):
     low, high = spec.band
-    points = 51
-    step = (high - low) / (points - 1)
-    index = round((300e6 - low) / step)
-    if not 0 <= index < points or abs(low + index * step - 300e6) > 1:
-        raise ValueError("the noise bench's sweep has no point at 300 MHz")
     values = dict(generator=generator, rs=number(spec.rs), load_pf=number(spec.load * 1e12),
                   gain_hz=f"{spec.gain_frequency:.6g}", gain_mhz=number(spec.gain_frequency / 1e6),
                   low_hz=f"{low:.6g}", high_hz=f"{high:.6g}", low_mhz=number(low / 1e6),
-                  high_mhz=number(high / 1e6), points=points, index_300=index)
+                  high_mhz=number(high / 1e6), sweep_start=spice_frequency(AC_SWEEP[0]),
+                  sweep_stop=spice_frequency(AC_SWEEP[1]), points=NOISE_POINTS,
+                  nf_hz=f"{NF_FREQUENCY:.6g}", nf_mhz=number(NF_FREQUENCY / 1e6),
+                  nf_index=noise_index(spec.band))
     env = environment()
     return {name: env.get_template(f"{name}.sp.j2").render(**values)
             for name in ("ac", "noise", "dc")}
@@ -237,16 +252,14 @@ def fmt(value, row):
 def reference_table(kinds, picked):
     """The kinds of reference side by side: each row's worst margin at the six corners, then
     the current, S11, gain and bandwidth at each crossing."""
-    from lomnas.size import PICK_ROWS, pick_margin
-
     names = list(kinds)
     first = kinds[names[0]]
     corners = [p.name for p in first.points if p.name not in
                [c.name for c in first.spec.crossings]]
     lines = ["## Bias reference", "",
              f"Each kind of reference was sized; the {picked} kind has the best worst margin of"
-             f" {', '.join(PICK_ROWS)} at the corners ({', '.join(corners)}), the architecture's"
-             " measure of the kinds. Margins are fractions of each row's limit, worst over the"
+             f" {', '.join(PICK_ROWS)} at the corners ({', '.join(corners)}), the measure"
+             " by which the sizer picks the kind. Margins are fractions of each row's limit, worst over the"
              " corners; the noise row is given for comparison.", "",
              "| Row | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     rows = [row for row in ROWS if row != "area"]
@@ -293,7 +306,7 @@ def sheet(result, generator, kinds):
     lines = [f"<!-- {generator} -->", "# LNA sizing sheet", "",
              "Figures predicted by lomnas's small-signal model from the gm/ID tables, on the"
              f" schematic {wiring}. G_core is referred to node X (equation (8) of the"
-             " reference); every noise term divides by the source-plane G = G_core Zin/(Zin + RS).",
+             " LNA paper, doc/sizer.rst); every noise term divides by the source-plane G = G_core Zin/(Zin + RS).",
              ""]
     lines += reference_table(kinds, result.design.reference)
     lines += against_extracted(result)
@@ -316,8 +329,8 @@ def sheet(result, generator, kinds):
               " at tt and ss_hot as signoff samples it. supply_current_mismatch is the supply"
               " current plus three sigma of MB against M2 and of the reference current's own"
               " mismatch. loop_margin is the least saturation margin of MB2, MR1 and MR2, and"
-              " reference_current what MB, MB2 and the start-up draw, held at tt to the"
-              " architecture's budget."
+              " reference_current what MB, MB2 and the start-up draw, held at tt to"
+              f" {REFERENCE_BUDGET * 1e6:g} uA."
               " The crossings hold the follower share and, with a threshold loop, its margin.",
               "",
               f"Area estimate: {result.area:.0f} um2 against {limits['area']:g} um2 (signoff's"
@@ -343,16 +356,7 @@ def sheet(result, generator, kinds):
             lines.append(f"| {corner} | {frequency:g} | " + " | ".join(
                 f"{terms[name][k]:.4f}" for name in model.TERMS) + f" | {terms['nf_db'][k]:.2f} |")
 
-    lines += ["", "## Closed forms at 300 MHz", "",
-              "| Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS"
-              " | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for corner, forms in result.closed.items():
-        lines.append(f"| {corner} | {forms['rin_ohm']:.1f} | {forms['ro_ohm']:.0f} |"
-                     f" {forms['cin_pf']:.2f} | {forms['gm12_ms']:.2f} | {forms['a1']:.3f} |"
-                     f" {forms['a2']:.3f} | {forms['a3']:.3f} | {forms['gout_ms']:.2f} |"
-                     f" {forms['cout_pf']:.3f} | {forms['pole_mhz']:.0f} |"
-                     f" {forms['g_core_ms']:.2f} |")
+    lines += closed_forms_table(result)
 
     tt = result.operating["tt"]
     lines += ["", "## Operating point at tt", "",
@@ -371,6 +375,22 @@ def sheet(result, generator, kinds):
     lines += ["", f"Cancellation at tt: (gm3 + gm5)/gm4 = {result.cancellation:.3f} against"
               f" 1 + RF/RS = {1 + tt.resistors['RF'] / spec.rs:.3f}.", ""]
     return "\n".join(lines)
+
+
+def closed_forms_table(result):
+    """The closed forms at each sheet corner, at the band's centre as finish() solves them."""
+    centre = noise_frequencies(result.spec.band)[1]
+    lines = ["", f"## Closed forms at {centre / 1e6:g} MHz", "",
+             "| Corner | Rin (2) ohm | ro ohm | Cin pF | gm12 mS | a1 | a2 | a3 | Gout mS"
+             " | Cout pF | Gout/(2 pi Cout) MHz | G_core mS |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, forms in result.closed.items():
+        lines.append(f"| {corner} | {forms['rin_ohm']:.1f} | {forms['ro_ohm']:.0f} |"
+                     f" {forms['cin_pf']:.2f} | {forms['gm12_ms']:.2f} | {forms['a1']:.3f} |"
+                     f" {forms['a2']:.3f} | {forms['a3']:.3f} | {forms['gout_ms']:.2f} |"
+                     f" {forms['cout_pf']:.3f} | {forms['pole_mhz']:.0f} |"
+                     f" {forms['g_core_ms']:.2f} |")
+    return lines
 
 
 def against_extracted(result):

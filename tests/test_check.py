@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from benchrun import figure, run_bench
-from lomnas import check, kit, ngspice
+from lomnas import check, cli, kit, ngspice
 from lomnas.lookup import Table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -356,6 +356,9 @@ def test_sizing_that_disagrees_with_the_schematic_fails(design, tmp_path):
     (lambda d: (d / "sizing.toml").write_text(
         (d / "sizing.toml").read_text().replace("unsolved = []", 'unsolved = ["MS9"]')),
      "unsolved is not a list of the sizing's devices"),
+    (lambda d: (d / "sizing.toml").write_text(
+        (d / "sizing.toml").read_text().replace('spec = "specs/lna.toml"\n', "")),
+     r"\[design\] has no spec"),
 ])
 def test_missing_or_garbled_input_fails(design, tmp_path, damage, message):
     damage(design)
@@ -435,3 +438,23 @@ def test_reference_current_without_its_device_misses():
     verdict = check.reference_current("tt", "mix", {"MB": {"ids": -10e-6}}, 10.0)
     assert not verdict.met
     assert "no MR2" in verdict.text
+
+
+
+# the folder of the runs
+
+@pytest.mark.parametrize("spec, name", [("specs/lna.toml", "lna"), ("mine/wide.toml", "wide"),
+                                        ("/elsewhere/lna_700.toml", "lna_700")])
+def test_runs_go_to_a_folder_named_after_the_specification(spec, name):
+    assert check.run_folder(Path("here"), {"spec": spec}) == Path("here/build/check") / name
+
+
+def test_check_command_takes_an_output_folder(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(check, "run_check", lambda directory, **options: calls.append(
+        (directory, options)) or 0)
+    assert cli.main(["check", "build/mine/design/lna", "--out", str(tmp_path / "runs")]) == 0
+    assert cli.main(["check", "design/lna"]) == 0
+    assert calls == [("build/mine/design/lna", {"out": str(tmp_path / "runs")}),
+                     ("design/lna", {"out": None})]
+

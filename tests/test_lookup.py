@@ -323,6 +323,15 @@ def test_garbled_lines_fail_alike_both_ways(tmp_path, monkeypatch, change, messa
     assert f"{path.name} {message}" in usual
 
 
+@pytest.mark.parametrize("cut", [1, 3], ids=["final newline", "inside the last number"])
+def test_table_cut_short_fails_alike_both_ways(tmp_path, monkeypatch, cut):
+    path = tmp_path / "sg13_lv_nmos_tt.csv"
+    path.write_text(NMOS.read_text()[:-cut])
+    usual, strict = both_readings(path, monkeypatch)
+    assert usual == strict
+    assert f"{path} does not end in a newline" in usual
+
+
 def delete_row(lines):
     del lines[100]
 

@@ -30,10 +30,10 @@ def ideal(rb3=1e12, c3=1e-3, gds=1e-12):
     return op, Design(sizes, {}, {}, RS, 0.2e-12)
 
 
-def test_terms_reduce_to_the_reference_equations():
+def test_terms_reduce_to_the_paper_equations():
     op, design = ideal()
     response = model.respond(op, design, [100e6])
-    expected = model.reference_terms(GM, RF, RS, GAMMA, TT.temp)
+    expected = model.paper_terms(GM, RF, RS, GAMMA, TT.temp)
     for term in ("f1", "f2", "f_rf"):
         assert response.terms[term][0] == pytest.approx(expected[term], rel=0.01), term
 
@@ -47,7 +47,7 @@ def test_reference_terms_by_hand():
     scale = 300.15 / 290
     f2 = scale * (0.75 * 5e-3 + 0.85 * 0.9e-3 + 1.25 * 4e-3) / (RS * g * g)
     f_rf = scale * RF * 0.9e-3 ** 2 / (RS * g * g)
-    expected = model.reference_terms(GM, RF, RS, GAMMA, 27.0)
+    expected = model.paper_terms(GM, RF, RS, GAMMA, 27.0)
     assert expected["f2"] == pytest.approx(f2, rel=1e-9)
     assert expected["f_rf"] == pytest.approx(f_rf, rel=1e-9)
 
@@ -55,7 +55,7 @@ def test_reference_terms_by_hand():
 def test_cancelled_main_stage_adds_no_noise():
     # at (gm3 + gm5)/gm4 = 1 + RF/RS the bracket of equation (5) vanishes
     gm = dict(GM, M4=(GM["M3"] + GM["M5"]) / (1 + RF / RS))
-    expected = model.reference_terms(gm, RF, RS, GAMMA, 27.0)
+    expected = model.paper_terms(gm, RF, RS, GAMMA, 27.0)
     assert expected["f1"] == pytest.approx(0.0, abs=1e-12)
     assert expected["f2"] > 0.1
 

@@ -1,11 +1,16 @@
 """The sizer's cancellation step, its margins and score, its failures and its views."""
 
+import io
 import math
+import multiprocessing
 import os
+import re
 import shutil
+import signal
 import subprocess
 import sys
 import tomllib
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 from dataclasses import replace
 from types import SimpleNamespace
@@ -13,7 +18,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lomnas import extracted, kit, model, simulate, size, views, wiring
+from lomnas import cli, extracted, kit, model, simulate, size, views, wiring
 from lomnas.model import CancellationError, Design, Point, Size
 from lomnas.spec import read_spec
 
@@ -275,6 +280,254 @@ def test_swap_fault_ends_a_fresh_sizing_with_the_cancellation_message(tmp_path):
     assert not out.exists()
 
 
+# the limits file
+
+def cut(text):
+    return text[:text.index('name = "ss_hot"') + 10]
+
+
+def replaced(old, new):
+    def change(text):
+        assert old in text
+        return text.replace(old, new, 1)
+    return change
+
+
+GARBLED_LIMITS = [
+    (cut, kit.KitError, "cannot read corners from {limits}: "),
+    (replaced("vdd = 1.2\ntemp = 70\n", "vdd = 1.2\n"), kit.KitError,
+     "{limits}: corner ss_hot has no temp"),
+    (replaced('kit = "ihp-sg13g2"', 'kit = "nokit"'), kit.KitError,
+     "{limits} names kit nokit, not ihp-sg13g2"),
+    (replaced('res = "bcs"', 'res = "best"'), size.SizingError,
+     "{limits}: corner ff_hot has res = 'best', not one of typ, wcs, bcs"),
+    (replaced('cap = "wcs"', "cap = 2"), size.SizingError,
+     "{limits}: corner ss_hot has cap = 2, not one of typ, wcs, bcs"),
+    (replaced("vdd = 1.2\ntemp = 70", 'vdd = "high"\ntemp = 70'), size.SizingError,
+     "{limits}: corner ss_hot has vdd = 'high', not a supply in volts above 0"),
+    (replaced("vdd = 1.2\ntemp = 70", "vdd = 0\ntemp = 70"), size.SizingError,
+     "{limits}: corner ss_hot has vdd = 0, not a supply in volts above 0"),
+    (replaced("vdd = 1.2\ntemp = 70", "vdd = true\ntemp = 70"), size.SizingError,
+     "{limits}: corner ss_hot has vdd = True, not a supply in volts above 0"),
+]
+GARBLED_IDS = ["truncated", "no temp", "nokit", "res", "cap", "text vdd", "zero vdd", "true vdd"]
+
+
+@pytest.mark.parametrize("change, error, message", GARBLED_LIMITS, ids=GARBLED_IDS)
+def test_garbled_limits_fail_naming_the_file_and_key(tmp_path, change, error, message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(change(LIMITS.read_text()))
+    with pytest.raises(error, match=re.escape(message.format(limits=limits))):
+        size.read_points(limits, read_spec(SPEC))
+
+
+def test_small_supply_and_default_passives_are_taken(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace("vdd = 1.2\ntemp = 70", "vdd = 0.001\ntemp = 70",
+                                                 1))
+    points = size.read_points(limits, read_spec(SPEC))
+    assert (points[1].name, points[1].vdd, points[1].res) == ("ss_hot", 0.001, "wcs")
+    assert (points[0].name, points[0].vdd, points[0].res, points[0].cap) == ("tt", 1.2, "typ",
+                                                                             "typ")
+
+
+@pytest.mark.parametrize("change, error, message", GARBLED_LIMITS[:2], ids=GARBLED_IDS[:2])
+def test_garbled_limits_stop_the_command_without_a_traceback(tmp_path, capsys, change, error,
+                                                            message):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(change(LIMITS.read_text()))
+    out = tmp_path / "out"
+    status = cli.main(["size", str(SPEC), "--limits", str(limits), "--tables", str(TABLES),
+                       "--root", str(out), "--jobs", "1"])
+    assert status == 1
+    assert message.format(limits=limits) in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("jobs", ["0", "-2", "two"])
+def test_jobs_below_one_are_refused(tmp_path, capsys, jobs):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["size", str(SPEC), "--root", str(tmp_path / "out"), "--jobs", jobs])
+    assert stop.value.code == 2
+    assert f"{jobs!r} is not a whole number of at least 1" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+# worker processes
+
+def tenfold(task):
+    return task * 10
+
+
+def refuse_to_start(limits):
+    raise kit.KitError(f"{limits} names kit nokit, not ihp-sg13g2")
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_tasks_end_in_the_order_given_and_each_is_reported(jobs):
+    ended = []
+    found = size.run_tasks(tenfold, [3, 1, 2], jobs,
+                           lambda task, result, minutes, left: ended.append((task, result, left)))
+    assert found == [30, 10, 20]
+    assert [left for _, _, left in ended] == [2, 1, 0]
+    assert sorted((task, result) for task, result, _ in ended) == [(1, 10), (2, 20), (3, 30)]
+
+
+GATE = {}
+
+
+def first_waits(task):
+    if task == 0:
+        assert GATE["event"].wait(120)
+    return task
+
+
+def test_each_task_is_reported_here_as_it_ends(monkeypatch):
+    monkeypatch.setitem(GATE, "event", multiprocessing.Event())
+    ended = []
+
+    def report(task, result, minutes, left):
+        ended.append(task)
+        if left == 1:
+            GATE["event"].set()
+
+    assert size.run_tasks(first_waits, [0, 1, 2], 2, report) == [0, 1, 2]
+    assert ended[-1] == 0 and sorted(ended[:2]) == [1, 2]
+
+
+def test_worker_that_cannot_start_stops_the_tasks_with_its_error():
+    with pytest.raises(kit.KitError, match="nokit"):
+        size.run_tasks(tenfold, [1, 2, 3], 2, lambda *ended: None, refuse_to_start,
+                       ("limits.toml",))
+
+
+def dies(task):
+    if task == 2:
+        os.kill(os.getpid(), signal.SIGKILL)
+    return task
+
+
+def test_worker_that_dies_stops_the_tasks():
+    # a multiprocessing.Pool waits for ever on a task whose worker was killed
+    with pytest.raises(BrokenProcessPool):
+        size.run_tasks(dies, [1, 2, 3], 2, lambda *ended: None)
+
+
+BLOCKED = """
+import os, signal
+from lomnas import size
+
+def blocked(task):
+    os.write(1, f"started {os.getpid()}\\n".encode())
+    signal.pause()
+
+size.run_tasks(blocked, [1, 2, 3], 2, lambda *ended: None)
+"""
+
+
+def running(pid):
+    try:
+        status = Path(f"/proc/{pid}/status").read_text()
+    except FileNotFoundError:
+        return False
+    return "\nState:\tZ" not in status
+
+
+def test_interrupt_stops_every_worker():
+    process = subprocess.Popen([sys.executable, "-c", BLOCKED], cwd=ROOT, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               start_new_session=True)
+    workers = []
+    try:
+        for line in process.stdout:
+            workers.append(int(line.split()[1]))
+            if len(workers) == 2:
+                break
+        assert len(workers) == 2, process.stderr.read()
+        process.send_signal(signal.SIGINT)
+        # The wait is bounded only so that a worker pool which never exits fails the test.
+        process.wait(timeout=120)
+        left = [pid for pid in workers if running(pid)]
+        assert left == [], process.stderr.read()
+    finally:
+        for pid in workers:
+            if running(pid):
+                os.kill(pid, signal.SIGKILL)
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    assert "KeyboardInterrupt" in process.stderr.read()
+
+
+class Lines(io.StringIO):
+    """Standard output that opens a gate once it holds count lines."""
+
+    def __init__(self, gate, count):
+        super().__init__()
+        self.gate = gate
+        self.count = count
+
+    def write(self, text):
+        written = super().write(text)
+        if self.gate is not None and self.getvalue().count("\n") >= self.count:
+            self.gate.set()
+        return written
+
+
+def stand_in_search(scores, gate):
+    """Scores by kind and seed; on several workers the first search waits until the other three
+    have been printed."""
+    def search_once(spec, library, points, budget, seed, generations, population, held, ranges,
+                    kind):
+        if gate is not None and (kind, seed) == ("supply", 1):
+            assert gate.wait(120)
+        return f"{kind} {seed}", scores[(kind, seed)], 100 * seed + len(kind)
+    return search_once
+
+
+def stand_in_finish(choice, spec, library, points, value, count):
+    margin = {"supply": 0.01, "threshold": 0.02}[choice.split()[0]]
+    return SimpleNamespace(choice=choice, score=value, evaluations=count,
+                           worst={row: (margin, 0.0, "tt") for row in size.PICK_ROWS})
+
+
+# the supply kind's better seed second, then first; the threshold kind's seeds tie
+SEED_SCORES = [({("supply", 1): -0.2, ("supply", 2): -0.1}, "supply 2"),
+               ({("supply", 1): -0.1, ("supply", 2): -0.2}, "supply 1")]
+
+
+@pytest.mark.parametrize("scores, supply_pick", SEED_SCORES, ids=["second", "first"])
+@pytest.mark.parametrize("jobs", [1, 4])
+def test_sizing_on_workers_reports_each_search_and_keeps_its_picks(monkeypatch, jobs, scores,
+                                                                  supply_pick):
+    gate = multiprocessing.Event() if jobs > 1 else None
+    output = Lines(gate, 3)
+    monkeypatch.setattr(sys, "stdout", output)
+    scores = {**scores, ("threshold", 1): -0.3, ("threshold", 2): -0.3}
+    monkeypatch.setattr(size, "search_once", stand_in_search(scores, gate))
+    monkeypatch.setattr(size, "finish", stand_in_finish)
+    monkeypatch.setattr(size, "load_library", lambda *arguments, **options: None)
+    results, picked = size.size_kinds(SPEC, LIMITS, TABLES, ("supply", "threshold"), (1, 2), 5,
+                                      jobs)
+    assert picked == "threshold"
+    assert list(results) == ["supply", "threshold"]
+    assert [(r.choice, r.score, r.evaluations) for r in results.values()] == [
+        (supply_pick, -0.1, 100 + 6 + 200 + 6), ("threshold 1", -0.3, 100 + 9 + 200 + 9)]
+
+    lines = output.getvalue().splitlines()
+    assert len(lines) == 4
+    assert [line.rsplit(";", 1)[1] for line in lines] == [
+        f" {left} of 4 searches left" for left in (3, 2, 1, 0)]
+    ended = [line.split(":")[1].strip() for line in lines]
+    assert sorted(ended) == ["supply reference, seed 1", "supply reference, seed 2",
+                             "threshold reference, seed 1", "threshold reference, seed 2"]
+    if jobs > 1:
+        assert ended[-1] == "supply reference, seed 1"
+    assert any(line.startswith("lomnas size: supply reference, seed 2: score"
+                               f" {scores[('supply', 2)]:g}, 206 evaluations, ")
+               and " min; " in line for line in lines)
+
+
 # views
 
 GENERATED = ("design/lna/sizing.toml", "design/lna/lna.sch", "design/lna/sheet.md",
@@ -377,3 +630,26 @@ def test_sheet_marks_a_row_past_its_tolerance_and_another_sizing(tmp_path):
                                                  bandwidth=600.0))
     assert any("It drew another sizing than this one" in line for line in lines)
     assert "| bandwidth | tt | 600.0 | 540.0 | +11.1 % | 10 % | no |" in lines
+
+
+# the noise terms and the closed forms at the band's ends and its centre
+
+@pytest.mark.parametrize("band, centre", [((100e6, 600e6), 244.949e6), ((100e6, 700e6), 264.575e6),
+                                          ((300e6, 301e6), 300.4996e6)])
+def test_noise_frequencies_are_the_band_ends_and_its_geometric_centre(band, centre):
+    low, middle, high = size.noise_frequencies(band)
+    assert (low, high) == band
+    assert middle == pytest.approx(centre, rel=1e-6)
+
+
+def test_sheet_and_check_frequencies_follow_another_band():
+    spec = replace(read_spec(SPEC), band=(100e6, 700e6))
+    points = size.read_points(LIMITS, spec)
+    library = size.load_library(points, TABLES, identity=kit.identity(kit.kit_root()))
+    result = size.finish(RECORDED, spec, library, points, 0.0, 0)
+    for corner in size.SHEET_CORNERS:
+        assert result.noise[corner]["frequencies_mhz"] == pytest.approx([100.0, 264.575, 700.0],
+                                                                         rel=1e-6)
+    assert "## Closed forms at 264.575 MHz" in views.closed_forms_table(result)
+    written = tomllib.loads(views.sizing_toml(result, "test", SPEC, LIMITS, "kit"))
+    assert written["noise"]["tt"]["frequencies_mhz"] == [100.0, 264.575, 700.0]

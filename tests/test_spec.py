@@ -1,10 +1,14 @@
 import json
 import math
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from benchrun import figure
+from lomnas import views
 from lomnas.spec import TARGET_SENSE, Crossing, SpecError, Targets, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,8 +230,8 @@ def test_wrong_unit(tmp_path, section, key, text, expected):
     assert f"expected {expected}" in message
 
 
-@pytest.mark.parametrize("text", ["lots uA", "1.2.3 uA", "inf uA", "nan uA", "uA", "", "700uA",
-                                  " 700 uA", "0x2bc uA", "7,00 uA"])
+@pytest.mark.parametrize("text", ["lots uA", "1.2.3 uA", "inf uA", "nan uA", "uA", "", " 700 uA",
+                                  "0x2bc uA", "7,00 uA", "1.2.3uA"])
 def test_non_numeric(tmp_path, text):
     message = refused(changed(tmp_path, "lna", "current_budget", text))
     assert f'lna.current_budget is "{text}", which does not begin with a number' in message
@@ -238,6 +242,27 @@ def test_non_numeric_ratio(tmp_path):
     message = refused(changed(tmp_path, "targets", "follower_share", "a third"))
     assert 'targets.follower_share is "a third", which does not begin with a number' in message
     assert 'expected a ratio without a unit, such as "0.3"' in message
+
+
+@pytest.mark.parametrize("section, key, text, expected", [
+    ("lna", "current_budget", "700uA", 'a current in uA, mA or A, such as "700 uA"'),
+    ("lna", "current_budget", "7e2uA", 'a current in uA, mA or A, such as "700 uA"'),
+    ("lna", "current_budget", "700mV", 'a current in uA, mA or A, such as "700 uA"'),
+    ("lna", "supply", "1.2V", 'a voltage in mV or V, such as "1.2 V"'),
+    ("lna", "band_high", "600MHz", 'a frequency in kHz, MHz, GHz or Hz, such as "250 MHz"'),
+    ("targets", "gain", "16dB", 'a level in dB, such as "16 dB"'),
+    ("targets", "area", "20000um2", 'an area in um2, such as "20000 um2"'),
+    ("crossing", "temp", "-40C", 'a temperature in C, such as "27 C"'),
+])
+def test_number_glued_to_its_unit(tmp_path, section, key, text, expected):
+    message = refused(changed(tmp_path, section, key, text))
+    assert (f'{dotted(section, key)} is "{text}", with no space between the number and the unit,'
+            f" expected {expected}") in message
+
+
+def test_ratio_glued_to_a_word_does_not_begin_with_a_number(tmp_path):
+    message = refused(changed(tmp_path, "targets", "follower_share", "0.3x"))
+    assert 'targets.follower_share is "0.3x", which does not begin with a number' in message
 
 
 @pytest.mark.parametrize("text", ["1e999 V", "-1e999 V", "1e996 kV"])
@@ -265,7 +290,7 @@ def test_value_that_is_not_a_string(tmp_path, section, key, value):
     ("lna", "source_impedance", "1 ohm", "rs", 1.0, "0 ohm", "a resistance above 0 ohm"),
     ("lna", "load", "1 fF", "load", 1e-15, "0 pF", "a capacitance above 0 F"),
     ("lna", "load", "1 fF", "load", 1e-15, "-0.2 pF", "a capacitance above 0 F"),
-    ("lna", "band_low", "1 MHz", "band.0", 1e6, "0 Hz", "a frequency above 0 Hz"),
+    ("lna", "band_low", "10 MHz", "band.0", 10e6, "0 Hz", "a frequency above 0 Hz"),
     ("targets", "noise_figure", "0.1 dB", "targets.noise_figure_db", 0.1, "0 dB",
      "a level above 0 dB"),
     ("targets", "input_match", "-0.1 dB", "targets.input_match_db", -0.1, "0 dB",
@@ -304,8 +329,8 @@ def test_band_reversed_or_empty(tmp_path, low, high):
 
 def test_narrow_band_in_order_reads(tmp_path):
     data = base()
-    data["lna"].update(band_low="599 MHz", band_high="600 MHz", gain_frequency="600 MHz")
-    assert read_spec(write(tmp_path, data)).band == (599e6, 600e6)
+    data["lna"].update(band_low="300 MHz", band_high="301 MHz", gain_frequency="301 MHz")
+    assert read_spec(write(tmp_path, data)).band == (300e6, 301e6)
 
 
 @pytest.mark.parametrize("inside, outside", [("100 MHz", "99 MHz"), ("600 MHz", "601 MHz")])
@@ -315,6 +340,76 @@ def test_gain_frequency_inside_the_band(tmp_path, inside, outside):
     message = refused(changed(tmp_path, "lna", "gain_frequency", outside))
     assert (f'lna.gain_frequency is "{outside}", expected a frequency inside the band,'
             " from 100 MHz to 600 MHz") in message
+
+
+# the band against the benches' sweeps
+SWEEP_BEGINS = "where the ac bench's sweep begins"
+SWEEP_ENDS = "where the ac bench's sweep ends"
+HOLDS_300 = ("expected a band that holds 300 MHz, where the noise bench prints the NF that"
+             " benches/nc.py reads")
+
+
+@pytest.mark.parametrize("inside, outside, expected", [
+    (dict(band_low="10 MHz"), dict(band_low="9.99 MHz"),
+     f'lna.band_low is "9.99 MHz", expected a frequency of at least 10 MHz, {SWEEP_BEGINS}'),
+    (dict(band_high="5 GHz"), dict(band_high="5.01 GHz"),
+     f'lna.band_high is "5.01 GHz", expected a frequency of at most 5 GHz, {SWEEP_ENDS}'),
+    (dict(band_low="300 MHz", gain_frequency="400 MHz"),
+     dict(band_low="301 MHz", gain_frequency="400 MHz"),
+     f'lna.band_low is "301 MHz" and lna.band_high is "600 MHz", {HOLDS_300}'),
+    (dict(band_high="300 MHz"), dict(band_high="299 MHz"),
+     f'lna.band_low is "100 MHz" and lna.band_high is "299 MHz", {HOLDS_300}'),
+])
+def test_band_inside_the_benches_sweeps(tmp_path, inside, outside, expected):
+    data = base()
+    data["lna"].update(inside)
+    read_spec(write(tmp_path, data))
+
+    data = base()
+    data["lna"].update(outside)
+    assert expected in refused(write(tmp_path, data))
+
+
+def test_bandwidth_target_inside_the_ac_sweep(tmp_path):
+    assert read_spec(changed(tmp_path, "targets", "bandwidth", "5 GHz")).targets.bandwidth == 5e9
+    message = refused(changed(tmp_path, "targets", "bandwidth", "5.01 GHz"))
+    assert ('targets.bandwidth is "5.01 GHz", expected a frequency of at most 5 GHz, where the ac'
+            " bench's sweep, and with it the search for the upper -3 dB frequency, ends") in (
+        message)
+
+
+def test_band_above_the_ac_sweep_is_refused_on_reading(tmp_path):
+    data = base()
+    data["lna"].update(band_low="0.3 GHz", band_high="30.3 GHz", gain_frequency="1 GHz")
+    assert f'lna.band_high is "30.3 GHz", expected a frequency of at most 5 GHz, {SWEEP_ENDS}' in (
+        refused(write(tmp_path, data)))
+
+
+def test_committed_benches_are_rendered_from_the_committed_band():
+    rendered = views.benches(read_spec(SPEC), "generated by lomnas size from specs/lna.toml; do"
+                                              " not edit")
+    for name in ("ac", "noise"):
+        assert rendered[name] == (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def test_band_whose_300_mhz_falls_between_the_sweep_points_gets_its_nf(tmp_path):
+    # F = 1 + RS Rp / |Rp + 1/(j w Cp)|^2 of the shunt RC with the source at 290 K
+    def nf_db(frequency):
+        reactance = 1 / (2 * math.pi * frequency * 10e-12)
+        return 10 * math.log10(1 + 50 * 50 / (50 ** 2 + reactance ** 2))
+
+    data = base()
+    data["lna"]["band_high"] = "700 MHz"
+    lines = views.benches(read_spec(write(tmp_path, data)), "test")["noise"].splitlines()
+    assert "noise v(out) Vsrc lin 1 3e+08 3e+08" in lines
+    cell = ROOT / "tests" / "cases" / "shunt_rc.sp"
+    deck = [lines[0], ".temp 16.85", ".param vdd=1.2", f".include {cell}"] + lines[1:]
+    (tmp_path / "noise.sp").write_text("\n".join(deck) + "\n")
+    run = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert figure(run.stdout, "nf_300_db") == pytest.approx(nf_db(300e6), abs=0.01)
+    assert figure(run.stdout, "nf_max_db") == pytest.approx(nf_db(700e6), abs=0.01)
 
 
 # crossings
@@ -385,6 +480,46 @@ def test_file_that_is_not_text(tmp_path):
     path = tmp_path / "spec.toml"
     path.write_bytes(b'[lna]\nsupply = "1.2 \xff V"\n')
     assert "not a valid TOML file" in refused(path)
+
+
+@pytest.mark.parametrize("raw, line, byte", [
+    (b'\xfe[lna]\nsupply = "1.2 V"\n', 1, "0xfe"),
+    (b'[lna]\nsupply = "1.2 \xff V"\n', 2, "0xff"),
+    (b'[lna]\nsupply = "1.2 V"\n# \xc3\n', 3, "0xc3"),
+])
+def test_byte_that_is_not_utf8_is_given_by_line(tmp_path, raw, line, byte):
+    path = tmp_path / "spec.toml"
+    path.write_bytes(raw)
+    assert f"not a valid TOML file, line {line} holds the byte {byte}, which is not UTF-8" in (
+        refused(path))
+
+
+@pytest.mark.parametrize("old, new, line, key", [
+    ('supply = "1.2 V"\n', 'supply = "1.2 V"\nsupply = "1.3 V"\n', 4, "supply"),
+    ('load = "0.2 pF"\n', 'load = "0.2 pF"\n  "load"  =  "0.3 pF"\n', 9, '"load"'),
+    ('cap = "bcs"\n', 'cap = "bcs"\ncap = "wcs"\n', 31, "cap"),
+])
+def test_key_given_twice_is_named(tmp_path, old, new, line, key):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace(old, new, 1))
+    assert f"not a valid TOML file, line {line} gives the key {key} a second time" in (
+        refused(path))
+
+
+def test_key_given_twice_on_the_last_line_without_a_newline(tmp_path):
+    # tomllib's own message gives no line here
+    path = tmp_path / "spec.toml"
+    path.write_text(dump(base()) + 'cap = "bcs"\ncap = "wcs"')
+    lines = len(dump(base()).splitlines()) + 2
+    assert f"line {lines} gives the key cap a second time" in refused(path)
+
+
+def test_key_given_twice_in_an_inline_table_keeps_tomllib_message(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(SPEC.read_text().replace('load = "0.2 pF"\n', 'load = "0.2 pF"\n'
+                                             'load = {value = "0.3 pF"}\n', 1))
+    message = refused(path)
+    assert "not a valid TOML file (Cannot overwrite a value (at line 9" in message
 
 
 def test_missing_file(tmp_path):
@@ -474,3 +609,59 @@ def test_a_specification_without_layout_sizes_the_schematic(tmp_path):
     del data["layout"]
     spec = read_spec(write(tmp_path, data))
     assert spec.wiring is None and spec.extracted is None
+
+
+def project_copy(tmp_path, folders=("signoff", "design")):
+    """A folder holding folders, with the project's wiring model and extracted figures when one
+    of them is design/."""
+    root = tmp_path / "project"
+    for name in folders:
+        (root / name).mkdir(parents=True)
+    if "design" in folders:
+        (root / "design" / "lna").mkdir()
+        for name in ("wiring.toml", "extracted.toml"):
+            shutil.copy(ROOT / "design" / "lna" / name, root / "design" / "lna" / name)
+    return root
+
+
+def spec_in(folder):
+    """The committed specification, with its relative [layout] paths, in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "mine.toml"
+    path.write_text(SPEC.read_text())
+    return path
+
+
+def test_specification_outside_the_project_takes_layout_from_the_current_project(
+        tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spec = read_spec(spec_in(tmp_path / "away"))
+    assert spec.extracted == ROOT / "design/lna/extracted.toml"
+    assert spec.wiring == read_spec(SPEC).wiring
+
+
+def test_specification_deep_in_a_project_takes_layout_from_that_project(tmp_path, monkeypatch):
+    root = project_copy(tmp_path)
+    monkeypatch.chdir(ROOT)
+    spec = read_spec(spec_in(root / "specs" / "wide"))
+    assert spec.extracted == root / "design/lna/extracted.toml"
+
+
+def test_committed_specification_takes_layout_from_its_project_from_any_folder(
+        tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert read_spec(SPEC).extracted == ROOT / "design/lna/extracted.toml"
+
+
+@pytest.mark.parametrize("folders", [(), ("design",), ("signoff",)])
+def test_no_project_root_names_where_it_looked(tmp_path, monkeypatch, folders):
+    root = project_copy(tmp_path, folders)
+    away = tmp_path / "away"
+    path = spec_in(root / "specs")
+    away.mkdir()
+    monkeypatch.chdir(away)
+    message = refused(path)
+    assert ('layout.wiring is "design/lna/wiring.toml", a path from the project\'s root, expected'
+            " a folder that holds signoff/ and design/ at or above the specification's folder"
+            f" {root / 'specs'} or the current folder {away}") in message
+

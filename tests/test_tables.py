@@ -1,5 +1,6 @@
 """lomnas tables on a reduced grid: what it writes, and how it fails."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -136,6 +137,52 @@ def test_repeated_corner_fails(tmp_path):
     limits.write_text(text.replace('name = "sf"', 'name = "tt"'))
     with pytest.raises(kit.KitError, match="names corner tt more than once"):
         kit.corners(limits)
+
+
+def limits_with(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace(old, new, 1))
+    return limits
+
+
+def test_truncated_limits_fail_naming_the_file(tmp_path):
+    text = LIMITS.read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text[:text.index('name = "ss_hot"') + 10])
+    with pytest.raises(kit.KitError, match=f"cannot read corners from {re.escape(str(limits))}"):
+        kit.read_limits(limits)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 1.2\ntemp = 70\n", "vdd = 1.2\n", "corner ss_hot has no temp"),
+    ("temp = 70", 'temp = "hot"', "corner ss_hot has temp = 'hot', not a number"),
+    ("temp = 70", "temp = true", "corner ss_hot has temp = True, not a number"),
+    ("temp = 70", "temp = nan", "corner ss_hot has temp = nan, not a number"),
+    ('process = "ss"', "process = 1", "corner ss_hot has no process"),
+    ('name = "sf"\n', "", r"\[\[corner\]\] 5 has no name"),
+    ('name = "sf"', 'name = ""', r"\[\[corner\]\] 5 has no name"),
+], ids=["no temp", "text temp", "boolean temp", "nan temp", "number process", "no name",
+        "empty name"])
+def test_corner_without_a_valid_key_fails_naming_the_file_and_key(tmp_path, old, new, message):
+    limits = limits_with(tmp_path, old, new)
+    with pytest.raises(kit.KitError, match=f"{re.escape(str(limits))}: {message}"):
+        kit.read_limits(limits)
+
+
+def test_corner_key_that_is_not_a_list_of_tables_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kit = "ihp-sg13g2"\ncorner = 3\n')
+    with pytest.raises(kit.KitError, match=f"{re.escape(str(limits))}: corner is not a list of"):
+        kit.read_limits(limits)
+
+
+def test_limits_give_the_corners_and_their_tables():
+    corners, entries = kit.read_limits(LIMITS)
+    assert corners == kit.corners(LIMITS)
+    assert list(entries) == [corner.name for corner in corners]
+    assert entries["ff_hot"]["res"] == "bcs" and entries["ff_hot"]["vdd"] == 1.2
 
 
 def test_command_line_entry_point(tmp_path):

@@ -10,7 +10,7 @@ Xdut in out vdd 0 lna
 
 .control
 set num_threads=1
-ac dec 200 10meg 5g
+ac dec 200 {{ sweep_start }} {{ sweep_stop }}
 
 * voltage gain from the input pin
 let gain = abs(v(out)/v(in))

@@ -19,7 +19,15 @@ let source_noise = 4*1.380649e-23*290*{{ rs }}
 let nf_db = 10*log10(1 + inoise_spectrum^2/source_noise)
 let nf_max_db = vecmax(nf_db)
 echo "nf_max_db = $&nf_max_db"
-let nf_300_db = nf_db[{{ index_300 }}]
+{% if nf_index is none %}
+* {{ nf_mhz }} MHz falls between the sweep's points, so one more analysis runs there alone. The
+* NF takes its one point as a whole vector, because let reads nothing from index 0 of it.
+noise v(out) Vsrc lin 1 {{ nf_hz }} {{ nf_hz }}
+setplot noise3
+let nf_300_db = 10*log10(1 + inoise_spectrum^2/noise1.source_noise)
+{% else -%}
+let nf_300_db = nf_db[{{ nf_index }}]
+{% endif -%}
 echo "nf_300_db = $&nf_300_db"
 .endc
 .end

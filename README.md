@@ -35,10 +35,10 @@ lomnas`):
 | Command | Does |
 |---|---|
 | `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
-| `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ |
+| `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ (another `--corner` into build/plots unless `--out` names a folder), once both tables have been read |
 | `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
-| `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term (`make check`) |
-| `lomnas frontier specs/lna.toml` | runs the sizer over current budgets and simulates the noise of each result (doc/frontier.rst) |
+| `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term at the band's ends and its geometric centre (`make check`); its runs go into build/check/NAME, NAME the specification's, unless `--out` names a folder |
+| `lomnas frontier specs/lna.toml` | runs the sizer over current budgets (`--modes`, `--reference`) and simulates the noise of each result into build/frontier/ (doc/frontier.rst gives the command that wrote doc/frontier.csv and .png) |
 | `lomnas wiring fit NETLIST... --sizing SIZING... --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) by least squares to extracted netlists that signoff simulated (build/signoff/lna/netlists/lna.spice), each with the sizing it drew; `lomnas wiring compare NETLIST` prints the model beside an extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
 | `lomnas extracted VALUES --run TEXT` | records a whole sign-off run's extracted gain, bandwidth and S11 at tt and ss_hot (build/signoff/lna/spec/values.csv) in design/lna/extracted.toml, which the sheet sets beside the prediction |
 
