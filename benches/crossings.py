@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""The crossings study: every bench of the LNA's sign-off, run once on the extracted netlist at each
-case that the specification's range allows and its corners do not hold, and at the kit's extreme
-temperatures. Each run is written as signoff writes it (the same header, the cells, then the
-deck's own lines or the command) in a folder of its own, and each figure is set against every row
-of the specification that reads it. ss_cold and ff_hot run too, as the harness's own check
-against signoff's values of the same netlist."""
+"""The crossings study: the LNA's sign-off benches at the cases that its corners do not hold."""
 
 import argparse
 import csv
@@ -22,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Take the package from this folder, not an installed copy, as the sizer and the check do.
+# this checkout's lomnas
 sys.path.insert(0, str(ROOT))
 from lomnas import kit, spec  # noqa: E402
 from lomnas.ngspice import (CornerSetting, NgspiceError, corner_lines, fresh,  # noqa: E402
@@ -35,13 +30,15 @@ SIGNOFF_VALUES = Path("build/signoff/lna/spec/values.csv")
 CELL = "lna"
 FIELDS = "name,process,temp,res,cap,vdd"
 
-# the specification's range and the corners that the harness checks against signoff
+# the specification's range
 SUPPLY_V = 1.2
 SUPPLY_TOLERANCE = 0.05
 TEMPERATURES_C = (0.0, 70.0)
+# run against signoff's values
 CHECKED_CORNERS = ("ss_cold", "ff_hot")
 AGREEMENT = 1e-3
 
+# inside the range, then the kit's extremes
 # name, process, temperature, rppd and MIM corner, supplies
 CROSSINGS = (
     ("ss_0c_wcs", "ss", 0, "wcs", (1.14, 1.26)),
@@ -149,8 +146,7 @@ def study_cases(corners):
 
 
 def kind(case, corners):
-    """corner for a corner checked against signoff, range for a case inside the specification's
-    range (the project's own corners among them), characterised for one outside it."""
+    """corner for a checked corner, range for a case inside the range, else characterised."""
     if case.name in corners and case.name in CHECKED_CORNERS:
         return "corner"
     low, high = TEMPERATURES_C
@@ -240,11 +236,10 @@ def read_configuration(path):
 # one run
 
 def header_lines(case, kit_path):
-    """The lines that signoff puts before the cells: the models at the case's corners, the seed,
-    the temperature and the supply."""
+    """Signoff's lines before the cells: models, seed, temperature and supply."""
     models = kit.ngspice_dir(kit_path) / "models"
     mos, res, cap, temp = corner_lines(case, kit_path)
-    # signoff's headers take the diode's corner from the process, and the HBT's stays typical
+    # Signoff's headers take the diode's corner from the process and keep the HBT's typical.
     diode = case.process if case.process in ("ss", "ff") else "tt"
     return [mos, f".lib {models / 'cornerMOShv.lib'} mos_{case.process}", res, cap,
             f".lib {models / 'cornerHBT.lib'} hbt_typ",
@@ -376,7 +371,7 @@ def summary_lines(runs, rows, corners):
             if values:
                 value, where = worst(row, values)
                 cells[3:] = [f"{value:.6g}", where]
-            # a row with a failed run is failed, whatever the other runs read
+            # any failed run fails the row
             cells.append(f"failed at {failed} of {len(chosen)}" if failed else
                          row.status(value))
             lines.append(cells)

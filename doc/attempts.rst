@@ -1,10 +1,11 @@
 Attempts on the binding rows
 ============================
 
-Each attempt below changed the design, was signed off whole on the extracted layout
-(``signoff run signoff/lna.toml``, parasitics "rc", six corners) and is recorded with the worst
-figure of every binding row and project row and its corner. A row that still misses keeps its
-value in signoff/pending.
+The sized LNA misses its noise figure, S11, gain and bandwidth rows at the 700 uA budget. Each
+attempt below changed the design to close them, and was then signed off whole on the extracted
+layout (``signoff run signoff/lna.toml``, parasitics "rc", six corners). The tables give the
+worst figure of every binding row and project row in each attempt, with its corner. A row that
+still misses keeps its value in signoff/pending.
 
 Attempt 1: the sizer's first sizing
 -----------------------------------
@@ -16,16 +17,16 @@ search holding every binding row (doc/sizer.rst). Measured by the whole sign-off
 Attempt 2: the bias reference chosen by the sizer
 -------------------------------------------------
 
-The sizer sized the block with each of the three kinds of reference and kept the best
-(doc/reference.rst). MB is drawn from M2's 2 uA unit fingers, the supply current is held under
-mismatch, RB1 is long enough for the start-up's overshoot, and the threshold loop has its
+The sizer sized the block with each of the three kinds of bias reference and kept the best
+(doc/reference.rst). MB is drawn from M2's 2 uA unit fingers, and the supply current is held
+under mismatch. RB1 is long enough for the start-up's overshoot, and the threshold loop has its
 start-up. Each kind was searched from one seed. Two blocks of this step were signed off whole:
 
 * 79fde39: the mix, chosen by one point of margin, with CB at vb.
 * d452af0: the threshold kind, chosen by five points once CB was left out (doc/reference.rst,
   section The start-up).
 
-Both were measured with ``signoff run signoff/lna.toml``; the second was the block of record
+Both were measured with ``signoff run signoff/lna.toml``. The second was the block of record
 until attempt 3.
 
 =========================  ==================  =================  =================  =================  =================
@@ -52,35 +53,35 @@ gain_mismatch (stretch)    at least 16 dB      14.50 dB, ss_hot   13.85 dB, ss_h
 
 The supply current at each corner on the extracted layout, attempt 2 (dc bench): 594.8 uA at
 tt, 544.2 at ss_hot, 587.9 at ff_hot, 585.3 at ss_cold, 629.3 at sf and 563.5 at fs. Under
-mismatch (30 samples): 596.3 uA mean and 17.2 uA sigma at tt (647.8 uA mean plus three sigma),
-630.5 uA and 17.4 uA at sf (682.7 uA).
+mismatch (30 samples) it was 596.3 uA mean and 17.2 uA sigma at tt (647.8 uA mean plus three
+sigma), and 630.5 uA and 17.4 uA at sf (682.7 uA).
 
 What attempt 2 shows
 --------------------
 
-The reference does what it was chosen for. The block's current spans 544 to 629 uA over the
-corners (672 uA at ff_hot in attempt 1), and the current under mismatch, which no row held
-before, is within the budget with 17 uA to spare. The start-up rows are met at every corner.
+The bias reference does what it was chosen for. The block's current spans 544 to 629 uA over
+the corners, against 672 uA at ff_hot in attempt 1. The current under mismatch, which no row
+held before, is within the budget with 17 uA to spare. The start-up rows are met at every
+corner.
 
-The noise figure fell from 8.78 to 7.73 dB at ss_hot and the gain rose by 0.6 dB; S11 and the
-bandwidth stand where they were (-7.35 dB, 466 MHz). What moved them, from the sizer's own
-figures:
+The noise figure fell from 8.78 to 7.73 dB at ss_hot, and the gain rose by 0.6 dB. S11 and the
+bandwidth stand where they were (-7.35 dB, 466 MHz). The sizer's own figures show what moved
+them:
 
 * The threshold kind's current moves least over the corners, so the sizer can spend more of the
-  budget on gm at ss_hot: 592 uA at tt against 553 uA in attempt 1.
+  budget on gm at ss_hot. It draws 592 uA at tt, against 553 uA in attempt 1.
 * CB left out freed one MIM unit, which the sizer gave to the coupling capacitors (C1 four
   units, C2 two, C3 two).
 * The current held under mismatch costs about 50 uA at the corner that draws most (three
   sigma of 17 uA), and the reference's own budget narrows M2's fingers.
-* The wiring is still outside the model: the extracted block is 1.1 dB worse in S11, 0.6 dB in
-  gain and 128 MHz in bandwidth than the sizer's prediction at ss_hot (-8.47 dB, 16.05 dB,
-  593 MHz), as in attempt 1 (lomnas:wiring_model on signoff/pending).
+* The wiring is still outside the model. At ss_hot the extracted block is 1.1 dB worse in S11,
+  0.6 dB in gain and 128 MHz in bandwidth than the sizer's prediction (-8.47 dB, 16.05 dB,
+  593 MHz), as in attempt 1.
 
-The mix signed off on the way (79fde39) missed by more than attempt 1: each kind is searched
-from one seed, and that search left the mix at -23.8 % of margin on the schematic against
+The mix signed off on the way (79fde39) missed by more than attempt 1. Each kind is searched
+from one seed, and that search left the mix at -23.8 % of margin on the schematic, against
 -16.1 % for this block. The frontier (doc/frontier.rst) puts 4.0 dB near 1030 uA for any sizing
-of this topology. The third attempt (layout-aware sizing and a compact layout) is the next step
-of the plan.
+of this topology. Attempt 3 widened the search, and attempt 4 made the sizing layout-aware.
 
 Attempt 3: wider search ranges and three seeds
 ----------------------------------------------
@@ -98,8 +99,8 @@ The sizer's model has the equations of attempt 2, but its search changed (doc/si
 
 The threshold kind is picked again. Its worst margin of current, S11, gain and bandwidth on
 the schematic is -8.8 %, against -11.0 % for the supply kind and the mix (design/lna/sheet.md).
-The block was measured by ``signoff run signoff/lna.toml`` on the views of 81110c1; the table
-above gives every row.
+The block was measured by ``signoff run signoff/lna.toml`` on the views of 81110c1, and the
+table above gives every row.
 
 The choices that moved, against attempt 2:
 
@@ -115,7 +116,7 @@ by 1.2 dB to 14.23 dB, and the noise figure rose by 1.0 dB to 8.72 dB.
 
 The worst margin of the four rows went from -33.5 % to -26.5 % on the extracted layout (the
 bandwidth both times) and from -16.1 % to -8.8 % on the schematic. The sizer's closed forms at
-ss_hot and 300 MHz (design/lna/sheet.md, against the sheet of 85b1562) show the trade:
+ss_hot and 300 MHz (the sheets of attempt 3 and of 85b1562) show the trade:
 
 * the input capacitance fell from 3.45 to 2.64 pF, and Cout from 0.380 to 0.346 pF;
 * G_core fell from 9.94 to 7.48 mS;
@@ -143,8 +144,8 @@ The wiring is still outside the model. At ss_hot the extracted block is 0.66 dB 
 Attempt 4: layout-aware sizing and the grouped floorplan
 --------------------------------------------------------
 
-Two things changed, and the sizer was run four times on the way (doc/sizer.rst, sections Wiring
-and The search; doc/layout.rst, section Floorplan):
+Two things changed, and the sizer was run four times on the way. doc/sizer.rst (sections Wiring
+and The search) and doc/layout.rst (section Floorplan) describe both:
 
 * The floorplan puts M1 under M2 and M3, M4 and M5 about one axis, each group mirrored about its
   own axis, so that y and out run only as far as their own devices. With the sizes of 452988e
@@ -153,20 +154,20 @@ and The search; doc/layout.rst, section Floorplan):
   does, and a wiring model fitted to extracted netlists gives each pair of nets its capacitance,
   which the sizer stamps into its network at every corner.
 
-Each run was signed off on the extracted layout: runs A and B with ``signoff run signoff/lna.toml
---only drc,lvs,pex,spec,faults,goals,lef`` on the working tree, runs C and D with the whole
-``signoff run signoff/lna.toml`` at their commits:
+Each run was signed off on the extracted layout. Runs A and B were signed off with ``signoff run
+signoff/lna.toml --only drc,lvs,pex,spec,faults,goals,lef`` on the working tree, and runs C and D
+with the whole ``signoff run signoff/lna.toml`` at their commits.
 
 * Run A: the first wiring model (finger width as the ground measure), 40 generations. Its sizing
   is kept as tests/cases/sizing_run_a.toml.
 * Run B: the sidewall measure, 80 generations. It measured 699.3 uA for the current under
   mismatch against 684.3 uA predicted, 0.7 uA inside the limit.
-* Run C: as run B, with the current under mismatch held at 4 % of margin in the search;
-  committed as 307d3d3. That whole run ended FAIL on the rebuilt check alone (the committed sheet
-  lacked one sentence that the views had gained while the sizer ran).
+* Run C: as run B, with the current under mismatch held at 4 % of margin in the search,
+  committed as 307d3d3. That whole run ended FAIL on the rebuilt check alone, because the
+  committed sheet lacked one sentence that the views had gained while the sizer ran.
 * Run D, the block of record: the wiring model fitted by least squares to four netlists, with an
-  offset for every pair (doc/sizer.rst, section Wiring). Committed as 377f3a8 and signed off
-  whole there (``signoff run signoff/lna.toml``, SIGNOFF OPEN); the table gives that run.
+  offset for every pair (doc/sizer.rst, section Wiring). It was committed as 377f3a8 and signed
+  off whole there (``signoff run signoff/lna.toml``, SIGNOFF OPEN). The table gives that run.
 
 =========================  ==================  ==================  =================  =================  =================  =================  =================
 Row                        Limit               v0, hand-sized      Attempt 3          Run A              Run B              Run C              Attempt 4 (run D)
@@ -189,10 +190,10 @@ gain_mismatch              at least 16 dB      -                   13.87 dB, ss_
 noise_figure_mc (stretch)  at most 4.5 dB      -                   7.85 dB, tt        7.56 dB, tt        8.40 dB, tt        7.31 dB, tt        7.80 dB, tt
 =========================  ==================  ==================  =================  =================  =================  =================  =================
 
-The v0 column is the hand-sized block with the supply-referenced bias, its six rows as the whole
-sign-off run of the v0 layout gave them; its other rows were not all built then. "met" marks a
-row that run A met but whose value was not kept. The mismatch rows are the mean plus (or less)
-three sigma of 30 samples, at tt and ss_hot (the current at tt and sf).
+The v0 column is the hand-sized block with the supply-referenced bias. Its six rows are those
+of the whole sign-off run of the v0 layout, and its other rows were not all built then. "met"
+marks a row that run A met but whose value was not kept. The mismatch rows are the mean plus
+(or less) three sigma of 30 samples, at tt and ss_hot (the current at tt and sf).
 
 The prediction against the extracted block, at the two corners where the sheet compares them
 (the tolerances are 1 dB, 10 % and 1.5 dB):
@@ -209,7 +210,7 @@ S11 dB      ss_hot  -8.86 against -8.37    -8.86 against -8.69    -8.78 against 
 ==========  ======  =====================  =====================  =====================  =====================
 
 Each is predicted against extracted. The bandwidth is predicted 3 to 9 % high, and the gain and
-S11 within 0.6 dB; attempt 3, without wiring, predicted 639 MHz against 514 MHz at ss_hot
+S11 within 0.6 dB. Attempt 3, without wiring, predicted 639 MHz against 514 MHz at ss_hot
 (24 % high). What remains in the bandwidth is the wiring's resistance, which the model leaves
 out, and the model's own 3 % against ngspice on the schematic.
 
@@ -218,23 +219,24 @@ What attempt 4 shows
 
 Against attempt 3, the bandwidth at ss_hot rose from 514.5 to 593.9 MHz, S11 improved a little
 (-8.60 dB at ss_hot), the gain held (14.23 dB at ff_hot) and the noise figure fell from 8.72 to
-8.46 dB. The worst margin of the
-current, S11, gain and bandwidth on the extracted layout went from -26.5 % to -15.2 %, and
-the prediction now agrees with the extraction within the sheet's tolerances in every run. The noise figure at
-ss_hot moved between 7.94 and 8.91 dB from run to run (8.46 dB in run D): while S11, gain and
-bandwidth miss, the search's score is the worst of their margins, and the noise row, which it
-weighs only once the others hold, does not steer it. The four runs differ by their search more
-than by their model.
+8.46 dB. The worst margin of the current, S11, gain and bandwidth on the extracted layout went
+from -26.5 % to -15.2 %. The prediction now agrees with the extraction within the sheet's
+tolerances in every run.
 
-The sizer's current under mismatch came out above its prediction on the extracted layout in
-every run: 699.3 against 684.3 uA in run B, 694.4 against 670.9 uA in run C and 681.3
+The noise figure at ss_hot moved between 7.94 and 8.91 dB from run to run (8.46 dB in run D).
+While S11, gain and bandwidth miss, the search's score is the worst of their margins. The noise
+row, which the search weighs only once the others hold, does not steer it. The four runs differ
+by their search more than by their model.
+
+The supply current under mismatch came out above the sizer's prediction on the extracted layout
+in every run: 699.3 against 684.3 uA in run B, 694.4 against 670.9 uA in run C and 681.3
 against 668.6 uA in run D. The sizer's threshold loop runs 2 to 4.5 % below ngspice's
-(``lomnas check design/lna``), and MB mirrors that into the whole block; the search keeps 4 %
-of margin on this row for that reason.
+(``lomnas check design/lna``), and MB mirrors that into the whole block. The search therefore
+keeps 4 % of margin on this row.
 
-The rows that still miss are out of reach with this topology at 700 uA by the frontier's
-analysis (doc/frontier.rst): the noise bound is 5.03 dB at 700 uA with S11, gain and bandwidth
-given up, and the sizer, which holds them, stays 2.9 to 3.9 dB above it in attempt 4. S11, gain
-and bandwidth trade against each other through RF and gm4 (the cancellation ties gm4 to
-(gm3 + gm5)/(1 + RF/RS)), and on the extracted layout each now misses by about 15 % of its limit
-or less.
+By the frontier's analysis (doc/frontier.rst), the rows that still miss are out of reach with
+this topology at 700 uA. The noise bound is 5.03 dB at 700 uA with S11, gain and bandwidth given
+up, and the sizer, which holds them, stays 2.9 to 3.9 dB above it in attempt 4. S11, gain and
+bandwidth trade against each other through RF and gm4, because the cancellation ties gm4 to
+(gm3 + gm5)/(1 + RF/RS). On the extracted layout each now misses by about 15 % of its limit or
+less.

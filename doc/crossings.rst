@@ -4,11 +4,10 @@ The crossings study
 The six corners of the specification lock the passives' corner to the process corner: ss runs
 with rppd and MIM at wcs, ff with them at bcs. On silicon the devices and the passives vary
 apart, and the chosen bias reference, Iref = VGS(MR1)/RREF with RREF in rppd, follows both. Its
-flatness at the six corners comes from the lock, where the two terms cancel (the architecture,
-section Devices; the design review, finding B3). The crossings study runs every bench of the
-LNA's sign-off once on the extracted block at the cases that the specification's range allows
-and its corners do not hold, and at the kit's extreme temperatures, which the architecture
-(section Specification and corners) reports as characterised, not specified.
+flatness at the six corners comes from the lock, where the two terms cancel. The crossings
+study runs every bench of the LNA's sign-off once on the extracted block at the cases that the
+specification's range allows and its corners do not hold, and at the kit's extreme
+temperatures (-40 and 125 C), which are characterised, not specified.
 
 Cases
 -----
@@ -164,9 +163,10 @@ rows lie within 0.003 of the study's in each row's unit.
 What the crossings show
 -----------------------
 
-The reference follows rppd as the review found. At 1.2 V, Iref at ss, 0 C with rppd at bcs is
+The reference follows rppd. At 1.2 V, Iref at ss, 0 C with rppd at bcs is
 26 % above ss_cold's (13.51 against 10.72 uA), and at ff, 70 C with rppd at wcs 23 % below
-ff_hot's (7.19 against 9.36 uA); the review's feasibility study gave +28 % and -25 %. The block's
+ff_hot's (7.19 against 9.36 uA). A feasibility study on a parametric netlist, made before the
+block was sized, gave +28 % and -25 %. The block's
 current inside the range spans 469.7 to 723.4 uA, against 527.5 to 648.9 uA over the range's
 cases that keep the lock's pairing.
 
@@ -192,7 +192,7 @@ Other rows
    gained from M5).
 
 The design is not re-sized in this step. The threshold reference follows rppd because RREF is
-an rppd resistor, and the sizer chose it by the six corners, as the architecture says: the kind
+an rppd resistor, and the sizer chose it by the six corners: the kind
 with the best worst margin of the current, S11, gain and bandwidth there, with each kind's
 crossing misses printed beside it (The bias reference, section The choice). The crossing misses
 were predicted, and the study measures them:

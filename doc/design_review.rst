@@ -49,7 +49,8 @@ First review
        coupling capacitor plus the gate, and predicts each gate feed as its own noise term
        (f_rb2 with the replica node r behind RB2, f_rb3).
      - tests/test_model.py (the gate-feed term against a hand case), ``lomnas check`` (each
-       term against ngspice at 100, 300 and 600 MHz), and the noise bench at six corners.
+       term against ngspice at the band's ends and its geometric centre), and the noise bench
+       at six corners.
    * - 4
      - ngspice-45's resistor temp=16.85 gives 317 K, so NF reads high by 0.16 dB.
      - medium

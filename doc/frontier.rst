@@ -3,10 +3,9 @@ Noise figure against supply current
 
 The noise row (at most 4.0 dB from 100 to 600 MHz at every corner) and the current row (at most
 700 uA) are the central trade of the LNA. We ran the sizer over current budgets from 400 to
-1400 uA and simulated each result's noise with ngspice. This is the first of the three recorded
-attempts on the noise row. Its answer is that the row is out of reach at 700 uA in this
-topology: by about 1 dB even when the match, gain, bandwidth and area are given up, and by
-4.5 dB for the sized block, which spends its current on them.
+1400 uA and simulated each result's noise with ngspice. The row is out of reach at 700 uA in
+this topology. It misses by about 1 dB even when the match, gain, bandwidth and area are given
+up, and by 4.5 dB for the sized block, which spends its current on them.
 
 Method
 ------
@@ -27,7 +26,7 @@ bound      only the current at every corner, the follower share (also under mism
 =========  ===========================================================================
 
 The budget is the current at the corner that draws most (ff_hot with rppd bcs), not at
-typical; the typical current is 74 to 94 % of it. Above 700 uA the search's ranges for the
+typical. The typical current is 74 to 94 % of it. Above 700 uA the search's ranges for the
 inverter's and M3's currents grow in proportion to the budget, so that they do not cap the
 result. Each result was netlisted by xschem and run through the noise bench at ss_hot and
 ff_hot beside its prediction.
@@ -70,13 +69,13 @@ The model and ngspice agree within 0.2 dB at every point, at ss_hot and at ff_ho
 Where 4.0 dB falls
 ------------------
 
-At ss_hot, 4.0 dB is reached only by the bound, between 1000 and 1200 uA: at about 1030 uA by
-the model and 1005 uA by ngspice, read off linearly between the two points. That is about 1.5
-times the specification's 700 uA, and those sizings give up the match (S11 near -3 dB) and the
-bandwidth (under 530 MHz) to get there. The sizer, which also holds S11, gain and bandwidth,
-stays at 5.25 dB even at 1400 uA. At 700 uA the bound is 5.03 dB and the sized block 8.49 dB
-predicted, 8.78 dB on the extracted layout (``signoff run signoff/lna.toml`` at commit
-9c70fe8, whose sized views are those of this run's 700 uA point).
+At ss_hot, 4.0 dB is reached only by the bound, between 1000 and 1200 uA. Read off linearly
+between the two points, it falls at about 1030 uA by the model and 1005 uA by ngspice. That is
+about 1.5 times the specification's 700 uA, and those sizings give up the match (S11 near
+-3 dB) and the bandwidth (under 530 MHz) to get there. The sizer, which also holds S11, gain
+and bandwidth, stays at 5.25 dB even at 1400 uA. At 700 uA the bound is 5.03 dB, and the sized
+block 8.49 dB predicted and 8.78 dB on the extracted layout (``signoff run signoff/lna.toml`` at
+commit 9c70fe8, whose sized views are those of this run's 700 uA point).
 
 Which term dominates
 --------------------
@@ -99,6 +98,6 @@ What this does not show
 The bound is the best that this search found, not a proof, and a single search depends on its
 seed (doc/sizer.rst). Both curves are on the schematic. The extracted layout adds about 0.3 dB
 at ss_hot for the sized block and costs the bandwidth more (586 MHz predicted, 463 MHz
-extracted). The bias is the supply-referenced
-reference of the first block; the threshold-referenced and mixed references come next, and
-they change the ratio between typical and ff_hot current on which every budget here rests.
+extracted). The bias is the supply-referenced reference of the first block. The threshold and
+mix kinds (doc/reference.rst) change the ratio between typical and ff_hot current on which every
+budget here rests, and the frontier was not run with them.

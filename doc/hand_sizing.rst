@@ -1,14 +1,14 @@
 Hand sizing of the LNA, v0
 ==========================
 
-This is the first LNA of the project, sized by hand from the budgets of the architecture and
-then trimmed in simulation. Its views have since been replaced by the sizer's (doc/sizer.rst),
-and this page keeps the hand-sized block and its results as the baseline. The circuit is the
-noise-cancelling LNA of the architecture with its review fixes: the M1/M2 inverter with RF in
-rppd, the auxiliary pair M3/M5, the follower M4 fed from VDD through RB3, the resistor-referenced
-bias MB/RREF with CB on the reference node, and M5 biased from the replica pair M3R/M5R.
+This is the first LNA of the project, sized by hand to a current budget and then trimmed in
+simulation. Its views have since been replaced by the sizer's (doc/sizer.rst), and this page
+keeps the hand-sized block and its results as the baseline. The circuit is the inductorless
+noise-cancelling LNA: the M1/M2 inverter with RF in rppd, the auxiliary pair M3/M5, the
+follower M4 fed from VDD through RB3, the resistor-referenced bias MB/RREF with CB on the
+reference node, and M5 biased from the replica pair M3R/M5R.
 
-Note that the input node X of the architecture is the input pin itself, so the schematic and the
+Note that the input node X of the circuit is the input pin itself, so the schematic and the
 layout call it ``in``.
 
 Budget
@@ -36,7 +36,7 @@ and from signoff's spec check.
 Input match
 -----------
 
-The input resistance follows equation (2) of the reference, Rin = (RF + ro)/(1 + gm12 ro), and
+The input resistance follows equation (2) of the paper, Rin = (RF + ro)/(1 + gm12 ro), and
 not 1/gm12. At the operating point gm1 = 8.7 mS, gm2 = 7.0 mS and ro1 || ro2 = 1/(0.53 mS +
 0.15 mS) = 1.48 kOhm, with M1's VDS only 0.33 V (X equals Y at DC). With RF = 1 um of rppd at
 w = 0.5 um (about 650 ohm),

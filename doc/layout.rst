@@ -4,7 +4,7 @@ Layout of the LNA
 The LNA is laid out whole by one Magic Tcl script, layout/lna.tcl, which reads every size and
 pitch from layout/lna_params.tcl and its procedures from layout/lna_lib.tcl. Every transistor,
 resistor and capacitor comes from Magic's device generators for the kit (``magic::gencell
-sg13g2::...``); no kit cell is used. ``make layout`` runs the script and then
+sg13g2::...``), and no kit cell is used. ``make layout`` runs the script and then
 layout/add_extblock.py, which adds EXTBlock (111/0) over every rppd body and head, because
 Magic writes rppd without it.
 
@@ -51,7 +51,7 @@ With the sizes now in layout/lna_params.tcl (attempt 4 in doc/attempts.rst) the 
 The parameter file gives the groups (``nmos_groups`` and ``pmos_groups``, each device listed
 outer end first). So M1 lies under M2 and y runs only as far as the wider of the two. M3, M4 and
 M5 share the auxiliary group's axis, so out runs only over that group. Neighbouring groups sit
-one unit gap apart in the row where they come closest: the NMOS auxiliary group may reach under
+one unit gap apart in the row where they come closest. The NMOS auxiliary group may reach under
 the PMOS inverter group, since each row's tracks serve only their own net's devices.
 
 The common centroids that stay are those that set the block's ratios within a group: M3 against
@@ -66,14 +66,14 @@ dummy; PMOS: dummy, M2, M5, M5R, MB, MB, M5R, M5, M2, dummy). Its split halves p
 both ends of the row, so y, out and g4 spanned the whole row. With the sizes of 452988e drawn
 both ways and extracted by signoff (``signoff run signoff/lna.toml --only pex``), the grouped
 rows cut the capacitance at out from 108.7 to 86.5 fF, at g4 from 45.5 to 34.9 fF and at y from
-285.5 to 269.0 fF. The tracks' own capacitance to ground changed little; what fell is the
-coupling between neighbouring tracks that no longer run side by side: y to out from 17.3 to
+285.5 to 269.0 fF. The tracks' own capacitance to ground changed little. What fell is the
+coupling between neighbouring tracks that no longer run side by side, y to out from 17.3 to
 3.3 fF and out to g4 from 11.7 to 6.5 fF. Most of y's capacitance is the metal of its 124
 diffusion columns, which the floorplan does not change (doc/sizer.rst, section Wiring).
 
 Ports in, out, vdd and vss are labelled on metal3 in the top cell, in that order, and so are the
 inner nets y, g2, g4, g5 and vb, and in the threshold and mix kinds rx, ry and st. The
-architecture's node X is the port in itself, so it has no label of its own.
+network's node X is the port in itself, so it has no label of its own.
 
 The bias reference
 ------------------
@@ -215,20 +215,20 @@ GDS when a check fails:
   drawn in the supply kind").
 
 A Tcl error anywhere, reading the parameters included, also ends the run with status 1, because
-Magic otherwise carries on and exits 0. tests/test_layout_checks.py plants each fault with a patch
-on a copy (tests/faults), among them one unit or segment fewer and one more than the parameters, a
-capacitor split in two, a reference device left out and reference devices drawn in the supply
-kind. It moves M5's group by 0.9 and by 1.1 of M3's finger pitch, M1 and MB by 0.9 and 1.1 of
-their own, M4 by 0.9 and 1.1 of M3's, and MB2 to 0.05 um inside and outside the PMOS ring
-(tests/cases), to hold these limits from both sides, and holds the unit counts at their limits
-from both sides. It draws group plans that break each grouping rule (MB, M1 or M4 split by
-another device, the single-group rows of the first floorplan, a device left out or named twice,
-an empty group, rows with different group counts) and two that keep them. It draws the threshold
-and mix kinds from the committed parameters with the lines of tests/cases/reference_threshold.tcl
-and reference_mix.tcl appended. A
-sweep (tests/cases/capacitor_plans.tcl) plans the grid for every unit count in the sizer's ranges
-at six row counts, 5,744 plans in all, and checks that each capacitor's units touch, that each
-has its own exit and lane, and that the narrowest plan does not depend on the order in which the
+Magic otherwise carries on and exits 0. tests/test_layout_checks.py plants each fault with a
+patch on a copy (tests/faults). Among them are one unit or segment fewer and one more than the
+parameters, a capacitor split in two, a reference device left out and reference devices drawn in
+the supply kind. The test moves M5's group by 0.9 and by 1.1 of M3's finger pitch, M1 and MB by
+0.9 and 1.1 of their own, M4 by 0.9 and 1.1 of M3's, and MB2 to 0.05 um inside and outside the
+PMOS ring (tests/cases), to hold these limits from both sides. It holds the unit counts at their
+limits from both sides too. It draws group plans that break each grouping rule (MB, M1 or M4
+split by another device, the single-group rows of the first floorplan, a device left out or
+named twice, an empty group, rows with different group counts) and two that keep them. It draws
+the threshold and mix kinds from the committed parameters with the lines of
+tests/cases/reference_threshold.tcl and reference_mix.tcl appended. A sweep
+(tests/cases/capacitor_plans.tcl) plans the grid for every unit count in the sizer's ranges at
+six row counts, 5,744 plans in all. It checks that each capacitor's units touch, that each has
+its own exit and lane, and that the narrowest plan does not depend on the order in which the
 counts are given.
 
 Parasitics
@@ -237,14 +237,14 @@ Parasitics
 signoff extracts the layout with Magic (parasitics "rc") and simulates every row on that netlist.
 The wiring costs the block most of its bandwidth. The figures below come from the hand sizes
 with the straps at fixed positions, before the layout followed the sizes, and have not been
-measured again since. In the first layout, with 0.3 um tracks and
-1 um rails, the bandwidth at tt fell from 876 MHz on the schematic to 535 MHz; wider tracks
-(1.2 to 1.6 um for in, y and out), 3 um rails with via arrays, and a track order that puts y
-next to each row brought it to 567 MHz (``signoff run signoff/lna.toml``, ac bench at tt).
+measured again since. In the first layout, with 0.3 um tracks and 1 um rails, the bandwidth at
+tt fell from 876 MHz on the schematic to 535 MHz. Wider tracks (1.2 to 1.6 um for in, y and
+out), 3 um rails with via arrays, and a track order that puts y next to each row brought it to
+567 MHz (``signoff run signoff/lna.toml``, ac bench at tt).
 What remains is mostly capacitance at y: 88 fF to vss and 73 fF to vdd from the drain and
 source wiring of M1's 100 and M2's 80 fingers, which the sizer has to carry in its model of the
 inverter. The extracted resistance from a port to the device pins was about 10 ohm (median)
 on in, y and out and 7.5 ohm on the sources of M1 and M2. The capacitances and resistances in
 this paragraph were read from the extracted netlist of those runs (the capacitors summed by net
 pair, and each net's resistor network solved from its port label to each device pin) by a
-throwaway script that is not kept; the bandwidths are signoff's own figures.
+throwaway script that is not kept. The bandwidths are signoff's own figures.

@@ -23,8 +23,8 @@ The corners run in parallel, as many at a time as the process has cores, each in
 with one ngspice thread. A corner fails when ngspice cannot start, exits with an error or prints
 one, when it dies on a signal, when a raw file is missing or unreadable, when a sweep holds other
 VGS points than the grid, or when a derived value is not finite. The first failure kills the
-running corners and keeps the waiting ones from starting, and the command exits with the corner
-and the reason and writes no table. The run folders are then kept for the log. The tables are
+running corners and keeps the waiting ones from starting. The command then exits with the
+corner and the reason, and writes no table. The run folders are kept for the log. The tables are
 moved into place only when every corner is whole.
 
 Grid

@@ -1,7 +1,4 @@
-"""`make bench-size`: the sizer's evaluation on a fixed sample of choices, then one kind's search
-from one seed, with evaluations per second, wall time and peak memory. The sample measures the
-model's cost alone; the search's own rate also depends on how many of its candidates fail
-early."""
+"""`make bench-size`: the sizer's speed on a fixed sample of choices and in one search."""
 
 import argparse
 import resource
@@ -12,9 +9,8 @@ import numpy as np
 from lomnas import kit, size, spec
 
 
-# The sample's centre: the choices of the threshold-kind block sized at 85b1562, with M1's gm/ID
-# and RF moved inside the search ranges of that commit, so that every commit since evaluates
-# the same choices.
+# The sample's centre is the threshold-kind block sized at 85b1562, with M1's gm/ID and RF moved
+# inside that commit's search ranges, so that every commit since evaluates the same choices.
 CENTRE = {"i_inverter": 267.003e-6, "gmid1": 23.5, "l1": 0.18, "gmid2": 21.1004, "l2": 0.18,
           "i3": 277.371e-6, "l3": 0.25, "gmid4": 7.40492, "l4": 0.15, "gmid5": 16.563,
           "l5": 0.15, "rf": 445.0, "c1": 4, "c2": 2, "c3": 2, "replica": 4, "mb_fingers": 6,
@@ -39,7 +35,7 @@ def main(argv=None):
     library = size.load_library(points, args.tables, identity=kit.identity(kit.kit_root()))
     loaded = time.perf_counter()
 
-    # fixed sample: CENTRE, each continuous choice moved by up to SPREAD
+    # fixed sample around CENTRE
     ranges = size.kind_ranges(args.reference)
     centre = CENTRE
     rng = np.random.default_rng(args.seed)
@@ -62,6 +58,7 @@ def main(argv=None):
     sampled = time.perf_counter()
     solved = sum(value < 1e3 for value in values)
 
+    # one search
     choice, score, evaluations = size.search(wanted, library, points, seeds=(args.seed,),
                                              generations=args.generations,
                                              reference=args.reference)

@@ -1,6 +1,4 @@
-"""Figures of the extracted block from a sign-off run, kept beside the sizing that was drawn, and
-their agreement with the sizer's prediction: gain within 1 dB, the upper -3 dB frequency within
-10 % and S11 within 1.5 dB at tt and ss_hot."""
+"""The extracted block's figures from a sign-off run, against the sizer's prediction."""
 
 import csv
 import math
@@ -8,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_hot")
-# row of the specification: key in the file, sizer's figure, tolerance and whether it is relative
+# key, sizer's figure, tolerance, relative
 FIGURES = {
     "gain": ("gain_db", "gain", 1.0, False),
     "bandwidth": ("bandwidth_mhz", "bandwidth", 0.10, True),

@@ -1,8 +1,4 @@
-"""The LNA's floorplan as layout/lna.tcl draws it. The layout parameters are rendered from the
-same template that the views write, and the rows, channel tracks and metal2 columns are laid out
-by the script's own rules: each unit's place in its row, the height of each track and how long
-each column is from a unit's fingers to its track. The sizer reads the rows' width and each
-net's wiring from it."""
+"""The LNA's floorplan as layout/lna.tcl draws it, for the sizer's area and wiring."""
 
 import re
 from dataclasses import dataclass, field
@@ -13,13 +9,13 @@ import jinja2
 
 TEMPLATE = Path(__file__).parent / "templates" / "lna_params.tcl.j2"
 
-# unit geometry of the generated transistors, as unit_geometry and route_unit in layout/lna_lib.tcl
+# unit geometry, from layout/lna_lib.tcl
 FINGER_SPACE = 0.38         # finger pitch less L
-UNIT_EDGE = 0.15            # unit edge beyond its end columns
+UNIT_EDGE = 0.15            # edge beyond the end columns
 HALF_HEIGHT = 0.37          # unit half height beyond W/2
 COLUMN_WIDTH = 0.2          # metal2 of a diffusion column
 
-# the transistors' nets and the track that each row reaches for a net, as in layout/lna.tcl
+# device nets, from layout/lna.tcl
 NETS = {
     "m1": {"drain": "y", "gate": "in", "source": "vss"},
     "m3": {"drain": "out", "gate": "in", "source": "vss"},
@@ -36,6 +32,7 @@ NETS = {
     "ms2": {"drain": "st", "gate": "rx", "source": "vss"},
     "ms3": {"drain": "st", "gate": "vss", "source": "vdd"},
 }
+# row tracks by net
 ROW_TRACKS = {
     "nmos": {"y": "y_n", "out": "out_n", "r": "r_n", "vdd": "vdd_n", "ry": "ry_n", "st": "st_n",
              "vb": "vb_n"},
@@ -122,7 +119,7 @@ def number(sets, name):
             from None
 
 
-# plan
+# floorplan
 
 @dataclass(frozen=True)
 class Unit:
@@ -225,7 +222,7 @@ def planned(reference, unit_sizes):
         return ([unit(f"x{row}_{name}_a", name) for name in group]
                 + [unit(f"x{row}_{name}_b", name) for name in reversed(group)])
 
-    # group axes, a unit gap apart in the row where neighbours come closest
+    # shared group axes
     axes, last = [], None
     for nmos, pmos in zip(groups["nmos"], groups["pmos"]):
         widths = (row_width(group_units("nmos", nmos)), row_width(group_units("pmos", pmos)))
@@ -263,7 +260,7 @@ def planned(reference, unit_sizes):
 
     rows = {row: (units[0][1], units[-1][1] + units[-1][0].width) for row, units in placed.items()}
 
-    # channel tracks bottom up between the rows, the rails beyond them
+    # tracks bottom up, rails outside
     half = {row: max(u.half_height for u, _ in units) for row, units in placed.items()}
     rail = number(sets, "rail_width")
     clearance = number(sets, "rail_clearance")
@@ -280,7 +277,7 @@ def planned(reference, unit_sizes):
     pmos_y = top + track_margin + side_margin + half["pmos"]
     track_y["vdd"] = pmos_y + half["pmos"] + clearance + rail / 2
 
-    # each unit's diffusion columns, drains on the even ones, to their tracks
+    # diffusion columns to their tracks
     floor = Floorplan(reference, placed, rows, {"nmos": 0.0, "pmos": pmos_y}, track_y)
     for row, units in placed.items():
         rail_name = "vss" if row == "nmos" else "vdd"

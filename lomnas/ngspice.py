@@ -1,5 +1,4 @@
-"""How the project runs xschem and ngspice on the kit: netlists, corner lines, one run per folder
-on one thread, and the ASCII raw files that ngspice writes."""
+"""xschem and ngspice runs on the kit, one thread a run, and ngspice's ASCII raw files."""
 
 import math
 import os
@@ -97,6 +96,7 @@ def read_raw(path, plot):
         text = lines[index] if index < len(lines) else "the end of the file"
         return NgspiceError(f"{path} line {index + 1}: unparsed line {text!r}")
 
+    # heading
     header = {}
     index = 0
     while index < len(lines) and lines[index] != "Variables:":
@@ -114,6 +114,7 @@ def read_raw(path, plot):
         raise NgspiceError(f"{path} holds plot {header.get('Plotname')!r} with flags"
                            f" {header.get('Flags')!r}, not the real plot {plot!r}")
 
+    # variable names
     names = []
     for k in range(count):
         index += 1
@@ -125,9 +126,10 @@ def read_raw(path, plot):
     if index >= len(lines) or lines[index] != "Values:":
         raise unparsed(index)
 
+    # values
     values = [[] for _ in names]
     for p in range(points):
-        # ngspice parts the points of a plot of several points by an empty line
+        # ngspice puts an empty line between the points of a plot of several points.
         if p > 0 and index + 1 < len(lines) and not lines[index + 1].strip():
             index += 1
         for k in range(count):

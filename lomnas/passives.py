@@ -1,10 +1,4 @@
-"""rppd and cap_cmim values at a corner, measured by ngspice on the kit's models.
-
-The sizer needs the resistance of a straight rppd strip and the capacitance of one MIM unit at
-each corner's resistor and capacitor section and temperature. One small ngspice run per condition
-measures two strip lengths at each width that a resistor may be drawn at (the end resistance and
-the resistance per um follow from them) and one MIM unit.
-"""
+"""rppd strips and a cap_cmim unit at a corner, measured by ngspice on the kit's models."""
 
 import math
 import re
@@ -17,7 +11,7 @@ from lomnas.ngspice import NgspiceError, run_ngspice
 
 RESISTOR_WIDTH = 0.5
 # RF may be drawn wider than the other resistors, so that its shortest strip goes down to about
-# a quarter of the 0.5 um strip's resistance
+# a quarter of the 0.5 um strip's resistance.
 WIDTHS = (0.5, 1.0, 2.0)
 STRIP_LENGTHS = (10.0, 20.0)
 CAPACITOR_UNIT = 30.0
@@ -66,7 +60,7 @@ class Passives:
     section: str
     cap_section: str
     temp: float
-    strips: tuple           # (width um, end ohm, ohm per um) at each width of WIDTHS
+    strips: tuple           # (width um, end ohm, ohm/um)
     unit_farad: float
 
     def strip(self, width):
@@ -126,6 +120,7 @@ def measure(section, cap_section, temp, root=None, ngspice="ngspice", folder=Non
         if not math.isfinite(values[name]) or values[name] == 0:
             raise PassiveError(f"ngspice printed no usable {name} for {where}")
 
+    # end and per-um resistance
     strips = []
     for width in WIDTHS:
         short = 1 / abs(values[f"short_a_{tag(width)}"])

@@ -1,5 +1,4 @@
-"""Runs the project's benches with ngspice on a schematic outside signoff: the netlist from xschem,
-a corner header like signoff's, one run folder and one thread per run."""
+"""ngspice runs of the project's benches on a schematic, outside signoff."""
 
 import math
 import re
@@ -15,6 +14,7 @@ class SimulationError(Exception):
 
 
 def corner_header(point, root):
+    """The corner's model sections, temperature and vdd, as signoff heads a bench."""
     lines = [f"* {point.name}"] + ngspice.corner_lines(point, root) + [f".param vdd={point.vdd:g}"]
     return "\n".join(lines) + "\n"
 

@@ -1,10 +1,4 @@
-"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, built from ngspice sweeps of the kit's models.
-
-Each corner is one ngspice process: every length sits side by side in one deck that loads
-cornerMOSlv.lib once, and the deck sweeps VGS at each (VDS, VSB) point, writing one raw file per
-sweep. Corners run in parallel, each in its own folder, and the tables are written only when every
-corner has finished and every sweep is whole.
-"""
+"""gm/ID tables of the kit's low-voltage MOS devices, built from ngspice sweeps."""
 
 import math
 import os
@@ -73,6 +67,7 @@ class CornerRun:
 
 
 def devices(grid):
+    """Every length of both devices, side by side in one deck."""
     found = []
     for model, prefix, nodes in (("sg13_lv_nmos", "n", "dn gn 0 bn"),
                                  ("sg13_lv_pmos", "p", "dp gp 0 bp")):
@@ -258,6 +253,8 @@ def build(corners, out_dir, grid=Grid(), jobs=None, ngspice="ngspice", root=None
         folder = work / corner.name
         folder.mkdir()
         corner_runs.append(CornerRun(corner, folder))
+
+    # corners in parallel
     runs = Runs()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_corner, run, grid, root, ngspice, runs, staging, identity)
@@ -274,6 +271,7 @@ def build(corners, out_dir, grid=Grid(), jobs=None, ngspice="ngspice", root=None
         reasons = "; ".join(str(error) for error in failures)
         raise TableBuildError(f"{reasons} (no table written; run folders kept in {work})")
 
+    # every table into place
     written = [path for run in corner_runs for path in run.tables]
     for path in written:
         os.replace(path, out_dir / path.name)

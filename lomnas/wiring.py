@@ -1,9 +1,4 @@
-"""The wiring capacitance of the LNA's nets, predicted from the floorplan. Each pair of nets (or a
-net and the supplies, which are AC ground) has an offset and a coefficient for each of its
-measures, which the floorplan or the sizing gives: the sidewall of the net's diffusion columns,
-one device's width or the MIM units of a capacitor. The offset and the coefficients are fitted by
-non-negative least squares to several extracted netlists of the block, the netlists that
-signoff simulates, and any other extracted netlist checks them."""
+"""Wiring capacitance of the LNA's nets, from the floorplan and extracted netlists."""
 
 import math
 import re
@@ -18,16 +13,13 @@ from scipy.optimize import nnls
 
 from lomnas import floorplan
 
-# the nets of the sizer's network, by their names in the layout; in is the network's node x
+# network nets, by layout name
 NETS = ("in", "y", "out", "g2", "g4", "g5", "r", "vb")
 NODE = {"in": "x"}
-# every other net, the supplies among them, is AC ground to the network
+# all other nets, AC ground
 GROUND = "ground"
 
-# The measures of each pair: the sidewall of a net whose ground capacitance is its diffusion
-# columns' metal beside the supplies' columns, the width of the device whose gate and drain (or
-# source) the pair joins, and the MIM units whose plates carry it. A pair that none of these
-# describes has its offset alone.
+# each pair's measures
 PAIR_MEASURES = {
     ("y", GROUND): ("sidewall y",),
     ("out", GROUND): ("sidewall out",),
