@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""IIP3 of the LNA from the two-tone transient of benches/iip3.sp, run by signoff as the bench's
-post script. It takes the FFT of v(src), v(in) and v(out) under a periodic Hann window over the
-last whole periods of the tone plan, reads the fundamentals at 245 and 255 MHz and the third-order
-products at 235 and 265 MHz, and refers IIP3 to the available power of one tone from the 50 ohm
-source."""
+"""IIP3 of the LNA from the two-tone record of benches/iip3.sp."""
 
 import math
 import os
@@ -14,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Take the package from this folder, not an installed copy, as the sizer and the check do.
+# lomnas from this checkout
 sys.path.insert(0, str(ROOT))
 from lomnas.ngspice import NgspiceError, read_raw  # noqa: E402
 
@@ -32,7 +28,7 @@ PLOT = "Transient Analysis (linearized)"
 TONE_BALANCE_DB = 1.0
 # a third-order product closer than this to the spectrum's floor leaves IIP3 undecided
 FLOOR_MARGIN_DB = 20.0
-# the floor is the largest bin within this span of the products
+# floor span around the products
 FLOOR_SPAN = 50e6
 # The window puts each on-bin line 6 dB down into the next bin on either side and nothing into
 # the bins beyond, so the floor leaves out two bins either side of every tone and product.
@@ -134,6 +130,7 @@ def figures(time, source, pin, out):
                              f" {FLOOR_MARGIN_DB:g} dB of the spectrum's floor"
                              f" ({db(floor):.1f} dBV), so IIP3 is undecided")
 
+    # available power of one tone from RS
     amplitude = math.sqrt(source_tones[F1] * source_tones[F2])
     pin_dbm = 10 * math.log10(amplitude ** 2 / (8 * RS) / 1e-3)
     sides = []
@@ -172,7 +169,7 @@ def main():
     except BenchError as error:
         print(f"iip3.py: {error}", file=sys.stderr)
         return 1
-    # p1_dbm and p3_dbm are voltages at the 0.2 pF load as dBm into 50 ohm, not output power
+    # p1_dbm and p3_dbm are load voltages as dBm into 50 ohm
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up bench driver for the LNA's bias reference. It runs benches/startup.sp, a transient from
-0 V through a supply ramp, and saves the currents of MR2 and of the injector MS1, which are found
-by the nets on their terminals. It prints when the reference current settles within 1 % of its
-final value, the injector's current against it at the end, and the overshoot."""
+"""Start-up bench of the LNA's bias reference."""
 
 import math
 import os
@@ -19,6 +16,7 @@ WAVEFORMS = "startup.dat"
 RAMP_S = 1e-6
 STOP_S = 50e-6
 AFTER_RAMP_S = 20e-6
+# settling criteria
 BAND = 0.01
 FINAL_SHARE = 0.1
 STARTED_A = 1e-9
@@ -140,7 +138,7 @@ def settle_time(time, current, final):
     if k == len(time) - 1:
         raise BenchError("Iref does not settle within the record: it ends outside the band")
 
-    # the band edge is crossed between the last sample outside and the next one
+    # interpolate the band crossing
     edge = final + math.copysign(BAND * final, current[k] - final)
     fraction = (edge - current[k]) / (current[k + 1] - current[k])
     return float(time[k] + fraction * (time[k + 1] - time[k]))
@@ -177,7 +175,7 @@ def run(folder, header, netlist, ramp, stop):
     (folder / "startup_run.sp").write_text(deck)
     (folder / WAVEFORMS).unlink(missing_ok=True)
 
-    # a guard against a hung run: 600 s for the 50 us record, more for a longer one
+    # guard against a hung run
     result = subprocess.run(["ngspice", "-b", "startup_run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600 * max(1.0, stop / STOP_S))
     log = result.stdout + result.stderr

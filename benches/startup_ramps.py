@@ -11,10 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Take the package from this folder, not an installed copy, as the sizer and the check do.
+# lomnas from this checkout
 sys.path.insert(0, str(ROOT))
 from lomnas import kit  # noqa: E402
-from lomnas.ngspice import PASSIVE_CORNERS, CornerSetting, corner_lines, fresh  # noqa: E402
+from lomnas.ngspice import CornerSetting, corner_lines, fresh  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 FIGURES = ("settle_us", "injector_ratio", "overshoot_pct")
@@ -34,9 +34,9 @@ def read_case(text):
         raise argparse.ArgumentTypeError(f"{text!r}: process {process!r} is not one of"
                                          f" {', '.join(PROCESSES)}")
     for key, value in (("res", res), ("cap", cap)):
-        if value not in PASSIVE_CORNERS:
+        if value not in kit.PASSIVE_CORNERS:
             raise argparse.ArgumentTypeError(f"{text!r}: {key} {value!r} is not one of"
-                                             f" {', '.join(PASSIVE_CORNERS)}")
+                                             f" {', '.join(kit.PASSIVE_CORNERS)}")
     try:
         temp, vdd, ramp = float(temp), float(vdd), float(ramp)
     except ValueError:

@@ -1,11 +1,4 @@
-"""`lomnas check`: the invariants of a sized LNA, measured on its own schematic with ngspice.
-
-xschem netlists the cell, one ngspice operating point runs at every corner of the design's limits
-file and one noise analysis per frequency at tt, each process in its own folder. The comparisons
-(cancellation, table range, current budget, noise split and agreement) are pure functions of the
-measured numbers, and the exit status is 1 when one of the first three misses, 2 when the check
-cannot run.
-"""
+"""`lomnas check`: the invariants of a sized LNA, measured on its schematic with ngspice."""
 
 import math
 import re
@@ -20,7 +13,7 @@ from lomnas.model import KINDS as REFERENCE_KINDS
 from lomnas import kit
 from lomnas.lookup import EDGE, TableError, read_heading
 from lomnas.model import T0
-from lomnas.ngspice import (PASSIVE_CORNERS, CornerSetting, NgspiceError, corner_lines, fresh,
+from lomnas.ngspice import (CornerSetting, NgspiceError, corner_lines, fresh,
                             netlist, read_raw, run_ngspice, scalar)
 from lomnas.tables import BOLTZMANN, table_path
 
@@ -44,7 +37,7 @@ NF_AGREEMENT_DB = 0.5
 # sizing.toml and the schematic each round a size to six digits
 AGREEMENT = 1e-4
 
-# noise factor terms by device; any other device is reported as rest
+# noise factor terms by device
 TERMS = {
     "f1": ("M1", "M2", "RB1", "MB", "MB2", "MR1", "MR2", "MS1", "MS2", "MS3", "RREF", "RREFV"),
     "f2": ("M3", "M4", "M5"),
@@ -234,7 +227,7 @@ def read_lookup(entry, where):
     lookup = {key: entry[key] for key in ("model", "corner")}
     lookup["L"] = (positive(entry, "l_um", where),) * 2
 
-    # A sizer that looks up by model and length rather than by device is named by those.
+    # by device, else by model and length
     device = entry.get("device")
     if device is not None and (not isinstance(device, str) or not device):
         raise CheckError(f"{where}: device is {device!r}, not a name")
@@ -252,18 +245,8 @@ def read_corners(limits_file):
     found, tables = kit.read_limits(limits_file)
     settings = []
     for corner in found:
-        raw = tables[corner.name]
-        vdd = raw.get("vdd")
-        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
-            raise CheckError(f"{limits_file}: corner {corner.name} has no supply vdd")
-        passive = {}
-        for key in ("res", "cap"):
-            passive[key] = raw.get(key, "typ")
-            if passive[key] not in PASSIVE_CORNERS:
-                raise CheckError(f"{limits_file}: corner {corner.name} has {key} ="
-                                 f" {passive[key]!r}, not one of {', '.join(PASSIVE_CORNERS)}")
-        settings.append(CornerSetting(corner.name, corner.process, corner.temp, float(vdd),
-                                      passive["res"], passive["cap"]))
+        vdd, res, cap = kit.corner_supplies(limits_file, corner, tables[corner.name])
+        settings.append(CornerSetting(corner.name, corner.process, corner.temp, vdd, res, cap))
     return settings
 
 
@@ -737,9 +720,9 @@ def noise_agreement(split, predicted):
 # the command
 
 def run_check(directory, root=".", out=None, tables=None, ngspice="ngspice", xschem="xschem"):
-    """Checks the sized design in directory, prints the report and returns the exit status:
-    0 when the cancellation, table range and current budget are met at every corner, 1 when one
-    misses, 2 when the check cannot run."""
+    """Checks the sized design in directory and prints the report. The exit status is 0 when
+    cancellation, table range, current budget and reference current are met, 1 when one misses,
+    2 when the check cannot run."""
     try:
         return check(Path(root), Path(directory), out, tables, ngspice, xschem)
     except (CheckError, NgspiceError, kit.KitError, OSError) as error:

@@ -1,11 +1,4 @@
-"""Noise figure against supply current: the sizer run over a list of current budgets.
-
-At each budget a search runs in each mode asked for, with one kind of reference. The sizer holds
-every binding row as `lomnas size` does, and the noise bound holds only the current, the
-follower share and the saturation margin, so that it shows the least NF that any sizing of the
-topology reaches at that current. Each result is netlisted and run through the noise bench at
-ss_hot and ff_hot, beside its prediction.
-"""
+"""Noise figure against supply current: the sizer run over a list of current budgets."""
 
 from dataclasses import replace
 from pathlib import Path
@@ -14,6 +7,7 @@ from types import SimpleNamespace
 
 from lomnas import kit, simulate, size, views
 
+# rows each mode holds beside current and noise, every binding row for None
 MODES = {"sizer": None,
          "bound": ("follower_share", "follower_share_mismatch", "saturation_margin")}
 CORNERS = ("ss_hot", "ff_hot")

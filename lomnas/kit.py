@@ -1,4 +1,4 @@
-"""Where the process kit lies, which corners the specification names, and how ngspice runs on it."""
+"""The process kit: its root and models, the corners of a limits file, ngspice's setup."""
 
 import hashlib
 import math
@@ -10,6 +10,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 MOS_LIBRARY = "cornerMOSlv.lib"
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
 MODEL_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib")
 
 
@@ -86,6 +87,23 @@ def read_limits(limits_file):
     if repeated:
         raise KitError(f"{limits_file} names corner {', '.join(repeated)} more than once")
     return found, {entry["name"]: entry for entry in entries}
+
+
+def corner_supplies(limits_file, corner, entry, vdd=None):
+    """A corner's supply and its rppd and MIM corners; vdd stands in for a supply not given."""
+    supply = entry.get("vdd", vdd)
+    if isinstance(supply, bool) or not isinstance(supply, (int, float)) \
+            or not 0 < supply < math.inf:
+        raise KitError(f"{limits_file}: corner {corner.name} has vdd = {supply!r}, not a supply"
+                       f" in volts above 0")
+    passive = []
+    for key in ("res", "cap"):
+        value = entry.get(key, "typ")
+        if value not in PASSIVE_CORNERS:
+            raise KitError(f"{limits_file}: corner {corner.name} has {key} = {value!r}, not one"
+                           f" of {', '.join(PASSIVE_CORNERS)}")
+        passive.append(value)
+    return float(supply), *passive
 
 
 def corners(limits_file):

@@ -1,11 +1,4 @@
-"""Reads the gm/ID tables that `lomnas tables` writes and looks device quantities up in them.
-
-A table is parsed strictly into a full regular grid over L, VGS, VDS and VSB. at_vgs interpolates
-linearly in VGS, VDS and VSB; at_gmid first finds, on each neighbouring grid line, the VGS at
-which gm/ID takes the asked value past its peak, and blends those lines. Between two lengths both
-interpolate on log L and log value, because currents, fT and capacitances follow powers of L.
-Nothing is extrapolated.
-"""
+"""Reads the gm/ID tables that `lomnas tables` writes and interpolates them."""
 
 import io
 import math
@@ -65,9 +58,8 @@ def parse_block(block):
     if not block or block.startswith("\n") or block.endswith("\n") or "\n\n" in block:
         return None
 
-    # Limited to these characters, numpy's parser, which is Python's own, accepts exactly the
-    # numbers that NUMBER matches and gives the same doubles as float(). It skips blank lines,
-    # which are therefore refused above.
+    # On these characters numpy's parser, Python's own, accepts exactly what NUMBER matches
+    # and gives float()'s doubles. It skips blank lines, so they are refused above.
     try:
         rows = np.loadtxt(io.StringIO(block), delimiter=",", ndmin=2)
     except ValueError:
@@ -140,7 +132,7 @@ class Table:
             raise TableError(f"{path} does not end in a newline, so its last row may be cut"
                              f" short; rebuild it with `lomnas tables`")
 
-        # rows, line by line where the block holds anything wrong, to tell where and what
+        # rows
         rows = None if block is None else parse_block(block)
         if rows is None:
             numbered = enumerate(text.splitlines()[3:], start=4)
@@ -195,7 +187,8 @@ class Table:
 
     @staticmethod
     def across_lengths(parts):
-        """Blends the values at neighbouring lengths geometrically where all are positive."""
+        """Blends the values at neighbouring lengths geometrically where all are positive, as
+        currents, fT and capacitances follow powers of L."""
         values = np.array([value for _, value in parts])
         weights = np.array([weight for weight, _ in parts])
         if np.all(values > 0):
@@ -235,7 +228,7 @@ class Table:
                              f" {branch.min():g} to {branch[0]:g} {UNITS['gm/ID']}")
                     raise self.outside("gm/ID", gmid, where, quantity)
 
-                # first grid point at or below gmid, and the crossing just before it
+                # VGS at the crossing
                 j = peak + int(np.argmax(branch <= gmid))
                 vgs = self.vgs[j]
                 if j > peak:

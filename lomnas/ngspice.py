@@ -9,8 +9,6 @@ from pathlib import Path
 
 from lomnas import kit
 
-PASSIVE_CORNERS = ("typ", "wcs", "bcs")
-
 
 class NgspiceError(Exception):
     pass

@@ -19,7 +19,6 @@ from scipy.optimize import brentq, differential_evolution, minimize
 from lomnas import floorplan, kit, model, passives
 from lomnas.lookup import LookupRangeError, Table
 from lomnas.model import KINDS, CancellationError, Design, ModelError, Point, Size
-from lomnas.ngspice import PASSIVE_CORNERS
 from lomnas.tables import table_path
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -29,22 +28,21 @@ SEGMENT_MAX = 25.0
 RF_MIN_LENGTH = 0.5
 GATE_FEED_OHM = 5.0
 COUPLING_LOSS = 0.1
-# the reference: MB and MB2 from M2's unit fingers, MR1 (and MS2, its copy) long and whole
+# bias reference
 MIRROR_FINGERS = 2
 UNIT_CURRENT = 2e-6
-# reference budget at tt (MB, MB2, start-up)
-REFERENCE_BUDGET = 20e-6
+REFERENCE_BUDGET = 20e-6  # A at tt
 LOOP_LENGTH = 1.0
 LOOP_GMID = 16.0
 LOOP_FOLLOWER_LENGTH = 0.5
 LOOP_FOLLOWER_GMID = 18.0
-# the start-up: an injector and a long, weak pull-up, at fixed sizes (w, l in um)
+# start-up sizes, um
 INJECTOR = (1.0, 0.13)
 PULL_UP = (0.3, 10.0)
 # g2's charge on a 1 us ramp to 1.2 V, against the loop's overshoot (startup_feed)
 STARTUP_SLEW = 1.2e6
 STARTUP_TIME = 0.6e-6
-# the mix's split is set where the threshold terms cancel between these corners
+# corners where the mix cancels the threshold terms
 SPLIT_CORNERS = ("ss_hot", "ff_hot")
 # CB at vb is left out: RB1 is at least ten times the impedance of C1 and M2's gate at 100 MHz,
 # so in the band g2 follows X and not vb, and CB would not reach M2's gate (doc/reference.rst)
@@ -167,19 +165,8 @@ def read_points(limits_file, spec):
     corners, entries = kit.read_limits(limits_file)
     points = []
     for corner in corners:
-        entry = entries[corner.name]
-        vdd = entry.get("vdd", spec.vdd)
-        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < math.inf:
-            raise SizingError(f"{limits_file}: corner {corner.name} has vdd = {vdd!r}, not a"
-                              f" supply in volts above 0")
-        passive = {}
-        for key in ("res", "cap"):
-            passive[key] = entry.get(key, "typ")
-            if passive[key] not in PASSIVE_CORNERS:
-                raise SizingError(f"{limits_file}: corner {corner.name} has {key} ="
-                                  f" {passive[key]!r}, not one of {', '.join(PASSIVE_CORNERS)}")
-        points.append(Point(corner.name, corner.name, corner.process, corner.temp, float(vdd),
-                            passive["res"], passive["cap"]))
+        vdd, res, cap = kit.corner_supplies(limits_file, corner, entries[corner.name], spec.vdd)
+        points.append(Point(corner.name, corner.name, corner.process, corner.temp, vdd, res, cap))
     for crossing in spec.crossings:
         same = [c for c in corners if c.process == crossing.process and c.temp == crossing.temp_c]
         if not same:
@@ -260,7 +247,7 @@ def size_design(choice, spec, library, tt):
         x = curves["M1"].vgs_at_gmid(choice.gmid1, x, 0.0)
     vsg2 = curves["M2"].vgs_at_gmid(choice.gmid2, vdd - x, 0.0)
 
-    # follower level, with M4's body at vss
+    # follower level
     out = 0.6
     for _ in range(8):
         out = vdd - curves["M4"].vgs_at_gmid(choice.gmid4, vdd - out, out)
@@ -268,11 +255,12 @@ def size_design(choice, spec, library, tt):
     gmid3 = curves["M3"].point(x, out, 0.0)["gm/ID"]
     vsg5 = curves["M5"].vgs_at_gmid(choice.gmid5, vdd - out, 0.0)
 
-    # cancellation step, before the widths that follow from it
+    # M4/M5 split for cancellation
     share = follower_split(gmid3, choice.gmid4, choice.gmid5, choice.rf, rs)
     i5 = share * choice.i3
     i4 = choice.i3 - i5
 
+    # core widths
     def width(name, vgs, vds, vsb, current):
         return current / (curves[name].density(vgs, vds, vsb) * 1e-6)
 
@@ -285,7 +273,7 @@ def size_design(choice, spec, library, tt):
         "M5": device(PMOS, choice.l5, width("M5", vsg5, vdd - out, 0.0, i5)),
     }
 
-    # replica: M3's fingers, and M5R carries the same current at M5's VSG
+    # replica M3R and M5R
     r = vdd - vsg5
     finger3 = sizes["M3"].finger
     sizes["M3R"] = device(NMOS, choice.l3, choice.replica * finger3, finger3)
@@ -293,7 +281,7 @@ def size_design(choice, spec, library, tt):
     m5r = replica / (curves["M5"].density(vsg5, vsg5, 0.0) * 1e-6)
     sizes["M5R"] = device(PMOS, choice.l5, m5r)
 
-    # reference: MB from M2's fingers at M2's VSG
+    # bias reference
     finger2 = sizes["M2"].finger
     sizes["MB"] = device(PMOS, choice.l2, choice.mb_fingers * finger2, finger2)
     iref = sizes["MB"].w * curves["M2"].density(vsg2, vsg2, 0.0) * 1e-6
@@ -316,7 +304,7 @@ def size_design(choice, spec, library, tt):
     if choice.reference != "supply":
         rb1 = max(rb1, startup_feed(c1 + cg2, iref))
 
-    # RF is the narrowest strip that is at least RF_MIN_LENGTH long; the rest are 0.5 um wide
+    # RF on the narrowest strip at least RF_MIN_LENGTH long, the rest 0.5 um wide
     lengths = {}
     rf_width = next((width for width in passives.WIDTHS
                      if typical.length(choice.rf, width) >= RF_MIN_LENGTH), None)
@@ -695,7 +683,7 @@ def search_once(spec, library, points, budget, seed, generations, population, he
             raise tally.cancelled
         raise SizingError("no choice in the search ranges gives a design the model can solve")
 
-    # polish the continuous choices with the lengths and capacitor units held
+    # polish the continuous choices
     free = [k for k, name in enumerate(ranges) if continuous(name)]
     low = np.array([bounds[k][0] for k in free])
     high = np.array([bounds[k][1] for k in free])
@@ -759,7 +747,7 @@ def finish(choice, spec, library, points, score_value, evaluations):
                                    if drawn.model == entry["model"]
                                    and abs(drawn.l - entry["l_um"]) < 1e-9)
 
-    # the sizer's own check of cancellation on the solved operating point at tt
+    # cancellation check at tt
     op = operating[tt.name]
     d = op.devices
     ratio = (d["M3"].gm + d["M5"].gm) / d["M4"].gm
@@ -769,6 +757,7 @@ def finish(choice, spec, library, points, score_value, evaluations):
             f"cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS missed by the sized design at"
             f" tt: {ratio:.3f} against {target:.3f}")
 
+    # every row's margin
     corners = [p.name for p in points if p.name not in [c.name for c in spec.crossings]]
     rows = {row: corners for row in ("supply_current", "supply_current_mismatch",
                                      "saturation_margin") + GM_ROWS}
@@ -779,6 +768,7 @@ def finish(choice, spec, library, points, score_value, evaluations):
     rows["follower_share_mismatch"] = list(MISMATCH_CORNERS)
     rows["area"] = []
     found = margins(design, figures, spec, rows)
+    # sheet noise terms
     noise, closed = {}, {}
     frequencies = noise_frequencies(spec.band)
     for name in SHEET_CORNERS:
@@ -795,7 +785,7 @@ def finish(choice, spec, library, points, score_value, evaluations):
 
 # the three kinds of reference
 
-# rows whose worst margin at the six corners picks the kind
+# rows that pick the kind
 PICK_ROWS = ("supply_current", "input_match", "gain", "bandwidth")
 WORKER = {}
 START_FAILURE = []

@@ -1,10 +1,4 @@
-"""Reads an LNA specification file strictly into SI values.
-
-Every value is a string "NUMBER UNIT", and the unit may carry an SI prefix where the key's
-quantity allows one. Every key is required and an unknown key is an error, so that a mistyped key
-never leaves a value unread. TARGET_SENSE holds whether each target is a maximum or a minimum, in
-the same sense as the sign-off row of the same name.
-"""
+"""Reads an LNA specification file strictly into SI values."""
 
 import math
 import re
@@ -170,7 +164,7 @@ class Key:
     sense: str | None = None
 
 
-# quantities in the units the Spec holds
+# quantities, in the Spec's units
 VOLTAGE = Quantity("a voltage", "V", "mV or V", "1.2 V")
 CURRENT = Quantity("a current", "A", "uA, mA or A", "700 uA")
 RESISTANCE = Quantity("a resistance", "ohm", "ohm, kohm or Mohm", "50 ohm")
@@ -185,8 +179,7 @@ POSITIVE = Range(low=0)
 # the kit's full temperature range
 KIT_TEMPERATURES = Range(-40, 125, closed=True)
 
-# The ac bench sweeps from 10 MHz to 5 GHz and the noise bench 51 linear points over the band.
-# The noise bench also prints the NF at 300 MHz, which benches/nc.py reads.
+# the ac and noise benches' sweeps, and the NF point that benches/nc.py reads
 AC_SWEEP = (10e6, 5e9)
 NOISE_POINTS = 51
 NF_FREQUENCY = 300e6
@@ -201,7 +194,7 @@ LNA_KEYS = {
     "gain_frequency": Key("gain_frequency", FREQUENCY, POSITIVE),
 }
 
-# each target is a limit, "max" or "min" as in the sign-off rows
+# targets, each a limit
 TARGET_KEYS = {
     "noise_figure": Key("noise_figure_db", LEVEL, POSITIVE, "max"),
     "input_match": Key("input_match_db", LEVEL, Range(high=0), "max"),
@@ -211,6 +204,7 @@ TARGET_KEYS = {
     "follower_share": Key("follower_share", RATIO, Range(0, 1), "min"),
     "saturation_margin": Key("saturation_margin", VOLTAGE, Range(low=0, closed=True), "min"),
 }
+# max or min, as the sign-off row of the same name
 TARGET_SENSE = {key.field: key.sense for key in TARGET_KEYS.values()}
 
 CROSSING_KEYS = {

@@ -1,6 +1,4 @@
-"""Writes a sized LNA's views: sizing.toml, the schematic, the benches, the layout parameters, the
-figure sheet and the list of predicted misses. Every file is rendered first and then all are
-written together, so a failure leaves the committed views as they were."""
+"""Writes a sized LNA's views."""
 
 import math
 import os
@@ -24,7 +22,7 @@ UNITS = {"supply_current": "uA", "noise_figure": "dB", "input_match": "dB", "gai
          "reference_current": "uA"}
 ROWS = tuple(UNITS)
 
-# schematic places and nets: kind, name, x, y, pins
+# schematic places and nets
 PLACES = (
     ("nmos", "M1", 0, 0, {"d": "y", "g": "in", "s": "vss", "b": "vss"}),
     ("pmos", "M2", 280, 0, {"d": "y", "g": "g2", "s": "vdd", "b": "vdd"}),
@@ -277,7 +275,6 @@ def reference_table(kinds, picked):
     lines += ["", "At the crossings (not corners of the specification): supply current uA, S11 dB,"
               " gain dB and bandwidth MHz, with the rows each misses.", "",
               "| Crossing | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
-    limits = first.limits
     for crossing in first.spec.crossings:
         cells = []
         for name in names:

@@ -382,10 +382,10 @@ def test_missing_table_fails(tmp_path):
 def test_corner_with_an_unknown_passive_corner_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS.read_text().replace('res = "bcs"', 'res = "best"', 1))
-    with pytest.raises(check.CheckError, match="corner ff_hot has res = 'best'"):
+    with pytest.raises(kit.KitError, match="corner ff_hot has res = 'best'"):
         check.read_corners(limits)
     limits.write_text(LIMITS.read_text().replace("vdd = 1.2\ntemp = 27", "temp = 27", 1))
-    with pytest.raises(check.CheckError, match="corner tt has no supply vdd"):
+    with pytest.raises(kit.KitError, match="corner tt has vdd = None, not a supply"):
         check.read_corners(limits)
 
 

@@ -15,11 +15,10 @@ from pathlib import Path
 from dataclasses import replace
 from types import SimpleNamespace
 
-import numpy as np
 import pytest
 
 from lomnas import cli, extracted, kit, model, simulate, size, views, wiring
-from lomnas.model import CancellationError, Design, Point, Size
+from lomnas.model import CancellationError, Design, Size
 from lomnas.spec import read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -299,15 +298,15 @@ GARBLED_LIMITS = [
      "{limits}: corner ss_hot has no temp"),
     (replaced('kit = "ihp-sg13g2"', 'kit = "nokit"'), kit.KitError,
      "{limits} names kit nokit, not ihp-sg13g2"),
-    (replaced('res = "bcs"', 'res = "best"'), size.SizingError,
+    (replaced('res = "bcs"', 'res = "best"'), kit.KitError,
      "{limits}: corner ff_hot has res = 'best', not one of typ, wcs, bcs"),
-    (replaced('cap = "wcs"', "cap = 2"), size.SizingError,
+    (replaced('cap = "wcs"', "cap = 2"), kit.KitError,
      "{limits}: corner ss_hot has cap = 2, not one of typ, wcs, bcs"),
-    (replaced("vdd = 1.2\ntemp = 70", 'vdd = "high"\ntemp = 70'), size.SizingError,
+    (replaced("vdd = 1.2\ntemp = 70", 'vdd = "high"\ntemp = 70'), kit.KitError,
      "{limits}: corner ss_hot has vdd = 'high', not a supply in volts above 0"),
-    (replaced("vdd = 1.2\ntemp = 70", "vdd = 0\ntemp = 70"), size.SizingError,
+    (replaced("vdd = 1.2\ntemp = 70", "vdd = 0\ntemp = 70"), kit.KitError,
      "{limits}: corner ss_hot has vdd = 0, not a supply in volts above 0"),
-    (replaced("vdd = 1.2\ntemp = 70", "vdd = true\ntemp = 70"), size.SizingError,
+    (replaced("vdd = 1.2\ntemp = 70", "vdd = true\ntemp = 70"), kit.KitError,
      "{limits}: corner ss_hot has vdd = True, not a supply in volts above 0"),
 ]
 GARBLED_IDS = ["truncated", "no temp", "nokit", "res", "cap", "text vdd", "zero vdd", "true vdd"]
