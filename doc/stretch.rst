@@ -174,28 +174,31 @@ both give 0.180 dB at tt (7.536 dB against 7.716 dB).
 Results
 ^^^^^^^
 
-From the whole ``signoff run signoff/lna.toml`` on the working tree of 1a8f4df with the start-up
-bench's Gear integration (6b0dd31), SIGNOFF OPEN, on the views of 377f3a8, the block of record.
-Its bench put the whole gate capacitance from g5 to vdd:
+From the whole ``signoff run signoff/lna.toml`` that ``.ci/run`` made on a clean clone of
+560807b, SIGNOFF OPEN, on the views of 377f3a8, the block of record:
 
 ==============  ==========  ==============  ==========  =============
 Corner          nf_gain_db  nf_gain_300_db  NF with M5  NF without M5
 ==============  ==========  ==============  ==========  =============
-tt              0.209       0.148           7.589 dB    7.798 dB
-ss_hot          0.262       0.193           8.455 dB    8.717 dB
-ff_hot          0.296       0.241           8.203 dB    8.499 dB
-ss_cold         0.151       0.084           7.219 dB    7.369 dB
-sf              0.188       0.125           7.589 dB    7.778 dB
-fs              0.227       0.168           7.580 dB    7.807 dB
-ss_0c_bcs_126   0.086       0.037           7.049 dB    7.135 dB
-ff_70c_wcs_114  0.371       0.309           8.541 dB    8.912 dB
+tt              0.199       0.145           7.589 dB    7.788 dB
+ss_hot          0.248       0.189           8.456 dB    8.704 dB
+ff_hot          0.287       0.238           8.203 dB    8.490 dB
+ss_cold         0.139       0.081           7.219 dB    7.358 dB
+sf              0.178       0.122           7.590 dB    7.768 dB
+fs              0.216       0.165           7.581 dB    7.797 dB
+ss_0c_bcs_126   0.079       0.035           7.049 dB    7.128 dB
+ff_70c_wcs_114  0.357       0.305           8.541 dB    8.898 dB
 ==============  ==========  ==============  ==========  =============
 
-The stretch row is missed at every corner, by 0.91 dB at ss_0c_bcs_126 and by 0.85 dB at
+The whole run of 1a8f4df's working tree (with 6b0dd31), whose bench put the whole gate
+capacitance from g5 to vdd, read nf_gain_db 0.007 to 0.014 dB higher at every corner (0.086 dB
+at ss_0c_bcs_126, 0.371 dB at ff_70c_wcs_114).
+
+The stretch row is missed at every corner, by 0.92 dB at ss_0c_bcs_126 and by 0.86 dB at
 ss_cold among the six corners of the specification. M5 carries part of the auxiliary path's
 transconductance: the sizer holds (gm3 + gm5)/gm4 at 1 + RF/RS, 6.61 against 6.56 at tt
 (design/lna/sheet.md). Taking M5 out leaves gm3 alone, so the main path's noise is cancelled
 only in part; it also takes M5's own channel noise and its share of the output's noise current
-away. The two nearly offset, and what is left is 0.09 to 0.37 dB over the eight corners, so the
+away. The two nearly offset, and what is left is 0.08 to 0.36 dB over the eight corners, so the
 1.0 dB asked for looks out of reach of this topology at this division of current. No sizing was
 tried for this row; it stays on signoff/pending as a stretch miss.

@@ -36,7 +36,7 @@ lomnas`):
 |---|---|
 | `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
 | `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ (another `--corner` into build/plots unless `--out` names a folder), once both tables have been read |
-| `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
+| `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), prints a line as each search ends, and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
 | `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term at the band's ends and its geometric centre (`make check`); its runs go into build/check/NAME, NAME the specification's, unless `--out` names a folder |
 | `lomnas frontier specs/lna.toml` | runs the sizer over current budgets (`--modes`, `--reference`) and simulates the noise of each result into build/frontier/ (doc/frontier.rst gives the command that wrote doc/frontier.csv and .png) |
 | `lomnas wiring fit NETLIST... --sizing SIZING... --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) by least squares to extracted netlists that signoff simulated (build/signoff/lna/netlists/lna.spice), each with the sizing it drew; `lomnas wiring compare NETLIST` prints the model beside an extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
@@ -88,16 +88,20 @@ everything that failed is on signoff/pending, with its reason.
 
 ## Results
 
-The sized block, with the threshold-referenced bias that the sizer chose and the layout-aware
-sizing of attempt 4, meets the supply current (also under mismatch), the area, the follower share
-(also under mismatch), the saturation margin and the start-up rows on the extracted layout at
-the six corners of the specification, and misses the noise figure, S11, gain and bandwidth, and
-the gain and bandwidth under mismatch (doc/attempts.rst). Two crossings of the specification's
-range are corners of the project's own: at one of them (ss devices with rppd and MIM at bcs, 0 C,
-1.26 V) the supply current rises to 723 uA, over its limit (doc/crossings.rst). Of the stretch
-rows, IIP3 is met at every corner (-8.1 dBm at worst), while the noise figure gained from M5
-(0.09 to 0.37 dB) and the noise figure under mismatch are missed (doc/stretch.rst,
-doc/monte_carlo.rst). design/lna/sheet.md has the sizer's predictions beside the
-extracted figures of the last whole `signoff run signoff/lna.toml`, signoff/pending the open rows
-with their values from that run, doc/attempts.rst the attempts on them, and doc/frontier.rst the
-noise figure against supply current.
+The sized block has the threshold-referenced bias that the sizer chose and the layout-aware
+sizing of attempt 4. On the extracted layout at the six corners of the specification it meets
+the supply current, the area, the follower share, the saturation margin and the start-up rows,
+and the current and follower share under mismatch too. It misses the noise figure, S11, gain
+and bandwidth, and the gain and bandwidth under mismatch (doc/attempts.rst).
+
+Two crossings of the specification's range are corners of the project's own. At one of them (ss
+devices with rppd and MIM at bcs, 0 C, 1.26 V) the supply current rises to 723 uA, over its
+limit (doc/crossings.rst). Of the stretch rows, IIP3 is met at every corner (-8.1 dBm at worst).
+The noise figure gained from M5 (0.08 to 0.36 dB) and the noise figure under mismatch are
+missed (doc/stretch.rst, doc/monte_carlo.rst). These figures are from the whole `signoff run
+signoff/lna.toml` that `.ci/run` made on a clean clone of 560807b.
+
+design/lna/sheet.md sets the sizer's predictions beside the extracted figures that
+design/lna/extracted.toml records. signoff/pending holds the open rows with their values,
+doc/attempts.rst the attempts on them, and doc/frontier.rst the noise figure against supply
+current.
