@@ -225,6 +225,15 @@ def run_driver(folder, netlist, path=None):
                           timeout=600, cwd=ROOT)
 
 
+def ngspice(folder, deck):
+    """ngspice in batch on a deck of folder, with the folder's .spiceinit; it must exit 0."""
+    # bounded only so that a hung run fails the test
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                         timeout=600, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run
+
+
 def printed(output, name):
     match = re.search(rf"^{name} = (\S+)$", output, re.M)
     assert match, f"no {name} in {output!r}"
@@ -295,10 +304,7 @@ def test_gate_capacitance_against_an_ac_measurement(tmp_path, turned):
         "let cac_high = real(cac[2])", 'echo "cac_low = $&cac_low"', 'echo "cac_high = $&cac_high"',
         ".endc", ".end"]) + "\n"
     (tmp_path / "gate.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300, env=dict(os.environ,
-                                                          SPICE_USERINIT_DIR=str(tmp_path)))
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = ngspice(tmp_path, "gate.sp")
     values = nc.read_printed(run.stdout, quantities)
     whole = sum(values.values())
     for name in ("cac_low", "cac_high"):
@@ -321,10 +327,7 @@ def test_cgdol_is_the_overlap_at_the_output_node(tmp_path, turned):
         "ac lin 1 3e8 3e8", "let gate_c = real(imag(i(vg))/(2*pi*frequency))", "print gate_c",
         ".endc", ".end"]) + "\n"
     (tmp_path / "drain.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "drain.sp"], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300, env=dict(os.environ,
-                                                          SPICE_USERINIT_DIR=str(tmp_path)))
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = ngspice(tmp_path, "drain.sp")
     cgsol, cgdol, cgd = nc.read_printed(run.stdout, quantities).values()
 
     # gate to out, overlap and intrinsic
@@ -339,10 +342,7 @@ def noise_run(folder, name, netlist):
     lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
     deck = [lines[0], f".include {folder / 'header.spice'}", f".include {netlist}"] + lines[1:]
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                         text=True, timeout=600, env=dict(os.environ,
-                                                          SPICE_USERINIT_DIR=str(folder)))
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = ngspice(folder, f"{name}.sp")
     return printed(run.stdout, "nf_max_db")
 
 
@@ -366,9 +366,7 @@ def m5_bias(folder, text):
         'echo "i5 = $&i5"', "let vg5 = v(xdut.g5)", 'echo "vg5 = $&vg5"',
         "let vout = v(out)", 'echo "vout = $&vout"', ".endc", ".end"]) + "\n"
     (folder / "bias.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "bias.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=300, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = ngspice(folder, "bias.sp")
     return tuple(printed(run.stdout, name) for name in ("i5", "vg5", "vout"))
 
 
@@ -382,9 +380,7 @@ def m5_gate_capacitance(folder, text, vg5, vout):
         "let gate_c = real(-imag(i(vg))/(2*pi*frequency))", "print gate_c", ".endc",
         ".end"]) + "\n"
     (folder / "gate.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "gate.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=300, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    assert run.returncode == 0, run.stdout + run.stderr
+    run = ngspice(folder, "gate.sp")
     return printed(run.stdout, "gate_c")
 
 
