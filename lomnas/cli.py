@@ -268,6 +268,9 @@ def main(argv=None):
     except failures as error:
         print(f"lomnas {args.command}: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"lomnas {args.command}: interrupted", file=sys.stderr)
+        return 130
     return status or 0
 
 

@@ -458,3 +458,12 @@ def test_check_command_takes_an_output_folder(monkeypatch, tmp_path):
     assert calls == [("build/mine/design/lna", {"out": str(tmp_path / "runs")}),
                      ("design/lna", {"out": None})]
 
+
+def test_ctrl_c_ends_a_command_with_a_line_and_status_130(monkeypatch, capsys):
+    def interrupted(directory, **options):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(check, "run_check", interrupted)
+    assert cli.main(["check", "design/lna"]) == 130
+    assert capsys.readouterr().err == "lomnas check: interrupted\n"
+
