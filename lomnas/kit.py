@@ -92,6 +92,8 @@ def read_limits(limits_file):
 def corner_supplies(limits_file, corner, entry, vdd=None):
     """A corner's supply and its rppd and MIM corners; vdd stands in for a supply not given."""
     supply = entry.get("vdd", vdd)
+    if supply is None:
+        raise KitError(f"{limits_file}: corner {corner.name} has no supply vdd")
     if isinstance(supply, bool) or not isinstance(supply, (int, float)) \
             or not 0 < supply < math.inf:
         raise KitError(f"{limits_file}: corner {corner.name} has vdd = {supply!r}, not a supply"

@@ -385,7 +385,7 @@ def test_corner_with_an_unknown_passive_corner_fails(tmp_path):
     with pytest.raises(kit.KitError, match="corner ff_hot has res = 'best'"):
         check.read_corners(limits)
     limits.write_text(LIMITS.read_text().replace("vdd = 1.2\ntemp = 27", "temp = 27", 1))
-    with pytest.raises(kit.KitError, match="corner tt has vdd = None, not a supply"):
+    with pytest.raises(kit.KitError, match="corner tt has no supply vdd"):
         check.read_corners(limits)
 
 
