@@ -610,12 +610,30 @@ def search_space(ranges=BOUNDS):
 
 
 class Tally:
-    """Why candidates failed, so that a search in which none meets the cancellation condition
-    ends with the cancellation message."""
+    """Why candidates failed, so that a search in which none can be solved ends with a message
+    that names the cancellation condition whenever candidates missed it."""
 
     def __init__(self):
         self.cancelled = None
+        self.cancelled_count = 0
+        self.failed = None
+        self.failed_count = 0
         self.passed_cancellation = 0
+
+    def failure(self):
+        """The error that ends a search in which no candidate could be solved. Seeds run side by
+        side and the first to end is reported, so each seed's message names every cause."""
+        if self.passed_cancellation == 0 and self.cancelled is not None:
+            return self.cancelled
+        causes = []
+        if self.cancelled is not None:
+            causes.append(f"{self.cancelled_count} missed the cancellation step, the last"
+                          f" with: {self.cancelled}")
+        if self.failed is not None:
+            causes.append(f"{self.failed_count} failed in the model, the last with:"
+                          f" {self.failed}")
+        text = "no choice in the search ranges gives a design the model can solve"
+        return SizingError(f"{text}; of its candidates, {'; '.join(causes)}" if causes else text)
 
 
 def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS, reference="supply"):
@@ -627,8 +645,11 @@ def objective(vector, spec, library, points, rows, tt, tally, ranges=BOUNDS, ref
         return -score(margins(design, figures, spec, rows))
     except CancellationError as error:
         tally.cancelled = error
+        tally.cancelled_count += 1
         return 1e3
-    except (ModelError, LookupRangeError):
+    except (ModelError, LookupRangeError) as error:
+        tally.failed = error
+        tally.failed_count += 1
         return 1e3
 
 
@@ -679,9 +700,7 @@ def search_once(spec, library, points, budget, seed, generations, population, he
         maxiter=generations, popsize=population, integrality=integral, polish=False,
         tol=0, mutation=(0.5, 1.0), recombination=0.8, init="sobol", workers=1)
     if result.fun >= 1e3:
-        if tally.passed_cancellation == 0 and tally.cancelled is not None:
-            raise tally.cancelled
-        raise SizingError("no choice in the search ranges gives a design the model can solve")
+        raise tally.failure()
 
     # polish the continuous choices
     free = [k for k, name in enumerate(ranges) if continuous(name)]

@@ -279,6 +279,67 @@ def test_swap_fault_ends_a_fresh_sizing_with_the_cancellation_message(tmp_path):
     assert not out.exists()
 
 
+SEARCH_EVERY_SEED = """
+import sys
+from lomnas import kit, size
+from lomnas.spec import read_spec
+spec = read_spec(sys.argv[1])
+points = size.read_points(sys.argv[2], spec)
+library = size.load_library(points, sys.argv[3], identity=kit.identity(kit.kit_root()))
+for kind in size.KINDS:
+    for seed in size.SEEDS:
+        try:
+            size.search_once(spec, library, points, None, seed, 1, 8, None,
+                             size.kind_ranges(kind), kind)
+            print(kind, seed, "sized")
+        except Exception as error:
+            print(kind, seed, type(error).__name__, error)
+"""
+
+
+def test_swap_fault_names_the_cancellation_condition_from_every_search(tmp_path):
+    # Seeds run side by side and the first to end is reported, so every (kind, seed) search
+    # under the swap must name the condition; seed 2 of the threshold kind once ended with only
+    # "no choice ... the model can solve", because a few of its candidates met the swapped split
+    # and then failed in the model.
+    shutil.copytree(ROOT / "lomnas", tmp_path / "lomnas",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "swap_gm3_gm4.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    env = dict(os.environ, PDK="ihp-sg13g2", PYTHONPATH=str(tmp_path))
+    run = subprocess.run([sys.executable, "-c", SEARCH_EVERY_SEED, str(SPEC), str(LIMITS),
+                          str(TABLES)], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    assert run.returncode == 0, run.stdout + run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == len(size.KINDS) * len(size.SEEDS), run.stdout
+    for line in lines:
+        assert "cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be met" in line, line
+
+
+def test_failed_search_names_every_cause():
+    cancelled = CancellationError("cancellation condition (gm3 + gm5)/gm4 = 1 + RF/RS cannot be"
+                                  " met: no split gives 35.5")
+    tally = size.Tally()
+    assert str(tally.failure()) == ("no choice in the search ranges gives a design the model"
+                                    " can solve")
+    tally.cancelled, tally.cancelled_count = cancelled, 3
+    assert tally.failure() is cancelled
+    tally.passed_cancellation = 1
+    tally.failed, tally.failed_count = model.ModelError("gm/ID outside the table"), 2
+    error = tally.failure()
+    assert isinstance(error, size.SizingError)
+    assert "3 missed the cancellation step, the last with: cancellation condition" in str(error)
+    assert "2 failed in the model, the last with: gm/ID outside the table" in str(error)
+    # model failures alone, with no candidate cut by the cancellation step
+    tally = size.Tally()
+    tally.passed_cancellation = 4
+    tally.failed, tally.failed_count = model.ModelError("singular"), 4
+    assert "cancellation" not in str(tally.failure())
+    assert "4 failed in the model, the last with: singular" in str(tally.failure())
+
+
 # the limits file
 
 def cut(text):
