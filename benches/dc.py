@@ -12,6 +12,14 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 DUT = "xdut"
 # summed over a device's fingers
 CONDUCTING_A = 1e-6
+# name, model, gate and the {drain, source} pair
+CORE = (("M1", "sg13_lv_nmos", "in", ("y", "vss")),
+        ("M2", "sg13_lv_pmos", "g2", ("y", "vdd")),
+        ("M3", "sg13_lv_nmos", "in", ("out", "vss")),
+        ("M4", "sg13_lv_nmos", "g4", ("vdd", "out")),
+        ("M5", "sg13_lv_pmos", "g5", ("vdd", "out")),
+        ("M3R", "sg13_lv_nmos", "in", ("r", "vss")),
+        ("M5R", "sg13_lv_pmos", "r", ("r", "vdd")))
 # The start-up's switches sit in triode by design, so the startup bench holds them instead.
 STARTUP_NET = "st"
 
@@ -116,6 +124,15 @@ def reference_current(devices, values):
     return sum(abs(values[(d["name"], "ids")]) for d in chosen) * 1e6
 
 
+def core_name(device):
+    """The core device a finger belongs to, or None for the reference's and the start-up's."""
+    for name, model, gate, pair in CORE:
+        if device["model"] == model and device["g"] == gate \
+                and {device["d"], device["s"]} == set(pair):
+            return name
+    return None
+
+
 def transistors(fingers):
     """The fingers grouped by model and nets, drain and source in either order."""
     groups = {}
@@ -126,8 +143,9 @@ def transistors(fingers):
 
 
 def figures(devices, values):
-    """I4/I3 and the least saturation margin VDS - VDSsat in mV over every finger of each
-    transistor that carries at least 1 uA in all, the start-up's left out."""
+    """I4/I3 and the least saturation margin VDS - VDSsat in mV over every finger of the core
+    devices whatever their current and of each other transistor that carries at least 1 uA in
+    all, the start-up's left out."""
     follower = [d for d in devices if between(d, "vdd", "out")]
     auxiliary = [d for d in devices if between(d, "out", "vss")]
     if not follower:
@@ -139,18 +157,25 @@ def figures(devices, values):
     if i3 <= 0:
         raise BenchError("M3 carries no current")
 
+    found = {core_name(d) for d in devices}
+    missing = [f"{name} ({model[-4:]} between {pair[0]} and {pair[1]}, gate {gate})"
+               for name, model, gate, pair in CORE if name not in found]
+    if missing:
+        raise BenchError(f"no core device {', '.join(missing)}")
+
+    # A core device that carries next to nothing is a fault of its own (an open RF starves M1
+    # and leaves M2 at VSD near zero), so it is held whatever its current.
     margins = []
     for fingers in transistors(devices):
         first = fingers[0]
         # start-up, any terminal on st
         if STARTUP_NET in (first["d"], first["g"], first["s"]):
             continue
-        if sum(abs(values[(f["name"], "ids")]) for f in fingers) < CONDUCTING_A:
+        if core_name(first) is None \
+                and sum(abs(values[(f["name"], "ids")]) for f in fingers) < CONDUCTING_A:
             continue
         margins += [abs(values[(f["name"], "vds")]) - values[(f["name"], "vdss")]
                     for f in fingers]
-    if not margins:
-        raise BenchError("no conducting transistor")
     return i4 / i3, min(margins) * 1e3
 
 

@@ -10,8 +10,10 @@ the choices from each of a few fixed seeds and keeps the best score.
 import math
 import signal
 import time
+import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, differential_evolution, minimize
@@ -99,6 +101,61 @@ class Choice:
     mb_fingers: int = 4     # MB's fingers, of M2's unit
     gmid_r1: float = LOOP_GMID      # MR1's gm/ID at tt (threshold and mix kinds)
     reference: str = "supply"
+
+
+# the choice as sizing.toml records it, in the table's units
+CHOICE_UNITS = {"i_inverter": ("i_inverter_ua", 1e-6), "gmid1": ("gmid1", 1), "l1": ("l1_um", 1),
+                "gmid2": ("gmid2", 1), "l2": ("l2_um", 1), "i3": ("i3_ua", 1e-6),
+                "l3": ("l3_um", 1), "gmid4": ("gmid4", 1), "l4": ("l4_um", 1),
+                "gmid5": ("gmid5", 1), "l5": ("l5_um", 1), "rf": ("rf_ohm", 1),
+                "c1": ("c1_units", None), "c2": ("c2_units", None), "c3": ("c3_units", None),
+                "replica": ("replica_fingers", None), "mb_fingers": ("mb_fingers", None),
+                "gmid_r1": ("gmid_r1", 1)}
+
+
+def choice_table(choice):
+    """The choice in sizing.toml's keys and units, six significant digits as the file holds them;
+    the supply kind has no loop, so no gmid_r1."""
+    table = {}
+    for field, (key, scale) in CHOICE_UNITS.items():
+        if field == "gmid_r1" and choice.reference == "supply":
+            continue
+        value = getattr(choice, field)
+        table[key] = int(value) if scale is None else float(f"{value / scale:.6g}")
+    return table
+
+
+def choice_from_table(table, reference, where="the choice"):
+    """A Choice from sizing.toml's table; a missing, extra or ill-typed key is an error."""
+    keys = {key for field, (key, _) in CHOICE_UNITS.items()
+            if not (field == "gmid_r1" and reference == "supply")}
+    missing = sorted(keys - set(table))
+    extra = sorted(set(table) - keys)
+    if missing or extra:
+        raise SizingError(f"{where}: " + "; ".join(
+            ([f"no {', '.join(missing)}"] if missing else [])
+            + ([f"unknown {', '.join(extra)}"] if extra else [])))
+    values = {}
+    for field, (key, scale) in CHOICE_UNITS.items():
+        if key not in table:
+            continue
+        value = table[key]
+        if scale is None:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise SizingError(f"{where}: {key} = {value!r} is not a whole number")
+            values[field] = value
+        else:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise SizingError(f"{where}: {key} = {value!r} is not a number above 0")
+            values[field] = float(value) * scale
+    return Choice(**values, reference=reference)
+
+
+def recorded(choice):
+    """The choice as it reads back from sizing.toml, so that the views written after a search
+    and those written again from the file are the same."""
+    return choice_from_table(choice_table(choice), choice.reference)
 
 
 # search ranges: continuous (low, high) or a tuple of allowed values
@@ -913,8 +970,65 @@ def size_kinds(spec_path, limits_path, tables, kinds=KINDS, seeds=SEEDS, generat
             if item[3] > best[3]:
                 best = item
         count = sum(item[4] for item in runs)
-        results[kind] = finish(best[2], spec, library, points, best[3], count)
+        results[kind] = finish(recorded(best[2]), spec, library, points, best[3], count)
     return results, pick(results)
+
+
+def read_sizing(path, tables, identity):
+    """Every kind's result again from a sizing.toml, with no search: the block's [choice] and
+    each other kind's choice under [search], finished as the sizer finished them. Returns the
+    results, the kind picked, and the specification and limits that the file names."""
+    from lomnas import spec as specs
+
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"cannot read {path}: {error}") from None
+    for name in ("design", "choice", "search"):
+        if not isinstance(data.get(name), dict):
+            raise SizingError(f"{path} has no [{name}] table" + (
+                "; it was written before the sizer recorded its search, so size again"
+                if name == "search" else ""))
+    design, search = data["design"], data["search"]
+    for key in ("spec", "limits", "reference", "kit"):
+        if not isinstance(design.get(key), str):
+            raise SizingError(f"{path}: [design] has no {key}")
+    if design["kit"] != identity:
+        raise SizingError(f"{path} was sized on {design['kit']}, not on this kit ({identity});"
+                          f" size again")
+    picked = design["reference"]
+
+    # choices and search records of each kind
+    records = {picked: (data["choice"], search)}
+    for kind, table in search.items():
+        if isinstance(table, dict):
+            records[kind] = (table, table)
+    for kind in records:
+        if kind not in KINDS:
+            raise SizingError(f"{path}: {kind} is not a kind of reference ({', '.join(KINDS)})")
+    sized = {}
+    for kind, (table, record) in records.items():
+        for key in ("score", "evaluations"):
+            value = record.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                where = "[search]" if record is search else f"[search.{kind}]"
+                raise SizingError(f"{path}: {where} has no {key}")
+        choice = {key: value for key, value in table.items()
+                  if key not in ("score", "evaluations")}
+        where = f"{path} [choice]" if kind == picked else f"{path} [search.{kind}]"
+        sized[kind] = (choice_from_table(choice, kind, where), float(record["score"]),
+                       int(record["evaluations"]))
+
+    spec = specs.read_spec(design["spec"])
+    points = read_points(design["limits"], spec)
+    library = load_library(points, tables, identity=identity)
+    results = {}
+    for kind in KINDS:
+        if kind in sized:
+            choice, score_value, evaluations = sized[kind]
+            results[kind] = finish(choice, spec, library, points, score_value, evaluations)
+    return results, picked, design["spec"], design["limits"]
 
 
 def pick(results):

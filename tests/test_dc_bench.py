@@ -2,16 +2,21 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from lomnas import kit
+from lomnas import check, kit
+from lomnas.ngspice import CornerSetting, corner_lines
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dc  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCHEMATIC = ROOT / "build" / "lna" / "lna.spice"
+TT = CornerSetting("tt", "tt", 27.0, 1.2, "typ", "typ")
 
 NETLIST = """* extracted
 .subckt lna in out vdd vss
@@ -23,19 +28,50 @@ R1 out out__1 2.5
 """
 
 
-def header(folder):
+# core devices that a test cell lacks, each given 100 uA and a margin of 0.4 V by values()
+FILLERS = {"xm1": "XM1 y in vss vss sg13_lv_nmos w=2u l=0.18u",
+           "xm2": "XM2 vdd g2 y vdd sg13_lv_pmos w=4u l=0.18u",
+           "xm5": "XM5 out g5 vdd vdd sg13_lv_pmos w=2u l=0.15u",
+           "xm3r": "XM3R r in vss vss sg13_lv_nmos w=1u l=0.18u",
+           "xm5r": "XM5R r r vdd vdd sg13_lv_pmos w=1u l=0.15u"}
+
+
+def with_core(text, *names):
+    return text.replace(".ends", "\n".join(FILLERS[name] for name in names) + "\n.ends")
+
+
+# NETLIST holds M4, M3 and M5
+CELL = with_core(NETLIST, "xm1", "xm2", "xm3r", "xm5r")
+
+
+def signoff_corners():
+    """The corners of signoff/lna.limits.toml and the [[corner]]s of signoff/lna.toml."""
+    corners = check.read_corners(ROOT / "signoff" / "lna.limits.toml")
+    own = ROOT / "signoff" / "lna.toml"
+    for entry in tomllib.loads(own.read_text())["corner"]:
+        corner = kit.Corner(entry["name"], entry["process"], float(entry["temp"]))
+        vdd, res, cap = kit.corner_supplies(own, corner, entry)
+        corners.append(CornerSetting(corner.name, corner.process, corner.temp, vdd, res, cap))
+    return corners
+
+
+def header(folder, corner=TT):
     root = kit.kit_root()
-    models = kit.ngspice_dir(root) / "models"
-    text = f"* tt\n.lib {models}/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n"
     path = Path(folder) / "header.spice"
-    path.write_text(text)
+    path.write_text("\n".join([f"* {corner.name}"] + corner_lines(corner, root)
+                              + [f".param vdd={corner.vdd:g}"]) + "\n")
     kit.write_spiceinit(folder, root)
     return path
 
 
 def values(ids, vds, vdss):
-    return {(name, q): v for name in ids for q, v in
-            (("ids", ids[name]), ("vds", vds[name]), ("vdss", vdss[name]))}
+    found = {(name, q): v for name in ids for q, v in
+             (("ids", ids[name]), ("vds", vds[name]), ("vdss", vdss[name]))}
+    for name in FILLERS:
+        found.setdefault((name, "ids"), 1e-4)
+        found.setdefault((name, "vds"), 0.5)
+        found.setdefault((name, "vdss"), 0.1)
+    return found
 
 
 def test_devices_are_found_by_their_nets():
@@ -62,7 +98,7 @@ def test_garbled_netlists_fail(text, message):
 
 @pytest.mark.parametrize("order", [("xb", "xc"), ("xc", "xb")])
 def test_least_margin_is_taken_in_either_order(order):
-    devices = dc.read_devices(NETLIST)
+    devices = dc.read_devices(CELL)
     low, high = order
     vds = {"xa": 0.5, low: 0.20, high: 0.60}
     vdss = {"xa": 0.1, low: 0.15, high: 0.10}
@@ -72,14 +108,75 @@ def test_least_margin_is_taken_in_either_order(order):
     assert share == pytest.approx(0.5)
 
 
-def test_a_device_below_one_microampere_holds_no_margin():
-    devices = dc.read_devices(NETLIST)
-    vds = {"xa": 0.5, "xb": 0.6, "xc": 0.01}
-    vdss = {"xa": 0.1, "xb": 0.1, "xc": 0.1}
-    ids = {"xa": 1e-4, "xb": 2e-4, "xc": 0.9e-6}
+def test_a_reference_device_below_one_microampere_holds_no_margin():
+    # xd is MB2, pmos from ry to vdd
+    devices = dc.read_devices(CELL.replace(".ends", "XD ry vb vdd vdd sg13_lv_pmos w=2u\n.ends"))
+    vds = {"xa": 0.5, "xb": 0.6, "xc": 0.5, "xd": 0.01}
+    vdss = dict.fromkeys(vds, 0.1)
+    ids = {"xa": 1e-4, "xb": 2e-4, "xc": 1e-4, "xd": 0.9e-6}
     assert dc.figures(devices, values(ids, vds, vdss))[1] == pytest.approx(400.0)
-    ids["xc"] = 1.1e-6
+    ids["xd"] = 1.1e-6
     assert dc.figures(devices, values(ids, vds, vdss))[1] == pytest.approx(-90.0)
+
+
+# M4, M3 and M5 of NETLIST, then the fillers
+CORE = (("M4", "xa"), ("M3", "xb"), ("M5", "xc"), ("M1", "xm1"), ("M2", "xm2"), ("M3R", "xm3r"),
+        ("M5R", "xm5r"))
+
+
+def healthy(**changes):
+    """values() for CELL with 100 uA and a margin of 0.4 V on each device, but for changes,
+    which map a device to its current and VDS."""
+    names = ("xa", "xb", "xc") + tuple(FILLERS)
+    ids = dict.fromkeys(names, 1e-4)
+    vds = dict.fromkeys(names, 0.5)
+    for name, (current, drain_source) in changes.items():
+        ids[name], vds[name] = current, drain_source
+    return values(ids, vds, dict.fromkeys(names, 0.1))
+
+
+@pytest.mark.parametrize("current", [0.9e-6, 1e-9])
+@pytest.mark.parametrize("name, device", CORE)
+def test_a_core_device_below_one_microampere_holds_its_margin(name, device, current):
+    margin = dc.figures(dc.read_devices(CELL), healthy(**{device: (current, 0.01)}))[1]
+    assert margin == pytest.approx(-90.0)
+
+
+@pytest.mark.parametrize("order", [("xm2", "xm1"), ("xm1", "xm2")])
+def test_the_least_margin_over_weak_core_devices_is_taken_in_either_order(order):
+    weaker, weak = order
+    changes = {weaker: (1e-8, 0.02), weak: (2e-8, 0.05)}
+    assert dc.figures(dc.read_devices(CELL), healthy(**changes))[1] == pytest.approx(-80.0)
+
+
+@pytest.mark.parametrize("name, device", CORE)
+def test_a_missing_core_device_fails_with_its_name(name, device):
+    devices = [d for d in dc.read_devices(CELL) if d["name"] != device]
+    with pytest.raises(dc.BenchError, match=re.escape(f" {name} (")):
+        dc.figures(devices, healthy())
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("XM1 y in", "XM1 y g1", "M1"),
+    ("XM2 vdd g2 y vdd sg13_lv_pmos", "XM2 vdd g2 y vdd sg13_lv_nmos", "M2"),
+    ("XC out g5 vdd", "XC out g5 y", "M5"),
+    ("XM5R r r vdd", "XM5R r r vss", "M5R"),
+])
+def test_a_core_device_on_other_nets_or_of_the_other_model_is_missing(old, new, name):
+    devices = dc.read_devices(CELL.replace(old, new))
+    with pytest.raises(dc.BenchError, match=re.escape(f"no core device {name} (")):
+        dc.figures(devices, healthy())
+
+
+def test_core_devices_are_found_with_drain_and_source_either_way():
+    lines = []
+    for line in CELL.splitlines():
+        words = line.split()
+        if "sg13_lv_" in line:
+            words[1], words[3] = words[3], words[1]
+        lines.append(" ".join(words))
+    devices = dc.read_devices("\n".join(lines) + "\n")
+    assert dc.figures(devices, healthy(xm5r=(1e-9, 0.01)))[1] == pytest.approx(-90.0)
 
 
 # fingers grouped into devices
@@ -109,7 +206,8 @@ def fingered_margin(gates, current, margins):
     for name, swapped in fingers:
         ids[name] = -current if swapped else current
         vds[name] = (0.1 + margins.get(name, 0.4)) * (-1 if swapped else 1)
-    return dc.figures(dc.read_devices(text), values(ids, vds, dict.fromkeys(ids, 0.1)))[1]
+    devices = dc.read_devices(with_core(text, "xm1", "xm2", "xm5", "xm3r", "xm5r"))
+    return dc.figures(devices, values(ids, vds, dict.fromkeys(ids, 0.1)))[1]
 
 
 @pytest.mark.parametrize("current", [1.5e-6, 0.5e-6])
@@ -169,8 +267,8 @@ def test_missing_environment_fails(monkeypatch):
     assert dc.main() == 2
 
 
-def run_driver(folder, netlist):
-    env = dict(os.environ, SIGNOFF_HEADER=str(header(folder)), SIGNOFF_NETLIST=str(netlist),
+def run_driver(folder, netlist, corner=TT):
+    env = dict(os.environ, SIGNOFF_HEADER=str(header(folder, corner)), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
     bench = Path(dc.__file__)
     return subprocess.run([sys.executable, str(bench)], env=env, capture_output=True, text=True,
@@ -182,11 +280,11 @@ def printed(output, name):
 
 
 def test_share_against_branch_currents(tmp_path):
-    run = run_driver(tmp_path, CASES / "dc_cell.sp")
+    run = run_driver(tmp_path, CASES / "dc_core_cell.sp")
     assert run.returncode == 0, run.stderr
 
     # second simulation: 0 V sources in series with the drains of M4 and M3
-    cell = (CASES / "dc_cell.sp").read_text()
+    cell = (CASES / "dc_core_cell.sp").read_text()
     cell = cell.replace("XM4 vdd g4", "XM4 d4 g4").replace("XM3 out\n", "XM3 d3\n")
     cell = cell.replace(".ends", "V4 vdd d4 0\nV3 out d3 0\n.ends")
     (tmp_path / "cell2.sp").write_text(cell)
@@ -202,7 +300,7 @@ def test_share_against_branch_currents(tmp_path):
 
 
 def test_triode_device_gives_the_least_margin_and_a_negative_one(tmp_path):
-    run = run_driver(tmp_path, CASES / "dc_cell.sp")
+    run = run_driver(tmp_path, CASES / "dc_core_cell.sp")
     assert run.returncode == 0, run.stderr
     log = (tmp_path / "dc_run.log").read_text()
     vds = float(re.search(r"xmt\.nsg13_lv_nmos\[vds\]\s*=\s*(\S+)", log).group(1))
@@ -210,6 +308,20 @@ def test_triode_device_gives_the_least_margin_and_a_negative_one(tmp_path):
     assert vds < 0.1
     assert printed(run.stdout, "sat_margin_mv") == pytest.approx((vds - vdss) * 1e3, rel=1e-4)
     assert printed(run.stdout, "sat_margin_mv") < 0
+
+
+@pytest.mark.parametrize("corner", signoff_corners(), ids=lambda corner: corner.name)
+def test_an_open_rf_fails_the_saturation_margin(tmp_path, corner):
+    run = run_driver(tmp_path, CASES / "dc_rf_open.sp", corner)
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout, "sat_margin_mv") < 50
+
+
+def test_the_clean_schematic_holds_the_saturation_margin(tmp_path):
+    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing: run make netlist"
+    run = run_driver(tmp_path, SCHEMATIC)
+    assert run.returncode == 0, run.stderr
+    assert printed(run.stdout, "sat_margin_mv") > 50
 
 
 REFERENCE = """* extracted, threshold reference
@@ -231,7 +343,7 @@ def currents(ids):
 
 
 def test_start_up_switches_hold_no_margin():
-    devices = dc.read_devices(REFERENCE)
+    devices = dc.read_devices(with_core(REFERENCE, "xm1", "xm2", "xm5", "xm3r", "xm5r"))
     # xi is MS2 as extraction may write it, with drain and source swapped
     names = ("xa", "xb", "xd", "xe", "xf", "xg", "xh", "xi")
     ids = dict.fromkeys(names, 1e-5)
