@@ -62,7 +62,8 @@ First review
      - Grounding M5's gate for the comparison without M5 leaves its channel noise and C2's load.
      - medium
      - M5 becomes a noiseless current source with its gate capacitance at g5.
-     - Not covered yet: comes with the nc bench (lomnas:bench_nc).
+     - The nc bench at every corner in signoff (nf_gain_from_m5, doc/stretch.rst) and
+       tests/test_nc_bench.py.
    * - 6
      - I4 = I3 - I5 from mirrors at unlike drain voltages falls to 0.13 I3 at ss_cold.
      - high
@@ -103,8 +104,11 @@ First review
    * - 11
      - Halving W4 moves NF by only 0.15 to 0.3 dB, while the NF row already fails.
      - medium
-     - A second fault entry runs the invariant check on the rebuilt design.
-     - Not covered yet: comes with the faults (lomnas:fault_m4_half_width).
+     - Two more fault entries hold the cancellation itself: the cancel bench on the extracted
+       block and ``lomnas check`` on the views written under the fault. The entry on the noise
+       row waits for a row that the clean block meets (doc/faults.rst).
+     - The m4_half_width and m4_half_width_check [[fault]] entries in signoff/lna.toml;
+       lomnas:fault_m4_half_width_noise on signoff/pending with its measured shift.
    * - 12
      - The swapped-gm fault would end in a lookup error, which is no catch.
      - medium
@@ -204,3 +208,62 @@ apply.
        sized for it. CB is left out: RB1 keeps vb's ripple off g2 in the band, so CB could not
        act there. The predictor's RB2 term is referred to r.
      - reference_overshoot in signoff/lna.toml; ``lomnas check`` (f_rb2 with r, term by term).
+
+Review of the third plan change
+-------------------------------
+
+The plan then gained a cancellation row measured on the extracted block and the faults as
+[[fault]] entries, among other steps. A review of that change worked it with ngspice on the
+sized block of that time and found five cases (the design review, section Review of the third
+plan change). Its figures are of that block, whose RF was a 0.5 by 0.51 um strip. Today's RF is
+1.0 by 0.81 um (design/lna/sizing.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - With RF cut at Y, X falls to a few mV and the block draws 15 uA. A dc bench that skips
+       transistors under 1 uA reads only the reference and passes.
+     - high
+     - The dc bench holds M1, M2, M3, M4, M5, M3R and M5R whatever their current, and fails
+       when one is missing. The cancellation ratio has a bench of its own, so a missing RF
+       voids only that figure.
+     - rf_open_bias (spec:saturation_margin) and rf_open_lvs (lvs) in signoff/lna.toml;
+       tests/test_dc_bench.py runs the open-RF schematic netlist at all eight corners (-116
+       to -147 mV, where the bench read 163 to 302 mV before).
+   * - T2
+     - M4 has two fingers, so halving their count cannot be drawn, and a patch to generated
+       views stops applying at the next resize.
+     - medium
+     - The fault halves M4's finger width in lomnas/views.py, the tool that writes the views,
+       and ``lomnas views`` writes every view from a committed sizing with no search.
+     - m4_half_width (spec:cancellation) and m4_half_width_check (``make check``);
+       tests/test_size.py (``lomnas views`` writes the committed views again).
+   * - T3
+     - S21 in 50 ohm is about 20 dB below the ac bench's gain into 0.2 pF, so a correct
+       Touchstone file fails a direct comparison.
+     - medium
+     - S-parameters behind the bench's ideal DC blocks, compared with the ac bench after
+       loading port 2 with 0.2 pF.
+     - Not built yet: comes with the datasheet (lomnas:datasheet on signoff/pending).
+   * - T4
+     - The locked switch rows read sw.il_max_db and sw.iso_min_db, so a bench named spdt
+       would give them no figure.
+     - medium
+     - The switch's bench is named sw.
+     - Not built yet: comes with the switch (spdt:* on signoff/pending).
+   * - T5
+     - rppd adds rzspec/w at each end, so sheet resistance alone gave 262 ohm for the strip
+       of that time, against 399 ohm from ngspice. A hand check that loose would pass a bench
+       reading half.
+     - medium
+     - The hand value is rsh l/(w + 6 nm) + 2 rzspec/w. For today's strip that is 279.3 ohm
+       against 278.1 ohm from ngspice (-0.44 %), where sheet resistance alone gives 210.6 ohm.
+     - tests/test_cancel_bench.py (RF from its segments within 2 % of the formula, with the
+       kit's rsh and rzspec read from its model file, and sheet resistance alone outside it).

@@ -72,8 +72,10 @@ coupling between neighbouring tracks that no longer run side by side, y to out f
 diffusion columns, which the floorplan does not change (doc/sizer.rst, section Wiring).
 
 Ports in, out, vdd and vss are labelled on metal3 in the top cell, in that order, and so are the
-inner nets y, g2, g4, g5 and vb, and in the threshold and mix kinds rx, ry and st. The
-network's node X is the port in itself, so it has no label of its own.
+inner nets y, r, g2, g4, g5 and vb, and in the threshold and mix kinds rx, ry and st. The
+network's node X is the port in itself, so it has no label of its own. The inner labels name the
+nets of the extracted netlist even when LVS fails, so the dc bench still finds M3R and M5R on r
+with RF opened (doc/faults.rst).
 
 The bias reference
 ------------------

@@ -332,7 +332,7 @@ proc draw_labels {} {
         port_label $name [track_middle $track] [track_y $track] $index
         incr index
     }
-    set inner {y y_n g2 g2 g4 g4 g5 g5 vb vb}
+    set inner {y y_n r r_n g2 g2 g4 g4 g5 g5 vb vb}
     if {$::reference ne "supply"} {
         lappend inner rx rx ry ry_n st st_n
     }

@@ -37,6 +37,7 @@ lomnas`):
 | `lomnas tables` | builds the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at every corner of signoff/lna.limits.toml into build/tables/ |
 | `lomnas plots` | draws gm/ID against ID/W and fT against gm/ID at tt from the tables into doc/ (another `--corner` into build/plots unless `--out` names a folder), once both tables have been read |
 | `lomnas size specs/lna.toml` | sizes the LNA with each kind of bias reference, searched from seeds 1, 2 and 3 (`--reference` names one kind), prints a line as each search ends, and writes design/lna/sizing.toml, lna.sch, sheet.md and misses.txt, the benches and layout/lna_params.tcl (`make size`, `make size REFERENCE=threshold`) |
+| `lomnas views design/lna/sizing.toml` | writes every view again from a sizing, with no search: the block follows the file's [choice], and the sheet's comparison of kinds follows the choices that its [search] tables record (`--root` names another folder). On the committed sizing it writes the committed views, the first line aside |
 | `lomnas check design/lna` | measures the invariants (cancellation, table range, current budget, reference current) with ngspice and compares the predicted noise term by term at the band's ends and its geometric centre (`make check`); its runs go into build/check/NAME, NAME the specification's, unless `--out` names a folder |
 | `lomnas frontier specs/lna.toml` | runs the sizer over current budgets (`--modes`, `--reference`) and simulates the noise of each result into build/frontier/ (doc/frontier.rst gives the command that wrote doc/frontier.csv and .png) |
 | `lomnas wiring fit NETLIST... --sizing SIZING... --run TEXT` | fits the floorplan's wiring model (design/lna/wiring.toml) by least squares to extracted netlists that signoff simulated (build/signoff/lna/netlists/lna.spice), each with the sizing it drew; `lomnas wiring compare NETLIST` prints the model beside an extracted netlist, net by net and pair by pair (doc/sizer.rst, section Wiring) |
@@ -83,7 +84,7 @@ everything that failed is on signoff/pending, with its reason.
 | lomnas/ | the Python package: kit and corners, table builder, lookup, plots, specification reader, model, sizer, floorplan and wiring model, views and their templates, the recorded extracted figures, the ngspice runner and raw reader, check, frontier, benchmark |
 | benches/ | ngspice decks dc.sp, ac.sp, noise.sp (written by the sizer), the dc driver dc.py, the start-up bench startup.sp with its driver startup.py, the two-tone deck iip3.sp with its FFT script iip3.py, the bench without M5 nc.py; outside signoff, startup_ramps.py (`make startup-ramps`), mc300.py, which reads the 300-sample Monte Carlo (`make mc300`), and crossings.py, the crossings study (`make crossings`) |
 | signoff/ | the locked limits, lna.toml and pending |
-| doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, the stretch benches, the Monte Carlo at 300 samples, the crossings study, and the design review |
+| doc/ | the sizer, the bias reference and its frontier, the attempts on the unmet rows, hand sizing, layout, the gm/ID tables with their charts, the stretch benches, the Monte Carlo at 300 samples, the crossings study, the planted faults, and the design review |
 | tests/ | pytest; tests/cases holds inputs written here (among them the table excerpts and the stand-in ngspice scripts), tests/faults the planted test bugs |
 
 ## Results
