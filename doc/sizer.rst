@@ -421,9 +421,10 @@ Outputs
 File                      Contents
 ========================  ================================================================
 design/lna/sizing.toml    every W, L, ng and m, every resistor's w, l, b and segments, every
-                          capacitor's units, the choices, bias currents, the predicted
-                          operating point at tt, the range of every table lookup at every
-                          corner and the noise terms at tt and ss_hot
+                          capacitor's units, the choices, the search's score and each
+                          other kind's choice, bias currents, the predicted operating
+                          point at tt, the range of every table lookup at every corner and
+                          the noise terms at tt and ss_hot
 design/lna/lna.sch        the schematic, from lomnas/templates/lna.sch.j2
 design/lna/sheet.md       every row at every corner with its worst margin, the prediction
                           beside the recorded sign-off run, the wiring at each node, the
@@ -439,6 +440,13 @@ Each file names its generator in its first line (the schematic in its version re
 views are rendered first and written together, so a failure leaves the committed ones as they
 were. A specification with a missing key, a wrong unit or a value that is not a number stops
 the sizer before it writes anything, with the file, the key and what was expected.
+
+``lomnas views design/lna/sizing.toml`` writes every view again from a sizing, with no search.
+The block follows the file's [choice], and the sheet's comparison of kinds follows the other
+kinds' choices under [search]. The sizer rounds each choice to the six digits that sizing.toml
+holds before it finishes the design, so on the committed sizing this command writes the
+committed views again, their first line aside. After a choice is edited by hand, it redraws the
+block from the new choice, while the sheet keeps the search's score.
 
 Invariants
 ----------
