@@ -107,3 +107,8 @@ block's figures are from the clean spec check that ``signoff run signoff/lna.tom
 faults`` ran on f121ee0 at the eight corners. In that run every entry but rf_open_bias passed.
 rf_open_bias failed there because the net r had no label yet, so the dc bench found no M3R and
 M5R under the fault, which is a crash and not a catch. The label on r came in the next commit.
+
+In the whole ``signoff run signoff/lna.toml`` that ``.ci/run`` made on a clean clone of f86f97e,
+with two cores, all six entries passed in 282 s. m4_half_width read +55.28 % at tt, and
+rf_open_bias -146.4 mV at ff_hot (-116.4 to -146.4 mV over the eight corners), the figures above.
+The cancellation row read +5.08 % at tt on the clean block in the same run.

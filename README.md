@@ -92,7 +92,8 @@ everything that failed is on signoff/pending, with its reason.
 The sized block has the threshold-referenced bias that the sizer chose and the layout-aware
 sizing of attempt 4. On the extracted layout at the six corners of the specification it meets
 the supply current, the area, the follower share, the saturation margin and the start-up rows,
-and the current and follower share under mismatch too. It misses the noise figure, S11, gain
+and the current and follower share under mismatch too. The cancellation condition holds on the
+extracted block within +5.1 % at tt, against 10 % allowed. It misses the noise figure, S11, gain
 and bandwidth, and the gain and bandwidth under mismatch (doc/attempts.rst).
 
 Two crossings of the specification's range are corners of the project's own. At one of them (ss
@@ -100,7 +101,8 @@ devices with rppd and MIM at bcs, 0 C, 1.26 V) the supply current rises to 723 u
 limit (doc/crossings.rst). Of the stretch rows, IIP3 is met at every corner (-8.1 dBm at worst).
 The noise figure gained from M5 (0.08 to 0.36 dB) and the noise figure under mismatch are
 missed (doc/stretch.rst, doc/monte_carlo.rst). These figures are from the whole `signoff run
-signoff/lna.toml` that `.ci/run` made on a clean clone of 560807b.
+signoff/lna.toml` that `.ci/run` made on a clean clone of f86f97e. In the same run every planted
+fault of signoff/lna.toml was caught (doc/faults.rst).
 
 design/lna/sheet.md sets the sizer's predictions beside the extracted figures that
 design/lna/extracted.toml records. signoff/pending holds the open rows with their values,
