@@ -1003,6 +1003,9 @@ def read_sizing(path, tables, identity):
     records = {picked: (data["choice"], search)}
     for kind, table in search.items():
         if isinstance(table, dict):
+            if kind == picked:
+                raise SizingError(f"{path}: [search.{kind}] names the picked kind, whose choice"
+                                  f" is [choice]")
             records[kind] = (table, table)
     for kind in records:
         if kind not in KINDS:

@@ -683,6 +683,8 @@ def sizing_copy(tmp_path, change):
     (lambda text: text.replace("ihp-sg13g2 (MOS", "nokit (MOS", 1), "was sized on nokit"),
     (lambda text: text.replace("[search.supply]", "[search.nokind]", 1),
      "nokind is not a kind of reference"),
+    (lambda text: text.replace("[search.supply]", "[search.threshold]", 1),
+     "[search.threshold] names the picked kind"),
     (lambda text: text.replace("[search]\nscore = ", "[search]\npoints = ", 1),
      "[search] has no score"),
     (lambda text: text.replace("[choice]\n", "[choice\n", 1), "cannot read"),
