@@ -7,38 +7,20 @@ import sys
 import tomllib
 from pathlib import Path
 
-from dc import BenchError, base_net, read_devices, report, vector
+from dc import CORE, BenchError, base_net, build_deck, fingers, read_devices, report, vector
 from nc import cell_lines, read_printed, simulate
 
 CELL = "lna"
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
 RESISTOR = "rppd"
 # name, model, drain and source in either order, gate
-TRANSISTORS = (("M3", NMOS, ("out", "vss"), "in"),
-               ("M4", NMOS, ("vdd", "out"), "g4"),
-               ("M5", PMOS, ("vdd", "out"), "g5"))
+TRANSISTORS = tuple((name, model, pair, gate) for name, model, gate, pair in CORE
+                    if name in ("M3", "M4", "M5"))
 # across RF's segments
 DRIVE_V = 1e-3
 SIZING = Path(__file__).resolve().parent.parent / "design" / "lna" / "sizing.toml"
 SPICE_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|[tgkmunpf])?")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
-
-
-def fingers(devices, name, model, ends, gate):
-    """The instances of one transistor, found by its nets."""
-    kind = "nmos" if model == NMOS else "pmos"
-    place = f"{kind} between {ends[0]} and {ends[1]}"
-    candidates = [d for d in devices if d["model"] == model and {d["d"], d["s"]} == set(ends)]
-    if not candidates:
-        raise BenchError(f"no {name} ({place})")
-    gates = sorted({d["g"] for d in candidates})
-    if len(gates) > 1:
-        raise BenchError(f"two candidates for {name}: {place} on the gate nets {', '.join(gates)}")
-    if gates != [gate]:
-        raise BenchError(f"no {name}: the {place} has its gate on {gates[0]}, not on {gate}")
-    return candidates
 
 
 def transconductances(values, found):
@@ -134,19 +116,6 @@ def rf_deck(header, path):
     return "\n".join(lines) + "\n"
 
 
-def op_deck(bench_text, header, netlist, probes):
-    """The op deck after the header and the netlist, printing the probes at its end."""
-    lines = bench_text.splitlines()
-    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if not ends:
-        raise BenchError("the op deck has no .endc")
-    k = ends[0]
-    deck = (["* the cancel bench's operating point, written by benches/cancel.py from dc.sp",
-             f".include {header}", f".include {netlist}"] + lines[1:k]
-            + [f"print {probe}" for probe in probes] + lines[k:])
-    return "\n".join(deck) + "\n"
-
-
 def source_resistance(path=SIZING):
     try:
         design = tomllib.loads(Path(path).read_text()).get("design")
@@ -184,7 +153,8 @@ def run(folder, header, netlist, sizing=SIZING):
     header = Path(header).resolve()
     probes = [vector(finger, "gm") for group in found.values() for finger in group]
     bench = (Path(__file__).resolve().parent / "dc.sp").read_text()
-    output = simulate(folder, "cancel_op", op_deck(bench, header, Path(netlist).resolve(), probes))
+    deck = build_deck(bench, header, Path(netlist).resolve(), [f"print {p}" for p in probes])
+    output = simulate(folder, "cancel_op", deck)
     gm = transconductances(read_printed(output, probes), found)
     rf_ohm = resistance(folder, header, path)
 

@@ -179,14 +179,31 @@ def figures(devices, values):
     return i4 / i3, min(margins) * 1e3
 
 
-def build_deck(bench_text, header, netlist, devices):
-    body = bench_text.splitlines()[1:]
-    lines = [bench_text.splitlines()[0], f".include {header}", f".include {netlist}"]
-    for line in body:
-        if line.strip().lower() == ".endc":
-            lines += probe_lines(devices)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+def fingers(devices, name, model, ends, gate):
+    """The instances of one transistor, found by model, gate and {drain, source} in either order."""
+    kind = "nmos" if model == "sg13_lv_nmos" else "pmos"
+    place = f"{kind} between {ends[0]} and {ends[1]}"
+    candidates = [d for d in devices if d["model"] == model and {d["d"], d["s"]} == set(ends)]
+    if not candidates:
+        raise BenchError(f"no {name} ({place})")
+    gates = sorted({d["g"] for d in candidates})
+    if len(gates) > 1:
+        raise BenchError(f"two candidates for {name}: {place} on the gate nets {', '.join(gates)}")
+    if gates != [gate]:
+        raise BenchError(f"no {name}: the {place} has its gate on {gates[0]}, not on {gate}")
+    return candidates
+
+
+def build_deck(bench_text, header, netlist, probes):
+    """The op deck after the header and the netlist, printing the probes before its .endc."""
+    lines = bench_text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends:
+        raise BenchError("the op deck has no .endc")
+    k = ends[0]
+    deck = ([lines[0], f".include {header}", f".include {netlist}"] + lines[1:k] + probes
+            + lines[k:])
+    return "\n".join(deck) + "\n"
 
 
 def signoff_inputs(program):
@@ -224,7 +241,7 @@ def main():
 
     try:
         devices = read_devices(Path(netlist).read_text())
-        deck = build_deck((root / "dc.sp").read_text(), header, netlist, devices)
+        deck = build_deck((root / "dc.sp").read_text(), header, netlist, probe_lines(devices))
         (folder / "dc_run.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "dc_run.sp"], cwd=folder, capture_output=True,
                              text=True, timeout=600)

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dc import DUT, BenchError, base_net, number, read_devices, report, vector
+from dc import DUT, BenchError, base_net, fingers, number, read_devices, report, vector
 
 CELL = "lna"
 PMOS = "sg13_lv_pmos"
@@ -19,16 +19,7 @@ HELD_V = 1e-3
 
 def m5_fingers(devices):
     """The instances of M5: the pmos between vdd and out, in either order, with its gate on g5."""
-    candidates = [d for d in devices if d["model"] == PMOS and {d["d"], d["s"]} == {"vdd", "out"}]
-    if not candidates:
-        raise BenchError("no M5 (pmos between vdd and out)")
-    gates = sorted({d["g"] for d in candidates})
-    if len(gates) > 1:
-        raise BenchError(f"two candidates for M5: pmos between vdd and out on the gate nets"
-                         f" {', '.join(gates)}")
-    if gates != ["g5"]:
-        raise BenchError(f"the pmos between vdd and out has its gate on {gates[0]}, not on g5")
-    return candidates
+    return fingers(devices, "M5", PMOS, ("vdd", "out"), "g5")
 
 
 def cell_lines(lines, cell=CELL):

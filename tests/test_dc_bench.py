@@ -372,3 +372,15 @@ def test_no_reference_device_fails():
     devices = [d for d in dc.read_devices(REFERENCE) if d["name"] not in ("xd", "xe", "xf")]
     with pytest.raises(dc.BenchError, match="no reference device"):
         dc.reference_current(devices, currents(dict.fromkeys(("xa", "xb"), 1e-3)))
+
+
+def test_deck_without_its_control_end_fails():
+    with pytest.raises(dc.BenchError, match="the op deck has no .endc"):
+        dc.build_deck("* dc\n.control\nop\n.end\n", "header.sp", "cell.spice", ["print v(out)"])
+
+
+def test_deck_prints_the_probes_before_its_control_end():
+    deck = dc.build_deck("* dc\n.control\nop\n.endc\n.end\n", "header.sp", "cell.spice",
+                         ["print v(out)"]).splitlines()
+    assert deck[:3] == ["* dc", ".include header.sp", ".include cell.spice"]
+    assert deck.index("print v(out)") == deck.index(".endc") - 1
