@@ -235,8 +235,9 @@ plan change). Its figures are of that block, whose RF was a 0.5 by 0.51 um strip
        when one is missing. The cancellation ratio has a bench of its own, so a missing RF
        voids only that figure.
      - rf_open_bias (spec:saturation_margin) and rf_open_lvs (lvs) in signoff/lna.toml;
-       tests/test_dc_bench.py runs the open-RF schematic netlist at all eight corners (-116
-       to -147 mV, where the bench read 163 to 302 mV before).
+       tests/test_dc_bench.py runs the open-RF schematic netlist at all eight corners. Its run
+       on the dc bench of f121ee0 read -116 to -147 mV, and the same test on the dc bench of
+       3684dcc read 163 to 302 mV.
    * - T2
      - M4 has two fingers, so halving their count cannot be drawn, and a patch to generated
        views stops applying at the next resize.
@@ -264,6 +265,7 @@ plan change). Its figures are of that block, whose RF was a 0.5 by 0.51 um strip
        reading half.
      - medium
      - The hand value is rsh l/(w + 6 nm) + 2 rzspec/w. For today's strip that is 279.3 ohm
-       against 278.1 ohm from ngspice (-0.44 %), where sheet resistance alone gives 210.6 ohm.
+       against 278.1 ohm from ngspice at tt (-0.44 %, the run of tests/test_cancel_bench.py on
+       f121ee0), where sheet resistance alone gives 210.6 ohm.
      - tests/test_cancel_bench.py (RF from its segments within 2 % of the formula, with the
        kit's rsh and rzspec read from its model file, and sheet resistance alone outside it).
